@@ -1,0 +1,11 @@
+// Static inverter.
+`timescale 1ns / 1ps
+
+module INV_X1 (
+  input  A,
+  output Y
+);
+
+  assign Y = ~A;
+
+endmodule

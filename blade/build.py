@@ -31,8 +31,9 @@ def draw(spec, root, size_file, keeper_file, gds):
         raise BladeError(f"the layout macro of {spec.name} ran past {KLAYOUT_LIMIT_SECONDS} s") from None
     if done.returncode != 0 or not partial.exists():
         partial.unlink(missing_ok=True)
-        message = (done.stderr or done.stdout).strip().splitlines()
-        raise BladeError(f"the layout macro of {spec.name} failed: {message[-1] if message else f'exit code {done.returncode}'}")
+        lines = (done.stderr + done.stdout).strip().splitlines()
+        first = next((line for line in lines if line.startswith("ERROR")), lines[-1] if lines else f"exit code {done.returncode}")
+        raise BladeError(f"the layout macro of {spec.name} failed: {first}")
     os.replace(partial, gds)
 
 

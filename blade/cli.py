@@ -32,14 +32,21 @@ def check_command(args):
     report = root / "build" / "signoff" / "blade" / "report.json"
     if not report.exists():
         raise BladeError(f"signoff wrote no report.json; its last lines were: {done.stdout.strip().splitlines()[-3:]}")
-    failed = False
-    for check in json.loads(report.read_text())["checks"]:
-        for item in check.get("items", []):
+    failed, shown = False, 0
+    for check, result in json.loads(report.read_text())["checks"].items():
+        for item in result.get("items", []):
             if item["name"] == args.cell or item["name"].startswith(args.cell + "/"):
-                failed |= not item.get("passed")
-                print(f"{check['name']:10} {'pass' if item.get('passed') else 'FAIL'}  {item['name']}: {item.get('text', '')}")
+                failed |= item.get("status") != "pass"
+                shown += 1
+                print(f"{check:10} {item.get('status', '?'):5} {item['name']}: {item.get('text', '')}")
+    if not shown:
+        raise BladeError(f"signoff's report holds no item of {args.cell}")
     if extracted.returncode != 0 or failed:
         raise BladeError(f"{args.cell} does not pass its drawn checks")
+    if library.spec(args.cell).kind == "domino":
+        from .measure import kkeeper_extracted
+
+        print(f"Kkeeper on the extracted netlist at typ: {kkeeper_extracted(args.cell, root):.4f}")
 
 
 def not_written(what):

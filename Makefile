@@ -1,0 +1,49 @@
+# blade: build, extract and check the library
+
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+# The source tree in the working folder comes first, so that a patched copy runs its own code.
+BLADE := PYTHONPATH=$(CURDIR) $(PYTHON) -m blade.cli
+SYSTEM_PYTHON ?= /opt/eda/bin/python3
+VIEWS := build/views
+CELLS := INV_X1 TAP FILL1 FILL2 FILL4 DOM_OR4
+KKEEPER := 0.1
+export PDK := ihp-sg13g2
+
+.PHONY: all setup views extract test pytest signoff update clean
+
+all: extract
+
+# the project's own Python, beside the kit's klayout module
+setup: $(VENV)/.ready
+
+$(VENV)/.ready: pyproject.toml
+	$(SYSTEM_PYTHON) -m venv --system-site-packages $(VENV)
+	PIP_NO_CACHE_DIR=1 $(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# every cell from source into build/
+views: setup
+	$(BLADE) build $(CELLS) --kkeeper $(KKEEPER) --views $(VIEWS)
+
+extract: views
+	signoff extract signoff/blade.toml
+
+# each stage prints its time, so the CI budget is measured at every landing
+test:
+	@start=$$(date +%s); $(MAKE) --no-print-directory all; echo "=== stage build and extract: $$(($$(date +%s) - start)) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory pytest; echo "=== stage pytest: $$(($$(date +%s) - start)) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; echo "=== stage signoff: $$(($$(date +%s) - start)) s"
+
+pytest: setup
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q
+
+signoff:
+	signoff run signoff/blade.toml
+
+# copy the rebuilt views over the committed ones, for a commit
+update: views
+	for cell in $(CELLS); do cp $(VIEWS)/$$cell/* cells/$$cell/; done
+
+clean:
+	rm -rf build

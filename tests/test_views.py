@@ -1,0 +1,140 @@
+import re
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+import yaml
+
+from blade import lef, library, measure, netlist, sizes, spice
+from blade.errors import BladeError
+from conftest import ROOT
+
+
+def size_file(tmp_path, w, l):
+    path = tmp_path / "sizes.yaml"
+    path.write_text(yaml.safe_dump({"cell": "INV_X1", "devices": {"MN": {"w": w, "l": l}, "MP": {"w": 1.12, "l": 0.13}}}))
+    return path
+
+
+# SIZE FILES
+
+def test_sizes_at_the_least_width_and_length_pass(tmp_path):
+    read = sizes.read(size_file(tmp_path, 0.15, 0.13), library.spec("INV_X1"))
+    assert read["devices"]["MN"] == {"w": 0.15, "l": 0.13}
+
+
+@pytest.mark.parametrize("w, l, message", [(0.145, 0.13, "below the least 0.15"), (0.15, 0.125, "below the least 0.13"),
+                                           (0.152, 0.13, "off the 0.005 um grid"), ("wide", 0.13, "not a number")])
+def test_sizes_just_past_a_limit_fail(tmp_path, w, l, message):
+    with pytest.raises(BladeError, match=message):
+        sizes.read(size_file(tmp_path, w, l), library.spec("INV_X1"))
+
+
+def test_size_file_of_another_cell_fails(tmp_path):
+    with pytest.raises(BladeError, match="not of DOM_OR4"):
+        sizes.read(size_file(tmp_path, 0.74, 0.13), library.spec("DOM_OR4"))
+
+
+def test_missing_size_file_fails(tmp_path):
+    with pytest.raises(BladeError, match="is missing"):
+        sizes.read(tmp_path / "sizes.yaml", library.spec("INV_X1"))
+
+
+# SCHEMATIC
+
+def test_split_keeper_schematic():
+    spec = library.spec("DOM_OR4")
+    cell_sizes = sizes.read(ROOT / "cells" / "DOM_OR4" / "sizes.yaml", spec)
+    keeper = {"MKP1": {"w": 0.15, "l": 0.13}, "MKP2": {"w": 0.15, "l": 0.145}}
+    lines = netlist.cdl(spec, netlist.devices(spec, cell_sizes, keeper), "test").splitlines()
+    assert ".SUBCKT DOM_OR4 A B C D CLK Y VDD VSS" in lines
+    assert "MKP2 K VSS VDD VDD sg13_lv_pmos W=0.15u L=0.145u" in lines
+    assert "MKP1 X Y K VDD sg13_lv_pmos W=0.15u L=0.13u" in lines
+    assert [line.split()[2] for line in lines if re.match("M[ABCD] ", line)] == ["A", "B", "C", "D"]
+
+
+def test_series_pull_down_chains_its_inputs():
+    spec = library._domino("DOM_AND2", ("A", "B"), "series", "A & B")
+    parts = netlist.pdn_devices(spec, {"w": 1.0, "l": 0.13})
+    assert [(one.drain, one.gate, one.source) for one in parts] == [("X", "A", "N1"), ("N1", "B", "F")]
+
+
+# LEF
+
+def gds_with(tmp_path, labels, name="INV_X1"):
+    layout = db.Layout()
+    cell = layout.create_cell(name)
+    cell.shapes(layout.layer(189, 4)).insert(db.Box(0, 0, 1440, 5040))
+    for text, box in labels:
+        for datatype in (0, 2):
+            cell.shapes(layout.layer(8, datatype)).insert(box)
+        cell.shapes(layout.layer(8, 25)).insert(db.Text(text, db.Trans(box.center().x, box.center().y)))
+    cell.shapes(layout.layer(8, 0)).insert(db.Box(430, 220, 590, 1150))
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
+    return path
+
+
+PINS = [("A", db.Box(110, 2380, 400, 3200)), ("Y", db.Box(940, 550, 1305, 4450)),
+        ("VDD", db.Box(0, 4820, 1440, 5260)), ("VSS", db.Box(0, -220, 1440, 220))]
+
+
+def test_lef_follows_the_schematic_port_order(tmp_path):
+    text = lef.abstract(library.spec("INV_X1"), gds_with(tmp_path, reversed(PINS)), {"A": 0.24}, "test")
+    assert re.findall(r"^  PIN (\S+)", text, re.M) == ["A", "Y", "VDD", "VSS"]
+    assert "SIZE 1.44 BY 5.04 ;" in text
+    assert "RECT 0.43 0.22 0.59 1.15 ;" in text.split("  OBS")[1]
+
+
+def test_lef_refuses_a_missing_pin(tmp_path):
+    with pytest.raises(BladeError, match="no pin shape for Y"):
+        lef.abstract(library.spec("INV_X1"), gds_with(tmp_path, [pin for pin in PINS if pin[0] != "Y"]), {}, "test")
+
+
+def test_lef_refuses_a_stray_pin(tmp_path):
+    with pytest.raises(BladeError, match="pins that INV_X1 lacks: B"):
+        lef.abstract(library.spec("INV_X1"), gds_with(tmp_path, PINS + [("B", db.Box(600, 3400, 800, 4000))]), {}, "test")
+
+
+def test_lef_refuses_a_garbled_gds(tmp_path):
+    path = tmp_path / "INV_X1.gds"
+    path.write_bytes(b"not a layout")
+    with pytest.raises(BladeError, match="not a readable layout"):
+        lef.abstract(library.spec("INV_X1"), path, {}, "test")
+
+
+# NGSPICE
+
+def test_project_runs_ngspice_on_one_thread():
+    assert "set num_threads=1" in spice.spiceinit().splitlines()
+    config = tomllib.loads((ROOT / "signoff" / "blade.toml").read_text())
+    assert "set num_threads=1" in config["spice"]["init"]
+
+
+def test_values_refuse_a_missing_or_garbled_figure():
+    assert spice.values("dom_or4 = 1.0e-01\n", "dom_or4") == {"dom_or4": 0.1}
+    with pytest.raises(BladeError, match="no value for dom_or4"):
+        spice.values("dom_or4 = 1.0e-0x1\n", "dom_or4")
+    with pytest.raises(BladeError, match="no value for dom_or4"):
+        spice.values("", "dom_or4")
+
+
+def test_missing_extracted_netlist_stops(project):
+    with pytest.raises(BladeError, match="build/extracted/DOM_OR4.spice is missing"):
+        measure.kkeeper_extracted("DOM_OR4", project)
+
+
+# FAULTS
+
+def test_fault_patches_say_they_are_deliberate():
+    patches = sorted((ROOT / "tests" / "faults").glob("*.patch"))
+    assert patches
+    for path in patches:
+        assert "deliberate test bug" in path.read_text().splitlines()[0].lower(), path
+
+
+def test_every_fault_patch_is_configured():
+    config = tomllib.loads((ROOT / "signoff" / "blade.toml").read_text())
+    named = {Path(entry["patch"]).name for entry in config["fault"] if "patch" in entry}
+    assert named == {path.name for path in (ROOT / "tests" / "faults").glob("*.patch")}

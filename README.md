@@ -1,0 +1,47 @@
+# blade
+
+blade is a small domino cell library for IHP SG13G2 on its own 5.04 um row, built for low standby leakage. Every domino cell is footed and uses the split keeper of Alioto, Palumbo and Pennisi ("A Simple Keeper Topology to Reduce Delay Variations in Nanometer Domino Logic", ISCAS 2012, Section III): the keeper PMOS is two devices in series, MKP1 driven by Y at minimum length and MKP2 as its source degeneration with its gate on VSS. The keeper ratio Kkeeper stays that of a single keeper, while the loop gain of keeper and output inverter falls.
+
+The layout comes from KLayout Ruby macros, and Python drives ngspice, the CDL and LEF writers and the tests. The row template is described in doc/template.md.
+
+## Set-up and use
+
+Two commands do all the set-up and run everything:
+
+    make          # builds every cell from source: sizing, CDL, GDS, LEF, extraction (the main job)
+    make test     # what make does, then pytest and signoff run signoff/blade.toml
+
+`make` creates a Python environment in build/venv from /opt/eda/bin/python3, which carries the kit's klayout module, and installs the package with its `blade` command there. CI runs `.ci/run`, which checks the tools, calls `make test` and prints the time of each stage and then signoff/pending.
+
+| Command | What it does |
+|---|---|
+| `blade build DOM_OR4 --kkeeper 0.1` | measures the pull-down and keeper currents in ngspice, sizes the keeper, writes the CDL and keeper.yaml, draws the GDS (build/gds) and writes the LEF from it |
+| `blade check DOM_OR4` | runs `signoff extract` and signoff's drawn checks, and prints the items of that cell |
+| `blade char`, `blade leak` | not written yet; they stand on signoff/pending |
+
+`blade build` writes into cells/CELL/ by default. `make` writes into build/views/, and signoff's `rebuilt` check holds the committed views in cells/ equal to those. `make update` copies the rebuilt views into cells/ for a commit.
+
+## Tools
+
+The project needs these tools on the machine: `signoff`, KLayout 0.30, ngspice 45, Magic, netgen, Icarus Verilog, GNU make and patch, and the IHP SG13G2 kit under `$PDK_ROOT`. Set `PDK=ihp-sg13g2` for any hand run of ngspice with the kit's .spiceinit.
+
+`signoff` is the project's sign-off. Only a last line of `SIGNOFF PASS` from `signoff run signoff/blade.toml` is signed off; `SIGNOFF OPEN` means that every open item stands on signoff/pending, which CI prints.
+
+Where the brief names tools that the library does not run, these stand in:
+
+- LVS: the brief names the kit's KLayout LVS deck. signoff's `lvs` check extracts each cell with Magic and matches it in netgen, and falls back to the kit's KLayout deck only for devices that Magic cannot extract. blade cells hold none of those, so Magic and netgen do the work.
+- Extraction: the brief names klayout-pex, which is served here only for Python 3.12 and is not installed. The project characterises the netlist that `signoff extract` writes (Magic), because signoff re-simulates that netlist and other extractions differ by more than its 5% bar.
+- DRC: `blade check` runs the kit's KLayout decks through signoff, which leaves the density rules out unless a cell sets `density = true`, as `run_drc.py --no_density` does.
+
+## Layout of the repository
+
+| Path | Holds |
+|---|---|
+| blade/ | the Python package: command line, sizing, ngspice runs, CDL and LEF writers |
+| layout/ | the Ruby macros: template.rb (rules and row), devices.rb (strips, contacts, pins), domino.rb, one macro per cell in layout/cells/ |
+| cells/CELL/ | size file, committed CDL, LEF, keeper.yaml and Verilog model of each cell |
+| lef/ | the site LEF |
+| benches/ | SPICE benches for the specification rows |
+| signoff/ | blade.toml, the locked blade.limits.toml and pending |
+| tests/ | pytest files, cases/, fixtures/ and faults/ |
+| doc/ | template, design review and other notes |

@@ -1,5 +1,3 @@
-# blade: build, extract and check the library
-
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 # The source tree in the working folder comes first, so that a patched copy runs its own code.

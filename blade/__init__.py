@@ -1,3 +1,0 @@
-"""blade: a split-keeper domino cell library for IHP SG13G2."""
-
-__version__ = "0.1.0"

@@ -44,6 +44,7 @@ def domino_devices(spec, sizes, keeper):
     devices = sizes["devices"]
     found = [Device("MPRE", "X", "CLK", "VDD", "VDD", PMOS, **devices["MPRE"]),
              *pdn_devices(spec, devices["PDN"]),
+             Device("MKN", "X", "Y", "F", "VSS", NMOS, **devices["MKN"]),
              Device("MFOOT", "F", "CLK", "VSS", "VSS", NMOS, **devices["MFOOT"])]
     if keeper:
         found += keeper_devices(spec, keeper)

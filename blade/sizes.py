@@ -10,7 +10,7 @@ LMIN_UM = 0.13      # Gat.a
 
 DEVICES = {
     "static": {"INV_X1": ("MN", "MP")},
-    "domino": ("MPRE", "MFOOT", "PDN", "MINVP", "MINVN"),
+    "domino": ("MPRE", "MFOOT", "PDN", "MKN", "MINVP", "MINVN"),
 }
 
 

@@ -1,4 +1,3 @@
-# klayout -b -r layout/build.rb -rd cell=CELL -rd sizes=cells/CELL/sizes.yaml [-rd keeper=cells/CELL/keeper.yaml] -rd out=build/gds/CELL.gds
 require 'yaml'
 require_relative 'devices'
 

@@ -3,9 +3,10 @@ require_relative 'devices'
 module Blade
   # Footed domino gate with a parallel pull-down network, split keeper and output inverter.
   #
-  # NMOS band: VSS [CLK] F [A] X [B] F [C] X [D] F, then a free column for the poly that ties MKP2's gate to VSS,
-  # then MINVN. PMOS band: MPRE on the CLK poly, the keeper strip X [Y] K [VSS] VDD running into MINVP.
-  # X runs on Metal1 above the NMOS strip, up a column beside it and along the bottom of the PMOS band.
+  # NMOS band: VSS [CLK] F [A] X [B] F [C] X [D] F [Y] X, then a free column for the poly that ties MKP2's gate
+  # to VSS, then MINVN. PMOS band: MPRE on the CLK poly, the keeper strip X [Y] K [VSS] VDD running into MINVP.
+  # X runs on Metal1 above the NMOS strip, up a column from its last node and along the bottom of the PMOS band.
+  # MKN's gate poly rises to MKP1's gate contact, which Y reaches along the PMOS band.
   module Domino
     X_BUS_Y = 1860
     F_BUS_Y = 520
@@ -32,6 +33,7 @@ module Blade
       w_pre, l_pre = dims(devices, 'MPRE')
       w_invp, l_invp = dims(devices, 'MINVP')
       w_invn, l_invn = dims(devices, 'MINVN')
+      w_mkn, l_mkn = dims(devices, 'MKN')
       w_kp1, l_kp1 = dims(keeper, 'MKP1')
       w_kp2, l_kp2 = dims(keeper, 'MKP2')
       raise "#{name}: the layout holds MKP1 up to 0.3 um wide, not #{w_kp1} nm" if w_kp1 > CONTACTED_ACTIV
@@ -39,7 +41,7 @@ module Blade
       raise "#{name}: the foot and the pull-down devices must have one width" if w_foot != w_pdn
 
       # plan the x positions on a scratch canvas, then draw on the real one
-      parts = pdn_parts(inputs, w_pdn, l_pdn, l_foot)
+      parts = pdn_parts(inputs, w_pdn, l_pdn, l_foot, w_mkn, l_mkn)
       y_pdn = NMOS_BOTTOM + w_pdn / 2
       nmos_right = Blade.probe(parts, y_pdn)[:right] + ACTIV_EDGE
       drop_left = nmos_right + POLY_TO_ACTIV
@@ -72,19 +74,19 @@ module Blade
       f_nodes.each { |node| canvas.box(:metal1, node[:metal][0], F_BUS_Y, node[:metal][2], node[:metal][3]) }
 
       # input gates up to their contacts, and pins on the nearest Metal2 tracks
-      pin_right = 0
-      pdn[:gates].each do |gate|
+      mkn = pdn[:gates].last
+      pdn[:gates][0...-1].each do |gate|
         centre = (gate[:x1] + gate[:x2]) / 2
         canvas.poly_line(gate[:x1], gate[:x2], y_pdn, INPUT_CONTACT_Y) unless gate[:net] == 'CLK'
         canvas.poly_contact(centre, INPUT_CONTACT_Y)
         track = Blade.track_x(((centre - TRACK_OFFSET_X).to_f / TRACK_PITCH_X).round)
         left = [centre - CONT_SIZE / 2, track - PIN_HALF].min
-        pin_right = [centre + CONT_SIZE / 2, track + PIN_HALF].max
-        canvas.pin(:metal1, gate[:net], left, PIN_LOW, pin_right, PIN_HIGH)
+        right_edge = [centre + CONT_SIZE / 2, track + PIN_HALF].max
+        canvas.pin(:metal1, gate[:net], left, PIN_LOW, right_edge, PIN_HIGH)
       end
 
-      # X bus over the strip, carried right to the X column
-      x_column = pin_right + METAL1_SPACE + METAL1_WIDTH / 2
+      # X bus over the strip, up a column from the X node at its right end
+      x_column = x_nodes.last[:xc]
       x_nodes.each { |node| canvas.box(:metal1, node[:metal][0], node[:metal][1], node[:metal][2], X_BUS_Y) }
       canvas.wire(x_nodes.first[:xc], X_BUS_Y, x_column, X_BUS_Y)
       canvas.wire(x_column, X_BUS_Y, x_column, X_WIRE_Y)
@@ -93,6 +95,7 @@ module Blade
       kp = canvas.strip(keeper_x0, PMOS_CENTRE, kp_parts)
       mkp1, mkp2, invp = kp[:gates]
       x_kp, _k, vdd_kp, y_kp = kp[:nodes]
+      raise "#{name}: MKN's gate does not reach MKP1's gate contact" unless mkp1[:x2] - 2 * (CONT_SIZE / 2 + CONT_IN_POLY) < mkn[:x2]
       canvas.box(:metal1, vdd_kp[:metal][0], vdd_kp[:metal][1], vdd_kp[:metal][2], ROW_HEIGHT)
 
       # MKP2's gate down a free column to a contact beside the VSS rail
@@ -120,7 +123,8 @@ module Blade
       # MINVN under MINVP on one X poly
       invn = canvas.strip(invn_x0, NMOS_BOTTOM + w_invn / 2, n_parts)
       raise "#{name}: MINVN and MINVP gates do not line up" unless invn[:gates][0][:x1] == invp[:x1]
-      canvas.poly_line(invp[:x1], invp[:x2], invn[:yc], PMOS_CENTRE)
+      link = invp[:x1] + [l_invn, l_invp].min
+      canvas.poly_line(invp[:x1], link, invn[:yc] + w_invn / 2 + POLY_ENDCAP, PMOS_CENTRE - w_invp / 2 - POLY_ENDCAP)
       nvss = invn[:nodes][0][:metal]
       canvas.box(:metal1, [nvss[0], pad_x - CONT_SIZE / 2].min, 0, nvss[2], nvss[3])
       canvas.box(:metal1, pad_x - CONT_SIZE / 2, 0, pad_x + CONT_SIZE / 2, pad_y + CONT_SIZE / 2 + METAL1_ENDCAP)
@@ -139,11 +143,12 @@ module Blade
       gate_pad = mkp1[:x2] - CONT_IN_POLY - CONT_SIZE / 2
       canvas.poly_line(mkp1[:x1], mkp1[:x2], Y_WIRE_Y, PMOS_CENTRE)
       canvas.poly_contact(gate_pad, Y_WIRE_Y, metal_x: METAL1_ENDCAP, metal_y: 0)
+      canvas.poly_line(mkn[:x1], mkn[:x2], y_pdn, Y_WIRE_Y)
       canvas.wire(gate_pad, Y_WIRE_Y, y_high[0], Y_WIRE_Y)
       canvas
     end
 
-    def self.pdn_parts(inputs, w_pdn, l_pdn, l_foot)
+    def self.pdn_parts(inputs, w_pdn, l_pdn, l_foot, w_mkn, l_mkn)
       x_range = [NMOS_BOTTOM + 210, NMOS_BOTTOM + w_pdn - CONT_IN_ACTIV]
       f_range = [NMOS_BOTTOM + CONT_IN_ACTIV, NMOS_BOTTOM + w_pdn - 70 - 0]
       parts = [[:node, 'VSS', true], [:gate, 'CLK', w_pdn, l_foot], [:node, 'F', true, f_range]]
@@ -151,7 +156,9 @@ module Blade
         parts << [:gate, input, w_pdn, l_pdn]
         parts << (index.even? ? [:node, 'X', true, x_range] : [:node, 'F', true, f_range])
       end
-      parts
+      raise 'a parallel network with an even number of inputs ends on F, where MKN starts' unless parts.last[1] == 'F'
+
+      parts + [[:gate, 'Y', w_mkn, l_mkn], [:node, 'X', true]]
     end
 
     def self.keeper_parts(w_kp1, l_kp1, w_kp2, l_kp2, w_invp, l_invp)

@@ -1,0 +1,77 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the requirements and the plan. They worked concrete cases through it and reported faults that they could show. The table keeps each fault with its failing case, the fix or the reason for none, and the test or run that covers it. Where the covering part comes in a later issue, the row says so, and its ``library:review`` row stays on signoff/pending.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - DOM_OR4 with 1.0 um devices needs 21.4 uA of keeper current. The standard length (0.245 um) is below 2 Lmin, so the split of equation 3 has no solution, and with both lengths at Lmin no width of MKP1 reaches the target, because the current dips as MKP1 widens.
+     - high
+     - The form is chosen by measuring the Wmin/Lmin pair (I_PAIR). At or below it MKP2's length is trimmed upward from Lmin; above it the special case searches MKP1's width on the rising branch only; beyond what a 1.2 um MKP1 reaches, MKP2 widens too and the result is marked as a departure from the paper. A search with no bracket stops with the cell, the target and the reachable range.
+     - tests/test_sizing.py (PDN widths 0.95, 1.0, 1.05 and 2.0 um; standard lengths 0.14, 0.2, 0.255 and 0.265 um; Kkeeper 0.5 on 0.55 um; both sides of each form boundary); spec row kkeeper_DOM_OR4. Done.
+   * - R2
+     - signoff's liberty check asks every data input of a latch-form cell for a hold arc, and the plan gave setup only.
+     - high
+     - hold_rising with a fall_constraint on every data pin, simulated by signoff through the late-fall race; a matching $hold in the Verilog model.
+     - signoff liberty and arcs on DOM_OR4 and DOM_AND2 at every Liberty corner, in the characterisation issue. Open.
+   * - R3
+     - The twin noise margin row needs DOM_OR4_STD, and a row cell that the block does not use fails the routed check.
+     - high
+     - Route the block with the five first-release cells, then draw DOM_OR4_STD and swap it for one first-level DOM_OR4.
+     - signoff spec noise_margin_twins and routed uses/DOM_OR4_STD, with the block. Open.
+   * - R4
+     - On a small core, ``tapcell -distance 19.2`` or ``38.4`` inserts no TAP, so wells stay untied.
+     - high
+     - ``tapcell -tapcell_master TAP -endcap_master TAP -distance 18``; TAP has SYMMETRY X Y (it has, see cells/TAP/TAP.lef).
+     - signoff routed (uses/TAP, lvs, drc), with the block. Open.
+   * - R5
+     - Four Liberty corners at about 1,500 runs each and two OpenMP threads per ngspice run break the 60-minute CI budget.
+     - high
+     - One thread in every ngspice run, one process per table, a warm-started constraint search, 5 by 5 tables at the low corners.
+     - The thread count is set in blade's own start-up file and in signoff's ``[spice] init``, and tests/test_views.py checks both. The characterisation time is measured with the characteriser. Open.
+   * - R6
+     - The 1 ms hold transient at fs, 125 C without a largest step takes 142 s a run.
+     - medium
+     - The hold bench states its largest step (``.tran 1n 1m 0 10u``); the C dV / I_leak calculation stays as its second source.
+     - The hold bench rows and the keeper-deleted fault, with the hold bench. Open.
+   * - R7
+     - Halving one leakage state of DOM_OR4 is not reliably caught by signoff's arcs check, which compares three states within a factor of 1.35.
+     - medium
+     - A ``command`` fault on the project's leakage test, which holds every ``when`` state within 10% of ``blade leak``.
+     - The leakage_state_halved fault and the worst-state tests, with the characterisation. Open.
+   * - R8
+     - A Monte Carlo second source at study size takes 29 CPU minutes, against 3 minutes for pytest.
+     - medium
+     - pytest compares sigma from two seed lists of 100 samples on one cell and one load.
+     - That pytest case, with ``make mc``. Open.
+   * - R9
+     - At 1.05 um devices no grid length lies within 1% of the target, so a trim "until within 1%" never ends.
+     - low
+     - Every search stops at the nearest 5 nm grid point and records its residual in keeper.yaml.
+     - tests/test_sizing.py at 1.05 um (MKP2 0.14 um, 1.44% below the target). Done.
+   * - R10
+     - The kit's cell_leakage_power is the mean of its states, while ours is the worst.
+     - low
+     - The datasheets set worst beside worst and mean beside mean.
+     - The datasheet generator's test against the kit's Liberty, with the datasheets. Open.
+
+Findings while building the first cells
+---------------------------------------
+
+These came up in this issue's runs, against figures that the plan gave.
+
+- The boundary between the general form and the special case lies at a standard length of 0.225 um (grid point nearest I_PAIR = 23.718 uA at typ), not 0.233 um.
+- With MKP1 at most 1.2 um wide, the special case reaches 36.3 uA, not about 41 uA, so targets above that are departures from the paper.
+- A Wmin/Lmin standard keeper gives at most 47.7 uA, so Kkeeper 0.5 on a 0.55 um PDN (55.6 uA) stops the build at the standard length. The Kkeeper 0.5 variants of the next release need a wider standard keeper, which stays on signoff/pending as ``library:release:kkeeper_0.3_0.5``.
+- The DOM_OR4 layout holds an MKP1 of at most 0.3 um, so a special-case or departure keeper stops ``blade build`` with a message. DOM_OR4 at Kkeeper 0.1 is in the general form.

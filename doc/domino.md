@@ -1,0 +1,47 @@
+# The domino gate
+
+Every blade domino cell is a footed domino gate with the split keeper of Alioto, Palumbo and Pennisi ("A Simple Keeper Topology to Reduce Delay Variations in Nanometer Domino Logic", ISCAS 2012, Section III). While CLK is low, MPRE precharges the dynamic node X and the foot is off. While CLK is high, the pull-down network (PDN) discharges X through the foot when its function is true, and the output inverter drives Y high. The keeper holds X high against leakage when the function is false.
+
+## Devices
+
+| Device | Type | Drain, gate, source | Size rule |
+|---|---|---|---|
+| MPRE | sg13_lv_pmos | X, CLK, VDD | precharge of X within the precharge arc |
+| MFOOT | sg13_lv_nmos | F, CLK, VSS | the width of one PDN device |
+| MA, MB, ... | sg13_lv_nmos | PDN between X and F | for the evaluate delay at a FO4 load |
+| MKN | sg13_lv_nmos | X, Y, F | Wmin, Lmin; holds X low once the data has fallen |
+| MKP2 | sg13_lv_pmos | K, VSS, VDD | Wmin, L from the keeper sizing |
+| MKP1 | sg13_lv_pmos | X, Y, K | Wmin, Lmin in the general case |
+| MINVP, MINVN | lv pmos, nmos | Y, X, VDD or VSS | MINVP's length set for precharge leakage |
+
+MKN was added after the second review of the plan. Once a gate has evaluated, a data input may fall while CLK stays high. MPRE, MKP1 and the PDN are then all off, and without MKN nothing holds X low. The off MPRE and MKP1 leak more into X than the off PDN leaks out of it with fast NMOS and slow PMOS at 125 C, so X of DOM_OR4 rises past VDD/2 in about 1.7 us and Y falls (schematic runs at sf, 125 C, 1.08 and 1.32 V, and `signoff sim signoff/blade.toml fallen_data` on the extracted DOM_OR4 without MKN). The kit's slow corner alone does not show it.
+
+MKN ends on F rather than on VSS. While CLK is high, the foot puts F at VSS, so MKN holds X low. While CLK is low, the foot is off and F floats, so MKN does not fight MPRE during precharge: it only shares charge with F until Y falls and turns it off. In every other state Y is low and MKN is off. It changes neither measured Kkeeper (Y is held at 0 V when I_KP is measured, and is low when I_PDN is) nor the DC noise margin, where Y stays below VDD/2.
+
+## Standby states
+
+| State | CLK | Data inputs | X | X held by |
+|---|---|---|---|---|
+| precharge | low | any | high | MPRE |
+| eval-idle | high | all low, none has risen | high | the keeper |
+| evaluated | high | at least one path on | low | PDN and foot |
+| fallen | high | all low, after one path was on | low | MKN and foot |
+
+The last two states differ only in the data inputs, and the fallen state has the inputs of eval-idle. A Liberty `when` condition tells eval-idle and fallen apart by Y, which is low in one and high in the other.
+
+## Checks of the fallen state
+
+benches/fallen_data.sp evaluates DOM_OR4 on A, lets A fall, and holds CLK high for 1 ms. The rows fallen_data_x_DOM_OR4 and fallen_data_y_DOM_OR4 of signoff/blade.toml hold X below 10% of VDD and Y above 90% of VDD at sf and fs, 125 C, 1.08 V and 1.32 V. The sf corner (skew_hot) is the project's own, beside the locked corners. The fault mkn_deleted removes MKN from the schematic writer and from the layout, and must fail fallen_data_x_DOM_OR4 while LVS still matches.
+
+## Layout of DOM_OR4
+
+DOM_OR4 is eleven sites wide (5.28 um).
+
+- The NMOS band holds one strip: VSS [CLK] F [A] X [B] F [C] X [D] F [MKN] X, with the foot at its left end and MKN at its right end.
+- F runs on Metal1 under the strip, and X over it.
+- X rises on Metal1 from the strip's last node to the bottom of the PMOS band.
+- MPRE sits on the foot's CLK poly.
+- The keeper strip, X [MKP1] K [MKP2] VDD, runs into MINVP.
+- MKP2's gate poly drops down a free column beside the NMOS strip to a contact on VSS.
+- MKN's gate poly rises to MKP1's gate contact, which Y reaches along the PMOS band.
+- MINVN lies under MINVP, and both are gated by X at mid-height.

@@ -44,7 +44,7 @@ First review of the plan
      - The 1 ms hold transient at fs, 125 C without a largest step takes 142 s a run.
      - medium
      - The hold bench states its largest step (``.tran 1n 1m 0 10u``); the C dV / I_leak calculation stays as its second source.
-     - The hold bench rows and the keeper-deleted fault, with the hold bench. Open.
+     - benches/hold.sp (``.tran 1n 1m 0 10u``, 3 s for both supplies) holds hold_DOM_OR4, and the fault keeper_deleted fails it. The C dV / I_leak second source is not written yet. Open.
    * - R7
      - Halving one leakage state of DOM_OR4 is not reliably caught by signoff's arcs check, which compares three states within a factor of 1.35.
      - medium

@@ -1,3 +1,5 @@
+import re
+
 import klayout.db as db
 
 from .errors import BladeError
@@ -91,3 +93,41 @@ def abstract(spec, gds, gate_areas, first_line):
         lines += ["  OBS", *blocked, "  END"]
     lines += [f"END {spec.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
+
+
+# TRACKS
+# A router lands a Via1 at a crossing of a Metal1 track (y = 0.42 k) and a Metal2 track (x = 0.24 + 0.48 k).
+# Metal1 must then hold the cut with 0.01 on two sides and 0.05 at both ends (V1.c, V1.c1), here taken along y.
+TRACK_Y = 420
+TRACK_X0, TRACK_X = 240, 480
+VIA_HALF = 95
+
+
+def crossings(rect):
+    """The track crossings at which a Via1 fits on a Metal1 pin rectangle (left, bottom, right, top in nm)."""
+    left, bottom, right, top = rect
+    if right - left <= 0 or top - bottom <= 0:
+        raise BladeError(f"the pin rectangle {rect} has no area")
+    reach_x, reach_y = VIA_HALF + 10, VIA_HALF + 50
+    xs = [TRACK_X0 + TRACK_X * k for k in range(-(-(left + reach_x - TRACK_X0) // TRACK_X), (right - reach_x - TRACK_X0) // TRACK_X + 1)]
+    ys = [TRACK_Y * k for k in range(-(-(bottom + reach_y) // TRACK_Y), (top - reach_y) // TRACK_Y + 1)]
+    return [(x, y) for x in xs for y in ys]
+
+
+def pin_rects(text):
+    """{pin: [Metal1 rectangles in nm]} of the signal pins of a LEF macro."""
+    found = {}
+    for name, body in re.findall(r"(?ms)^  PIN (\S+)\n(.*?)^  END \1", text):
+        if re.search(r"USE (POWER|GROUND)", body):
+            continue
+        layer, rects = None, []
+        for line in body.splitlines():
+            if match := re.match(r"\s*LAYER (\S+) ;", line):
+                layer = match[1]
+            elif match := re.match(r"\s*RECT (\S+) (\S+) (\S+) (\S+) ;", line):
+                if layer == "Metal1":
+                    rects.append(tuple(round(float(value) * 1000) for value in match.groups()))
+            elif line.strip() not in ("PORT", "END") and not re.match(r"\s*(DIRECTION|USE|ANTENNAGATEAREA|SHAPE) ", line):
+                raise BladeError(f"PIN {name} holds a line that is not read: {line.strip()}")
+        found[name] = rects
+    return found

@@ -12,11 +12,11 @@ module Blade
     F_BUS_Y = 520
     INPUT_CONTACT_Y = 2280
     PIN_LOW = 2120
-    PIN_HIGH = 3020
-    X_WIRE_Y = 3300
-    Y_WIRE_Y = 3645
+    PIN_HIGH = 3085
+    X_WIRE_Y = 3345
+    Y_WIRE_Y = 3685
     MIDDLE_Y = 2850
-    PMOS_CENTRE = 4040
+    PMOS_CENTRE = 4075
     NMOS_BOTTOM = 620
     PIN_HALF = 105
 
@@ -39,6 +39,9 @@ module Blade
       raise "#{name}: the layout holds MKP1 up to 0.3 um wide, not #{w_kp1} nm" if w_kp1 > CONTACTED_ACTIV
       raise "#{name}: the layout holds MKP2 at 0.15 um wide only" if w_kp2 != w_kp1 && w_kp2 != ACTIV_MIN_WIDTH
       raise "#{name}: the foot and the pull-down devices must have one width" if w_foot != w_pdn
+      [['MINVP', w_invp], ['MPRE', w_pre]].each do |device, width|
+        raise "#{name}: #{device} is #{width} nm wide, and the PMOS band holds #{2 * (PMOS_GATE_HIGH - PMOS_CENTRE)} nm" if PMOS_CENTRE + width / 2 > PMOS_GATE_HIGH
+      end
 
       # plan the x positions on a scratch canvas, then draw on the real one
       parts = pdn_parts(inputs, w_pdn, l_pdn, l_foot, w_mkn, l_mkn)

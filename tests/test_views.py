@@ -152,3 +152,33 @@ def test_study_deck_loads_fo4_and_measures_both_edges():
     assert "cload y 0 1.5e-14" in text
     assert re.search(r"meas tran a_to_y trig v\(a\) val=0.6 rise=1 targ v\(y\) val=0.6 rise=1", text)
     assert re.search(r"meas tran precharge trig v\(clk\) val=0.6 fall=1 targ v\(y\) val=0.6 fall=1", text)
+
+
+# PIN ACCESS
+
+def test_every_signal_pin_meets_two_track_crossings():
+    for path in sorted(ROOT.glob("cells/*/*.lef")):
+        for pin, rects in lef.pin_rects(path.read_text()).items():
+            assert max(len(lef.crossings(rect)) for rect in rects) >= 2, (path.name, pin)
+
+
+@pytest.mark.parametrize("rect, count", [
+    ((135, 2375, 345, 3085), 2),    # 0.21 wide on track x 0.24, holding y 2.52 and 2.94 with their end enclosure
+    ((136, 2375, 345, 3085), 0),    # 1 nm short of the Via1's side enclosure
+    ((135, 2376, 345, 3085), 1),    # 1 nm short below 2.52
+    ((135, 2375, 345, 3084), 1),    # 1 nm short above 2.94
+    ((615, 2375, 825, 3085), 2),    # the next track, x 0.72
+])
+def test_crossings_just_inside_and_past_the_via_enclosure(rect, count):
+    assert len(lef.crossings(rect)) == count
+
+
+def test_crossings_refuse_an_empty_rectangle():
+    with pytest.raises(BladeError, match="no area"):
+        lef.crossings((300, 100, 300, 900))
+
+
+def test_pin_rects_refuse_a_line_they_do_not_read():
+    text = "  PIN A\n    DIRECTION INPUT ;\n    PORT\n      LAYER Metal1 ;\n        POLYGON 0 0 1 1 0 1 ;\n    END\n  END A\n"
+    with pytest.raises(BladeError, match="not read"):
+        lef.pin_rects(text)

@@ -29,7 +29,7 @@ module Blade
         contact_x = 270
         canvas.poly_contact(contact_x, middle)
         canvas.poly_line(contact_x, gate[:x2], middle - GATE_MIN_LENGTH / 2, middle + GATE_MIN_LENGTH / 2)
-        canvas.pin(:metal1, 'A', 110, middle - 470, 380, middle + 350)
+        canvas.pin(:metal1, 'A', 110, middle - 490, 400, middle + 350)
 
         # output Y over both drains and the third track
         low = nmos[:nodes][1][:metal]

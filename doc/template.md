@@ -23,7 +23,7 @@ All values are in um. Rule names are those of the SG13G2 Layout Rules.
 | Metal2 tracks | vertical, x = 0.24 + 0.48 k (site centres) |
 | Free Metal1 band | y 0.40 to 4.64 between the rails (M1.b); a wire that runs beside a rail for more than 1 um keeps 0.22 from it (M1.e) |
 
-Pins are on Metal1. Each signal pin is a vertical strip at least 0.21 wide that holds a Metal2 track and spans at least two Metal1 tracks, so that a router meets it at two track crossings with a Via1 enclosed by Metal1 (V1.c).
+Pins are on Metal1. Each signal pin is a vertical strip at least 0.21 wide that holds a Metal2 track and spans at least two Metal1 tracks, so that a router meets it at two track crossings with a Via1 that Metal1 encloses by 0.01 at its sides and 0.05 at its ends (V1.c, V1.c1). A pytest case holds every committed LEF to that.
 
 ## Wells and implant
 

@@ -40,7 +40,7 @@ signoff:
 	signoff run signoff/blade.toml
 
 # copy the rebuilt views over the committed ones, for a commit
-update: views
+update:
 	for cell in $(CELLS); do cp $(VIEWS)/$$cell/* cells/$$cell/; done
 
 clean:

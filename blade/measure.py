@@ -5,11 +5,25 @@ from . import library, spice
 from .errors import BladeError
 
 
+def devices_in(path):
+    return sum(1 for line in path.read_text().splitlines() if re.match(r"[MX]\S*\s.*\bsg13_lv_[np]mos\b", line, re.I))
+
+
 def extracted_netlist(name, root=None):
+    """The netlist that signoff extract wrote, refused where it is older than the GDS or holds other devices."""
     root = Path(root) if root else library.root()
     path = root / "build" / "extracted" / f"{name}.spice"
+    rerun = f"run `signoff extract signoff/blade.toml {name}` (make does)"
     if not path.exists():
-        raise BladeError(f"{path.relative_to(root)} is missing: run `signoff extract signoff/blade.toml {name}` (make does) first")
+        raise BladeError(f"{path.relative_to(root)} is missing: {rerun} first")
+    gds = root / "build" / "gds" / f"{name}.gds"
+    if gds.exists() and gds.stat().st_mtime > path.stat().st_mtime:
+        raise BladeError(f"{path.relative_to(root)} is older than {gds.relative_to(root)}: {rerun} again")
+    schematic = next((candidate for candidate in (root / "build" / "views" / name / f"{name}.cdl", root / "cells" / name / f"{name}.cdl")
+                      if candidate.exists()), None)
+    if schematic and devices_in(schematic) != devices_in(path):
+        raise BladeError(f"{path.relative_to(root)} holds {devices_in(path)} transistors and {schematic.relative_to(root)} "
+                         f"{devices_in(schematic)}: {rerun} again")
     return path
 
 

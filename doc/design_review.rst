@@ -75,3 +75,80 @@ These came up in this issue's runs, against figures that the plan gave.
 - With MKP1 at most 1.2 um wide, the special case reaches 36.3 uA, not about 41 uA, so targets above that are departures from the paper.
 - A Wmin/Lmin standard keeper gives at most 47.7 uA, so Kkeeper 0.5 on a 0.55 um PDN (55.6 uA) stops the build at the standard length. The Kkeeper 0.5 variants of the next release need a wider standard keeper, which stays on signoff/pending as ``library:release:kkeeper_0.3_0.5``.
 - The DOM_OR4 layout holds an MKP1 of at most 0.3 um, so a special-case or departure keeper stops ``blade build`` with a message. DOM_OR4 at Kkeeper 0.1 is in the general form.
+
+Second review of the plan
+-------------------------
+
+The cases of a second review came from reading the plan and the specification. Each was checked by the shortest run that could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - After evaluation, a data input falls while CLK stays high, and nothing holds X low. It held: at sf, 125 C, 1.08 and 1.32 V, X of DOM_OR4 passes VDD/2 in about 1.5 us and Y falls (schematic runs of the sizing study, and ``signoff sim signoff/blade.toml fallen_data`` on the extracted DOM_OR4 without MKN: X peaks at 100% of VDD and Y drops by 100%). DOM_AND4 fails at every corner that was run, typ included. At fs, 125 C DOM_OR4 holds, because its four off NMOS leak more than MPRE.
+     - high
+     - MKN, X to F with its gate on Y, in every domino cell including the twin (doc/domino.md). It ends on F, so that it does not fight MPRE while the foot is off. The not-yet-drawn cells carry the rule in their rows on signoff/pending.
+     - Spec rows fallen_data_x_DOM_OR4 and fallen_data_y_DOM_OR4 of signoff/blade.toml at sf (skew_hot) and fs (hot), 125 C, 1.08 and 1.32 V, and the fault mkn_deleted, which fails them while LVS still matches. Fixed for DOM_OR4.
+
+Review of the MKN change
+------------------------
+
+The change was reviewed as the plan was: a reviewer with only the requirements, the plan and doc/domino.md worked cases through it, at schematic level and on the extracted DOM_OR4. The DOM_AND2, DOM_AND4, DOM_OR8 and footless circuits in these cases are the reviewer's own, with assumed sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A footless cell has no F. With its source on VSS, MKN fights MPRE in every precharge after an evaluation: CLK fall to Y fall 267 ps against 153 ps at typ with a 20 ps edge.
+     - medium
+     - A CLK-gated NMOS in series with MKN to VSS (155 ps in the reviewer's run).
+     - The footless cells of the next release, whose pending row holds the rule. Open.
+   * - M2
+     - In DOM_AND2 and DOM_AND4, every vector with CLK high and the function false can be held with Y high as well as low, and leakage differs by up to 2.1 times between the two (CLK & !A & B at hot). An operating point alone can settle in the wrong state.
+     - medium
+     - ``blade leak`` sets X and Y in each state and checks the state that settles; series cells split each such vector by Y. doc/domino.md says so.
+     - ``blade leak`` and the leakage test, whose pending rows hold the rule. Open.
+   * - M3
+     - The planned latch-form Liberty is transparent while CLK is high, so it drops Y when the data falls, while the cell with MKN holds Y. signoff's logic check never lets the data fall while CLK is high.
+     - low
+     - The Verilog models hold Y (cells/DOM_OR4/DOM_OR4.v). The Liberty model limit is to be recorded with the characterisation, or a statetable form tried.
+     - The characterisation issue, whose pending row names it. Open.
+   * - M4
+     - doc/domino.md said that MKN never fights MPRE. With a 1 ns CLK fall and the data low, the foot and MPRE conduct together, and the precharge takes 470 ps against 398 ps at typ.
+     - low
+     - doc/domino.md now says so. CLK energy is to be characterised with the data low as well as high.
+     - The characterisation issue, whose pending row names it. Open.
+   * - M5
+     - The layout macro places MKN only where a parallel strip ends on F, so DOM_BUF cannot be drawn, and the series cells have no F beside X.
+     - low
+     - DOM_BUF ends its strip as VSS [CLK] F [A] X [MKN] F; the series cells run an F wire along the stack.
+     - The pending rows of those cells. Open.
+   * - M6
+     - Powered up with CLK held high, a cell settles evaluated and MKN holds it, so the block's NZ reads 1 until the first CLK-low phase.
+     - low
+     - The block's port table states that NZ is valid only after one CLK-low phase.
+     - The block, whose pending row holds the rule. Open.
+   * - M7
+     - The Monte Carlo study did not say whether its no-keeper reference keeps MKN, and the sigma increase moves from 9.4% to 11.0% with that choice (300 samples at tt).
+     - low
+     - Every variant, the reference included, carries MKN, which is among the mismatched devices.
+     - ``make mc``, whose pending row holds the rule. Open.
+   * - M8
+     - blade's own Kkeeper measurement read build/extracted without checking that it was newer than the GDS. A netlist without MKN moves the arcs by less than the 5% that signoff allows, so a stale one would go unnoticed.
+     - low
+     - blade/measure.py refuses an extracted netlist that is older than the GDS or holds another number of transistors than the schematic.
+     - tests/test_views.py (the same netlist, one older than the GDS, one short of a device). Fixed.
+
+The reviewer also found these sound, by its own runs: Kkeeper 0.10095 with and without MKN; the DC noise margin unchanged at seven corners, with the split keeper within 2.6% of a standard keeper of the same Kkeeper (442 against 431 mV at skew_hot); hold droop 0.043% at fs, 125 C; the keeper-deleted fault still caught (X below 0.9 VDD in 76 to 80 ns); setup and hold boundaries moved by at most 1.4 ps; evaluate arcs 0.8 to 3.6% slower; no worse charge sharing in DOM_AND4. MKN costs area: DOM_OR4 is eleven sites wide with it and ten without (the layout macro with and without the patch of the fault mkn_deleted).

@@ -125,6 +125,38 @@ def test_missing_extracted_netlist_stops(project):
         measure.kkeeper_extracted("DOM_OR4", project)
 
 
+def extracted_copy(project, devices, gds_later=False):
+    import os
+
+    folder = project / "build" / "extracted"
+    folder.mkdir(parents=True)
+    lines = (ROOT / "build" / "extracted" / "DOM_OR4.spice").read_text().splitlines()
+    kept = [line for line in lines if not line.startswith("X")] + [line for line in lines if line.startswith("X")][:devices]
+    (folder / "DOM_OR4.spice").write_text("\n".join(kept) + "\n")
+    (project / "build" / "gds").mkdir(parents=True)
+    gds = project / "build" / "gds" / "DOM_OR4.gds"
+    gds.write_bytes(b"")
+    stamp = (folder / "DOM_OR4.spice").stat().st_mtime
+    os.utime(gds, (stamp + (1 if gds_later else -1),) * 2)
+
+
+def test_extracted_netlist_of_the_same_devices_is_taken(project):
+    extracted_copy(project, 11)
+    assert measure.extracted_netlist("DOM_OR4", project).name == "DOM_OR4.spice"
+
+
+def test_extracted_netlist_older_than_the_layout_stops(project):
+    extracted_copy(project, 11, gds_later=True)
+    with pytest.raises(BladeError, match="is older than build/gds/DOM_OR4.gds"):
+        measure.extracted_netlist("DOM_OR4", project)
+
+
+def test_extracted_netlist_short_of_a_device_stops(project):
+    extracted_copy(project, 10)
+    with pytest.raises(BladeError, match="holds 10 transistors and cells/DOM_OR4/DOM_OR4.cdl 11"):
+        measure.extracted_netlist("DOM_OR4", project)
+
+
 # FAULTS
 
 def test_fault_patches_say_they_are_deliberate():

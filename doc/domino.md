@@ -16,7 +16,7 @@ Every blade domino cell is a footed domino gate with the split keeper of Alioto,
 
 MKN was added after the second review of the plan. Once a gate has evaluated, a data input may fall while CLK stays high. MPRE, MKP1 and the PDN are then all off, and without MKN nothing holds X low. The off MPRE and MKP1 leak more into X than the off PDN leaks out of it with fast NMOS and slow PMOS at 125 C, so X of DOM_OR4 rises past VDD/2 in about 1.7 us and Y falls (schematic runs at sf, 125 C, 1.08 and 1.32 V, and `signoff sim signoff/blade.toml fallen_data` on the extracted DOM_OR4 without MKN). The kit's slow corner alone does not show it.
 
-MKN ends on F rather than on VSS. While CLK is high, the foot puts F at VSS, so MKN holds X low. While CLK is low, the foot is off and F floats, so MKN does not fight MPRE during precharge: it only shares charge with F until Y falls and turns it off. In every other state Y is low and MKN is off. It changes neither measured Kkeeper (Y is held at 0 V when I_KP is measured, and is low when I_PDN is) nor the DC noise margin, where Y stays below VDD/2.
+MKN ends on F rather than on VSS. While CLK is high, the foot puts F at VSS, so MKN holds X low. Once CLK is low, the foot is off and F floats, so MKN only shares charge with F until Y falls and turns it off. During a slow CLK fall, though, the foot and MPRE conduct together for a while and MKN draws current through F: with the data low and a 1 ns CLK edge at typ, the review of this change measured 470 ps from CLK fall to Y fall against 398 ps without MKN (its own runs on the extracted DOM_OR4, not kept). With the data high, which is the slowest precharge, the arc moved by 2 to 3%. In every other state Y is low and MKN is off. It changes neither the measured Kkeeper (Y is held at 0 V when I_KP is measured, and is low when I_PDN is) nor the DC noise margin, where Y stays below VDD/2.
 
 ## Standby states
 
@@ -27,7 +27,7 @@ MKN ends on F rather than on VSS. While CLK is high, the foot puts F at VSS, so 
 | evaluated | high | at least one path on | low | PDN and foot |
 | fallen | high | all low, after one path was on | low | MKN and foot |
 
-The last two states differ only in the data inputs, and the fallen state has the inputs of eval-idle. A Liberty `when` condition tells eval-idle and fallen apart by Y, which is low in one and high in the other.
+The fallen state has the inputs of eval-idle, and in the series cells (DOM_AND2, DOM_AND4) every vector with CLK high and the function false can be held with Y high as well as with Y low. A Liberty `when` condition tells these states apart by Y, and `blade leak` must set X and Y for each and check the state that settles, since an operating point alone can settle in either.
 
 ## Checks of the fallen state
 

@@ -2,7 +2,8 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 # The source tree in the working folder comes first, so that a patched copy runs its own code.
 BLADE := PYTHONPATH=$(CURDIR) $(PYTHON) -m blade.cli
-SYSTEM_PYTHON ?= /opt/eda/bin/python3
+# the kit tools' Python, which carries the klayout module
+SYSTEM_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 VIEWS := build/views
 CELLS := INV_X1 TAP FILL1 FILL2 FILL4 DOM_OR4
 KKEEPER := 0.1

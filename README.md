@@ -11,7 +11,7 @@ Two commands do all the set-up and run everything:
     make          # builds every cell from source: sizing, CDL, GDS, LEF, extraction (the main job)
     make test     # what make does, then pytest and signoff run signoff/blade.toml
 
-`make` creates a Python environment in build/venv from /opt/eda/bin/python3, which carries the kit's klayout module, and installs the package with its `blade` command there. CI runs `.ci/run`, which checks the tools, calls `make test` and prints the time of each stage and then signoff/pending.
+`make` creates a Python environment in build/venv from `$PYTHON_EXE` (/opt/eda/bin/python3 where that is unset), which carries the klayout module, and installs the package with its `blade` command there. CI runs `.ci/run`, which checks the tools, calls `make test` and prints the time of each stage and then signoff/pending.
 
 | Command | What it does |
 |---|---|

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the requirements and the plan. They worked concrete cases through it and reported faults that they could show. The table keeps each fault with its failing case, the fix or the reason for none, and the test or run that covers it. Where the covering part comes in a later issue, the row says so, and its ``library:review`` row stays on signoff/pending.
+Before any design work, reviewers who had only the requirements and the plan worked concrete cases through it and reported the faults that they could show, with schematic runs of their own. The table keeps each fault with its failing case, the fix or the reason for none, and the test or run that covers it. The figures of the failing cases are those of that review. Where the covering part comes in a later issue, the row says so, and its ``library:review`` row stays on signoff/pending.
 
 First review of the plan
 ------------------------
@@ -69,7 +69,7 @@ First review of the plan
 Findings while building the first cells
 ---------------------------------------
 
-These came up in this issue's runs, against figures that the plan gave.
+These came up in the runs of tests/test_sizing.py at typ, against figures that the plan gave.
 
 - The boundary between the general form and the special case lies at a standard length of 0.225 um (grid point nearest I_PAIR = 23.718 uA at typ), not 0.233 um.
 - With MKP1 at most 1.2 um wide, the special case reaches 36.3 uA, not about 41 uA, so targets above that are departures from the paper.
@@ -99,7 +99,7 @@ The cases of a second review came from reading the plan and the specification. E
 Review of the MKN change
 ------------------------
 
-The change was reviewed as the plan was: a reviewer with only the requirements, the plan and doc/domino.md worked cases through it, at schematic level and on the extracted DOM_OR4. The DOM_AND2, DOM_AND4, DOM_OR8 and footless circuits in these cases are the reviewer's own, with assumed sizes.
+The change went through the same kind of review as the plan: a reviewer with only the requirements, the plan and doc/domino.md worked cases through it, at schematic level and on the extracted DOM_OR4, and the figures below are from those runs. The DOM_AND2, DOM_AND4, DOM_OR8 and footless circuits in these cases are the reviewer's own, with assumed sizes.
 
 .. list-table::
    :header-rows: 1

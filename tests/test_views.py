@@ -214,3 +214,24 @@ def test_pin_rects_refuse_a_line_they_do_not_read():
     text = "  PIN A\n    DIRECTION INPUT ;\n    PORT\n      LAYER Metal1 ;\n        POLYGON 0 0 1 1 0 1 ;\n    END\n  END A\n"
     with pytest.raises(BladeError, match="not read"):
         lef.pin_rects(text)
+
+
+def test_bench_without_a_title_line_stops(tmp_path):
+    deck = tmp_path / "untitled.sp"
+    deck.write_text(".tran 1n 10n\n.end\n")
+    with pytest.raises(BladeError, match="has no title line"):
+        measure.bench_body(deck)
+    deck.write_text("")
+    with pytest.raises(BladeError, match="has no title line"):
+        measure.bench_body(deck)
+
+
+def test_bench_body_drops_title_and_end(tmp_path):
+    deck = tmp_path / "titled.sp"
+    deck.write_text("* a title\nvdd vdd 0 1.2\n.END\n")
+    assert measure.bench_body(deck) == "vdd vdd 0 1.2"
+
+
+def test_static_cell_has_no_keeper_to_measure():
+    with pytest.raises(BladeError, match="INV_X1 is a static cell and has no keeper"):
+        measure.kkeeper_extracted("INV_X1", ROOT)

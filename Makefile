@@ -6,6 +6,8 @@ BLADE := PYTHONPATH=$(CURDIR) $(PYTHON) -m blade.cli
 SYSTEM_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 VIEWS := build/views
 CELLS := INV_X1 TAP FILL1 FILL2 FILL4 DOM_OR4
+# kit cells that the comparison bench and its tests run
+KIT_CELLS := sg13g2_or4_1 sg13g2_inv_1
 KKEEPER := 0.1
 export PDK := ihp-sg13g2
 
@@ -27,6 +29,7 @@ views: setup
 
 extract: views
 	signoff extract signoff/blade.toml
+	signoff extract signoff/blade.toml $(KIT_CELLS)
 
 # each stage prints its time, so the CI budget is measured at every landing
 test:

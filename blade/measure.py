@@ -35,10 +35,12 @@ def bench_body(deck):
     return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
 
 
-def run_bench(deck, netlist, corner, folder):
-    """Run one of the project's benches on a netlist, with the models that blade's own runs load."""
-    text = "\n".join([f"* {Path(deck).stem} on {Path(netlist).name} at {corner.name}", spice.header(corner),
-                      f".include {Path(netlist).resolve()}", bench_body(deck), ".end", ""])
+def run_bench(deck, netlists, corner, folder):
+    """Run one of the project's benches on one netlist or a list of them, with the models that blade's own runs load."""
+    netlists = [netlists] if isinstance(netlists, (str, Path)) else list(netlists)
+    names = ", ".join(Path(netlist).name for netlist in netlists)
+    text = "\n".join([f"* {Path(deck).stem} on {names} at {corner.name}", spice.header(corner),
+                      *(f".include {Path(netlist).resolve()}" for netlist in netlists), bench_body(deck), ".end", ""])
     return spice.run(text, folder, Path(deck).stem)
 
 
@@ -52,3 +54,34 @@ def kkeeper_extracted(name, root=None, corner="typ"):
     figure = re.sub(r"\W", "_", name.lower())
     printed = run_bench(root / "benches" / "kkeeper.sp", netlist, spice.CORNERS[corner], root / "build" / "measure" / name)
     return spice.values(printed, figure)[figure]
+
+
+# KIT COMPARISON
+
+KIT_COMPARE_CELLS = ("DOM_OR4", "sg13g2_or4_1", "sg13g2_inv_1")
+VECTORS = tuple(f"{value:04b}" for value in range(16))   # A B C D
+KIT_COMPARE_FIGURES = ("dom_or4_a_to_y_ps", "dom_or4_clk_to_y_ps", "dom_or4_precharge_ps", "or4_a_to_x_ps",
+                       "dom_or4_delay_ratio", "dom_or4_clk_delay_ratio", "or4_leak_mean_pw", "or4_leak_worst_pw",
+                       "dom_or4_precharge_leak_pw", "dom_or4_precharge_leak_mean_pw", "dom_or4_precharge_leak_ratio",
+                       "dom_or4_eval_idle_leak_pw", "dom_or4_evaluated_leak_pw", "dom_or4_discharged_leak_pw",
+                       "dom_or4_precharge_x_least_mv", "dom_or4_precharge_y_most_mv", "dom_or4_evaluated_x_most_mv",
+                       "dom_or4_evaluated_y_least_mv", "dom_or4_eval_idle_x_mv", "dom_or4_eval_idle_y_mv",
+                       "dom_or4_discharged_x_mv", "dom_or4_discharged_y_mv",
+                       *(f"or4_leak_{vector}_pw" for vector in VECTORS),
+                       *(f"dom_or4_precharge_leak_{vector}_pw" for vector in VECTORS),
+                       *(f"dom_or4_evaluated_leak_{vector}_pw" for vector in VECTORS[1:]))
+
+
+def kit_compare_figures(text):
+    """Every figure that benches/kit_compare.sp prints. One that is missing or not a finite number stops."""
+    found = spice.values(text, *KIT_COMPARE_FIGURES)
+    return {name: found[name] for name in KIT_COMPARE_FIGURES}
+
+
+def kit_compare(root=None, corner="typ", deck=None, folder=None):
+    """The comparison bench on the netlists that signoff extract wrote for DOM_OR4 and the two kit cells."""
+    root = Path(root) if root else library.root()
+    netlists = [extracted_netlist(name, root) for name in KIT_COMPARE_CELLS]
+    text = run_bench(deck or root / "benches" / "kit_compare.sp", netlists, spice.CORNERS[corner],
+                     folder or root / "build" / "measure" / "kit_compare")
+    return kit_compare_figures(text)

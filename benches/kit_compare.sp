@@ -1,0 +1,225 @@
+* DOM_OR4 beside sg13g2_or4_1: delays at a load of four sg13g2_inv_1, and standby leakage per state
+
+* TIMING
+* Every edge is 31 ps from 0 to 100%, which is 18.6 ps from 20% to 80%, the least slew index of the kit's Liberty.
+* CLK rises with the data low, A rises, CLK falls with A still high and rises again with A high.
+
+vdd vdd 0 {vdd}
+vclk clk 0 pwl(0 0 1n 0 1.031n {vdd} 3n {vdd} 3.031n 0 4n 0 4.031n {vdd})
+va a 0 pwl(0 0 2n 0 2.031n {vdd})
+
+xdut a 0 0 0 clk y vdd 0 DOM_OR4
+xload_y1 y_out1 y vdd 0 sg13g2_inv_1
+xload_y2 y_out2 y vdd 0 sg13g2_inv_1
+xload_y3 y_out3 y vdd 0 sg13g2_inv_1
+xload_y4 y_out4 y vdd 0 sg13g2_inv_1
+
+xkit x a 0 0 0 vdd 0 sg13g2_or4_1
+xload_x1 x_out1 x vdd 0 sg13g2_inv_1
+xload_x2 x_out2 x vdd 0 sg13g2_inv_1
+xload_x3 x_out3 x vdd 0 sg13g2_inv_1
+xload_x4 x_out4 x vdd 0 sg13g2_inv_1
+
+* LEAKAGE STATES
+* Each instance has its own supply and input sources, so that its power can be summed source by source.
+* Instance names give the levels of A, B, C and D in that order.
+
+.subckt kit_state pa=0 pb=0 pc=0 pd=0
+vsup sup 0 {vdd}
+va a 0 {pa * vdd}
+vb b 0 {pb * vdd}
+vc c 0 {pc * vdd}
+vd d 0 {pd * vdd}
+xcell x a b c d sup 0 sg13g2_or4_1
+.ends
+
+.subckt dom_state pclk=0 pa=0 pb=0 pc=0 pd=0
+vsup sup 0 {vdd}
+vclk clk 0 {pclk * vdd}
+va a 0 {pa * vdd}
+vb b 0 {pb * vdd}
+vc c 0 {pc * vdd}
+vd d 0 {pd * vdd}
+xcell a b c d clk y sup 0 DOM_OR4
+.ends
+
+xk0000 kit_state pa=0 pb=0 pc=0 pd=0
+xk0001 kit_state pa=0 pb=0 pc=0 pd=1
+xk0010 kit_state pa=0 pb=0 pc=1 pd=0
+xk0011 kit_state pa=0 pb=0 pc=1 pd=1
+xk0100 kit_state pa=0 pb=1 pc=0 pd=0
+xk0101 kit_state pa=0 pb=1 pc=0 pd=1
+xk0110 kit_state pa=0 pb=1 pc=1 pd=0
+xk0111 kit_state pa=0 pb=1 pc=1 pd=1
+xk1000 kit_state pa=1 pb=0 pc=0 pd=0
+xk1001 kit_state pa=1 pb=0 pc=0 pd=1
+xk1010 kit_state pa=1 pb=0 pc=1 pd=0
+xk1011 kit_state pa=1 pb=0 pc=1 pd=1
+xk1100 kit_state pa=1 pb=1 pc=0 pd=0
+xk1101 kit_state pa=1 pb=1 pc=0 pd=1
+xk1110 kit_state pa=1 pb=1 pc=1 pd=0
+xk1111 kit_state pa=1 pb=1 pc=1 pd=1
+
+* precharge: CLK low, the clock stopped in standby, and any data
+xp0000 dom_state pclk=0 pa=0 pb=0 pc=0 pd=0
+xp0001 dom_state pclk=0 pa=0 pb=0 pc=0 pd=1
+xp0010 dom_state pclk=0 pa=0 pb=0 pc=1 pd=0
+xp0011 dom_state pclk=0 pa=0 pb=0 pc=1 pd=1
+xp0100 dom_state pclk=0 pa=0 pb=1 pc=0 pd=0
+xp0101 dom_state pclk=0 pa=0 pb=1 pc=0 pd=1
+xp0110 dom_state pclk=0 pa=0 pb=1 pc=1 pd=0
+xp0111 dom_state pclk=0 pa=0 pb=1 pc=1 pd=1
+xp1000 dom_state pclk=0 pa=1 pb=0 pc=0 pd=0
+xp1001 dom_state pclk=0 pa=1 pb=0 pc=0 pd=1
+xp1010 dom_state pclk=0 pa=1 pb=0 pc=1 pd=0
+xp1011 dom_state pclk=0 pa=1 pb=0 pc=1 pd=1
+xp1100 dom_state pclk=0 pa=1 pb=1 pc=0 pd=0
+xp1101 dom_state pclk=0 pa=1 pb=1 pc=0 pd=1
+xp1110 dom_state pclk=0 pa=1 pb=1 pc=1 pd=0
+xp1111 dom_state pclk=0 pa=1 pb=1 pc=1 pd=1
+
+* evaluated: CLK high with at least one path on
+xe0001 dom_state pclk=1 pa=0 pb=0 pc=0 pd=1
+xe0010 dom_state pclk=1 pa=0 pb=0 pc=1 pd=0
+xe0011 dom_state pclk=1 pa=0 pb=0 pc=1 pd=1
+xe0100 dom_state pclk=1 pa=0 pb=1 pc=0 pd=0
+xe0101 dom_state pclk=1 pa=0 pb=1 pc=0 pd=1
+xe0110 dom_state pclk=1 pa=0 pb=1 pc=1 pd=0
+xe0111 dom_state pclk=1 pa=0 pb=1 pc=1 pd=1
+xe1000 dom_state pclk=1 pa=1 pb=0 pc=0 pd=0
+xe1001 dom_state pclk=1 pa=1 pb=0 pc=0 pd=1
+xe1010 dom_state pclk=1 pa=1 pb=0 pc=1 pd=0
+xe1011 dom_state pclk=1 pa=1 pb=0 pc=1 pd=1
+xe1100 dom_state pclk=1 pa=1 pb=1 pc=0 pd=0
+xe1101 dom_state pclk=1 pa=1 pb=1 pc=0 pd=1
+xe1110 dom_state pclk=1 pa=1 pb=1 pc=1 pd=0
+xe1111 dom_state pclk=1 pa=1 pb=1 pc=1 pd=1
+
+* Eval-idle and discharged have the same inputs and differ only by the node set that starts the operating point.
+* The discharged state is the one that A leaves behind when it falls with CLK high, with X held low by MKN.
+xidle dom_state pclk=1
+xdischarged dom_state pclk=1
+.nodeset v(xidle.xcell.x)={vdd} v(xidle.y)=0
+.nodeset v(xdischarged.xcell.x)=0 v(xdischarged.y)={vdd}
+
+.control
+
+* STANDBY LEAKAGE
+op
+let high = 0.9
+let low = 0.1
+let wrong = 0
+
+let kit_leak = vector(16)
+let position = 0
+foreach state 0000 0001 0010 0011 0100 0101 0110 0111 1000 1001 1010 1011 1100 1101 1110 1111
+  let or4_leak_{$state}_pw = -1e12 * (v(xk{$state}.sup) * i(v.xk{$state}.vsup) + v(xk{$state}.a) * i(v.xk{$state}.va) + v(xk{$state}.b) * i(v.xk{$state}.vb) + v(xk{$state}.c) * i(v.xk{$state}.vc) + v(xk{$state}.d) * i(v.xk{$state}.vd))
+  let kit_leak[position] = or4_leak_{$state}_pw
+  let position = position + 1
+end
+
+* Every DOM_OR4 instance is checked for the state that it settled in, before any of its figures is printed.
+let precharge_leak = vector(16)
+let x_least = 1
+let y_most = 0
+let position = 0
+foreach state 0000 0001 0010 0011 0100 0101 0110 0111 1000 1001 1010 1011 1100 1101 1110 1111
+  let dom_or4_precharge_leak_{$state}_pw = -1e12 * (v(xp{$state}.sup) * i(v.xp{$state}.vsup) + v(xp{$state}.clk) * i(v.xp{$state}.vclk) + v(xp{$state}.a) * i(v.xp{$state}.va) + v(xp{$state}.b) * i(v.xp{$state}.vb) + v(xp{$state}.c) * i(v.xp{$state}.vc) + v(xp{$state}.d) * i(v.xp{$state}.vd))
+  let precharge_leak[position] = dom_or4_precharge_leak_{$state}_pw
+  let position = position + 1
+  let x_level = v(xp{$state}.xcell.x) / v(xp{$state}.sup)
+  let y_level = v(xp{$state}.y) / v(xp{$state}.sup)
+  if x_level < high | y_level > low
+    echo "error: DOM_OR4 precharge $state settled with X at $&x_level and Y at $&y_level of VDD, not X high and Y low"
+    let wrong = wrong + 1
+  end
+  let x_least = min(x_least, x_level)
+  let y_most = max(y_most, y_level)
+end
+let dom_or4_precharge_x_least_mv = x_least * v(vdd) * 1000
+let dom_or4_precharge_y_most_mv = y_most * v(vdd) * 1000
+
+let evaluated_leak = vector(15)
+let x_most = 0
+let y_least = 1
+let position = 0
+foreach state 0001 0010 0011 0100 0101 0110 0111 1000 1001 1010 1011 1100 1101 1110 1111
+  let dom_or4_evaluated_leak_{$state}_pw = -1e12 * (v(xe{$state}.sup) * i(v.xe{$state}.vsup) + v(xe{$state}.clk) * i(v.xe{$state}.vclk) + v(xe{$state}.a) * i(v.xe{$state}.va) + v(xe{$state}.b) * i(v.xe{$state}.vb) + v(xe{$state}.c) * i(v.xe{$state}.vc) + v(xe{$state}.d) * i(v.xe{$state}.vd))
+  let evaluated_leak[position] = dom_or4_evaluated_leak_{$state}_pw
+  let position = position + 1
+  let x_level = v(xe{$state}.xcell.x) / v(xe{$state}.sup)
+  let y_level = v(xe{$state}.y) / v(xe{$state}.sup)
+  if x_level > low | y_level < high
+    echo "error: DOM_OR4 evaluated $state settled with X at $&x_level and Y at $&y_level of VDD, not X low and Y high"
+    let wrong = wrong + 1
+  end
+  let x_most = max(x_most, x_level)
+  let y_least = min(y_least, y_level)
+end
+let dom_or4_evaluated_x_most_mv = x_most * v(vdd) * 1000
+let dom_or4_evaluated_y_least_mv = y_least * v(vdd) * 1000
+
+foreach state idle discharged
+  let {$state}_leak = -1e12 * (v(x{$state}.sup) * i(v.x{$state}.vsup) + v(x{$state}.clk) * i(v.x{$state}.vclk))
+  let {$state}_x_level = v(x{$state}.xcell.x) / v(x{$state}.sup)
+  let {$state}_y_level = v(x{$state}.y) / v(x{$state}.sup)
+end
+if idle_x_level < high | idle_y_level > low
+  echo "error: DOM_OR4 eval-idle settled with X at $&idle_x_level and Y at $&idle_y_level of VDD, not X high and Y low"
+  let wrong = wrong + 1
+end
+if discharged_x_level > low | discharged_y_level < high
+  echo "error: DOM_OR4 discharged settled with X at $&discharged_x_level and Y at $&discharged_y_level of VDD, not X low and Y high"
+  let wrong = wrong + 1
+end
+
+* A wrong state ends the run here with an error, so none of its leakage figures is printed.
+if wrong > 0
+  echo "error: DOM_OR4 leakage instances in the wrong state: $&wrong"
+  quit 1
+end
+
+let or4_leak_mean_pw = mean(kit_leak)
+let or4_leak_worst_pw = vecmax(kit_leak)
+let dom_or4_precharge_leak_pw = vecmax(precharge_leak)
+let dom_or4_precharge_leak_mean_pw = mean(precharge_leak)
+let dom_or4_precharge_leak_ratio = dom_or4_precharge_leak_pw / or4_leak_mean_pw
+let dom_or4_evaluated_leak_pw = vecmax(evaluated_leak)
+let dom_or4_eval_idle_leak_pw = idle_leak
+let dom_or4_discharged_leak_pw = discharged_leak
+let dom_or4_eval_idle_x_mv = idle_x_level * v(vdd) * 1000
+let dom_or4_eval_idle_y_mv = idle_y_level * v(vdd) * 1000
+let dom_or4_discharged_x_mv = discharged_x_level * v(vdd) * 1000
+let dom_or4_discharged_y_mv = discharged_y_level * v(vdd) * 1000
+
+* DELAYS
+tran 10p 5n
+let half = v(vdd)[0] / 2
+meas tran a_to_y trig v(a) val=$&half rise=1 targ v(y) val=$&half rise=1 td=1.5n
+meas tran clk_to_y trig v(clk) val=$&half rise=2 targ v(y) val=$&half rise=1 td=3.5n
+meas tran precharge trig v(clk) val=$&half fall=1 targ v(y) val=$&half fall=1 td=2.5n
+meas tran a_to_x trig v(a) val=$&half rise=1 targ v(x) val=$&half rise=1 td=1.5n
+
+setplot op1
+let dom_or4_a_to_y_ps = tran1.a_to_y * 1e12
+let dom_or4_clk_to_y_ps = tran1.clk_to_y * 1e12
+let dom_or4_precharge_ps = tran1.precharge * 1e12
+let or4_a_to_x_ps = tran1.a_to_x * 1e12
+let dom_or4_delay_ratio = tran1.a_to_y / tran1.a_to_x
+let dom_or4_clk_delay_ratio = tran1.clk_to_y / tran1.a_to_x
+
+* FIGURES
+print dom_or4_a_to_y_ps dom_or4_clk_to_y_ps dom_or4_precharge_ps or4_a_to_x_ps dom_or4_delay_ratio dom_or4_clk_delay_ratio
+print or4_leak_mean_pw or4_leak_worst_pw dom_or4_precharge_leak_pw dom_or4_precharge_leak_mean_pw dom_or4_precharge_leak_ratio
+print dom_or4_eval_idle_leak_pw dom_or4_evaluated_leak_pw dom_or4_discharged_leak_pw
+print dom_or4_precharge_x_least_mv dom_or4_precharge_y_most_mv dom_or4_evaluated_x_most_mv dom_or4_evaluated_y_least_mv
+print dom_or4_eval_idle_x_mv dom_or4_eval_idle_y_mv dom_or4_discharged_x_mv dom_or4_discharged_y_mv
+foreach state 0000 0001 0010 0011 0100 0101 0110 0111 1000 1001 1010 1011 1100 1101 1110 1111
+  print or4_leak_{$state}_pw dom_or4_precharge_leak_{$state}_pw
+end
+foreach state 0001 0010 0011 0100 0101 0110 0111 1000 1001 1010 1011 1100 1101 1110 1111
+  print dom_or4_evaluated_leak_{$state}_pw
+end
+.endc
+
+.end

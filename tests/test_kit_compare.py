@@ -1,0 +1,187 @@
+import os
+import re
+import statistics
+from pathlib import Path
+
+import pytest
+
+from blade import liberty, measure, spice
+from blade.errors import BladeError
+from conftest import ROOT, ramps
+
+DECK = ROOT / "benches" / "kit_compare.sp"
+CASES = ROOT / "tests" / "cases"
+TYP = spice.CORNERS["typ"]
+KIT_LIBERTY = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib",
+                   "sg13g2_stdcell_typ_1p20V_25C.lib")
+
+# Nodes forced just past the 90% and 10% bars of the deck's state check, one at a time, and just inside them, all at once
+REFUSED = [("xidle.xcell.x", 0.89, "eval-idle"), ("xidle.y", 0.11, "eval-idle"),
+           ("xdischarged.xcell.x", 0.11, "discharged"), ("xdischarged.y", 0.89, "discharged"),
+           ("xp0110.xcell.x", 0.89, "precharge 0110"), ("xp0110.y", 0.11, "precharge 0110"),
+           ("xe1001.xcell.x", 0.11, "evaluated 1001"), ("xe1001.y", 0.89, "evaluated 1001")]
+ACCEPTED = [("xidle.xcell.x", 0.91), ("xidle.y", 0.09), ("xdischarged.xcell.x", 0.09), ("xdischarged.y", 0.91),
+            ("xp0110.xcell.x", 0.91), ("xp0110.y", 0.09), ("xe1001.xcell.x", 0.09), ("xe1001.y", 0.91)]
+
+
+def variant(tmp_path, text, name="kit_compare.sp"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def forced(text, points):
+    """The deck with ideal sources that hold inner nodes of the leakage instances at fractions of VDD."""
+    sources = "".join(f"vforce{index} {node} 0 {{{level} * vdd}}\n" for index, (node, level) in enumerate(points))
+    return text.replace("\n.control\n", f"\n{sources}\n.control\n", 1)
+
+
+def run(deck, folder):
+    return measure.kit_compare(ROOT, "typ", deck, folder)
+
+
+@pytest.fixture(scope="module")
+def typ_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("kit_compare")
+    figures = run(DECK, folder)
+    return (folder / "kit_compare.log").read_text(), figures
+
+
+# RATIOS AND LEAKAGE BY HAND
+
+def test_ratios_against_the_printed_delays_and_leakages(typ_run):
+    _, figures = typ_run
+    kit = [figures[f"or4_leak_{vector}_pw"] for vector in measure.VECTORS]
+    precharge = [figures[f"dom_or4_precharge_leak_{vector}_pw"] for vector in measure.VECTORS]
+    evaluated = [figures[f"dom_or4_evaluated_leak_{vector}_pw"] for vector in measure.VECTORS[1:]]
+    expected = {
+        "dom_or4_delay_ratio": figures["dom_or4_a_to_y_ps"] / figures["or4_a_to_x_ps"],
+        "dom_or4_clk_delay_ratio": figures["dom_or4_clk_to_y_ps"] / figures["or4_a_to_x_ps"],
+        "or4_leak_mean_pw": sum(kit) / 16,
+        "or4_leak_worst_pw": max(kit),
+        "dom_or4_precharge_leak_pw": max(precharge),
+        "dom_or4_precharge_leak_mean_pw": sum(precharge) / 16,
+        "dom_or4_precharge_leak_ratio": max(precharge) / (sum(kit) / 16),
+        "dom_or4_evaluated_leak_pw": max(evaluated),
+    }
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=1e-6), name
+
+    # the states differ, so that worst and mean are not the same figure
+    assert max(kit) > 1.2 * statistics.mean(kit)
+    assert max(evaluated) > 1.2 * min(evaluated)
+
+
+def test_delays_and_leakage_are_in_their_units(typ_run):
+    _, figures = typ_run
+    for name in ("dom_or4_a_to_y_ps", "dom_or4_clk_to_y_ps", "dom_or4_precharge_ps", "or4_a_to_x_ps"):
+        assert 20 < figures[name] < 1000, name
+    for name in ("or4_leak_mean_pw", "dom_or4_precharge_leak_pw", "dom_or4_eval_idle_leak_pw",
+                 "dom_or4_evaluated_leak_pw", "dom_or4_discharged_leak_pw"):
+        assert 1 < figures[name] < 10000, name
+
+
+def test_kit_leakage_against_its_liberty(typ_run):
+    # The deck's sum of source powers lies 8 to 15% below the kit's own leakage_power at typ. A factor of 2,
+    # or a state read with its inputs reversed, falls outside 20%.
+    _, figures = typ_run
+    states = liberty.leakage(liberty.read(KIT_LIBERTY), "sg13g2_or4_1")
+    for vector in measure.VECTORS:
+        when = "&".join(("" if bit == "1" else "!") + pin for pin, bit in zip("ABCD", vector))
+        assert figures[f"or4_leak_{vector}_pw"] == pytest.approx(states[when], rel=0.2), vector
+
+
+# WORST AND MEAN IN BOTH ORDERS
+
+def test_worst_and_mean_do_not_depend_on_the_order_of_states(typ_run, tmp_path):
+    _, forward = typ_run
+    lines = DECK.read_text().splitlines()
+    reversed_lines = [" ".join(["foreach state", *reversed(line.split()[2:])]) if line.startswith("foreach state") else line
+                      for line in lines]
+    assert reversed_lines != lines
+    backward = run(variant(tmp_path, "\n".join(reversed_lines) + "\n"), tmp_path / "run")
+
+    # the worst kit state is the first in one order and the last in the other
+    kit = [forward[f"or4_leak_{vector}_pw"] for vector in measure.VECTORS]
+    assert kit.index(max(kit)) in (0, 15)
+    for name in measure.KIT_COMPARE_FIGURES:
+        if "leak" in name or name.endswith("_mv"):
+            assert backward[name] == pytest.approx(forward[name], rel=1e-6), name
+
+
+# OUTPUT READER
+
+@pytest.mark.parametrize("name", ["dom_or4_delay_ratio", "dom_or4_precharge_leak_ratio", "or4_leak_1010_pw",
+                                  "dom_or4_evaluated_leak_1111_pw"])
+def test_missing_figure_fails(typ_run, name):
+    text, _ = typ_run
+    damaged = re.sub(rf"^{name} = .*\n", "", text, flags=re.M)
+    assert damaged != text
+    with pytest.raises(BladeError, match=name):
+        measure.kit_compare_figures(damaged)
+
+
+@pytest.mark.parametrize("garbled", ["1.21x", "nan", "-inf", "1.2.1", "", "\n1.31", "*"])
+def test_garbled_figure_fails(typ_run, garbled):
+    text, _ = typ_run
+    damaged, count = re.subn(r"^dom_or4_clk_delay_ratio = .*$", f"dom_or4_clk_delay_ratio = {garbled}", text, flags=re.M)
+    assert count == 1
+    with pytest.raises(BladeError, match="dom_or4_clk_delay_ratio"):
+        measure.kit_compare_figures(damaged)
+
+
+def test_missing_kit_netlist_stops(tmp_path):
+    with pytest.raises(BladeError, match="sg13g2_or4_1.spice is missing"):
+        measure.extracted_netlist("sg13g2_or4_1", tmp_path)
+
+
+# STATE CHECK OF THE LEAKAGE INSTANCES
+
+def test_wrong_state_is_refused(tmp_path):
+    # the discharged instance started from the eval-idle levels settles as eval-idle
+    text = DECK.read_text()
+    wrong = text.replace(".nodeset v(xdischarged.xcell.x)=0 v(xdischarged.y)={vdd}",
+                         ".nodeset v(xdischarged.xcell.x)={vdd} v(xdischarged.y)=0")
+    assert wrong != text
+    with pytest.raises(BladeError, match="ngspice failed"):
+        run(variant(tmp_path, wrong), tmp_path / "run")
+    log = (tmp_path / "run" / "kit_compare.log").read_text()
+    assert "DOM_OR4 discharged settled with X at" in log
+    assert not re.search(r"^\w+_pw = ", log, re.M)
+
+
+@pytest.mark.parametrize("node, level, state", REFUSED)
+def test_state_just_past_a_bar_is_refused(tmp_path, node, level, state):
+    with pytest.raises(BladeError, match="ngspice failed"):
+        run(variant(tmp_path, forced(DECK.read_text(), [(node, level)])), tmp_path / "run")
+    log = (tmp_path / "run" / "kit_compare.log").read_text()
+    assert f"DOM_OR4 {state} settled with" in log
+    assert re.search(r"DOM_OR4 leakage instances in the wrong state: 1\b", log)
+    assert not re.search(r"^\w+_pw = ", log, re.M)
+
+
+def test_states_just_inside_the_bars_pass(tmp_path):
+    figures = run(variant(tmp_path, forced(DECK.read_text(), ACCEPTED)), tmp_path / "run")
+    assert figures["dom_or4_eval_idle_leak_pw"] > 0
+
+
+# KIT GATE AGAINST ITS LIBERTY
+
+def test_bench_edges_are_the_least_slew_of_the_kit():
+    table = liberty.table(liberty.read(KIT_LIBERTY), "sg13g2_or4_1", "X", "A", "cell_rise")
+    edge = table.index_1[0] * 1e-9 / 0.6   # 20% to 80% of a straight ramp
+    for deck in (DECK, CASES / "or4_liberty_point.sp"):
+        found = ramps(deck)
+        assert found, deck
+        assert all(duration == pytest.approx(edge, rel=1e-3) for duration in found), (deck, found)
+
+
+def test_kit_delay_against_its_liberty(tmp_path):
+    # the least slew, which the bench's edges share, at the table's second load
+    table = liberty.table(liberty.read(KIT_LIBERTY), "sg13g2_or4_1", "X", "A", "cell_rise")
+    load_pf, expected_ps = table.index_2[1], table.at(0, 1) * 1000
+    lines = (CASES / "or4_liberty_point.sp").read_text().splitlines()
+    deck = variant(tmp_path, "\n".join([lines[0], f".param load={load_pf}p", *lines[1:]]) + "\n", "or4_liberty_point.sp")
+    text = measure.run_bench(deck, [measure.extracted_netlist("sg13g2_or4_1", ROOT)], TYP, tmp_path / "run")
+    simulated = spice.values(text, "or4_a_to_x_ps")["or4_a_to_x_ps"]
+    assert simulated == pytest.approx(expected_ps, rel=0.15), (simulated, expected_ps)

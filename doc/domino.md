@@ -33,6 +33,35 @@ The fallen state has the inputs of eval-idle, and in the series cells (DOM_AND2,
 
 benches/fallen_data.sp evaluates DOM_OR4 on A, lets A fall, and holds CLK high for 1 ms. The rows fallen_data_x_DOM_OR4 and fallen_data_y_DOM_OR4 of signoff/blade.toml hold X below 10% of VDD and Y above 90% of VDD at sf and fs, 125 C, 1.08 V and 1.32 V. The sf corner (skew_hot) is the project's own, beside the locked corners. The fault mkn_deleted removes MKN from the schematic writer and from the layout, and must fail fallen_data_x_DOM_OR4 while LVS still matches.
 
+## Comparison with sg13g2_or4_1
+
+benches/kit_compare.sp runs DOM_OR4 beside the kit's sg13g2_or4_1 on the netlists that `signoff extract` writes for both. Each output drives four sg13g2_inv_1 (FO4) and no added wiring capacitance. Every input edge is a straight ramp of 31 ps from 0 to 100%, which is 18.6 ps from 20% to 80%, the least slew index of the kit's Liberty tables. Delays run from 50% to 50%.
+
+- A to Y: A rises with CLK already high and B, C and D low.
+- CLK to Y: CLK rises with A already high.
+- Precharge: CLK falls with A still high, after an evaluation on A.
+- A to X of sg13g2_or4_1: A rises with B, C and D low.
+- Leakage of a state: the power delivered by the cell's VDD source and by its own CLK and data sources, so every leakage instance has sources of its own.
+
+The standby figure of DOM_OR4 is the worst of its 16 data vectors with CLK low, because the clock is stopped low in standby and the data is then free. It is set beside the mean of the kit gate's 16 states, which is how the kit's cell_leakage_power is defined. Eval-idle, evaluated (the worst of the 15 vectors with a path on) and discharged (the fallen state above) are printed only. Eval-idle and discharged have the same inputs, so the operating point of each starts from its own X and Y levels. The deck stops with an error, before it prints any leakage, if X or Y of any DOM_OR4 instance settles on the wrong side of 90% or 10% of VDD.
+
+| Figure | typ | slow |
+|---|---|---|
+| A to Y of DOM_OR4 | 107.1 ps | 162.4 ps |
+| CLK to Y of DOM_OR4 | 115.6 ps | 176.0 ps |
+| Precharge of DOM_OR4 | 154.7 ps | 241.8 ps |
+| A to X of sg13g2_or4_1 | 88.2 ps | 137.6 ps |
+| A to Y over A to X (speed_DOM_OR4, at most 1.0 at typ) | 1.213 | 1.180 |
+| CLK to Y over A to X (speed_clk_DOM_OR4, at most 1.1 at typ) | 1.310 | 1.279 |
+| sg13g2_or4_1 leakage, mean and worst | 109.9 and 195.4 pW | 539.7 and 1012.5 pW |
+| DOM_OR4 precharge leakage, worst and mean | 81.7 and 79.5 pW | 550.1 and 540.7 pW |
+| Worst precharge over the kit's mean (standby_leak_DOM_OR4, at most 1.0) | 0.744 | 1.019 |
+| DOM_OR4 eval-idle leakage | 194.6 pW | 1159.5 pW |
+| DOM_OR4 evaluated leakage, worst | 238.1 pW | 388.2 pW |
+| DOM_OR4 discharged leakage | 100.1 pW | 364.8 pW |
+
+The figures are from `signoff sim signoff/blade.toml kit_compare --corner typ` and `--corner slow` on the tree that `make` built, with this release's sizes. At these sizes DOM_OR4 misses speed_DOM_OR4 and speed_clk_DOM_OR4 at typ and standby_leak_DOM_OR4 at slow. The simulated leakage of sg13g2_or4_1 lies below the kit's Liberty leakage_power in every state, by 8 to 15% at typ and by 1 to 2% at slow, so the miss at slow is not an artefact of the kit gate's simulation.
+
 ## Layout of DOM_OR4
 
 DOM_OR4 is eleven sites wide (5.28 um).

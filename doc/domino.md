@@ -16,7 +16,23 @@ Every blade domino cell is a footed domino gate with the split keeper of Alioto,
 
 MKN was added after the second review of the plan. Once a gate has evaluated, a data input may fall while CLK stays high. MPRE, MKP1 and the PDN are then all off, and without MKN nothing holds X low. The off MPRE and MKP1 leak more into X than the off PDN leaks out of it with fast NMOS and slow PMOS at 125 C, so X of DOM_OR4 rises past VDD/2 in about 1.7 us and Y falls (schematic runs at sf, 125 C, 1.08 and 1.32 V, and `signoff sim signoff/blade.toml fallen_data` on the extracted DOM_OR4 without MKN). The kit's slow corner alone does not show it.
 
-MKN ends on F rather than on VSS. While CLK is high, the foot puts F at VSS, so MKN holds X low. Once CLK is low, the foot is off and F floats, so MKN only shares charge with F until Y falls and turns it off. During a slow CLK fall, though, the foot and MPRE conduct together for a while and MKN draws current through F: with the data low and a 1 ns CLK edge at typ, the review of this change measured 470 ps from CLK fall to Y fall against 398 ps without MKN (its own runs on the extracted DOM_OR4, not kept). With the data high, which is the slowest precharge, the arc moved by 2 to 3%. In every other state Y is low and MKN is off. It changes neither the measured Kkeeper (Y is held at 0 V when I_KP is measured, and is low when I_PDN is) nor the DC noise margin, where Y stays below VDD/2.
+MKN ends on F rather than on VSS. While CLK is high, the foot puts F at VSS, so MKN holds X low. Once CLK is low, the foot is off and F floats, so MKN only shares charge with F until Y falls and turns it off. During a slow CLK fall, though, the foot and MPRE conduct together for a while and MKN draws current through F, which slows the precharge after the data has fallen. In every other state Y is low and MKN is off. It changes neither the measured Kkeeper (Y is held at 0 V when I_KP is measured, and is low when I_PDN is) nor the DC noise margin, where Y stays below VDD/2.
+
+We measure that slow precharge with benches/precharge_edge.sp on the extracted DOM_OR4 at typ. The cell evaluates on A, and CLK then falls linearly from VDD to 0 in 1 ns (600 ps from 80% to 20%), once with A fallen again before the CLK edge and once with A still high. The delay runs from CLK at 50% to Y at 50%, Y drives four sg13g2_inv_1, and every other edge takes 31 ps from 0 to 100%.
+
+| Data at the CLK fall | With MKN | Without MKN | Change |
+|---|---|---|---|
+| low (A fallen) | 355 ps | 314 ps | +13% |
+| high (A still high) | 370 ps | 363 ps | +2% |
+
+The figures with MKN are from `signoff sim signoff/blade.toml precharge_edge --corner typ` on the tree that `make` built. Those without MKN are from the same command on a copy of the tree with the mkn_deleted fault applied and DOM_OR4 built again:
+
+    patch -p1 < tests/faults/mkn_deleted.patch
+    make views CELLS=DOM_OR4
+    signoff extract signoff/blade.toml DOM_OR4
+    signoff sim signoff/blade.toml precharge_edge --corner typ
+
+The fault also moves the X column in the layout, but the extracted wire capacitance on X differs by only 0.03 fF (2.27 fF with MKN, 2.23 fF without). The runs used this release's sizes (MPRE 0.6/0.13 um, MINVP 0.93/0.15 um) and must be repeated when DOM_OR4 is resized. Earlier figures for this arc (470 against 398 ps, and 378 against 337 ps) came from runs whose decks were not kept, so their load and edges are not known.
 
 ## Standby states
 

@@ -16,7 +16,23 @@ Every blade domino cell is a footed domino gate with the split keeper of Alioto,
 
 MKN was added after the second review of the plan. Once a gate has evaluated, a data input may fall while CLK stays high. MPRE, MKP1 and the PDN are then all off, and without MKN nothing holds X low. The off MPRE and MKP1 leak more into X than the off PDN leaks out of it with fast NMOS and slow PMOS at 125 C, so X of DOM_OR4 rises past VDD/2 in about 1.7 us and Y falls (schematic runs at sf, 125 C, 1.08 and 1.32 V, and `signoff sim signoff/blade.toml fallen_data` on the extracted DOM_OR4 without MKN). The kit's slow corner alone does not show it.
 
-MKN ends on F rather than on VSS. While CLK is high, the foot puts F at VSS, so MKN holds X low. Once CLK is low, the foot is off and F floats, so MKN only shares charge with F until Y falls and turns it off. During a slow CLK fall, though, the foot and MPRE conduct together for a while and MKN draws current through F: with the data low and a 1 ns CLK edge at typ, the review of this change measured 470 ps from CLK fall to Y fall against 398 ps without MKN (its own runs on the extracted DOM_OR4, not kept). With the data high, which is the slowest precharge, the arc moved by 2 to 3%. In every other state Y is low and MKN is off. It changes neither the measured Kkeeper (Y is held at 0 V when I_KP is measured, and is low when I_PDN is) nor the DC noise margin, where Y stays below VDD/2.
+MKN ends on F rather than on VSS. While CLK is high, the foot puts F at VSS, so MKN holds X low. Once CLK is low, the foot is off and F floats, so MKN only shares charge with F until Y falls and turns it off. During a slow CLK fall, though, the foot and MPRE conduct together for a while and MKN draws current through F, which slows the precharge after the data has fallen. In every other state Y is low and MKN is off. It changes neither the measured Kkeeper (Y is held at 0 V when I_KP is measured, and is low when I_PDN is) nor the DC noise margin, where Y stays below VDD/2.
+
+We measure that slow precharge with benches/precharge_edge.sp on the extracted DOM_OR4 at typ. The cell evaluates on A, and CLK then falls linearly from VDD to 0 in 1 ns (600 ps from 80% to 20%), once with A fallen again before the CLK edge and once with A still high. The delay runs from CLK at 50% to Y at 50%, Y drives four sg13g2_inv_1, and every other edge takes 31 ps from 0 to 100%.
+
+| Data at the CLK fall | With MKN | Without MKN | Change |
+|---|---|---|---|
+| low (A fallen) | 355 ps | 314 ps | +13% |
+| high (A still high) | 370 ps | 363 ps | +2% |
+
+The figures with MKN are from `signoff sim signoff/blade.toml precharge_edge --corner typ` on the tree that `make` built. Those without MKN are from the same command on a copy of the tree with the mkn_deleted fault applied and DOM_OR4 built again:
+
+    patch -p1 < tests/faults/mkn_deleted.patch
+    make views CELLS=DOM_OR4
+    signoff extract signoff/blade.toml DOM_OR4
+    signoff sim signoff/blade.toml precharge_edge --corner typ
+
+The fault also moves the X column in the layout, but the extracted wire capacitance on X differs by only 0.03 fF (2.27 fF with MKN, 2.23 fF without). The runs used this release's sizes (MPRE 0.6/0.13 um, MINVP 0.93/0.15 um) and must be repeated when DOM_OR4 is resized. Earlier figures for this arc (470 against 398 ps, and 378 against 337 ps) came from runs whose decks were not kept, so their load and edges are not known.
 
 ## Standby states
 
@@ -32,6 +48,35 @@ The fallen state has the inputs of eval-idle, and in the series cells (DOM_AND2,
 ## Checks of the fallen state
 
 benches/fallen_data.sp evaluates DOM_OR4 on A, lets A fall, and holds CLK high for 1 ms. The rows fallen_data_x_DOM_OR4 and fallen_data_y_DOM_OR4 of signoff/blade.toml hold X below 10% of VDD and Y above 90% of VDD at sf and fs, 125 C, 1.08 V and 1.32 V. The sf corner (skew_hot) is the project's own, beside the locked corners. The fault mkn_deleted removes MKN from the schematic writer and from the layout, and must fail fallen_data_x_DOM_OR4 while LVS still matches.
+
+## Comparison with sg13g2_or4_1
+
+benches/kit_compare.sp runs DOM_OR4 beside the kit's sg13g2_or4_1 on the netlists that `signoff extract` writes for both. Each output drives four sg13g2_inv_1 (FO4) and no added wiring capacitance. Every input edge is a straight ramp of 31 ps from 0 to 100%, which is 18.6 ps from 20% to 80%, the least slew index of the kit's Liberty tables. Delays run from 50% to 50%.
+
+- A to Y: A rises with CLK already high and B, C and D low.
+- CLK to Y: CLK rises with A already high.
+- Precharge: CLK falls with A still high, after an evaluation on A.
+- A to X of sg13g2_or4_1: A rises with B, C and D low.
+- Leakage of a state: the power delivered by the cell's VDD source and by its own CLK and data sources, so every leakage instance has sources of its own.
+
+The standby figure of DOM_OR4 is the worst of its 16 data vectors with CLK low, because the clock is stopped low in standby and the data is then free. It is set beside the mean of the kit gate's 16 states, which is how the kit's cell_leakage_power is defined. Eval-idle, evaluated (the worst of the 15 vectors with a path on) and discharged (the fallen state above) are printed only. Eval-idle and discharged have the same inputs, so the operating point of each starts from its own X and Y levels. The deck stops with an error, before it prints any leakage, if X or Y of any DOM_OR4 instance settles on the wrong side of 90% or 10% of VDD.
+
+| Figure | typ | slow |
+|---|---|---|
+| A to Y of DOM_OR4 | 107.1 ps | 162.4 ps |
+| CLK to Y of DOM_OR4 | 115.6 ps | 176.0 ps |
+| Precharge of DOM_OR4 | 154.7 ps | 241.8 ps |
+| A to X of sg13g2_or4_1 | 88.2 ps | 137.6 ps |
+| A to Y over A to X (speed_DOM_OR4, at most 1.0 at typ) | 1.213 | 1.180 |
+| CLK to Y over A to X (speed_clk_DOM_OR4, at most 1.1 at typ) | 1.310 | 1.279 |
+| sg13g2_or4_1 leakage, mean and worst | 109.9 and 195.4 pW | 539.7 and 1012.5 pW |
+| DOM_OR4 precharge leakage, worst and mean | 81.7 and 79.5 pW | 550.1 and 540.7 pW |
+| Worst precharge over the kit's mean (standby_leak_DOM_OR4, at most 1.0) | 0.744 | 1.019 |
+| DOM_OR4 eval-idle leakage | 194.6 pW | 1159.5 pW |
+| DOM_OR4 evaluated leakage, worst | 238.1 pW | 388.2 pW |
+| DOM_OR4 discharged leakage | 100.1 pW | 364.8 pW |
+
+The figures are from `signoff sim signoff/blade.toml kit_compare --corner typ` and `--corner slow` on the tree that `make` built, with this release's sizes. At these sizes DOM_OR4 misses speed_DOM_OR4 and speed_clk_DOM_OR4 at typ and standby_leak_DOM_OR4 at slow. The simulated leakage of sg13g2_or4_1 lies below the kit's Liberty leakage_power in every state, by 8 to 15% at typ and by 1 to 2% at slow, so the miss at slow is not an artefact of the kit gate's simulation.
 
 ## Layout of DOM_OR4
 

@@ -1,8 +1,13 @@
 import argparse
 import json
+import math
+import os
 import shutil
+import signal
 import subprocess
 import sys
+import time
+import tomllib
 
 from . import library
 from .errors import BladeError
@@ -10,40 +15,99 @@ from .errors import BladeError
 CONFIG = "signoff/blade.toml"
 DRAWN = "lock,drc,abutment,lvs,pex,lef,original"
 
+# Each call takes well under a minute on the first release, so one that runs on is hung, and fails.
+SIGNOFF_LIMIT_SECONDS = 900
+
 
 def build_command(args):
     from .build import build
 
-    for name in args.cells:
-        for path in build(name, args.kkeeper, args.views):
-            print(f"wrote {path.relative_to(library.root())}")
+    root = library.root()
+    for path in build(args.cells, args.kkeeper, args.views, root):
+        print(f"wrote {path.relative_to(root)}")
+
+
+# CHECK
+
+def built_views(name, root):
+    """The layout, schematic and LEF files of a cell and of the library's tap, where signoff's configuration puts them."""
+    try:
+        config = tomllib.loads((root / CONFIG).read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise BladeError(f"{CONFIG} can't be read: {error}") from None
+    shared = config["library"] if isinstance(config.get("library"), dict) else {}
+    found = []
+    for cell in dict.fromkeys([name, *([shared["tap"]] if isinstance(shared.get("tap"), str) else [])]):
+        paths = dict(shared)
+        for entry in config.get("cell", []):
+            if isinstance(entry, dict) and entry.get("name") == cell:
+                paths |= entry
+        for key in ("layout", "schematic", "lef"):
+            patterns = [paths.get(key)] if isinstance(paths.get(key), str) else paths.get(key)
+            if not patterns or not all(isinstance(pattern, str) for pattern in patterns):
+                raise BladeError(f"{CONFIG} gives no {key} path for {cell}")
+            found += [root / pattern.replace("{cell}", cell) for pattern in patterns]
+    return found
+
+
+def call_signoff(signoff, arguments, root, limit):
+    """Run signoff and return (exit code, output). Its tools run in its process group, which a time-out kills whole."""
+    shown = " ".join(["signoff", *arguments])
+    process = subprocess.Popen([signoff, *arguments], cwd=root, text=True, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, start_new_session=True)
+    try:
+        output, _ = process.communicate(timeout=limit)
+    except subprocess.TimeoutExpired:
+        os.killpg(process.pid, signal.SIGKILL)
+        process.communicate()
+        raise BladeError(f"`{shown}` ran past {limit:g} s and was stopped, so nothing is checked") from None
+    return process.returncode, output
+
+
+def report_items(report, name, started):
+    """The items of one cell in signoff's report.json, which must be the one that this run wrote."""
+    if not report.exists() or report.stat().st_mtime < started:
+        return None
+    try:
+        checks = json.loads(report.read_text())["checks"]
+        return [(check, item) for check, result in checks.items() for item in result.get("items", [])
+                if item["name"] == name or item["name"].startswith(name + "/")]
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError, KeyError, TypeError, AttributeError) as error:
+        raise BladeError(f"{report} is not a report that blade can read ({type(error).__name__}: {error})") from None
 
 
 def check_command(args):
     """Extract the cell, run signoff's drawn checks, and print that cell's items."""
+    if not (math.isfinite(args.time_limit) and args.time_limit > 0):
+        raise BladeError(f"--time-limit {args.time_limit:g} must be a positive number of seconds")
+    root = library.root()
+    spec = library.spec(args.cell)
+    missing = [path for path in built_views(args.cell, root) if not path.is_file()]
+    if missing:
+        raise BladeError(f"{missing[0].relative_to(root)} is missing: run `blade build {args.cell}` first (`make` builds every cell)")
     signoff = shutil.which("signoff")
     if not signoff:
         raise BladeError("signoff is not on PATH; the project's sign-off needs it")
-    root = library.root()
-    library.spec(args.cell)
-    extracted = subprocess.run([signoff, "extract", CONFIG, args.cell], cwd=root, text=True, capture_output=True)
-    print(extracted.stdout.strip())
-    done = subprocess.run([signoff, "run", CONFIG, "--only", DRAWN], cwd=root, text=True, capture_output=True)
+
+    extract_code, extract_output = call_signoff(signoff, ["extract", CONFIG, args.cell], root, args.time_limit)
+    print(extract_output.strip())
+    # Less a second, because the kernel stamps files from a coarser clock than time.time().
+    started = time.time() - 1
+    _, run_output = call_signoff(signoff, ["run", CONFIG, "--only", DRAWN], root, args.time_limit)
     report = root / "build" / "signoff" / "blade" / "report.json"
-    if not report.exists():
-        raise BladeError(f"signoff wrote no report.json; its last lines were: {done.stdout.strip().splitlines()[-3:]}")
-    failed, shown = False, 0
-    for check, result in json.loads(report.read_text())["checks"].items():
-        for item in result.get("items", []):
-            if item["name"] == args.cell or item["name"].startswith(args.cell + "/"):
-                failed |= item.get("status") != "pass"
-                shown += 1
-                print(f"{check:10} {item.get('status', '?'):5} {item['name']}: {item.get('text', '')}")
-    if not shown:
+    items = report_items(report, args.cell, started)
+    if items is None:
+        raise BladeError(f"signoff wrote no new report.json; its last lines were: {run_output.strip().splitlines()[-3:]}")
+
+    failed = False
+    for check, item in items:
+        failed |= item.get("status") != "pass"
+        print(f"{check:10} {item.get('status', '?'):5} {item['name']}: {item.get('text', '')}")
+    if not items:
         raise BladeError(f"signoff's report holds no item of {args.cell}")
-    if extracted.returncode != 0 or failed:
+    if extract_code != 0 or failed:
         raise BladeError(f"{args.cell} does not pass its drawn checks")
-    if library.spec(args.cell).kind == "domino":
+    if spec.kind == "domino":
         from .measure import kkeeper_extracted
 
         print(f"Kkeeper on the extracted netlist at typ: {kkeeper_extracted(args.cell, root):.4f}")
@@ -59,14 +123,17 @@ def parser():
     top = argparse.ArgumentParser(prog="blade", description="The blade domino cell library for IHP SG13G2.")
     commands = top.add_subparsers(dest="command", required=True)
 
-    build = commands.add_parser("build", help="size a cell, write its CDL, GDS and LEF")
+    build = commands.add_parser("build", help="size cells, write their CDL, GDS and LEF")
     build.add_argument("cells", nargs="+")
     build.add_argument("--kkeeper", type=float, default=0.1, help="keeper over pull-down saturation current (default 0.1)")
-    build.add_argument("--views", default="cells", help="folder of the committed views (default cells)")
+    build.add_argument("--views", default=library.VIEWS,
+                       help=f"folder inside the project for the CDL, LEF and keeper.yaml (default {library.VIEWS})")
     build.set_defaults(run=build_command)
 
     check = commands.add_parser("check", help="extract a cell and run signoff's drawn checks on it")
     check.add_argument("cell")
+    check.add_argument("--time-limit", type=float, default=SIGNOFF_LIMIT_SECONDS,
+                       help=f"seconds for each signoff call before it is stopped as hung (default {SIGNOFF_LIMIT_SECONDS})")
     check.set_defaults(run=check_command)
 
     char = commands.add_parser("char", help="characterise the library into Liberty and Verilog")

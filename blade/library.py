@@ -39,6 +39,9 @@ CELLS = {
     ]
 }
 
+# the views that signoff/blade.toml reads
+VIEWS = "build/views"
+
 # cells of the library that are not drawn yet
 PLANNED = ("INV_X4", "BUF_X4", "TIEHILO", "DOM_BUF", "DOM_AND2", "DOM_AND4", "DOM_OR8", "DOM_OR4_STD")
 

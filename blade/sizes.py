@@ -39,9 +39,18 @@ def check_device(where, name, entry):
 def read(path, spec):
     """The size file of a cell, checked: {'devices': {name: {'w', 'l'}}, ...} in um."""
     try:
-        data = yaml.safe_load(path.read_text())
+        text = path.read_text(encoding="utf-8")
     except FileNotFoundError:
         raise BladeError(f"{path} is missing: every {spec.kind} cell needs its size file") from None
+    except IsADirectoryError:
+        raise BladeError(f"{path} is a folder, not a size file") from None
+    except UnicodeDecodeError as error:
+        raise BladeError(f"{path} is not UTF-8 text (byte 0x{error.object[error.start]:02x} at offset {error.start}); "
+                         "save it as UTF-8") from None
+    except OSError as error:
+        raise BladeError(f"{path} can't be read: {error.strerror}") from None
+    try:
+        data = yaml.safe_load(text)
     except yaml.YAMLError as error:
         raise BladeError(f"{path} is not readable YAML: {str(error).splitlines()[0]}") from None
     if not isinstance(data, dict):

@@ -10,20 +10,25 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 
 
+def copy_sources(target):
+    for folder in ("layout", "cells", "benches", "lef", "signoff"):
+        shutil.copytree(ROOT / folder, target / folder)
+    return target
+
+
 @pytest.fixture
 def project(tmp_path):
     """A copy of the sources that a build reads, for cases that damage them or their tools."""
-    for folder in ("layout", "cells", "benches", "lef", "signoff"):
-        shutil.copytree(ROOT / folder, tmp_path / folder)
-    return tmp_path
+    return copy_sources(tmp_path)
 
 
-def blade(root, *args, path=None):
+def blade(root, *args, path=None, env=None, timeout=None):
     """Run the blade command in a project folder and return (exit code, output)."""
-    env = dict(os.environ, BLADE_ROOT=str(root), PYTHONPATH=str(ROOT))
+    env = dict(os.environ, BLADE_ROOT=str(root), PYTHONPATH=str(ROOT), **(env or {}))
     if path is not None:
         env["PATH"] = path
-    done = subprocess.run([sys.executable, "-m", "blade.cli", *args], cwd=root, env=env, capture_output=True, text=True)
+    done = subprocess.run([sys.executable, "-m", "blade.cli", *args], cwd=root, env=env, capture_output=True, text=True,
+                          timeout=timeout)
     return done.returncode, done.stdout + done.stderr
 
 

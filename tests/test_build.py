@@ -13,7 +13,7 @@ def views(root):
 def test_static_cell_builds(project):
     code, output = blade(project, "build", "INV_X1", "--views", "build/views")
     assert code == 0, output
-    assert views(project) == [Path("INV_X1/INV_X1.cdl"), Path("INV_X1/INV_X1.lef")]
+    assert views(project) == [Path("INV_X1/INV_X1.cdl"), Path("INV_X1/INV_X1.lef"), Path("TAP/TAP.cdl"), Path("TAP/TAP.lef")]
     assert (project / "build" / "gds" / "INV_X1.gds").exists()
 
 

@@ -16,10 +16,12 @@ Two commands do all the set-up and run everything:
 | Command | What it does |
 |---|---|
 | `blade build DOM_OR4 --kkeeper 0.1` | measures the pull-down and keeper currents in ngspice, sizes the keeper, writes the CDL and keeper.yaml, draws the GDS (build/gds) and writes the LEF from it |
-| `blade check DOM_OR4` | runs `signoff extract` and signoff's drawn checks, and prints the items of that cell |
+| `blade check DOM_OR4` | runs `signoff extract` and signoff's drawn checks on the cell as last built, and prints the items of that cell |
 | `blade char`, `blade leak` | not written yet; they stand on signoff/pending |
 
-`blade build` writes into cells/CELL/ by default. `make` writes into build/views/, and signoff's `rebuilt` check holds the committed views in cells/ equal to those. `make update` copies the rebuilt views into cells/ for a commit.
+`blade build` and `make` write the CDL, LEF and keeper.yaml into build/views/CELL/, the folder that signoff/blade.toml reads, so `blade check` always checks the last build. signoff's `rebuilt` check holds the committed views in cells/ equal to the rebuilt ones. `make update` is the way to refresh them. It copies build/views/ into cells/ for a commit.
+
+`blade build` checks every cell name, the Kkeeper (between 0 and 1) and the views folder before it runs anything. `--views` may name another folder inside the project, which `blade check` does not read. A build writes the views and GDS of every cell named, or none of them when any step fails. It adds TAP where its GDS or views are missing, because signoff checks every cell between taps. `blade check` needs the GDS, CDL and LEF of the cell and of TAP in build/, and gives each signoff call 900 s (`--time-limit`) before it stops that call as hung.
 
 ## Tools
 
@@ -43,5 +45,5 @@ Where the brief names tools that the library does not run, these stand in:
 | lef/ | the site LEF |
 | benches/ | SPICE benches for the specification rows |
 | signoff/ | blade.toml, the locked blade.limits.toml and pending |
-| tests/ | pytest files, cases/, fixtures/ and faults/ |
+| tests/ | pytest files, the tests' own inputs in cases/, and the planted faults in faults/ |
 | doc/ | template, design review and other notes |

@@ -1,70 +1,618 @@
 import argparse
 import copy
+import csv
+import dataclasses
+import io
+import itertools
+import math
+import os
+import re
+import shutil
+import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import yaml
 
-from . import library, netlist, sizes, spice
+from . import library, netlist, sizes, sizing, spice
+from .errors import BladeError
 
-# FO4 of an inverter sized as sg13g2_inv_1: four times its input charge over VDD at typ (3.75 fF)
-FO4_FARADS = 15e-15
-EDGE_SECONDS = 50e-12  # 0 to 100%, about 40 ps from 10% to 90%
+# BENCH CONDITIONS
+# The kit's trip points: delays from 50% to 50%, slews from 20% to 80%.
+SLEW_SECONDS = 18.6e-12
+RAMP_SECONDS = SLEW_SECONDS / 0.6
+FANOUT = 4
+X_WIRING_FARADS = 1.5e-15   # schematic stand-ins for the wiring that extraction adds
+Y_WIRING_FARADS = 1.0e-15
+GM_STEP_VOLTS = 0.005
+KKEEPER = 0.1
+CORNERS = ("typ", "slow")
+
+# the kit's nearest gate and the load
+KIT_GATE = "sg13g2_or4_1"
+KIT_LOAD = "sg13g2_inv_1"
+
+# SWEEP
+PDN_UM = (0.8, 0.9, 1.0, 1.05, 1.5, 2.0)
+MINVP_W_UM = (0.93, 1.2, 1.35, 1.5, 1.8, 2.4, 3.0)
+MINVP_L_UM = (0.13, 0.15, 0.18)
+MINVN_W_UM = (0.5, 1.0)
+MPRE_L_UM = (0.13, 0.18)
+
+STATE_LEVEL = 0.1   # a settled node lies within 10% of VDD of its rail
+EXTRACT_LIMIT_SECONDS = 120
+
+# The schematic runs slower than the extracted cell (1.27 against 1.21 times the kit gate for the first DOM_OR4), so every
+# front point within this factor of a delay goal is built, extracted and measured before the choice is made.
+SCHEMATIC_SLACK = 1.1
+PROJECT_FOLDERS = ("layout", "cells", "benches", "lef", "signoff")
 
 
-def deck(spec, cell_sizes, keeper, corner):
-    """A rise to Y rise and CLK fall to Y fall at a FO4 load, and the cell's VDD current in the precharge state."""
-    circuit = netlist.spice(spec, netlist.devices(spec, cell_sizes, keeper))
+@dataclasses.dataclass(frozen=True)
+class Point:
+    pdn: float
+    minvp_w: float
+    minvp_l: float
+    minvn_w: float
+    mpre_l: float
+
+    @property
+    def name(self):
+        return f"pdn{self.pdn:g}_p{self.minvp_w:g}x{self.minvp_l:g}_n{self.minvn_w:g}_pre{self.mpre_l:g}"
+
+
+def sweep():
+    return [Point(*values) for values in itertools.product(PDN_UM, MINVP_W_UM, MINVP_L_UM, MINVN_W_UM, MPRE_L_UM)]
+
+
+def point_sizes(base, point):
+    trial = copy.deepcopy(base)
+    devices = trial["devices"]
+    devices["PDN"]["w"] = devices["MFOOT"]["w"] = point.pdn
+    devices["MINVP"] = {"w": point.minvp_w, "l": point.minvp_l}
+    devices["MINVN"]["w"] = point.minvn_w
+    devices["MPRE"]["l"] = point.mpre_l
+    return trial
+
+
+# KIT CELLS
+
+def kit_cdl():
+    return Path(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl")
+
+
+def kit_subckt(text, name):
+    """One cell of the kit's CDL as ngspice reads it: the kit's transistors are subcircuits."""
+    found = re.search(rf"(?ms)^\.SUBCKT {name} (.*?)^\.ENDS", text)
+    if not found:
+        raise BladeError(f"the kit's CDL has no cell {name}")
+    lines = []
+    for line in found[0].splitlines():
+        if line.startswith("*"):
+            continue
+        if line[:1] in "Mm":
+            line = "X" + line
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def kit_loads():
+    path = kit_cdl()
+    if not path.exists():
+        raise BladeError(f"the kit's cell CDL is not at {path}")
+    return kit_subckt(path.read_text(), KIT_LOAD)
+
+
+def kit_gate(root=None):
+    """The kit's gate as signoff extracts it, which is what the goals are judged on; extracted here if missing."""
+    root = Path(root) if root else library.root()
+    path = root / "build" / "extracted" / f"{KIT_GATE}.spice"
+    if not path.exists():
+        if not shutil.which("signoff"):
+            raise BladeError(f"{path} is missing and signoff is not on PATH to extract it")
+        done = subprocess.run(["signoff", "extract", "signoff/blade.toml", KIT_GATE], cwd=root, capture_output=True, text=True,
+                              timeout=EXTRACT_LIMIT_SECONDS)
+        if done.returncode != 0 or not path.exists():
+            raise BladeError(f"signoff extract of {KIT_GATE} failed: {(done.stdout + done.stderr).strip()[-300:]}")
+    text = path.read_text()
+    if not re.search(rf"(?m)^\.subckt {KIT_GATE} X A B C D VDD VSS\s*$", text):
+        raise BladeError(f"{path} holds no subcircuit {KIT_GATE} with the ports X A B C D VDD VSS")
+    return text
+
+
+# DECKS
+
+def ramp(start, low, high):
+    """A straight edge from low to high that starts at start seconds."""
+    return f"{start:.4g} {low} {start + RAMP_SECONDS:.4g} {high}"
+
+
+def loads(net, tag):
+    return [f"xload_{tag}{index} load_{tag}{index} {net} vdd 0 {KIT_LOAD}" for index in range(FANOUT)] + \
+           [f"cwire_{tag} {net} 0 {Y_WIRING_FARADS}"]
+
+
+def timing_deck(spec, cell_sizes, keeper, corner):
+    """CLK rise to Y rise and CLK fall to Y fall (xclk), A rise to Y rise (xdata), and the kit gate's A rise to X rise."""
     vdd = corner.vdd
-    others = " ".join("0" for _ in spec.inputs[1:])
+    circuit = netlist.spice(spec, netlist.devices(spec, cell_sizes, keeper))
     return "\n".join([
-        f"* {spec.name} evaluate delay and precharge leakage at {corner.name}", spice.header(corner), circuit,
+        f"* {spec.name} output stage, timing at {corner.name}", spice.header(corner), circuit, kit_gate(), kit_loads(),
         f"vdd vdd 0 {vdd}",
-        f"vclk clk 0 pwl(0 0 1n 0 {1e-9 + EDGE_SECONDS} {vdd} 3n {vdd} {3e-9 + EDGE_SECONDS} 0)",
-        f"va a 0 pwl(0 0 2n 0 {2e-9 + EDGE_SECONDS} {vdd})",
-        f"xdut a {others} clk y vdd 0 {spec.name}",
-        f"cload y 0 {FO4_FARADS}",
-        f"xleak 0 {others} 0 yl vdd_leak 0 {spec.name}",
-        f"vleak vdd_leak 0 {vdd}",
-        ".tran 1p 5n",
-        f".meas tran a_to_y trig v(a) val={vdd / 2} rise=1 targ v(y) val={vdd / 2} rise=1",
-        f".meas tran precharge trig v(clk) val={vdd / 2} fall=1 targ v(y) val={vdd / 2} fall=1",
-        ".meas tran leakage find i(vleak) at=5n",
+        "",
+        "* evaluate from CLK with A high, then precharge",
+        f"vclk_c clk_c 0 pwl(0 0 {ramp(0.5e-9, 0, vdd)} {ramp(2e-9, vdd, 0)})",
+        f"xclk vdd 0 0 0 clk_c y_c vdd 0 {spec.name}",
+        f"cx_c xclk.x 0 {X_WIRING_FARADS}",
+        *loads("y_c", "c"),
+        "",
+        "* evaluate from A with CLK high",
+        f"vclk_d clk_d 0 pwl(0 0 {ramp(0.2e-9, 0, vdd)})",
+        f"va_d a_d 0 pwl(0 0 {ramp(1e-9, 0, vdd)})",
+        f"xdata a_d 0 0 0 clk_d y_d vdd 0 {spec.name}",
+        f"cx_d xdata.x 0 {X_WIRING_FARADS}",
+        *loads("y_d", "d"),
+        "",
+        "* the kit's gate",
+        f"va_k a_k 0 pwl(0 0 {ramp(1e-9, 0, vdd)})",
+        f"xkit x_k a_k 0 0 0 vdd 0 {KIT_GATE}",
+        *loads("x_k", "k"),
+        "",
+        ".tran 1p 3.5n",
+        f".meas tran clk_to_y trig v(clk_c) val={vdd / 2} rise=1 targ v(y_c) val={vdd / 2} rise=1",
+        f".meas tran precharge trig v(clk_c) val={vdd / 2} fall=1 targ v(y_c) val={vdd / 2} fall=1",
+        f".meas tran a_to_y trig v(a_d) val={vdd / 2} rise=1 targ v(y_d) val={vdd / 2} rise=1",
+        f".meas tran kit_a_to_x trig v(a_k) val={vdd / 2} rise=1 targ v(x_k) val={vdd / 2} rise=1",
         ".end", ""])
 
 
-def minvp_table(lengths, corners=("typ", "slow")):
+def vectors(count):
+    return list(itertools.product((0, 1), repeat=count))
+
+
+@dataclasses.dataclass(frozen=True)
+class State:
+    tag: str
+    kind: str           # precharge, eval_idle, evaluated, discharged or kit
+    clk: int
+    data: tuple
+    x: int = None       # the level that X must settle at, for domino states
+    y: int = None
+
+
+def states(inputs):
+    found = [State(f"p{index}", "precharge", 0, vector, 1, 0) for index, vector in enumerate(vectors(inputs))]
+    found.append(State("i", "eval_idle", 1, (0,) * inputs, 1, 0))
+    found += [State(f"e{index}", "evaluated", 1, vector, 0, 1) for index, vector in enumerate(vectors(inputs)) if any(vector)]
+    found.append(State("d", "discharged", 1, (0,) * inputs, 0, 1))
+    found += [State(f"k{index}", "kit", 0, vector, None, int(any(vector))) for index, vector in enumerate(vectors(inputs))]
+    return found
+
+
+def keeper_cells(keeper, twin):
+    return "\n".join([
+        ".subckt keeper_split x y vdd vss",
+        *(f"X{one.name} {one.drain.lower()} {one.gate.lower()} {one.source.lower()} {one.body.lower()} {one.model} "
+          f"w={netlist.um(one.w)} l={netlist.um(one.l)}" for one in netlist.keeper_devices(None, keeper)),
+        ".ends",
+        ".subckt keeper_twin x y vdd vss",
+        *(f"X{one.name} {one.drain.lower()} {one.gate.lower()} {one.source.lower()} {one.body.lower()} {one.model} "
+          f"w={netlist.um(one.w)} l={netlist.um(one.l)}" for one in netlist.keeper_devices(None, twin)),
+        ".ends", ""])
+
+
+def keeper_biases(vdd):
+    """(name, gate volts) of the keeper probes: Y at VDD/2 and at 0, each with a step either side for gm."""
+    found = []
+    for where, centre in (("half", vdd / 2), ("zero", 0.0)):
+        for side, step in (("lo", -GM_STEP_VOLTS), ("mid", 0.0), ("hi", GM_STEP_VOLTS)):
+            found.append((f"{where}_{side}", centre + step))
+    return found
+
+
+def leakage_deck(spec, cell_sizes, keeper, twin, corner):
+    """Every standby state of the cell and every input state of the kit's gate, each on its own supplies, and the
+    keeper probes, in one operating point."""
+    vdd = corner.vdd
+    circuit = netlist.spice(spec, netlist.devices(spec, cell_sizes, keeper))
+    lines = [f"* {spec.name} output stage, leakage and keeper at {corner.name}", spice.header(corner), circuit, kit_gate(),
+             keeper_cells(keeper, twin)]
+    prints = []
+    for state in states(len(spec.inputs)):
+        tag = state.tag
+        pins = [f"hi_{tag}" if level else "0" for level in state.data]
+        lines += [f"vdd_{tag} vdd_{tag} 0 {vdd}", f"vhi_{tag} hi_{tag} 0 {vdd}"]
+        if state.kind == "kit":
+            lines.append(f"x{tag} y_{tag} {' '.join(pins)} vdd_{tag} 0 {KIT_GATE}")
+            power = f"{vdd} * (-i(vdd_{tag}) - i(vhi_{tag}))"
+            prints += [f"let leak_{tag} = {power}", f"let y_{tag} = v(y_{tag})"]
+        else:
+            lines += [f"vclk_{tag} clk_{tag} 0 {vdd if state.clk else 0}",
+                      f"x{tag} {' '.join(pins)} clk_{tag} y_{tag} vdd_{tag} 0 {spec.name}",
+                      f".nodeset v(x{tag}.x)={vdd * state.x} v(y_{tag})={vdd * state.y}"]
+            power = f"{vdd} * (-i(vdd_{tag}) - i(vhi_{tag}) - i(vclk_{tag}))"
+            prints += [f"let leak_{tag} = {power}", f"let x_{tag} = v(x{tag}.x)", f"let y_{tag} = v(y_{tag})"]
+    for kind in ("split", "twin"):
+        for name, volts in keeper_biases(vdd):
+            tag = f"{kind}_{name}"
+            lines += [f"vkx_{tag} kx_{tag} 0 {vdd / 2}", f"vky_{tag} ky_{tag} 0 {volts}", f"vkp_{tag} kvdd_{tag} 0 {vdd}",
+                      f"xk_{tag} kx_{tag} ky_{tag} kvdd_{tag} 0 keeper_{kind}"]
+            prints.append(f"let keeper_{tag} = i(vkx_{tag})")
+    names = [line.split()[1] for line in prints]
+    lines += [".control", "op", *prints, *(f"print {name}" for name in names), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# READING
+
+def leakage_figures(spec, text, corner):
+    """The leakage of each state in pW and the keeper figures, from a leakage deck's output.
+
+    Every instance must have settled in the state meant; a figure of a wrong state is never reported.
+    """
+    vdd = corner.vdd
+    wanted = []
+    every = states(len(spec.inputs))
+    for state in every:
+        wanted += [f"leak_{state.tag}", f"y_{state.tag}"] + ([f"x_{state.tag}"] if state.kind != "kit" else [])
+    keeper_names = [f"keeper_{kind}_{name}" for kind in ("split", "twin") for name, _ in keeper_biases(vdd)]
+    found = spice.values(text, *wanted, *keeper_names)
+
+    def level(value, high):
+        return value > (1 - STATE_LEVEL) * vdd if high else value < STATE_LEVEL * vdd
+
+    groups = {}
+    for state in every:
+        tag = state.tag
+        if not level(found[f"y_{tag}"], state.y) or (state.x is not None and not level(found[f"x_{tag}"], state.x)):
+            raise BladeError(f"{spec.name} at {corner.name}: the {state.kind} instance {tag} did not settle in its state "
+                             f"(X {found.get(f'x_{tag}', float('nan')):.3f} V, Y {found[f'y_{tag}']:.3f} V)")
+        power = found[f"leak_{tag}"] * 1e12
+        if power <= 0:
+            raise BladeError(f"{spec.name} at {corner.name}: the {state.kind} instance {tag} draws no power ({power:.3g} pW)")
+        groups.setdefault(state.kind, []).append(power)
+
+    figures = {"precharge_pw": max(groups["precharge"]), "precharge_mean_pw": mean(groups["precharge"]),
+               "eval_idle_pw": groups["eval_idle"][0], "evaluated_pw": max(groups["evaluated"]),
+               "discharged_pw": groups["discharged"][0], "kit_mean_pw": mean(groups["kit"]), "kit_worst_pw": max(groups["kit"])}
+    for kind in ("split", "twin"):
+        for where in ("half", "zero"):
+            low, middle, high = (found[f"keeper_{kind}_{where}_{side}"] for side in ("lo", "mid", "hi"))
+            figures[f"{kind}_{where}_ua"] = middle * 1e6
+            figures[f"{kind}_{where}_gm_us"] = (low - high) / (2 * GM_STEP_VOLTS) * 1e6
+    return figures
+
+
+def timing_figures(spec, text, corner):
+    found = spice.values(text, "clk_to_y", "precharge", "a_to_y", "kit_a_to_x")
+    figures = {name: found[name] * 1e12 for name in ("clk_to_y", "precharge", "a_to_y", "kit_a_to_x")}
+    if wrong := [name for name, value in figures.items() if not 0 < value < 3000]:
+        raise BladeError(f"{spec.name} at {corner.name}: delays out of range: {', '.join(wrong)}")
+    return {"a_to_y_ps": figures["a_to_y"], "clk_to_y_ps": figures["clk_to_y"], "precharge_ps": figures["precharge"],
+            "kit_a_to_x_ps": figures["kit_a_to_x"]}
+
+
+def mean(values):
+    return sum(values) / len(values)
+
+
+# ONE POINT
+
+def measure(spec, base, point, folder):
+    """Size the keeper at one point, then measure it at every corner of the study. Returns one table row."""
+    trial = point_sizes(base, point)
+    result = sizing.size_keeper(spec, trial, KKEEPER, folder / "sizing")
+    keeper = {name: result[name] for name in ("MKP1", "MKP2")}
+    twin = {"MKP": result["standard"]["MKP"]}
+    row = {**dataclasses.asdict(point), "form": result["form"], "mkp1_w": keeper["MKP1"]["w"],
+           "mkp2_w": keeper["MKP2"]["w"], "mkp2_l": keeper["MKP2"]["l"], "twin_l": twin["MKP"]["l"],
+           "kkeeper": result["kkeeper"], "twin_kkeeper": result["standard"]["kkeeper"]}
+    for name in CORNERS:
+        corner = spice.CORNERS[name]
+        timing = timing_figures(spec, spice.run(timing_deck(spec, trial, keeper, corner), folder / name, "timing"), corner)
+        leakage = leakage_figures(spec, spice.run(leakage_deck(spec, trial, keeper, twin, corner), folder / name, "leakage"), corner)
+        row |= {f"{key}_{name}": value for key, value in (timing | leakage).items()}
+        row[f"delay_ratio_{name}"] = timing["a_to_y_ps"] / timing["kit_a_to_x_ps"]
+        row[f"clk_ratio_{name}"] = timing["clk_to_y_ps"] / timing["kit_a_to_x_ps"]
+        row[f"leak_ratio_{name}"] = leakage["precharge_pw"] / leakage["kit_mean_pw"]
+    return row
+
+
+def run(points, folder, workers=2, log=sys.stderr):
+    """Every point through a pool of workers, one ngspice thread each. One failed point fails the study."""
     spec = library.spec("DOM_OR4")
-    root = library.root()
-    base = sizes.read(root / "cells" / "DOM_OR4" / "sizes.yaml", spec)
-    keeper = yaml.safe_load((root / "cells" / "DOM_OR4" / "keeper.yaml").read_text())["keeper"]
-    keeper = {name: keeper[name] for name in ("MKP1", "MKP2")}
+    base = sizes.read(library.root() / "cells" / "DOM_OR4" / "sizes.yaml", spec)
+    done, lock = [0], threading.Lock()
 
     def one(point):
-        length, corner = point
-        trial = copy.deepcopy(base)
-        trial["devices"]["MINVP"]["l"] = length
-        text = spice.run(deck(spec, trial, keeper, spice.CORNERS[corner]), root / "build" / "study" / f"minvp_{length}_{corner}")
-        found = spice.values(text, "a_to_y", "precharge", "leakage")
-        return found["a_to_y"] * 1e12, found["precharge"] * 1e12, -found["leakage"] * spice.CORNERS[corner].vdd * 1e12
+        row = measure(spec, base, point, Path(folder) / point.name)
+        with lock:
+            done[0] += 1
+            print(f"[{done[0]}/{len(points)}] {point.name}: A to Y {row['delay_ratio_typ']:.3f}, "
+                  f"precharge leakage {row['leak_ratio_typ']:.3f} and {row['leak_ratio_slow']:.3f} of {KIT_GATE}",
+                  file=log, flush=True)
+        return row
 
-    points = [(length, corner) for length in lengths for corner in corners]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = dict(zip(points, pool.map(one, points)))
-    width = base["devices"]["MINVP"]["w"]
-    lines = ["MINVP w/l  " + "".join(f"  A to Y  precharge  leakage ({corner})" for corner in corners)]
-    for length in lengths:
-        lines.append(f"{width:g}/{length:<7g}" + "".join("{:7.1f} ps {:7.1f} ps {:7.1f} pW      ".format(*results[length, corner])
-                                                        for corner in corners))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(one, points))
+
+
+# PICKING
+
+@dataclasses.dataclass(frozen=True)
+class Goals:
+    delay_ratio: float = 1.0        # A to Y over the kit gate's A to X, at typ
+    clk_ratio: float = 1.1          # CLK to Y over the same
+    kkeeper: tuple = (0.09, 0.11)
+    form: str = "general"
+    sites: int = None               # width of the drawn cell, judged on extracted rows only
+
+
+EXTRACTED_GOALS = Goals(sites=9)
+
+
+def standby(row):
+    """The worse of the precharge leakage ratios at typ and slow: the figure that the choice minimises."""
+    return max(row["leak_ratio_typ"], row["leak_ratio_slow"])
+
+
+def checked_row(row, goals=Goals()):
+    needed = ("delay_ratio_typ", "clk_ratio_typ", "leak_ratio_typ", "leak_ratio_slow", "kkeeper", "form")
+    if goals.sites is not None:
+        needed = ("sites", *needed)
+    missing = [key for key in needed if key not in row]
+    if missing:
+        raise BladeError(f"a study row lacks {', '.join(missing)}")
+    for key in needed[:-1]:
+        value = row[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise BladeError(f"a study row has {key} = {value!r}, not a positive number")
+    return row
+
+
+def meets(row, goals):
+    return (row["form"] == goals.form and row["delay_ratio_typ"] <= goals.delay_ratio and row["clk_ratio_typ"] <= goals.clk_ratio
+            and goals.kkeeper[0] <= row["kkeeper"] <= goals.kkeeper[1] and (goals.sites is None or row["sites"] <= goals.sites))
+
+
+def pick(rows, goals=Goals()):
+    """The row with the least standby leakage among those that meet every goal; ties go to the faster, then the earlier."""
+    rows = [checked_row(row, goals) for row in rows]
+    if not rows:
+        raise BladeError("the study has no rows to pick from")
+    fit = [index for index, row in enumerate(rows) if meets(row, goals)]
+    if not fit:
+        raise BladeError(f"no point of the study meets the goals {goals}")
+    best = min(fit, key=lambda index: (standby(rows[index]), rows[index]["delay_ratio_typ"], index))
+    return rows[best]
+
+
+def front(rows, form="general"):
+    """Indices of the rows of one keeper form that no other row of that form beats in both A to Y delay and standby leakage."""
+    rows = [checked_row(row) for row in rows]
+    chosen = [index for index, row in enumerate(rows) if row["form"] == form]
+    found = []
+    for index in chosen:
+        delay, leak = rows[index]["delay_ratio_typ"], standby(rows[index])
+        beaten = any(rows[other]["delay_ratio_typ"] <= delay and standby(rows[other]) <= leak
+                     and (rows[other]["delay_ratio_typ"] < delay or standby(rows[other]) < leak) for other in chosen)
+        if not beaten:
+            found.append(index)
+    return sorted(found, key=lambda index: rows[index]["delay_ratio_typ"])
+
+
+def candidates(rows, goals=Goals()):
+    """The front points near enough the delay goals on the schematic to be worth building."""
+    return [rows[index] for index in front(rows, goals.form)
+            if rows[index]["delay_ratio_typ"] <= goals.delay_ratio * SCHEMATIC_SLACK
+            and rows[index]["clk_ratio_typ"] <= goals.clk_ratio * SCHEMATIC_SLACK]
+
+
+# EXTRACTED CANDIDATES
+
+def point_of(row):
+    return Point(*(float(row[field.name]) for field in dataclasses.fields(Point)))
+
+
+def size_text(cell_sizes):
+    devices = "".join(f"  {name}: {{w: {entry['w']:g}, l: {entry['l']:g}}}\n" for name, entry in cell_sizes["devices"].items())
+    return f"cell: DOM_OR4\ndevices:\n{devices}"
+
+
+def lef_sites(text):
+    found = re.search(r"(?m)^  SIZE (\S+) BY (\S+) ;", text)
+    if not found:
+        raise BladeError("the LEF holds no SIZE line")
+    return round(float(found[1]) / 0.48, 6)
+
+
+def confirm(point, root, folder):
+    """Build one point in a scratch copy of the project, extract it with signoff and run the comparison bench at typ and slow."""
+    from . import build, measure
+
+    spec = library.spec("DOM_OR4")
+    copy_root = Path(folder) / "project"
+    for name in PROJECT_FOLDERS:
+        shutil.rmtree(copy_root / name, ignore_errors=True)
+        shutil.copytree(root / name, copy_root / name)
+    base = sizes.read(root / "cells" / "DOM_OR4" / "sizes.yaml", spec)
+    (copy_root / "cells" / "DOM_OR4" / "sizes.yaml").write_text(size_text(point_sizes(base, point)))
+    build.build(["DOM_OR4"], KKEEPER, "build/views", root=copy_root)
+    done = subprocess.run(["signoff", "extract", "signoff/blade.toml", "DOM_OR4", *measure.KIT_COMPARE_CELLS[1:]], cwd=copy_root,
+                          capture_output=True, text=True, timeout=EXTRACT_LIMIT_SECONDS)
+    if done.returncode != 0:
+        raise BladeError(f"signoff extract failed on {point.name}: {(done.stdout + done.stderr).strip()[-300:]}")
+
+    keeper = yaml.safe_load((copy_root / "build" / "views" / "DOM_OR4" / "keeper.yaml").read_text())["keeper"]
+    row = {**dataclasses.asdict(point), "form": keeper["form"], "sites": lef_sites((copy_root / "build" / "views" / "DOM_OR4" / "DOM_OR4.lef").read_text()),
+           "kkeeper": measure.kkeeper_extracted("DOM_OR4", copy_root)}
+    for name in CORNERS:
+        figures = measure.kit_compare(copy_root, name, folder=Path(folder) / name)
+        row |= {f"a_to_y_ps_{name}": figures["dom_or4_a_to_y_ps"], f"clk_to_y_ps_{name}": figures["dom_or4_clk_to_y_ps"],
+                f"precharge_ps_{name}": figures["dom_or4_precharge_ps"], f"kit_a_to_x_ps_{name}": figures["or4_a_to_x_ps"],
+                f"delay_ratio_{name}": figures["dom_or4_delay_ratio"], f"clk_ratio_{name}": figures["dom_or4_clk_delay_ratio"],
+                f"leak_ratio_{name}": figures["dom_or4_precharge_leak_ratio"], f"precharge_pw_{name}": figures["dom_or4_precharge_leak_pw"],
+                f"eval_idle_pw_{name}": figures["dom_or4_eval_idle_leak_pw"], f"evaluated_pw_{name}": figures["dom_or4_evaluated_leak_pw"],
+                f"discharged_pw_{name}": figures["dom_or4_discharged_leak_pw"], f"kit_mean_pw_{name}": figures["or4_leak_mean_pw"]}
+    return row
+
+
+def run_extracted(rows, folder, workers=2, log=sys.stderr):
+    root = library.root()
+    points = [point_of(row) for row in rows]
+    done, lock = [0], threading.Lock()
+
+    def one(point):
+        row = confirm(point, root, Path(folder) / point.name)
+        with lock:
+            done[0] += 1
+            print(f"[extracted {done[0]}/{len(points)}] {point.name}: {row['sites']:g} sites, A to Y {row['delay_ratio_typ']:.3f}, "
+                  f"CLK to Y {row['clk_ratio_typ']:.3f}, precharge leakage {row['leak_ratio_typ']:.3f} and {row['leak_ratio_slow']:.3f}",
+                  file=log, flush=True)
+        return row
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(one, points))
+
+
+# REPORT
+
+COLUMNS = ["pdn", "minvp_w", "minvp_l", "minvn_w", "mpre_l", "form", "mkp1_w", "mkp2_w", "mkp2_l", "twin_l", "kkeeper", "twin_kkeeper"]
+
+
+def table_columns(rows):
+    present = [key for key in COLUMNS if any(key in row for row in rows)]
+    return present + sorted({key for row in rows for key in row} - set(COLUMNS))
+
+
+def csv_text(rows, command):
+    out = io.StringIO()
+    out.write(f"# Generated by {command}\n")
+    writer = csv.DictWriter(out, fieldnames=table_columns(rows), lineterminator="\n")
+    writer.writeheader()
+    for row in rows:
+        writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value) for key, value in row.items()})
+    return out.getvalue()
+
+
+def read_csv(path):
+    lines = [line for line in Path(path).read_text().splitlines() if not line.startswith("#")]
+    rows = []
+    for row in csv.DictReader(lines):
+        parsed = {}
+        for key, value in row.items():
+            try:
+                parsed[key] = float(value)
+            except (TypeError, ValueError):
+                parsed[key] = value
+        rows.append(parsed)
+    return rows
+
+
+def describe(row):
+    return (f"PDN {row['pdn']:g}, MINVP {row['minvp_w']:g}/{row['minvp_l']:g}, MINVN {row['minvn_w']:g}, "
+            f"MPRE L {row['mpre_l']:g}")
+
+
+def markdown_row(cells):
+    return "| " + " | ".join(cells) + " |"
+
+
+FIGURES = (("A to Y rise", "a_to_y_ps", "ps"), ("CLK to Y rise", "clk_to_y_ps", "ps"), ("CLK fall to Y fall", "precharge_ps", "ps"),
+           (f"{KIT_GATE} A to X rise", "kit_a_to_x_ps", "ps"), ("Precharge leakage, worst vector", "precharge_pw", "pW"),
+           ("Eval-idle leakage", "eval_idle_pw", "pW"), ("Evaluated leakage, worst vector", "evaluated_pw", "pW"),
+           ("Discharged leakage", "discharged_pw", "pW"), (f"{KIT_GATE} leakage, mean of 16", "kit_mean_pw", "pW"))
+
+
+def report(rows, extracted, chosen, command):
+    marks = front(rows)
+    lines = [f"<!-- Generated by {command}; the whole tables are output_stage.csv and output_stage_extracted.csv beside it. -->", "",
+             "# Output-stage study of DOM_OR4", "",
+             f"The sweep runs the schematic of DOM_OR4, with the keeper sized by blade's sizer at Kkeeper {KKEEPER} at every point, "
+             f"beside {KIT_GATE} as `signoff extract` writes it. Both drive {FANOUT} {KIT_LOAD} from the kit's CDL and "
+             f"{Y_WIRING_FARADS * 1e15:g} fF of wiring, X carries {X_WIRING_FARADS * 1e15:g} fF more, and every input edge has an "
+             f"{SLEW_SECONDS * 1e12:g} ps slew (20% to 80%). Delay ratios are over the kit gate's A to X rise at typ. Leakage is the "
+             "power drawn from VDD, CLK and the data inputs, and its ratios are over the kit gate's mean over its 16 input states at "
+             "the same corner. Standby is the worse of the precharge ratios at typ and slow, each taken at the worst of the 16 data "
+             "vectors with CLK low.", "",
+             f"Every point of the general-form front within {SCHEMATIC_SLACK:g} times the delay goals is then built, extracted by "
+             "`signoff extract` and run through benches/kit_compare.sp, and the choice is made on those figures.", "",
+             "## Front of A to Y delay against standby leakage, schematic, general form", "",
+             markdown_row(["Point", "A to Y (ps)", "Delay ratio", "CLK ratio", "Standby ratio", "Precharge typ (pW)", "Precharge slow (pW)"]),
+             markdown_row(["---"] * 7)]
+    for index in marks:
+        row = rows[index]
+        lines.append(markdown_row([describe(row), f"{row['a_to_y_ps_typ']:.1f}", f"{row['delay_ratio_typ']:.3f}",
+                                   f"{row['clk_ratio_typ']:.3f}", f"{standby(row):.3f}", f"{row['precharge_pw_typ']:.1f}",
+                                   f"{row['precharge_pw_slow']:.1f}"]))
+
+    lines += ["", "## Candidates on extracted netlists", "",
+              markdown_row(["Point", "Sites", "Kkeeper", "Delay ratio", "CLK ratio", "Leakage ratio typ", "Leakage ratio slow", "Chosen"]),
+              markdown_row(["---"] * 8)]
+    for row in extracted:
+        lines.append(markdown_row([describe(row), f"{row['sites']:g}", f"{row['kkeeper']:.4f}", f"{row['delay_ratio_typ']:.3f}",
+                                   f"{row['clk_ratio_typ']:.3f}", f"{row['leak_ratio_typ']:.3f}", f"{row['leak_ratio_slow']:.3f}",
+                                   "yes" if row is chosen else ""]))
+
+    lines += ["", "## Chosen point", "", f"{describe(chosen)}, extracted, {chosen['sites']:g} sites, Kkeeper {chosen['kkeeper']:.4f}.", "",
+              markdown_row(["Figure", "typ", "slow"]), markdown_row(["---"] * 3)]
+    for label, key, unit in FIGURES:
+        lines.append(markdown_row([f"{label} ({unit})", f"{chosen[key + '_typ']:.1f}", f"{chosen[key + '_slow']:.1f}"]))
+
+    lines += ["", "## Keeper at the switching point", "",
+              "Current out of the keeper into X and its transconductance to Y, with X at VDD/2, for the split keeper and its "
+              "standard twin of the same Kkeeper, at typ. One row for each PDN width (the keeper depends on nothing else).", "",
+              markdown_row(["PDN (um)", "Form", "Split at Y = VDD/2 (uA, uS)", "Twin at Y = VDD/2 (uA, uS)", "gm ratio at VDD/2",
+                            "Split at Y = 0 (uA, uS)", "Twin at Y = 0 (uA, uS)", "gm ratio at 0"]),
+              markdown_row(["---"] * 8)]
+    seen = set()
+    for row in rows:
+        if row["pdn"] in seen:
+            continue
+        seen.add(row["pdn"])
+        lines.append(markdown_row([
+            f"{row['pdn']:g}", row["form"],
+            f"{row['split_half_ua_typ']:.2f}, {row['split_half_gm_us_typ']:.1f}", f"{row['twin_half_ua_typ']:.2f}, {row['twin_half_gm_us_typ']:.1f}",
+            f"{row['split_half_gm_us_typ'] / row['twin_half_gm_us_typ']:.2f}",
+            f"{row['split_zero_ua_typ']:.2f}, {row['split_zero_gm_us_typ']:.1f}", f"{row['twin_zero_ua_typ']:.2f}, {row['twin_zero_gm_us_typ']:.1f}",
+            f"{row['split_zero_gm_us_typ'] / row['twin_zero_gm_us_typ']:.2f}"]))
+    lines += ["", f"{len(rows)} points on the schematic, {len(marks)} on the general-form front, {len(extracted)} built and extracted.", ""]
     return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m blade.study")
-    parser.add_argument("study", choices=["minvp"])
-    parser.add_argument("--lengths", type=float, nargs="+", default=[0.13, 0.14, 0.15, 0.16, 0.18])
+    parser.add_argument("study", choices=["output_stage"])
+    parser.add_argument("cell", choices=["DOM_OR4"])
+    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--report", default="doc/reports", help="folder of the committed report (default doc/reports)")
+    parser.add_argument("--from-table", help="the schematic table of an earlier run, in place of the sweep")
+    parser.add_argument("--extracted-table", help="the extracted table of an earlier run, in place of building the candidates")
     args = parser.parse_args(argv)
-    print(minvp_table(args.lengths))
+    command = f"python -m blade.study output_stage {args.cell}"
+    folder = library.root() / "build" / "study" / "output_stage"
+    try:
+        if args.from_table:
+            rows = read_csv(args.from_table)
+        else:
+            rows = run(sweep(), folder / "schematic", args.workers)
+            (folder / "schematic.csv").write_text(csv_text(rows, command))
+        if args.extracted_table:
+            extracted = read_csv(args.extracted_table)
+        else:
+            extracted = run_extracted(candidates(rows), folder / "extracted", args.workers)
+        chosen = pick(extracted, EXTRACTED_GOALS)
+        report_folder = library.root() / args.report
+        report_folder.mkdir(parents=True, exist_ok=True)
+        (report_folder / "output_stage.csv").write_text(csv_text(rows, command))
+        (report_folder / "output_stage_extracted.csv").write_text(csv_text(extracted, command))
+        (report_folder / "output_stage.md").write_text(report(rows, extracted, chosen, command))
+    except BladeError as error:
+        print(f"blade.study: {error}", file=sys.stderr)
+        return 1
+    print(f"chosen: {describe(chosen)}")
     return 0
 
 

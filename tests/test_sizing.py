@@ -186,7 +186,7 @@ def test_lowest_at_an_end():
 
 # FULL SIZINGS
 
-WIDTHS = {0.95: "general", 1.0: "general", 1.05: "general", 2.0: "departure"}
+WIDTHS = {0.95: "general", 1.0: "general", 1.05: "general", 1.5: "special", 2.0: "departure"}
 LENGTHS = {0.14: "departure", 0.2: "special", 0.255: "general", 0.265: "general"}
 
 
@@ -252,6 +252,20 @@ def test_standard_length(sized, length, form):
         assert result["footnote_w1_um"] == sizing.footnote_width(length)
     check_grid(result)
     check_nearest(picks, measured, result["target_ua"])
+
+
+def test_special_case_at_one_and_a_half(sized):
+    result, picks, measured = sized["width", 1.5].result()
+    assert result["form"] == "special"
+
+    # the target lies between the currents of the picked MKP1 width's grid neighbours, so Kkeeper is within one step
+    neighbour_currents = sorted(measured[json.dumps(other)] for other in neighbours(keeper_of(result), "special"))
+    assert neighbour_currents[0] <= result["target_ua"] <= neighbour_currents[-1]
+    assert abs(result["kkeeper"] - 0.1) <= (neighbour_currents[-1] - neighbour_currents[0]) / result["i_pdn_ua"]
+
+    # footnote 1 by hand: 0.15 * 0.13 / (0.165 - 0.13) = 0.557 um, raised to the grid
+    assert result["standard"]["MKP"]["l"] == 0.165
+    assert result["footnote_w1_um"] == 0.56
 
 
 def test_reproducible_with_other_batches(sized, base, tmp_path, monkeypatch):

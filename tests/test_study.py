@@ -1,0 +1,218 @@
+import math
+import re
+
+import pytest
+import yaml
+
+from blade import library, netlist, sizes, spice, study
+from blade.errors import BladeError
+from conftest import ROOT
+
+SPEC = library.spec("DOM_OR4")
+TYP = spice.CORNERS["typ"]
+
+
+def row(delay=0.95, clk=1.0, typ=0.8, slow=0.9, kkeeper=0.1, form="general", **more):
+    return {"delay_ratio_typ": delay, "clk_ratio_typ": clk, "leak_ratio_typ": typ, "leak_ratio_slow": slow,
+            "kkeeper": kkeeper, "form": form, **more}
+
+
+# PICKER
+
+def test_pick_takes_the_lower_standby_in_either_order():
+    low, high = row(slow=0.90, tag="low"), row(slow=0.91, tag="high")
+    assert study.pick([low, high])["tag"] == "low"
+    assert study.pick([high, low])["tag"] == "low"
+
+
+def test_standby_is_the_worse_corner_in_either_order():
+    typ_worse, slow_worse = row(typ=0.95, slow=0.5, tag="typ"), row(typ=0.5, slow=0.94, tag="slow")
+    assert study.standby(typ_worse) == 0.95 and study.standby(slow_worse) == 0.94
+    assert study.pick([typ_worse, slow_worse])["tag"] == "slow"
+    assert study.pick([slow_worse, typ_worse])["tag"] == "slow"
+
+
+def test_pick_breaks_a_tie_by_delay_in_either_order():
+    fast, slow = row(delay=0.90, tag="fast"), row(delay=0.91, tag="slow")
+    assert study.pick([fast, slow])["tag"] == "fast"
+    assert study.pick([slow, fast])["tag"] == "fast"
+
+
+@pytest.mark.parametrize("past", [dict(delay=1.0001), dict(clk=1.1001), dict(kkeeper=0.0899), dict(kkeeper=0.1101),
+                                  dict(form="special")], ids=["delay", "clk", "kkeeper low", "kkeeper high", "form"])
+def test_a_point_just_past_a_goal_is_not_picked(past):
+    better = row(typ=0.1, slow=0.1, tag="past", **past)
+    assert study.pick([better, row(tag="fit")])["tag"] == "fit"
+    with pytest.raises(BladeError, match="no point of the study meets the goals"):
+        study.pick([better])
+
+
+def test_a_point_on_each_goal_is_picked():
+    assert study.pick([row(delay=1.0, clk=1.1, kkeeper=0.09, tag="edge")])["tag"] == "edge"
+    assert study.pick([row(kkeeper=0.11, tag="edge")])["tag"] == "edge"
+
+
+@pytest.mark.parametrize("garbled", [dict(delay=float("nan")), dict(slow=-0.1), dict(typ="fast"), dict(kkeeper=True)])
+def test_a_garbled_row_fails_the_pick(garbled):
+    with pytest.raises(BladeError, match="not a positive number"):
+        study.pick([row(), row(**garbled)])
+
+
+def test_a_row_missing_a_figure_fails_the_pick():
+    broken = row()
+    del broken["leak_ratio_slow"]
+    with pytest.raises(BladeError, match="lacks leak_ratio_slow"):
+        study.pick([row(), broken])
+    with pytest.raises(BladeError, match="no rows"):
+        study.pick([])
+
+
+def test_front_in_either_order():
+    rows = [row(delay=0.9, slow=1.2, tag="fast"), row(delay=1.0, slow=1.0, tag="lean"), row(delay=1.0, slow=1.1, tag="beaten"),
+            row(delay=0.8, slow=0.5, form="special", tag="other form")]
+    for ordered in (rows, rows[::-1]):
+        assert sorted(ordered[index]["tag"] for index in study.front(ordered)) == ["fast", "lean"]
+
+
+# DECKS AND READING
+
+@pytest.fixture(scope="module")
+def chosen():
+    cell_sizes = sizes.read(ROOT / "cells" / "DOM_OR4" / "sizes.yaml", SPEC)
+    keeper = yaml.safe_load((ROOT / "cells" / "DOM_OR4" / "keeper.yaml").read_text())["keeper"]
+    return cell_sizes, {name: keeper[name] for name in ("MKP1", "MKP2")}, {"MKP": keeper["standard"]["MKP"]}
+
+
+def test_timing_deck_loads_fo4_with_the_kit_slew(chosen):
+    cell_sizes, keeper, _ = chosen
+    text = study.timing_deck(SPEC, cell_sizes, keeper, TYP)
+    assert len(re.findall(r"(?m)^xload_d\d load_d\d y_d vdd 0 sg13g2_inv_1$", text)) == 4
+    assert len(re.findall(r"(?m)^xload_k\d load_k\d x_k vdd 0 sg13g2_inv_1$", text)) == 4
+    # 0 to 100% over 31 ps is 18.6 ps from 20% to 80%
+    assert re.search(r"va_d a_d 0 pwl\(0 0 1e-09 0 1\.031e-09 1\.2\)", text)
+    assert "meas tran a_to_y trig v(a_d) val=0.6 rise=1 targ v(y_d) val=0.6 rise=1" in text
+    assert "meas tran precharge trig v(clk_c) val=0.6 fall=1 targ v(y_c) val=0.6 fall=1" in text
+
+
+def test_kit_subckt_from_the_cdl():
+    text = study.kit_loads()
+    assert text.splitlines()[0] == ".SUBCKT sg13g2_inv_1 Y A VDD VSS"
+    assert all(line.startswith("X") for line in text.splitlines()[1:-1])
+    with pytest.raises(BladeError, match="no cell sg13g2_nokit_1"):
+        study.kit_subckt(study.kit_cdl().read_text(), "sg13g2_nokit_1")
+
+
+def leakage_output(changes=None):
+    """What a leakage deck prints when every state settled, with some figures replaced."""
+    vdd = TYP.vdd
+    lines = []
+    for state in study.states(4):
+        values = {"leak": 100e-12, "y": vdd * state.y, "x": None if state.x is None else vdd * state.x}
+        for key, value in values.items():
+            if value is not None:
+                lines.append(f"{key}_{state.tag} = {value:.6e}")
+    for kind in ("split", "twin"):
+        for name, volts in study.keeper_biases(vdd):
+            lines.append(f"keeper_{kind}_{name} = {20e-6 - 10e-6 * volts:.6e}")
+    text = "\n".join(lines) + "\n"
+    for name, value in (changes or {}).items():
+        text = re.sub(rf"(?m)^{name} = .*$", f"{name} = {value}", text)
+    return text
+
+
+def test_leakage_figures_from_settled_states():
+    figures = study.leakage_figures(SPEC, leakage_output({"leak_p5": "3.0e-10", "leak_k2": "2.0e-10"}), TYP)
+    assert figures["precharge_pw"] == pytest.approx(300)
+    assert figures["precharge_mean_pw"] == pytest.approx((15 * 100 + 300) / 16)
+    assert figures["kit_mean_pw"] == pytest.approx((15 * 100 + 200) / 16)
+    assert figures["split_half_gm_us"] == pytest.approx(10)
+
+
+@pytest.mark.parametrize("tag, node, value", [("p3", "x", 0.5), ("i", "x", 0.1), ("d", "y", 0.2), ("e7", "x", 1.2),
+                                              ("k0", "y", 1.2), ("k9", "y", 0.0)])
+def test_a_state_that_settled_wrong_is_refused(tag, node, value):
+    with pytest.raises(BladeError, match=f"instance {tag} did not settle"):
+        study.leakage_figures(SPEC, leakage_output({f"{node}_{tag}": value}), TYP)
+
+
+def test_a_garbled_leakage_figure_is_refused():
+    with pytest.raises(BladeError, match="no value for leak_p0"):
+        study.leakage_figures(SPEC, leakage_output({"leak_p0": "1.0e-1x0"}), TYP)
+    with pytest.raises(BladeError, match="draws no power"):
+        study.leakage_figures(SPEC, leakage_output({"leak_e3": "-1.0e-12"}), TYP)
+
+
+def test_a_garbled_or_missing_delay_is_refused():
+    good = "clk_to_y = 1.3e-10\nprecharge = 1.8e-10\na_to_y = 1.2e-10\nkit_a_to_x = 1.0e-10\n"
+    assert study.timing_figures(SPEC, good, TYP)["a_to_y_ps"] == pytest.approx(120)
+    with pytest.raises(BladeError, match="no value for a_to_y"):
+        study.timing_figures(SPEC, good.replace("a_to_y = 1.2e-10", "a_to_y = failed"), TYP)
+    with pytest.raises(BladeError, match="out of range: precharge"):
+        study.timing_figures(SPEC, good.replace("1.8e-10", "-1.8e-10"), TYP)
+
+
+def test_a_failed_run_fails_the_study(monkeypatch, tmp_path):
+    # one point whose leakage deck prints nothing: the study must stop, not drop the point
+    real = spice.run
+
+    def broken(deck, folder, name="run"):
+        return "" if name == "leakage" else real(deck, folder, name)
+    monkeypatch.setattr(spice, "run", broken)
+    with pytest.raises(BladeError, match="no value for"):
+        study.run([study.Point(1.0, 0.93, 0.15, 0.5, 0.13)], tmp_path, workers=1)
+
+
+def test_table_round_trip(tmp_path):
+    rows = [row(tag="a", pdn=1.0), row(delay=0.9, tag="b", pdn=1.05)]
+    path = tmp_path / "table.csv"
+    path.write_text(study.csv_text(rows, "test"))
+    assert path.read_text().startswith("# Generated by test\n")
+    assert study.read_csv(path) == rows
+
+
+# KEEPER TRANSCONDUCTANCE
+
+def keeper_current(cell_sizes, keeper, y_volts, folder):
+    """The current out of the split keeper into X at VDD/2, from a deck of its own at one gate voltage."""
+    lines = [f"* split keeper at Y = {y_volts}", spice.header(TYP), study.keeper_cells(keeper, {"MKP": {"w": 0.15, "l": 0.245}}),
+             f"vx x 0 {TYP.vdd / 2}", f"vy y 0 {y_volts}", f"vp p 0 {TYP.vdd}", "xk x y p 0 keeper_split",
+             ".control", "op", "let kp = i(vx)", "print kp", ".endc", ".end", ""]
+    return spice.values(spice.run("\n".join(lines), folder, "kp"), "kp")["kp"]
+
+
+def test_keeper_gm_against_a_hand_difference(chosen, tmp_path):
+    cell_sizes, keeper, twin = chosen
+    figures = study.leakage_figures(SPEC, spice.run(study.leakage_deck(SPEC, cell_sizes, keeper, twin, TYP), tmp_path, "leak"), TYP)
+
+    # two DC points 20 mV apart, run apart from the study's deck
+    half = TYP.vdd / 2
+    low = keeper_current(cell_sizes, keeper, half - 0.01, tmp_path / "low")
+    high = keeper_current(cell_sizes, keeper, half + 0.01, tmp_path / "high")
+    by_hand = (low - high) / 0.02 * 1e6
+    assert by_hand > 0
+    assert figures["split_half_gm_us"] == pytest.approx(by_hand, rel=0.05)
+    assert figures["split_half_ua"] * 1e-6 == pytest.approx((low + high) / 2, rel=0.05)
+    assert math.isfinite(figures["twin_half_gm_us"]) and figures["twin_half_gm_us"] > 0
+
+
+# EXTRACTED STAGE
+
+def test_extracted_pick_holds_the_width():
+    narrow, wide = row(sites=9, slow=0.95, tag="narrow"), row(sites=10, slow=0.9, tag="wide")
+    assert study.pick([wide, narrow], study.EXTRACTED_GOALS)["tag"] == "narrow"
+    assert study.pick([narrow, wide], study.EXTRACTED_GOALS)["tag"] == "narrow"
+    with pytest.raises(BladeError, match="lacks sites"):
+        study.pick([row()], study.EXTRACTED_GOALS)
+
+
+def test_candidates_are_the_front_within_the_slack():
+    rows = [row(delay=1.1, clk=1.0, typ=0.1, slow=0.5, tag="edge"), row(delay=1.1001, clk=1.0, typ=0.1, slow=0.4, tag="past delay"),
+            row(delay=0.9, clk=1.2101, typ=0.1, slow=0.55, tag="past clk"), row(delay=0.8, typ=0.1, slow=2.0, tag="fast"),
+            row(delay=1.0, typ=0.1, slow=0.6, tag="beaten")]
+    assert [found["tag"] for found in study.candidates(rows)] == ["fast", "edge"]
+
+
+def test_sites_from_the_lef():
+    assert study.lef_sites("MACRO DOM_OR4\n  SIZE 4.32 BY 5.04 ;\n") == 9
+    with pytest.raises(BladeError, match="no SIZE line"):
+        study.lef_sites("MACRO DOM_OR4\n  SIZE 4.32 5.04 ;\n")

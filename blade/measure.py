@@ -5,8 +5,18 @@ from . import library, spice
 from .errors import BladeError
 
 
+TRANSISTOR = re.compile(r"[MX]\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sg13_lv_[np]mos)\s.*\bl=(\S+)", re.I)
+
+
 def devices_in(path):
-    return sum(1 for line in path.read_text().splitlines() if re.match(r"[MX]\S*\s.*\bsg13_lv_[np]mos\b", line, re.I))
+    """The transistors of a netlist, with the fingers of one device (same model, gate, length and pair of
+    source and drain nets) counted once. A line that names a transistor model but does not read so counts as none."""
+    found = set()
+    for line in path.read_text().splitlines():
+        if match := TRANSISTOR.match(line):
+            drain, gate, source, model, length = match.groups()
+            found.add((model.lower(), gate.lower(), frozenset((drain.lower(), source.lower())), length.lower()))
+    return len(found)
 
 
 def extracted_netlist(name, root=None):

@@ -157,6 +157,39 @@ def test_extracted_netlist_short_of_a_device_stops(project):
         measure.extracted_netlist("DOM_OR4", project)
 
 
+def split_inverter(project, length=None):
+    """Draw MINVP of the extracted copy as two fingers, the second of another length where one is given."""
+    path = project / "build" / "extracted" / "DOM_OR4.spice"
+    lines = path.read_text().splitlines()
+    index = next(number for number, line in enumerate(lines) if " sg13_lv_pmos " in line and line.split()[2] == "x")
+    second = lines[index].replace(lines[index].split()[0], "X99", 1)
+    if length:
+        second = re.sub(r"\bl=\S+", f"l={length}", second)
+    lines.insert(index + 1, second)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_extracted_netlist_with_fingers_of_one_device_is_taken(project):
+    extracted_copy(project, 11)
+    split_inverter(project)
+    assert measure.extracted_netlist("DOM_OR4", project).name == "DOM_OR4.spice"
+
+
+def test_extracted_netlist_with_a_finger_of_another_length_stops(project):
+    extracted_copy(project, 11)
+    split_inverter(project, "0.18u")
+    with pytest.raises(BladeError, match="holds 12 transistors and cells/DOM_OR4/DOM_OR4.cdl 11"):
+        measure.extracted_netlist("DOM_OR4", project)
+
+
+def test_extracted_transistor_line_without_a_length_counts_as_none(project):
+    extracted_copy(project, 11)
+    path = project / "build" / "extracted" / "DOM_OR4.spice"
+    path.write_text(re.sub(r"(?m)^(X0 .*?) l=\S+", r"\1", path.read_text()))
+    with pytest.raises(BladeError, match="holds 10 transistors"):
+        measure.extracted_netlist("DOM_OR4", project)
+
+
 # FAULTS
 
 def test_fault_patches_say_they_are_deliberate():

@@ -1,6 +1,20 @@
 require_relative 'template'
 
 module Blade
+  # A transistor of a strip: gate net, width, length and the lower edge of its channel. poly_low and poly_high
+  # bound the poly beside the strip, which runs past the channel where it goes on to a contact or another gate.
+  Gate = Struct.new(:net, :w, :l, :low, :poly_low, :poly_high, keyword_init: true) do
+    def high = low + w
+
+    def covers?(bottom, top) = low <= bottom && top <= high
+
+    def clear_of?(bottom, top) = top + POLY_TO_ACTIV <= poly_low || bottom - POLY_TO_ACTIV >= poly_high
+  end
+
+  # A source or drain of a strip: its net and the y span of its contact column, or no contacts where span is nil.
+  # ends names the ends of the column that need Metal1 end cover; a bus row covers the other end sideways.
+  Node = Struct.new(:net, :span, :ends, keyword_init: true)
+
   # A cell being drawn: boxes on kit layers, transistor strips, contacts and pins.
   class Canvas
     attr_reader :layout, :cell, :width
@@ -57,20 +71,24 @@ module Blade
     end
 
     # A column of contacts centred on xc within y1..y2, covered by Metal1. Returns the Metal1 box.
-    def contact_column(xc, y1, y2)
-      count = [(y2 - y1 + CONT_SPACE) / (CONT_SIZE + CONT_SPACE), 1].max
+    # ends: where the Metal1 reaches past the column (M1.c1), at its :low and :high ends or to either :side.
+    def contact_column(xc, y1, y2, ends: %i[low high])
+      count = [(y2 - y1 + CONT_SPACE) / CONTACT_PITCH, 1].max
       span = count * CONT_SIZE + (count - 1) * CONT_SPACE
       bottom = Blade.snap((y1 + y2 - span) / 2)
-      count.times { |n| contact(xc, bottom + CONT_SIZE / 2 + n * (CONT_SIZE + CONT_SPACE)) }
+      count.times { |n| contact(xc, bottom + CONT_SIZE / 2 + n * CONTACT_PITCH) }
       half = CONT_SIZE / 2
-      metal = [xc - half, bottom - METAL1_ENDCAP, xc + half, bottom + span + METAL1_ENDCAP]
+      low_cap = ends.include?(:low) ? METAL1_ENDCAP : 0
+      high_cap = ends.include?(:high) ? METAL1_ENDCAP : 0
+      side = ends.include?(:side) ? METAL1_ENDCAP : 0
+      metal = [xc - half - side, bottom - low_cap, xc + half + side, bottom + span + high_cap]
       box(:metal1, *metal)
       metal
     end
 
     # A poly landing with one contact, and Metal1 over it. Returns the Metal1 box.
     def poly_contact(xc, yc, metal_x: 0, metal_y: METAL1_ENDCAP)
-      pad = CONT_SIZE / 2 + CONT_IN_POLY
+      pad = POLY_PAD / 2
       box(:gatpoly, xc - pad, yc - pad, xc + pad, yc + pad)
       contact(xc, yc)
       half = CONT_SIZE / 2
@@ -107,91 +125,112 @@ module Blade
 
     # TRANSISTOR STRIPS
 
-    # A row of transistors on one horizontal strip of Activ centred on yc, from x0 to the right.
-    # parts alternate nodes and gates: [:node, net, contact, y range of contacts], [:gate, net, w, l], ..., [:node, net, contact].
-    # Returns {gates: [[x1, x2, w, net]], nodes: [[x1, x2, net, metal box or nil]], right: x}.
-    def strip(x0, yc, parts)
-      gates = parts.select { |part| part[0] == :gate }
-      raise ArgumentError, 'a strip starts and ends with a node' unless parts.first[0] == :node && parts.last[0] == :node
-
-      placed_gates = []
-      placed_nodes = []
-      x = x0
-      parts.each_with_index do |part, index|
-        next unless part[0] == :node
-
-        left = index.positive? ? parts[index - 1] : nil
-        right = parts[index + 1]
-        contacted = part[2]
-        widths = [left, right].compact.map { |gate| gate[2] }
-        wide = contacted ? [widths.max, CONTACTED_ACTIV].max : widths.max
-        side = lambda do |gate|
-          next CONT_IN_ACTIV unless gate
-          next (gate[2] < wide ? POLY_TO_ACTIV + CONT_IN_ACTIV : CONT_TO_GATE) if contacted
-          0
-        end
-        if contacted
-          x1 = x
-          xc = x + side.call(left) + CONT_SIZE / 2
-          x2 = xc + CONT_SIZE / 2 + side.call(right)
-        else
-          raise ArgumentError, 'an uncontacted node lies between two gates' unless left && right
-          x1 = x
-          x2 = x + (left[2] == right[2] ? POLY_SPACE : SOURCE_DRAIN_EXTENSION + POLY_TO_ACTIV)
-          xc = nil
-        end
-        placed_nodes << { x1: x1, x2: x2, net: part[1], xc: xc, wide: wide, left: left, right: right, contacted: contacted,
-                          range: part[3] }
-        x = x2
-        if right
-          placed_gates << { x1: x, x2: x + right[3], w: right[2], net: right[1] }
-          x += right[3]
-        end
+    # A row of transistors on Activ, from x0 to the right. parts alternate Node and Gate and start and end with a
+    # Node. A contact beside a gate keeps Cnt.f from it where its Activ pad lies within the gate's channel or clear
+    # of its poly, and otherwise steps back so that the pad keeps Gat.d from that poly.
+    # Returns {gates: [{gate:, x1:, x2:}], nodes: [{node:, x1:, x2:, xc:, metal:}], right: x}.
+    def row(x0, parts)
+      unless parts.first.is_a?(Node) && parts.last.is_a?(Node) &&
+             parts.each_cons(2).all? { |a, b| a.is_a?(Node) != b.is_a?(Node) }
+        raise ArgumentError, 'a strip alternates nodes and gates and starts and ends with a node'
       end
 
-      # activ under each gate and each node
-      placed_gates.each do |gate|
-        box(:activ, gate[:x1], yc - gate[:w] / 2, gate[:x2], yc + gate[:w] / 2)
-        box(:gatpoly, gate[:x1], yc - gate[:w] / 2 - POLY_ENDCAP, gate[:x2], yc + gate[:w] / 2 + POLY_ENDCAP)
-      end
-      placed_nodes.each_with_index do |node, index|
-        left_gate = index.positive? ? placed_gates[index - 1] : nil
-        right_gate = placed_gates[index]
-        if node[:contacted]
-          pad1 = left_gate && left_gate[:w] < node[:wide] ? node[:xc] - CONT_SIZE / 2 - CONT_IN_ACTIV : node[:x1]
-          pad2 = right_gate && right_gate[:w] < node[:wide] ? node[:xc] + CONT_SIZE / 2 + CONT_IN_ACTIV : node[:x2]
-          box(:activ, pad1, yc - node[:wide] / 2, pad2, yc + node[:wide] / 2)
-          [[left_gate, node[:x1], pad1], [right_gate, pad2, node[:x2]]].each do |gate, a, b|
-            box(:activ, a, yc - gate[:w] / 2, b, yc + gate[:w] / 2) if gate && b > a
-          end
-          low = yc - node[:wide] / 2 + CONT_IN_ACTIV
-          high = yc + node[:wide] / 2 - CONT_IN_ACTIV
-          low, high = [low, node[:range][0]].max, [high, node[:range][1]].min if node[:range]
-          raise ArgumentError, "no contact fits node #{node[:net]}" if high - low < CONT_SIZE
-
-          node[:metal] = contact_column(node[:xc], low, high)
-        else
-          narrow, broad = [left_gate, right_gate].minmax_by { |gate| gate[:w] }
-          if narrow[:w] == broad[:w]
-            box(:activ, node[:x1], yc - narrow[:w] / 2, node[:x2], yc + narrow[:w] / 2)
-          else
-            step = broad.equal?(right_gate) ? node[:x2] - SOURCE_DRAIN_EXTENSION : node[:x1] + SOURCE_DRAIN_EXTENSION
-            box(:activ, node[:x1], yc - narrow[:w] / 2, node[:x2], yc + narrow[:w] / 2)
-            box(:activ, [step, broad.equal?(right_gate) ? node[:x2] : node[:x1]].min, yc - broad[:w] / 2,
-                [step, broad.equal?(right_gate) ? node[:x2] : node[:x1]].max, yc + broad[:w] / 2)
-          end
+      placed = Blade.place_row(x0, parts)
+      placed[:nodes].each do |node|
+        left, right = node[:left], node[:right]
+        x1, x2 = node[:x1], node[:x2]
+        box(:activ, x1, left.low, right ? x2 - POLY_TO_ACTIV : x2, left.high) if left
+        box(:activ, left ? x1 + POLY_TO_ACTIV : x1, right.low, x2, right.high) if right
+        if left && right
+          low, high = [left.low, right.low].max, [left.high, right.high].min
+          box(:activ, x1, low, x2, high) if high > low
         end
+        next unless node[:xc]
+
+        bottom, top = node[:node].span
+        pad = CONTACTED_ACTIV / 2
+        box(:activ, node[:xc] - pad, bottom - CONT_IN_ACTIV, node[:xc] + pad, top + CONT_IN_ACTIV)
+        node[:metal] = contact_column(node[:xc], bottom, top, ends: node[:node].ends || %i[low high])
       end
-      { gates: placed_gates, nodes: placed_nodes, right: x, yc: yc }
+      placed[:gates].each do |gate|
+        part = gate[:gate]
+        box(:gatpoly, gate[:x1], part.low - POLY_ENDCAP, gate[:x2], part.high + POLY_ENDCAP)
+        box(:activ, gate[:x1], part.low, gate[:x2], part.high)
+      end
+      placed
     end
 
     # A vertical poly line from a gate to y, to reach a contact or another gate.
     def poly_line(x1, x2, y1, y2)
       box(:gatpoly, x1, y1, x2, y2)
     end
+
+    # LEGACY STRIPS
+
+    # A row of transistors centred on yc, for static cells: parts alternate [:node, net, contacted] and
+    # [:gate, net, w, l]. Returns {gates: [{x1:, x2:, w:, net:}], nodes: [{x1:, x2:, net:, xc:, metal:}], right:, yc:}.
+    def strip(x0, yc, parts)
+      converted = parts.map do |part|
+        if part[0] == :gate
+          Gate.new(net: part[1], w: part[2], l: part[3], low: yc - part[2] / 2, poly_low: -ROW_HEIGHT, poly_high: 2 * ROW_HEIGHT)
+        else
+          Node.new(net: part[1], span: part[2] ? :fill : nil)
+        end
+      end
+      converted.each_with_index do |part, index|
+        next unless part.is_a?(Node) && part.span == :fill
+
+        neighbours = [converted[index - 1], converted[index + 1]].compact.select { |item| item.is_a?(Gate) }
+        low = neighbours.map(&:low).min
+        high = neighbours.map(&:high).max
+        if high - low < CONTACTED_ACTIV
+          low, high = yc - CONTACTED_ACTIV / 2, yc + CONTACTED_ACTIV / 2
+        end
+        part.span = [low + CONT_IN_ACTIV, high - CONT_IN_ACTIV]
+      end
+      placed = row(x0, converted)
+      { gates: placed[:gates].map { |gate| { x1: gate[:x1], x2: gate[:x2], w: gate[:gate].w, net: gate[:gate].net } },
+        nodes: placed[:nodes].map { |node| { x1: node[:x1], x2: node[:x2], net: node[:node].net, xc: node[:xc], metal: node[:metal] } },
+        right: placed[:right], yc: yc }
+    end
   end
 
-  def self.probe(parts, yc)
-    Canvas.new(RBA::Layout.new, 'probe', 1).strip(0, yc, parts)
+  # The x positions of a strip's gates and nodes, without drawing.
+  def self.place_row(x0, parts)
+    gates = []
+    nodes = []
+    x = x0
+    parts.each_with_index do |part, index|
+      if part.is_a?(Gate)
+        gates << { gate: part, x1: x, x2: x + part.l }
+        x += part.l
+        next
+      end
+
+      left = index.positive? ? parts[index - 1] : nil
+      right = parts[index + 1]
+      if part.span
+        bottom, top = part.span
+        raise ArgumentError, "the contacts of node #{part.net} span #{top - bottom} nm, less than one contact" if top - bottom < CONT_SIZE
+
+        pad = [bottom - CONT_IN_ACTIV, top + CONT_IN_ACTIV]
+        xc = x + contact_side(left, pad) + CONT_SIZE / 2
+        x2 = xc + CONT_SIZE / 2 + contact_side(right, pad)
+      else
+        raise ArgumentError, "node #{part.net} has no contact and is not between two gates" unless left && right
+
+        x2 = x + (left.low == right.low && left.high == right.high ? POLY_SPACE : SOURCE_DRAIN_EXTENSION + POLY_TO_ACTIV)
+        xc = nil
+      end
+      nodes << { node: part, x1: x, x2: x2, xc: xc, left: left, right: right }
+      x = x2
+    end
+    { gates: gates, nodes: nodes, right: x }
+  end
+
+  def self.contact_side(gate, pad)
+    return CONT_IN_ACTIV unless gate
+
+    gate.covers?(*pad) || gate.clear_of?(*pad) ? CONT_TO_GATE : NOTCHED_CONTACT
   end
 end

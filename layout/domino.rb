@@ -1,173 +1,407 @@
 require_relative 'devices'
 
 module Blade
-  # Footed domino gate with a parallel pull-down network, split keeper and output inverter.
-  #
-  # NMOS band: VSS [CLK] F [A] X [B] F [C] X [D] F [Y] X, then a free column for the poly that ties MKP2's gate
-  # to VSS, then MINVN. PMOS band: MPRE on the CLK poly, the keeper strip X [Y] K [VSS] VDD running into MINVP.
-  # X runs on Metal1 above the NMOS strip, up a column from its last node and along the bottom of the PMOS band.
-  # MKN's gate poly rises to MKP1's gate contact, which Y reaches along the PMOS band.
+  # Footed domino gate with the split keeper, on one NMOS strip and one PMOS strip.
   module Domino
-    X_BUS_Y = 1860
-    F_BUS_Y = 520
-    INPUT_CONTACT_Y = 2280
-    PIN_LOW = 2120
-    PIN_HIGH = 3085
-    X_WIRE_Y = 3345
-    Y_WIRE_Y = 3685
-    MIDDLE_Y = 2850
-    PMOS_CENTRE = 4075
-    NMOS_BOTTOM = 620
-    PIN_HALF = 105
+    FAR = 4 * ROW_HEIGHT          # poly that runs on out of the strip
+    ROW_END = CONT_IN_ACTIV + CONT_SIZE
+    # the highest Y bus that passes under the VDD contacts of the PMOS strip's top row
+    Y_BUS_CEILING = PMOS_GATE_HIGH - ROW_END - METAL1_ENDCAP - METAL1_SPACE - METAL1_WIDTH
+
+    Plan = Struct.new(:top, :f_row, :x_row, :y_contact, :y_wire, :y_inside, :track, :pads, :pins, :clock_jog, :vss_jog,
+                      :x_lane, :x_pad, :x_pad_metal, :pmos_low, :y_bus, keyword_init: true)
 
     def self.dims(devices, name)
       entry = devices.fetch(name)
       [Blade.nm(entry.fetch('w')), Blade.nm(entry.fetch('l'))]
     end
 
+    # PARALLEL NETWORK
+    # Y [MINVN] VSS [CLK] F [A] X [B] F ... [MKN] X: the inverter shares VSS with the foot and MKN ends the strip.
+
+    def self.parallel_nmos(inputs, pdn, foot, invn, mkn)
+      parts = [[:node, 'Y'], [:gate, 'X', *invn], [:node, 'VSS'], [:gate, 'CLK', *foot], [:node, 'F']]
+      inputs.each_with_index { |input, index| parts += [[:gate, input, *pdn], [:node, index.even? ? 'X' : 'F']] }
+      raise ArgumentError, 'a parallel network with an even number of inputs ends on F, where MKN starts' unless parts.last[1] == 'F'
+
+      parts + [[:gate, 'Y', *mkn, :top], [:node, 'X']]
+    end
+
     def self.draw_parallel(layout, name, sizes, inputs)
       devices = sizes.fetch('devices')
       keeper = sizes.fetch('keeper') || raise("#{name} has no keeper sizes")
-      w_pdn, l_pdn = dims(devices, 'PDN')
-      w_foot, l_foot = dims(devices, 'MFOOT')
-      w_pre, l_pre = dims(devices, 'MPRE')
+      raise "#{name}: the foot and the pull-down devices must have one width" if dims(devices, 'MFOOT')[0] != dims(devices, 'PDN')[0]
+
+      nmos = parallel_nmos(inputs, dims(devices, 'PDN'), dims(devices, 'MFOOT'), dims(devices, 'MINVN'), dims(devices, 'MKN'))
+      draw(layout, name, devices, keeper, nmos)
+    end
+
+    # PLAN IN Y
+
+    def self.plan(top)
+      f_row = [NMOS_GATE_LOW + CONT_IN_ACTIV, NMOS_GATE_LOW + ROW_END]
+      x_row = [top - ROW_END, top - CONT_IN_ACTIV]
+
+      # Y runs between the F and X rows where MKN's Y contact fits under MKN's drain, and over the strip otherwise.
+      # Inside, its pad on MKN's poly keeps Gat.d from the pads of the F row.
+      inside = f_row[1] + CONT_IN_ACTIV + POLY_TO_ACTIV + CONT_IN_POLY
+      y_inside = inside + CONT_SIZE + METAL1_SPACE <= x_row[0] && inside + CONT_SIZE + POLY_CONT_TO_ACTIV <= top - CONTACTED_ACTIV
+      low = y_inside ? inside : top + POLY_CONT_TO_ACTIV
+      y_contact = [low, low + CONT_SIZE]
+      below = y_inside ? x_row[1] : y_contact[1]
+
+      track = TRACK_PITCH_Y
+      pad_floor = y_inside ? top + POLY_TO_ACTIV : y_contact[1] + CONT_IN_POLY + POLY_SPACE
+      track += TRACK_PITCH_Y until track - PIN_END >= below + METAL1_SPACE && track - CONT_SIZE / 2 >= top + POLY_CONT_TO_ACTIV &&
+                                   track - POLY_PAD / 2 >= pad_floor
+      pads = [track - POLY_PAD / 2, track + POLY_PAD / 2]
+      pins = [track - PIN_END, track + TRACK_PITCH_Y + PIN_END]
+      # Over the strip, Y runs about midway between the X row and the pins, and drops to its contact. Y couples to X
+      # below it and to the pins above, and of the heights tried in the kit comparison bench this one was fastest.
+      high = pins[0] - METAL1_SPACE - METAL1_WIDTH
+      mid = [Blade.snap((y_contact[0] + high) / 2), y_contact[1] + METAL1_SPACE].max
+      y_wire = y_inside || mid > high ? y_contact : [mid, mid + METAL1_WIDTH]
+      clock_jog = [pads[1] + POLY_SPACE, pads[1] + POLY_SPACE + GATE_MIN_LENGTH]
+      vss_jog = [clock_jog[1] + POLY_SPACE, clock_jog[1] + POLY_SPACE + GATE_MIN_LENGTH]
+      x_lane = [pins[1] + METAL1_SPACE, pins[1] + METAL1_SPACE + METAL1_WIDTH]
+      x_pad = [x_lane[0] - CONT_IN_POLY, x_lane[1] + CONT_IN_POLY]
+      x_pad_metal = [x_lane[0] - METAL1_ENDCAP, x_lane[1] + METAL1_ENDCAP]
+
+      # MINVP's Activ clears the X pad, and its lowest Y contacts clear the X lane
+      pmos_low = [PMOS_GATE_LOW, x_pad[1] + POLY_TO_ACTIV, x_lane[1] + METAL1_SPACE + METAL1_ENDCAP - CONT_IN_ACTIV,
+                  clock_jog[1] + POLY_SPACE + POLY_ENDCAP].max
+      y_bus_low = [x_pad_metal[1] + METAL1_SPACE, [pmos_low + CONT_IN_ACTIV, Y_BUS_CEILING].min].max
+      Plan.new(top: top, f_row: f_row, x_row: x_row, y_contact: y_contact, y_wire: y_wire, y_inside: y_inside, track: track, pads: pads,
+               pins: pins, clock_jog: clock_jog, vss_jog: vss_jog, x_lane: x_lane, x_pad: x_pad, x_pad_metal: x_pad_metal,
+               pmos_low: pmos_low, y_bus: [y_bus_low, y_bus_low + METAL1_WIDTH])
+    end
+
+    # NODES AND GATES
+
+    # The NMOS strip as Gate and Node parts. Every channel but MKN's starts on the lower gate edge.
+    def self.nmos_parts(items, plan)
+      gates = items.each_with_index.map do |item, index|
+        next unless item[0] == :gate
+
+        _, net, w, l, align = item
+        low = align == :top ? plan.top - w : NMOS_GATE_LOW
+        poly_low = align == :top && plan.y_inside ? plan.y_contact[0] - CONT_IN_POLY : low - POLY_ENDCAP
+        [index, Gate.new(net: net, w: w, l: l, low: low, poly_low: poly_low, poly_high: FAR)]
+      end.compact.to_h
+      keep_below = plan.y_contact[0] - METAL1_SPACE
+      items.each_with_index.map do |item, index|
+        next gates[index] if item[0] == :gate
+
+        neighbours = [gates[index - 1], gates[index + 1]].compact
+        Node.new(net: item[1], **nmos_contacts(item[1], neighbours, plan, keep_below))
+      end
+    end
+
+    def self.nmos_contacts(net, neighbours, plan, keep_below)
+      low = neighbours.map(&:low).max
+      high = neighbours.map(&:high).min
+      case net
+      when 'F'
+        reach = plan.y_inside ? keep_below : plan.x_row[0] - METAL1_SPACE
+        # keep the pad clear of a neighbour's poly where that saves the notch
+        neighbours.reject { |gate| gate.covers?(plan.f_row[0] - CONT_IN_ACTIV, plan.f_row[1] + CONT_IN_ACTIV) }.each do |gate|
+          clear = gate.poly_low - POLY_TO_ACTIV - CONT_IN_ACTIV
+          reach = [reach, clear].min if clear >= plan.f_row[1]
+        end
+        Blade.bus_column(plan.f_row[0], reach, 1)
+      when 'X'
+        return { span: plan.x_row, ends: [] } if neighbours.map(&:w).max < CONTACTED_ACTIV
+
+        Blade.bus_column(plan.x_row[1], (plan.y_inside ? plan.y_contact[1] : plan.f_row[1]) + METAL1_SPACE, -1)
+      when 'VSS'
+        # the column runs down into the rail, and Metal1 covers its contacts sideways
+        { span: Blade.column(low + CONT_IN_ACTIV, [high - CONT_IN_ACTIV, keep_below].min, 1, false), ends: %i[side] }
+      when 'Y'
+        { span: [low + CONT_IN_ACTIV, high - CONT_IN_ACTIV] }
+      else
+        { span: nil }   # inner node of a series stack
+      end
+    end
+
+    # The PMOS strip: MINVP fingers, MPRE, MKP1, MKP2, every channel ending on the upper gate edge.
+    def self.pmos_parts(fingers, l_invp, pre, kp1, kp2, plan)
+      nets = fingers.size.odd? ? %w[Y VDD] : %w[VDD Y]
+      items = [[:node, nets[0]]]
+      fingers.each_with_index { |w, index| items += [[:gate, 'X', w, l_invp], [:node, nets[(index + 1) % 2]]] }
+      items += [[:gate, 'CLK', *pre], [:node, 'X'], [:gate, 'Y', *kp1], [:node, 'K'], [:gate, 'VSS', *kp2], [:node, 'VDD']]
+      gates = items.each_with_index.map do |item, index|
+        next unless item[0] == :gate
+
+        low = PMOS_GATE_HIGH - item[2]
+        [index, Gate.new(net: item[1], w: item[2], l: item[3], low: low, poly_low: -FAR, poly_high: PMOS_GATE_HIGH + POLY_ENDCAP)]
+      end.compact.to_h
+      top = PMOS_GATE_HIGH - CONT_IN_ACTIV
+      items.each_with_index.map do |item, index|
+        next gates[index] if item[0] == :gate
+
+        neighbours = [gates[index - 1], gates[index + 1]].compact
+        # MPRE's drain takes its contacts within MPRE's channel
+        low = item[1] == 'X' ? gates[index - 1].low : neighbours.map(&:low).max
+        low = PMOS_GATE_HIGH - CONTACTED_ACTIV if PMOS_GATE_HIGH - low < CONTACTED_ACTIV
+        floor = low + CONT_IN_ACTIV - METAL1_ENDCAP
+        floor = [floor, plan.y_bus[1] + METAL1_SPACE].max if fingers.size > 1
+        span = case item[1]
+               when 'K' then nil
+               when 'VDD' then Blade.column(top, floor, -1, true)
+               else [low + CONT_IN_ACTIV, top]
+               end
+        Node.new(net: item[1], span: span)
+      end
+    end
+
+    # Widths of the fingers of a device, each at most reach, adding up to w on the 5 nm grid.
+    def self.fingers(w, reach)
+      count = (w + reach - 1) / reach
+      base = w / count / GRID * GRID
+      extra = (w - base * count) / GRID
+      Array.new(count) { |index| base + (index < extra ? GRID : 0) }
+    end
+
+    # DRAWING
+
+    def self.draw(layout, name, devices, keeper, nmos_items)
+      w_pre, l_pre = pre = dims(devices, 'MPRE')
       w_invp, l_invp = dims(devices, 'MINVP')
-      w_invn, l_invn = dims(devices, 'MINVN')
-      w_mkn, l_mkn = dims(devices, 'MKN')
-      w_kp1, l_kp1 = dims(keeper, 'MKP1')
-      w_kp2, l_kp2 = dims(keeper, 'MKP2')
-      raise "#{name}: the layout holds MKP1 up to 0.3 um wide, not #{w_kp1} nm" if w_kp1 > CONTACTED_ACTIV
-      raise "#{name}: the layout holds MKP2 at 0.15 um wide only" if w_kp2 != w_kp1 && w_kp2 != ACTIV_MIN_WIDTH
-      raise "#{name}: the foot and the pull-down devices must have one width" if w_foot != w_pdn
-      [['MINVP', w_invp], ['MPRE', w_pre]].each do |device, width|
-        raise "#{name}: #{device} is #{width} nm wide, and the PMOS band holds #{2 * (PMOS_GATE_HIGH - PMOS_CENTRE)} nm" if PMOS_CENTRE + width / 2 > PMOS_GATE_HIGH
+      kp1 = dims(keeper, 'MKP1')
+      kp2 = dims(keeper, 'MKP2')
+      net_height = nmos_items.select { |item| item[0] == :gate && item[4] != :top && item[1] != 'X' }.map { |item| item[2] }.max
+      plan = plan(NMOS_GATE_LOW + net_height)
+      raise "#{name}: a pull-down network #{net_height} nm wide leaves no room for the PMOS wiring" if plan.y_bus[0] > Y_BUS_CEILING
+      raise "#{name}: the pull-down network reaches past the NMOS band (NW.d)" if plan.top > NMOS_GATE_HIGH
+
+      [['MPRE', w_pre], ['MKP1', kp1[0]], ['MKP2', kp2[0]]].each do |device, width|
+        floor = [PMOS_GATE_LOW, plan.clock_jog[1] + POLY_TO_ACTIV].max
+        raise "#{name}: #{device} is #{width} nm wide and the PMOS band holds #{PMOS_GATE_HIGH - floor} nm" if PMOS_GATE_HIGH - width < floor
       end
+      raise "#{name}: MKP2 is #{kp2[0]} nm wide and its jog to VSS needs room under it" if PMOS_GATE_HIGH - [kp2[0], CONTACTED_ACTIV].max < plan.vss_jog[1] + POLY_TO_ACTIV
 
-      # plan the x positions on a scratch canvas, then draw on the real one
-      parts = pdn_parts(inputs, w_pdn, l_pdn, l_foot, w_mkn, l_mkn)
-      y_pdn = NMOS_BOTTOM + w_pdn / 2
-      nmos_right = Blade.probe(parts, y_pdn)[:right] + ACTIV_EDGE
-      drop_left = nmos_right + POLY_TO_ACTIV
-      kp_parts = keeper_parts(w_kp1, l_kp1, w_kp2, l_kp2, w_invp, l_invp)
-      kp_probe = Blade.probe(kp_parts, PMOS_CENTRE)
-      mkp2 = kp_probe[:gates][1]
-      keeper_x0 = drop_left - mkp2[:x1]
-      invp_gate = kp_probe[:gates][2]
-      n_parts = [[:node, 'VSS', true], [:gate, 'X', w_invn, l_invn], [:node, 'Y', true]]
-      n_probe = Blade.probe(n_parts, NMOS_BOTTOM + w_invn / 2)
-      invn_x0 = keeper_x0 + invp_gate[:x1] - n_probe[:gates][0][:x1]
-      raise "#{name}: MINVN would overlap the poly of MKP2's gate" if invn_x0 < drop_left + GATE_MIN_LENGTH + POLY_TO_ACTIV
-      right = keeper_x0 + kp_probe[:right] + ACTIV_EDGE
-      sites = (right + SITE_WIDTH - 1) / SITE_WIDTH
-
-      canvas = Canvas.new(layout, name, sites)
+      nmos = nmos_parts(nmos_items, plan)
+      pmos = pmos_parts(fingers(w_invp, PMOS_GATE_HIGH - plan.pmos_low), l_invp, pre, kp1, kp2, plan)
+      route = Route.new(name, plan, Blade.place_row(NMOS_ACTIV_EDGE, nmos), Blade.place_row(ACTIV_EDGE, pmos))
+      canvas = Canvas.new(layout, name, route.sites)
       canvas.frame
-
-      # NMOS pull-down strip with the foot at its left end
-      pdn = canvas.strip(ACTIV_EDGE, y_pdn, parts)
-      x_nodes = pdn[:nodes].select { |node| node[:net] == 'X' }
-      f_nodes = pdn[:nodes].select { |node| node[:net] == 'F' }
-      vss = pdn[:nodes].first[:metal]
-      canvas.box(:metal1, vss[0], 0, vss[2], vss[3])
-
-      # F bus under the strip
-      f_left = f_nodes.first[:xc] - CONT_SIZE / 2
-      f_right = f_nodes.last[:xc] + CONT_SIZE / 2
-      canvas.box(:metal1, f_left, F_BUS_Y - METAL1_WIDTH / 2, f_right, F_BUS_Y + METAL1_WIDTH / 2)
-      f_nodes.each { |node| canvas.box(:metal1, node[:metal][0], F_BUS_Y, node[:metal][2], node[:metal][3]) }
-
-      # input gates up to their contacts, and pins on the nearest Metal2 tracks
-      mkn = pdn[:gates].last
-      pdn[:gates][0...-1].each do |gate|
-        centre = (gate[:x1] + gate[:x2]) / 2
-        canvas.poly_line(gate[:x1], gate[:x2], y_pdn, INPUT_CONTACT_Y) unless gate[:net] == 'CLK'
-        canvas.poly_contact(centre, INPUT_CONTACT_Y)
-        track = Blade.track_x(((centre - TRACK_OFFSET_X).to_f / TRACK_PITCH_X).round)
-        left = [centre - CONT_SIZE / 2, track - PIN_HALF].min
-        right_edge = [centre + CONT_SIZE / 2, track + PIN_HALF].max
-        canvas.pin(:metal1, gate[:net], left, PIN_LOW, right_edge, PIN_HIGH)
-      end
-
-      # X bus over the strip, up a column from the X node at its right end
-      x_column = x_nodes.last[:xc]
-      x_nodes.each { |node| canvas.box(:metal1, node[:metal][0], node[:metal][1], node[:metal][2], X_BUS_Y) }
-      canvas.wire(x_nodes.first[:xc], X_BUS_Y, x_column, X_BUS_Y)
-      canvas.wire(x_column, X_BUS_Y, x_column, X_WIRE_Y)
-
-      # keeper strip running into MINVP
-      kp = canvas.strip(keeper_x0, PMOS_CENTRE, kp_parts)
-      mkp1, mkp2, invp = kp[:gates]
-      x_kp, _k, vdd_kp, y_kp = kp[:nodes]
-      raise "#{name}: MKN's gate does not reach MKP1's gate contact" unless mkp1[:x2] - 2 * (CONT_SIZE / 2 + CONT_IN_POLY) < mkn[:x2]
-      canvas.box(:metal1, vdd_kp[:metal][0], vdd_kp[:metal][1], vdd_kp[:metal][2], ROW_HEIGHT)
-
-      # MKP2's gate down a free column to a contact beside the VSS rail
-      pad_x = drop_left + CONT_SIZE / 2 + CONT_IN_POLY
-      pad_y = NMOS_BOTTOM - POLY_CONT_TO_ACTIV - CONT_SIZE / 2
-      canvas.poly_line(drop_left, drop_left + GATE_MIN_LENGTH, pad_y, PMOS_CENTRE)
-      canvas.poly_line(mkp2[:x1], mkp2[:x2], PMOS_CENTRE - w_kp2 / 2 - POLY_ENDCAP, PMOS_CENTRE)
-      canvas.poly_contact(pad_x, pad_y)
-
-      # precharge device on the CLK poly
-      clk = pdn[:gates].first
-      pre_parts = [[:node, 'VDD', true], [:gate, 'CLK', w_pre, l_pre], [:node, 'X', true]]
-      pre_probe = Blade.probe(pre_parts, PMOS_CENTRE)
-      pre = canvas.strip(clk[:x1] - pre_probe[:gates][0][:x1], PMOS_CENTRE, pre_parts)
-      raise "#{name}: MPRE reaches past the cell's left edge" if clk[:x1] - pre_probe[:gates][0][:x1] < ACTIV_EDGE
-      canvas.poly_line(clk[:x1], clk[:x2], y_pdn, PMOS_CENTRE)
-      canvas.box(:metal1, pre[:nodes][0][:metal][0], pre[:nodes][0][:metal][1], pre[:nodes][0][:metal][2], ROW_HEIGHT)
-      pre_x = pre[:nodes][1][:metal]
-      canvas.box(:metal1, pre_x[0], X_WIRE_Y, pre_x[2], pre_x[3])
-
-      # X along the bottom of the PMOS band, and across to the keeper
-      canvas.wire(pre[:nodes][1][:xc], X_WIRE_Y, x_column, X_WIRE_Y)
-      canvas.wire(pre[:nodes][1][:xc], PMOS_CENTRE, x_kp[:xc], PMOS_CENTRE)
-
-      # MINVN under MINVP on one X poly
-      invn = canvas.strip(invn_x0, NMOS_BOTTOM + w_invn / 2, n_parts)
-      raise "#{name}: MINVN and MINVP gates do not line up" unless invn[:gates][0][:x1] == invp[:x1]
-      link = invp[:x1] + [l_invn, l_invp].min
-      canvas.poly_line(invp[:x1], link, invn[:yc] + w_invn / 2 + POLY_ENDCAP, PMOS_CENTRE - w_invp / 2 - POLY_ENDCAP)
-      nvss = invn[:nodes][0][:metal]
-      canvas.box(:metal1, [nvss[0], pad_x - CONT_SIZE / 2].min, 0, nvss[2], nvss[3])
-      canvas.box(:metal1, pad_x - CONT_SIZE / 2, 0, pad_x + CONT_SIZE / 2, pad_y + CONT_SIZE / 2 + METAL1_ENDCAP)
-
-      # X into the inverter gate at mid-height
-      x_contact = invp[:x1] - CONT_IN_POLY - CONT_SIZE / 2 + GATE_MIN_LENGTH / 2
-      canvas.poly_contact(x_contact, MIDDLE_Y)
-      canvas.poly_line(x_contact, invp[:x2], MIDDLE_Y - GATE_MIN_LENGTH / 2, MIDDLE_Y + GATE_MIN_LENGTH / 2)
-      canvas.wire(x_column, MIDDLE_Y, x_contact, MIDDLE_Y)
-
-      # Y: inverter drains, MKP1's gate, and the pin
-      y_low = invn[:nodes][1][:metal]
-      y_high = y_kp[:metal]
-      track = Blade.track_x(((y_high[0] + y_high[2]) / 2 - TRACK_OFFSET_X + TRACK_PITCH_X / 2) / TRACK_PITCH_X)
-      canvas.pin(:metal1, 'Y', [y_low[0], track - PIN_HALF].min, y_low[1], [y_high[2], track + PIN_HALF].max, y_high[3])
-      gate_pad = mkp1[:x2] - CONT_IN_POLY - CONT_SIZE / 2
-      canvas.poly_line(mkp1[:x1], mkp1[:x2], Y_WIRE_Y, PMOS_CENTRE)
-      canvas.poly_contact(gate_pad, Y_WIRE_Y, metal_x: METAL1_ENDCAP, metal_y: 0)
-      canvas.poly_line(mkn[:x1], mkn[:x2], y_pdn, Y_WIRE_Y)
-      canvas.wire(gate_pad, Y_WIRE_Y, y_high[0], Y_WIRE_Y)
+      n_row = canvas.row(NMOS_ACTIV_EDGE, nmos)
+      p_row = canvas.row(ACTIV_EDGE, pmos)
+      route.draw(canvas, n_row, p_row)
       canvas
     end
 
-    def self.pdn_parts(inputs, w_pdn, l_pdn, l_foot, w_mkn, l_mkn)
-      x_range = [NMOS_BOTTOM + 210, NMOS_BOTTOM + w_pdn - CONT_IN_ACTIV]
-      f_range = [NMOS_BOTTOM + CONT_IN_ACTIV, NMOS_BOTTOM + w_pdn - 70 - 0]
-      parts = [[:node, 'VSS', true], [:gate, 'CLK', w_pdn, l_foot], [:node, 'F', true, f_range]]
-      inputs.each_with_index do |input, index|
-        parts << [:gate, input, w_pdn, l_pdn]
-        parts << (index.even? ? [:node, 'X', true, x_range] : [:node, 'F', true, f_range])
+    # The wiring of a domino cell, from the placed strips.
+    class Route
+      attr_reader :sites
+
+      def initialize(name, plan, n_row, p_row)
+        @name = name
+        @plan = plan
+        @n_row = n_row
+        @p_row = p_row
+        n_gates = n_row[:gates]
+        @invn = n_gates.find { |gate| gate[:gate].net == 'X' }
+        @foot = n_gates.find { |gate| gate[:gate].net == 'CLK' }
+        @mkn = n_gates.find { |gate| gate[:gate].net == 'Y' }
+        @inputs = n_gates - [@invn, @foot, @mkn]
+        p_gates = p_row[:gates]
+        @fingers = p_gates.select { |gate| gate[:gate].net == 'X' }
+        @pre = p_gates.find { |gate| gate[:gate].net == 'CLK' }
+        @kp1 = p_gates.find { |gate| gate[:gate].net == 'Y' }
+        @kp2 = p_gates.find { |gate| gate[:gate].net == 'VSS' }
+        @x_end = n_row[:nodes].select { |node| node[:node].net == 'X' }.max_by { |node| node[:x1] }
+        place
       end
-      raise 'a parallel network with an even number of inputs ends on F, where MKN starts' unless parts.last[1] == 'F'
 
-      parts + [[:gate, 'Y', w_mkn, l_mkn], [:node, 'X', true]]
+      def fail(message)
+        raise "#{@name}: #{message}"
+      end
+
+      # X POSITIONS
+
+      def place
+        @y_pin = [Blade.track_x(0) - PIN_HALF_WIDTH, Blade.track_x(0) + PIN_HALF_WIDTH]
+        p_first = @p_row[:nodes].first
+        y_metal_right = p_first[:node].net == 'Y' ? [@y_pin[1], p_first[:xc] + CONT_SIZE / 2].max : @y_pin[1]
+        @x_pad_x = y_metal_right + METAL1_SPACE + CONT_SIZE / 2
+        pad_left = @x_pad_x - POLY_PAD / 2
+        fail 'the X pad misses the inverter gates' if pad_left >= @invn[:x2] || pad_left >= @fingers.first[:x2]
+        next_poly = @p_row[:gates][1][:x1]
+        fail 'the X pad crowds the next PMOS gate' if @x_pad_x + POLY_PAD / 2 + POLY_SPACE > next_poly
+
+        # pins on the tracks nearest their gates, pads kept from the poly lines beside them
+        rising = [@invn, @foot, *@inputs, @mkn].sort_by { |gate| gate[:x1] }
+        @pins = []
+        ([@foot] + @inputs.sort_by { |gate| gate[:x1] }).each do |gate|
+          index = rising.index(gate)
+          window = [rising[index - 1][:x2] + POLY_SPACE + POLY_PAD / 2, rising[index + 1][:x1] - POLY_SPACE - POLY_PAD / 2]
+          centre = (gate[:x1] + gate[:x2]) / 2
+          window = [[window[0], centre - POLY_PAD / 2].max, [window[1], centre + POLY_PAD / 2].min]
+          @pins << pin_for(gate, window)
+        end
+
+        # MKN's Y contact: under MKN's drain pad in a tall strip, beside MKN's poly over a short one
+        if @plan.y_inside
+          @y_contact_x = @mkn[:x1] + POLY_PAD / 2
+        else
+          before = @n_row[:gates][@n_row[:gates].index(@mkn) - 1]
+          @y_contact_x = before[:x2] + POLY_SPACE + POLY_PAD / 2
+          fail "MKN's Y pad misses its gate" if @y_contact_x + POLY_PAD / 2 <= @mkn[:x1]
+        end
+        @x_link = @x_end[:xc]
+        fail "MKN's Y contact crowds the X link" if !@plan.y_inside && @y_contact_x + CONT_SIZE / 2 + METAL1_ENDCAP + METAL1_SPACE > @x_link - CONT_SIZE / 2
+        fail 'the last input pin crowds the X link' if @pins.last[:metal][1] + METAL1_SPACE > @x_link - CONT_SIZE / 2
+
+        # MKP2's gate drops to VSS past the end of the NMOS strip and clear of the jog that takes Y to MKP1
+        y_pad_right = @plan.y_inside ? @mkn[:x1] + POLY_PAD : @y_contact_x + POLY_PAD / 2
+        @drop = [@n_row[:right] + POLY_TO_ACTIV, [@mkn[:x2], @kp1[:x2]].max + POLY_SPACE, y_pad_right + POLY_SPACE].max
+        width = [@drop + GATE_MIN_LENGTH + POLY_EDGE, @p_row[:right] + ACTIV_EDGE, @x_link + CONT_SIZE / 2 + METAL1_EDGE].max
+        @sites = (width + SITE_WIDTH - 1) / SITE_WIDTH
+        fail 'MKP1 sits past the drop of MKP2' if @kp1[:x1] > @drop
+      end
+
+      def pin_for(gate, window)
+        fail "no room for the pad of #{gate[:gate].net}" if window[0] > window[1]
+
+        centre = (window[0] + window[1]) / 2
+        tracks = (0..@n_row[:right] / TRACK_PITCH_X).map { |index| Blade.track_x(index) }.sort_by { |x| (x - centre).abs }
+        before = @pins.last
+        tracks.each do |track|
+          xc = track.clamp(*window)
+          metal = [[xc - CONT_SIZE / 2, track - PIN_HALF_WIDTH].min, [xc + CONT_SIZE / 2, track + PIN_HALF_WIDTH].max]
+          next if metal[1] - metal[0] > METAL1_WIDE
+          next if metal[0] < (before ? before[:metal][1] : @y_pin[1]) + METAL1_SPACE
+          next if before && xc - POLY_PAD / 2 < before[:xc] + POLY_PAD / 2 + POLY_SPACE
+
+          return { gate: gate, xc: xc, metal: metal }
+        end
+        fail "no track for the pin of #{gate[:gate].net}"
+      end
+
+      # SHAPES
+
+      # n_row and p_row: the strips as drawn, which carry their Metal1 boxes
+      def draw(canvas, n_row, p_row)
+        @n_row = n_row
+        @p_row = p_row
+        nmos_wiring(canvas)
+        pmos_wiring(canvas)
+        poly_routes(canvas)
+        pins(canvas)
+      end
+
+      def nmos_wiring(canvas)
+        nodes = @n_row[:nodes]
+        vss = nodes.find { |node| node[:node].net == 'VSS' }
+        canvas.box(:metal1, vss[:metal][0], 0, vss[:metal][2], vss[:metal][3])
+        [['F', @plan.f_row], ['X', @plan.x_row]].each do |net, row|
+          members = nodes.select { |node| node[:node].net == net }
+          canvas.box(:metal1, members.first[:xc] - CONT_SIZE / 2 - METAL1_ENDCAP, row[0], members.last[:xc] + CONT_SIZE / 2 + METAL1_ENDCAP, row[1])
+        end
+
+        # Y from the inverter's drain to MKN's gate
+        canvas.box(:metal1, @y_pin[0], @plan.y_wire[0], @y_contact_x + CONT_SIZE / 2, @plan.y_wire[1])
+        canvas.box(:metal1, @y_contact_x - CONT_SIZE / 2, @plan.y_contact[0], @y_contact_x + CONT_SIZE / 2, @plan.y_wire[1])
+        canvas.poly_contact(@y_contact_x, (@plan.y_contact[0] + @plan.y_contact[1]) / 2, metal_x: METAL1_ENDCAP, metal_y: 0)
+
+        # X from the top row up to the X lane
+        canvas.box(:metal1, @x_link - CONT_SIZE / 2, @plan.x_row[0], @x_link + CONT_SIZE / 2, @plan.x_lane[1])
+      end
+
+      def pmos_wiring(canvas)
+        @p_row[:nodes].each do |node|
+          metal = node[:metal]
+          case node[:node].net
+          when 'VDD' then canvas.box(:metal1, metal[0], metal[1], metal[2], ROW_HEIGHT)
+          when 'X' then canvas.box(:metal1, metal[0], @plan.x_lane[0], metal[2], metal[3])
+          when 'Y'
+            canvas.box(:metal1, metal[0], @plan.y_bus[0], metal[2], metal[3]) if @fingers.size > 1
+          end
+        end
+        y_nodes = @p_row[:nodes].select { |node| node[:node].net == 'Y' }
+        canvas.box(:metal1, @y_pin[0], @plan.y_bus[0], y_nodes.last[:xc] + CONT_SIZE / 2, @plan.y_bus[1]) if @fingers.size > 1
+
+        # X lane from the inverter gates to MPRE's drain and the X link
+        canvas.box(:metal1, @x_pad_x - CONT_SIZE / 2, @plan.x_lane[0], @x_link + CONT_SIZE / 2, @plan.x_lane[1])
+        canvas.box(:gatpoly, @x_pad_x - POLY_PAD / 2, @plan.x_pad[0], @x_pad_x + POLY_PAD / 2, @plan.x_pad[1])
+        canvas.contact(@x_pad_x, (@plan.x_lane[0] + @plan.x_lane[1]) / 2)
+        canvas.box(:metal1, @x_pad_x - CONT_SIZE / 2, @plan.x_pad_metal[0], @x_pad_x + CONT_SIZE / 2, @plan.x_pad_metal[1])
+      end
+
+      def poly_routes(canvas)
+        # inverter gates: MINVN up to the X pad, MINVP fingers down to it and joined over the strip
+        canvas.poly_line(@invn[:x1], @invn[:x2], @invn[:gate].high, @plan.x_pad[1])
+        canvas.poly_line(@fingers.first[:x1], @fingers.first[:x2], @plan.x_pad[0], @fingers.first[:gate].low)
+        if @fingers.size > 1
+          bar = PMOS_GATE_HIGH + POLY_TO_ACTIV
+          canvas.poly_line(@fingers.first[:x1], @fingers.last[:x2], bar, bar + GATE_MIN_LENGTH)
+        end
+
+        # CLK from the foot up to its jog and over to MPRE
+        jog = @plan.clock_jog
+        canvas.poly_line(@foot[:x1], @foot[:x2], @foot[:gate].high, jog[1])
+        canvas.box(:gatpoly, [@foot[:x1], @pre[:x1]].min, jog[0], [@foot[:x2], @pre[:x2]].max, jog[1])
+        canvas.poly_line(@pre[:x1], @pre[:x2], jog[0], @pre[:gate].low)
+
+        # inputs up to their pads
+        @pins.each do |pin|
+          gate = pin[:gate]
+          canvas.poly_line(gate[:x1], gate[:x2], gate[:gate].high, @plan.track) unless gate.equal?(@foot)
+        end
+
+        # Y: MKN up to the jog level, over to MKP1
+        mkn_low = @plan.y_inside ? @plan.y_contact[0] - CONT_IN_POLY : @mkn[:gate].high
+        canvas.poly_line(@mkn[:x1], @mkn[:x2], mkn_low, jog[1])
+        canvas.box(:gatpoly, [@mkn[:x1], @kp1[:x1]].min, jog[0], [@mkn[:x2], @kp1[:x2]].max, jog[1])
+        canvas.poly_line(@kp1[:x1], @kp1[:x2], jog[0], @kp1[:gate].low)
+
+        # VSS: MKP2 down to its jog, over to the drop past the NMOS strip, and down to a contact on the rail
+        vss = @plan.vss_jog
+        canvas.poly_line(@kp2[:x1], @kp2[:x2], vss[0], @kp2[:gate].low)
+        canvas.box(:gatpoly, [@kp2[:x1], @drop].min, vss[0], [@kp2[:x2], @drop + GATE_MIN_LENGTH].max, vss[1])
+        # the pad keeps clear of the substrate tie that a TAP centres on the rail (Gat.d, Cnt.e)
+        pad_y = TIE_HALF_HEIGHT + POLY_CONT_TO_ACTIV + CONT_SIZE / 2
+        canvas.poly_line(@drop, @drop + GATE_MIN_LENGTH, pad_y, vss[1])
+        pad_x = @drop + GATE_MIN_LENGTH - POLY_PAD / 2
+        metal = canvas.poly_contact(pad_x, pad_y)
+        canvas.box(:metal1, metal[0], 0, metal[2], metal[3])
+      end
+
+      def pins(canvas)
+        @pins.each do |pin|
+          canvas.box(:gatpoly, pin[:xc] - POLY_PAD / 2, @plan.pads[0], pin[:xc] + POLY_PAD / 2, @plan.pads[1])
+          canvas.contact(pin[:xc], @plan.track)
+          canvas.pin(:metal1, pin[:gate][:gate].net, pin[:metal][0], @plan.pins[0], pin[:metal][1], @plan.pins[1])
+        end
+        y_low = @n_row[:nodes].find { |node| node[:node].net == 'Y' }[:metal][1]
+        p_first = @p_row[:nodes].first
+        y_high = @fingers.size > 1 ? @plan.y_bus[1] : p_first[:metal][3]
+        canvas.pin(:metal1, 'Y', @y_pin[0], y_low, @y_pin[1], y_high)
+      end
     end
+  end
 
-    def self.keeper_parts(w_kp1, l_kp1, w_kp2, l_kp2, w_invp, l_invp)
-      vdd_range = [Y_WIRE_Y + METAL1_WIDTH / 2 + METAL1_SPACE + METAL1_ENDCAP, PMOS_GATE_HIGH]
-      [[:node, 'X', true], [:gate, 'Y', w_kp1, l_kp1], [:node, 'K', false], [:gate, 'VSS', w_kp2, l_kp2],
-       [:node, 'VDD', true, vdd_range], [:gate, 'X', w_invp, l_invp], [:node, 'Y', true]]
+  # The span of contacts stacked from the edge `from` towards `reach`, the farthest edge that their Metal1 may have
+  # (direction 1 up, -1 down). far_cap: Metal1 covers the farthest contact by its end cap (M1.c1).
+  def self.column(from, reach, direction, far_cap)
+    room = (reach - from) * direction - (far_cap ? METAL1_ENDCAP : 0)
+    count = (room + CONT_SPACE) / CONTACT_PITCH
+    raise ArgumentError, "no contact fits between #{from} and #{reach}" if count < 1
+
+    length = count * CONTACT_PITCH - CONT_SPACE
+    direction.positive? ? [from, from + length] : [from - length, from]
+  end
+
+  # A column that starts on a bus row, which covers its first contact sideways. A lone contact needs no end cap.
+  def self.bus_column(from, reach, direction)
+    room = (reach - from) * direction
+    raise ArgumentError, "no contact fits between #{from} and #{reach}" if room < CONT_SIZE
+
+    if room >= CONTACT_PITCH + CONT_SIZE + METAL1_ENDCAP
+      { span: column(from, reach, direction, true), ends: [direction.positive? ? :high : :low] }
+    else
+      { span: direction.positive? ? [from, from + CONT_SIZE] : [from - CONT_SIZE, from], ends: [] }
     end
   end
 end

@@ -18,6 +18,7 @@ module Blade
   }
 
   # row
+  GRID = 5                      # manufacturing grid
   ROW_HEIGHT = 5040
   SITE_WIDTH = 480
   TRACK_PITCH_Y = 420           # Metal1, horizontal, y = 420 k
@@ -33,6 +34,7 @@ module Blade
 
   # ties of the TAP cell, centred on the rails
   TIE_HALF_HEIGHT = 150
+  TIE_INSET = 240               # NW.e, so that a tap may end a row
   SUBSTRATE_PSD_HALF_HEIGHT = 180
 
   # device rules (SG13G2 Layout Rules)
@@ -53,15 +55,20 @@ module Blade
   METAL1_SPACE = 180            # M1.b
   METAL1_ENDCAP = 50            # M1.c1
   METAL1_MIN_AREA = 90_000      # M1.d, in nm2
+  METAL1_WIDE = 300             # M1.e: a wider line keeps 0.22 along a run of over 1 um
   VIA1_SIZE = 190               # V1.a
   VIA1_IN_METAL = 10            # V1.c, M2.c
   VIA1_ENDCAP = 50              # V1.c1, M2.c1
   METAL2_WIDTH = 200            # M2.a
   METAL2_SPACE = 210            # M2.b
   CONTACTED_ACTIV = CONT_SIZE + 2 * CONT_IN_ACTIV
+  CONTACT_PITCH = CONT_SIZE + CONT_SPACE
+  POLY_PAD = CONT_SIZE + 2 * CONT_IN_POLY
+  NOTCHED_CONTACT = POLY_TO_ACTIV + CONT_IN_ACTIV   # Gat.d, Cnt.c: contact beside a gate narrower than its node
 
   # keep-outs from a cell's left and right edges, half the spacing to a mirrored neighbour
   ACTIV_EDGE = 180              # also pSD enclosure of P+ Activ beside a TAP, which has no pSD band (pSD.c)
+  NMOS_ACTIV_EDGE = ACTIV_SPACE / 2   # Act.b; pSD.c binds P+ Activ only
   POLY_EDGE = 90
   METAL1_EDGE = 100
 
@@ -75,6 +82,19 @@ module Blade
   PMOS_GATE_LOW = NWELL_BOTTOM + 310                   # NW.c
   PMOS_GATE_HIGH = PSD_TOP - 300                       # pSD.i
 
+  # pins: a Via1 on a track crossing, enclosed by 0.01 at its sides and 0.05 at its ends
+  PIN_HALF_WIDTH = VIA1_SIZE / 2 + VIA1_IN_METAL   # V1.c
+  PIN_END = VIA1_SIZE / 2 + VIA1_ENDCAP            # V1.c1
+
+  # widths in sites of the cells drawn at one size
+  SITES = { 'INV_X1' => 3, 'TAP' => 2, 'FILL1' => 1, 'FILL2' => 2, 'FILL4' => 4 }.freeze
+
+  # INV_X1
+  INV_ACTIV_LEFT = 360
+  INV_INPUT_CONTACT_X = 270
+  INV_INPUT_BAR_Y = NWELL_BOTTOM - 90
+  INV_INPUT_PIN = [110, -490, 400, 350]            # A about its contact, over x 0.24 at y 2.52 and 2.94
+
   def self.track_x(index)
     TRACK_OFFSET_X + TRACK_PITCH_X * index
   end
@@ -83,7 +103,7 @@ module Blade
     TRACK_PITCH_Y * index
   end
 
-  def self.snap(value, grid = 5)
+  def self.snap(value, grid = GRID)
     (value.to_f / grid).round * grid
   end
 

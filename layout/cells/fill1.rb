@@ -4,7 +4,7 @@ module Blade
   module Cells
     module FILL1
       def self.draw(layout, name, _sizes)
-        Canvas.new(layout, name, 1).frame
+        Canvas.new(layout, name, SITES.fetch(name)).frame
       end
     end
   end

@@ -4,13 +4,13 @@ module Blade
   module Cells
     module TAP
       def self.draw(layout, name, _sizes)
-        canvas = Canvas.new(layout, name, 2)
+        canvas = Canvas.new(layout, name, SITES.fetch(name))
         canvas.boundary
         canvas.box(:nwell, 0, NWELL_BOTTOM, canvas.width, NWELL_TOP)
 
         # ties centred on the rails, inset for NW.e where the tap ends a row
-        left = 240
-        right = canvas.width - 240
+        left = TIE_INSET
+        right = canvas.width - TIE_INSET
         centre = canvas.width / 2
         canvas.box(:activ, left, ROW_HEIGHT - TIE_HALF_HEIGHT, right, ROW_HEIGHT + TIE_HALF_HEIGHT)
         canvas.contact(centre, ROW_HEIGHT)

@@ -80,13 +80,26 @@ The figures are from `signoff sim signoff/blade.toml kit_compare --corner typ` a
 
 ## Layout of DOM_OR4
 
-DOM_OR4 is eleven sites wide (5.28 um).
+DOM_OR4 is nine sites wide (4.32 um), as `make` draws it from cells/DOM_OR4/sizes.yaml. Every transistor sits in one of two strips, the NMOS strip in the NMOS band and the PMOS strip in the PMOS band, and the wiring between them lies in levels.
 
-- The NMOS band holds one strip: VSS [CLK] F [A] X [B] F [C] X [D] F [MKN] X, with the foot at its left end and MKN at its right end.
-- F runs on Metal1 under the strip, and X over it.
-- X rises on Metal1 from the strip's last node to the bottom of the PMOS band.
-- MPRE sits on the foot's CLK poly.
-- The keeper strip, X [MKP1] K [MKP2] VDD, runs into MINVP.
-- MKP2's gate poly drops down a free column beside the NMOS strip to a contact on VSS.
-- MKN's gate poly rises to MKP1's gate contact, which Y reaches along the PMOS band.
-- MINVN lies under MINVP, and both are gated by X at mid-height.
+- The NMOS strip is Y [MINVN] VSS [CLK] F [A] X [B] F [C] X [D] F [MKN] X. The inverter shares VSS with the foot, and MKN ends the strip. Every channel starts on the lower edge of the NMOS band but MKN's, which sits at the top of the strip.
+- F is joined along the bottom contact row of the strip and X along its top row, so that no Metal1 runs under or over the strip. The VSS contacts drop straight into the rail.
+- Y runs on Metal1 from the inverter's drain to a contact on MKN's gate poly. Over a pull-down network narrower than 1.04 um it runs just above the strip, and over a taller one between the F and X rows, with its contact under MKN's drain.
+- The input and CLK pins lie above that, on the Metal1 tracks y 2.10 and 2.52 (2.52 and 2.94 where the strip or the Y wire reaches higher), each on the Metal2 track nearest its gate. The Y pin is the Metal1 strip at the left edge that joins the inverter's drains.
+- Over the pins, poly jogs take CLK from the foot to MPRE and Y from MKN to MKP1. A second jog takes MKP2's gate past the end of the NMOS strip, and down to a contact on the VSS rail.
+- The X lane, a Metal1 wire over the jogs, joins a contact on the inverter gates at the left edge, MPRE's drain and the top row of the NMOS strip at its right end.
+- The PMOS strip is the MINVP fingers, then VDD [MPRE] X [MKP1] K [MKP2] VDD, every channel ending on the upper edge of the PMOS band. MINVP is split into as many fingers as the band above the X lane needs, of equal widths on the 5 nm grid. A poly bar over the strip joins their gates, and a Metal1 bus under the VDD contacts joins their drains.
+
+A contact beside a narrower gate steps back by Gat.d only where its Activ pad would otherwise meet that gate's poly, so the VSS node and the F node before MKN are as narrow as the nodes between two pull-down devices. The NMOS strip starts 0.105 um from the cell edge (Row template, Side edges), which, with those two nodes, makes room for MKP2's poly at the right end of a nine-site cell.
+
+The widths below come from drawing the macro over a grid of sizes in KLayout (MINVN at 0.5 and 1.0 um, MPRE at 0.4/0.13, 0.6/0.13 and 1.0/0.18, MKP2 0.13 to 0.3 um long; the runs were not kept). signoff's drc and lvs passed on thirty-six such points drawn by hand in this tree (five of them with abutment and lef as well), and the layout tests draw the corners in tests/cases and run the kit's DRC on them through signoff.
+
+| Pull-down network and foot (um) | MINVP (um) | Keeper | Sites |
+|---|---|---|---|
+| 0.8 to 1.05 | 0.93 to 2.4, L 0.13 to 0.18 | either form | 9 |
+| 0.8 to 0.9, 1.05 | 3.0, L 0.13 to 0.18 | general form | 9 |
+| 0.95 to 1.0 | 3.0, L 0.15 to 0.18 | general form | 9, or 10 where MPRE or MKP2 is long |
+| 1.1 to 1.785 | 0.93 to 2.4 | MKP1 to 1.29 um in one finger | 9 |
+| 1.79 and over | | | not drawn; the macro stops with the reason |
+
+MKP1 is drawn as one finger, up to the 1.29 um that the PMOS band holds, and so is a widened MKP2, up to 1.18 um where the pins sit on y 2.52 and 2.94.

@@ -47,9 +47,12 @@ Shapes keep these distances from a cell's left and right edges, half of the spac
 
 | Layer | Distance | Reason |
 |---|---|---|
-| Activ | 0.18 | pSD.c, because a TAP beside the cell has no pSD band |
+| P+ Activ | 0.18 | pSD.c, because a TAP beside the cell has no pSD band |
+| N+ Activ | 0.105 | Act.b; pSD.c binds P+ Activ only |
 | GatPoly | 0.09 | Gat.b |
 | Metal1, but for the rails | 0.10 | M1.b |
+
+A TAP's ties reach 0.15 past the rail centres into the cells of the next row, so poly keeps 0.22 from a cell's bottom and top edges (Gat.d), and a poly contact 0.29 (Cnt.e).
 
 ## Taps
 

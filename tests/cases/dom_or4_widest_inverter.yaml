@@ -1,0 +1,13 @@
+# DOM_OR4 with MINVP at 3.0 um and the longest lengths over a 1.0 um pull-down network, for the layout sweep.
+cell: DOM_OR4
+sites: 10
+devices:
+  MPRE: {w: 1.0, l: 0.18}
+  MFOOT: {w: 1.0, l: 0.13}
+  PDN: {w: 1.0, l: 0.13}
+  MKN: {w: 0.15, l: 0.13}
+  MINVP: {w: 3.0, l: 0.18}
+  MINVN: {w: 1.0, l: 0.13}
+keeper:
+  MKP1: {w: 0.15, l: 0.13}
+  MKP2: {w: 0.15, l: 0.3}

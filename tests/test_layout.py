@@ -1,0 +1,136 @@
+import dataclasses
+import json
+import os
+import shutil
+import subprocess
+import tomllib
+
+import klayout.db as db
+import pytest
+import yaml
+
+from blade import build, lef, library, netlist
+from blade.errors import BladeError
+from conftest import ROOT, blade, copy_sources
+
+SIGNOFF_LIMIT_SECONDS = 600     # hang guard; a healthy run takes well under a minute
+CASES = ROOT / "tests" / "cases"
+SWEEP = CASES / "dom_or4_sweep.toml"
+
+
+def signoff(root, *args):
+    """Run signoff in a project folder. A missing signoff fails the calling test."""
+    found = shutil.which("signoff")
+    assert found, "signoff is not on PATH"
+    done = subprocess.run([found, *args], cwd=root, capture_output=True, text=True, timeout=SIGNOFF_LIMIT_SECONDS)
+    return done.returncode, done.stdout + done.stderr
+
+
+def report_items(root, name, check, output):
+    """The items of one check in a signoff report. A missing report or check fails the calling test."""
+    report = root / "build" / "signoff" / name / "report.json"
+    assert report.is_file(), f"signoff wrote no report:\n{output}"
+    checks = json.loads(report.read_text())["checks"]
+    assert check in checks, f"the report holds no {check} check:\n{output}"
+    return checks[check]["items"]
+
+
+def cell_items(items, cell):
+    return [item for item in items if item["name"] == cell or item["name"].startswith(f"{cell}/")]
+
+
+# SPECIAL CASE
+
+def copy_built(root, cells):
+    """The GDS and views that make built for cells that a case leaves alone, which signoff reads beside it."""
+    for cell in cells:
+        gds = ROOT / "build" / "gds" / f"{cell}.gds"
+        assert gds.is_file(), f"{gds} is missing: run make first"
+        (root / "build" / "gds").mkdir(parents=True, exist_ok=True)
+        shutil.copy(gds, root / "build" / "gds")
+        shutil.copytree(ROOT / "build" / "views" / cell, root / "build" / "views" / cell)
+
+
+def test_special_case_keeper_passes_drc_and_lvs(project):
+    shutil.copy(CASES / "dom_or4_special.yaml", project / "cells" / "DOM_OR4" / "sizes.yaml")
+    copy_built(project, ["INV_X1", "TAP", "FILL1", "FILL2", "FILL4"])
+    code, output = blade(project, "build", "DOM_OR4", "--kkeeper", "0.1", "--views", "build/views")
+    assert code == 0, output
+    keeper = yaml.safe_load((project / "build" / "views" / "DOM_OR4" / "keeper.yaml").read_text())["keeper"]
+    assert keeper["form"] == "special", keeper
+
+    code, output = signoff(project, "extract", "signoff/blade.toml", "DOM_OR4")
+    assert code == 0, output
+    _, output = signoff(project, "run", "signoff/blade.toml", "-j", "2", "--only", "drc,lvs")
+    for check in ("drc", "lvs"):
+        found = cell_items(report_items(project, "blade", check, output), "DOM_OR4")
+        assert found and all(item["status"] == "pass" for item in found), (check, found)
+
+
+# SWEEP
+
+def sweep_cases():
+    """{cell name: case} for the size files that give a width in sites, which the sweep draws."""
+    found = {}
+    for path in sorted(CASES.glob("dom_or4_*.yaml")):
+        case = yaml.safe_load(path.read_text())
+        if "sites" in case:
+            found[path.stem.upper()] = {"path": path, "sites": case["sites"], "case": case}
+    return found
+
+
+def draw_case(root, name, entry):
+    """Draw a sweep case with the cell's own macro, under its own name, with its schematic and LEF."""
+    spec = library.spec("DOM_OR4")
+    case = entry["case"]
+    keeper = {device: case["keeper"][device] for device in ("MKP1", "MKP2")}
+    gds = root / "build" / "gds" / f"{name}.gds"
+    partial = build.draw(spec, root, entry["path"], entry["path"], gds)
+    layout = db.Layout()
+    layout.read(str(partial))
+    layout.top_cell().name = name
+    layout.write(str(gds))
+    os.remove(partial)
+    renamed = dataclasses.replace(spec, name=name)
+    parts = netlist.devices(renamed, case, keeper)
+    folder = root / "build" / "views" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.cdl").write_text(netlist.cdl(renamed, parts, "sweep case"))
+    (folder / f"{name}.lef").write_text(lef.abstract(renamed, gds, build.gate_areas(parts), "sweep case"))
+    return layout.top_cell().bbox().width()
+
+
+def test_sweep_lists_every_case_with_a_width():
+    cells = tomllib.loads(SWEEP.read_text())["library"]["cells"]
+    assert sorted(cells) == sorted(["TAP", *sweep_cases()])
+
+
+def test_size_corners_draw_and_pass_drc(tmp_path):
+    root = copy_sources(tmp_path)
+    shutil.copy(SWEEP, root / "signoff" / SWEEP.name)
+    copy_built(root, ["TAP"])
+    widths = {name: draw_case(root, name, entry) for name, entry in sweep_cases().items()}
+    assert {name: width / 480 for name, width in widths.items()} == {name: entry["sites"] for name, entry in sweep_cases().items()}
+
+    _, output = signoff(root, "run", f"signoff/{SWEEP.name}", "-j", "2", "--only", "drc")
+    items = report_items(root, SWEEP.stem, "drc", output)
+    for name in widths:
+        found = cell_items(items, name)
+        assert found and all(item["status"] == "pass" for item in found), (name, found)
+
+
+# LIMITS OF THE ROW
+
+# The sweep draws the cases just inside these limits: dom_or4_tallest_network and dom_or4_special_wide.
+@pytest.mark.parametrize("case, devices, width, message", [
+    ("dom_or4_tallest_network", ("PDN", "MFOOT"), 1.79, "a pull-down network 1790 nm wide leaves no room for the PMOS wiring"),
+    ("dom_or4_special_wide", ("MKP1",), 1.295, "MKP1 is 1295 nm wide and the PMOS band holds 1290 nm"),
+])
+def test_sizes_just_past_the_row_stop(project, case, devices, width, message):
+    sizes = yaml.safe_load((CASES / f"{case}.yaml").read_text())
+    for device in devices:
+        (sizes["keeper"] if device in sizes["keeper"] else sizes["devices"])[device]["w"] = width
+    path = project / "cells" / "DOM_OR4" / "sizes.yaml"
+    path.write_text(yaml.safe_dump(sizes))
+    with pytest.raises(BladeError, match=message):
+        build.draw(library.spec("DOM_OR4"), project, path, path, project / "build" / "gds" / "DOM_OR4.gds")

@@ -185,9 +185,9 @@ module Blade
       route = Route.new(name, plan, Blade.place_row(NMOS_ACTIV_EDGE, nmos), Blade.place_row(ACTIV_EDGE, pmos))
       canvas = Canvas.new(layout, name, route.sites)
       canvas.frame
-      n_row = canvas.row(NMOS_ACTIV_EDGE, nmos)
-      p_row = canvas.row(ACTIV_EDGE, pmos)
-      route.draw(canvas, n_row, p_row)
+      nmos_row = canvas.row(NMOS_ACTIV_EDGE, nmos)
+      pmos_row = canvas.row(ACTIV_EDGE, pmos)
+      route.draw(canvas, nmos_row, pmos_row)
       canvas
     end
 
@@ -195,22 +195,22 @@ module Blade
     class Route
       attr_reader :sites
 
-      def initialize(name, plan, n_row, p_row)
+      def initialize(name, plan, nmos_row, pmos_row)
         @name = name
         @plan = plan
-        @n_row = n_row
-        @p_row = p_row
-        n_gates = n_row[:gates]
-        @invn = n_gates.find { |gate| gate[:gate].net == 'X' }
-        @foot = n_gates.find { |gate| gate[:gate].net == 'CLK' }
-        @mkn = n_gates.find { |gate| gate[:gate].net == 'Y' }
-        @inputs = n_gates - [@invn, @foot, @mkn]
-        p_gates = p_row[:gates]
-        @fingers = p_gates.select { |gate| gate[:gate].net == 'X' }
-        @pre = p_gates.find { |gate| gate[:gate].net == 'CLK' }
-        @kp1 = p_gates.find { |gate| gate[:gate].net == 'Y' }
-        @kp2 = p_gates.find { |gate| gate[:gate].net == 'VSS' }
-        @x_end = n_row[:nodes].select { |node| node[:node].net == 'X' }.max_by { |node| node[:x1] }
+        @nmos_row = nmos_row
+        @pmos_row = pmos_row
+        nmos_gates = nmos_row[:gates]
+        @invn = nmos_gates.find { |gate| gate[:gate].net == 'X' }
+        @foot = nmos_gates.find { |gate| gate[:gate].net == 'CLK' }
+        @mkn = nmos_gates.find { |gate| gate[:gate].net == 'Y' }
+        @inputs = nmos_gates - [@invn, @foot, @mkn]
+        pmos_gates = pmos_row[:gates]
+        @fingers = pmos_gates.select { |gate| gate[:gate].net == 'X' }
+        @pre = pmos_gates.find { |gate| gate[:gate].net == 'CLK' }
+        @kp1 = pmos_gates.find { |gate| gate[:gate].net == 'Y' }
+        @kp2 = pmos_gates.find { |gate| gate[:gate].net == 'VSS' }
+        @x_end = nmos_row[:nodes].select { |node| node[:node].net == 'X' }.max_by { |node| node[:x1] }
         place
       end
 
@@ -222,12 +222,12 @@ module Blade
 
       def place
         @y_pin = [Blade.track_x(0) - PIN_HALF_WIDTH, Blade.track_x(0) + PIN_HALF_WIDTH]
-        p_first = @p_row[:nodes].first
-        y_metal_right = p_first[:node].net == 'Y' ? [@y_pin[1], p_first[:xc] + CONT_SIZE / 2].max : @y_pin[1]
+        pmos_first = @pmos_row[:nodes].first
+        y_metal_right = pmos_first[:node].net == 'Y' ? [@y_pin[1], pmos_first[:xc] + CONT_SIZE / 2].max : @y_pin[1]
         @x_pad_x = y_metal_right + METAL1_SPACE + CONT_SIZE / 2
         pad_left = @x_pad_x - POLY_PAD / 2
         fail 'the X pad misses the inverter gates' if pad_left >= @invn[:x2] || pad_left >= @fingers.first[:x2]
-        next_poly = @p_row[:gates][1][:x1]
+        next_poly = @pmos_row[:gates][1][:x1]
         fail 'the X pad crowds the next PMOS gate' if @x_pad_x + POLY_PAD / 2 + POLY_SPACE > next_poly
 
         # pins on the tracks nearest their gates, pads kept from the poly lines beside them
@@ -245,7 +245,7 @@ module Blade
         if @plan.y_inside
           @y_contact_x = @mkn[:x1] + POLY_PAD / 2
         else
-          before = @n_row[:gates][@n_row[:gates].index(@mkn) - 1]
+          before = @nmos_row[:gates][@nmos_row[:gates].index(@mkn) - 1]
           @y_contact_x = before[:x2] + POLY_SPACE + POLY_PAD / 2
           fail "MKN's Y pad misses its gate" if @y_contact_x + POLY_PAD / 2 <= @mkn[:x1]
         end
@@ -255,8 +255,8 @@ module Blade
 
         # MKP2's gate drops to VSS past the end of the NMOS strip and clear of the jog that takes Y to MKP1
         y_pad_right = @plan.y_inside ? @mkn[:x1] + POLY_PAD : @y_contact_x + POLY_PAD / 2
-        @drop = [@n_row[:right] + POLY_TO_ACTIV, [@mkn[:x2], @kp1[:x2]].max + POLY_SPACE, y_pad_right + POLY_SPACE].max
-        width = [@drop + GATE_MIN_LENGTH + POLY_EDGE, @p_row[:right] + ACTIV_EDGE, @x_link + CONT_SIZE / 2 + METAL1_EDGE].max
+        @drop = [@nmos_row[:right] + POLY_TO_ACTIV, [@mkn[:x2], @kp1[:x2]].max + POLY_SPACE, y_pad_right + POLY_SPACE].max
+        width = [@drop + GATE_MIN_LENGTH + POLY_EDGE, @pmos_row[:right] + ACTIV_EDGE, @x_link + CONT_SIZE / 2 + METAL1_EDGE].max
         @sites = (width + SITE_WIDTH - 1) / SITE_WIDTH
         fail 'MKP1 sits past the drop of MKP2' if @kp1[:x1] > @drop
       end
@@ -265,7 +265,7 @@ module Blade
         fail "no room for the pad of #{gate[:gate].net}" if window[0] > window[1]
 
         centre = (window[0] + window[1]) / 2
-        tracks = (0..@n_row[:right] / TRACK_PITCH_X).map { |index| Blade.track_x(index) }.sort_by { |x| (x - centre).abs }
+        tracks = (0..@nmos_row[:right] / TRACK_PITCH_X).map { |index| Blade.track_x(index) }.sort_by { |x| (x - centre).abs }
         before = @pins.last
         tracks.each do |track|
           xc = track.clamp(*window)
@@ -281,10 +281,10 @@ module Blade
 
       # SHAPES
 
-      # n_row and p_row: the strips as drawn, which carry their Metal1 boxes
-      def draw(canvas, n_row, p_row)
-        @n_row = n_row
-        @p_row = p_row
+      # nmos_row and pmos_row: the strips as drawn, which carry their Metal1 boxes
+      def draw(canvas, nmos_row, pmos_row)
+        @nmos_row = nmos_row
+        @pmos_row = pmos_row
         nmos_wiring(canvas)
         pmos_wiring(canvas)
         poly_routes(canvas)
@@ -292,7 +292,7 @@ module Blade
       end
 
       def nmos_wiring(canvas)
-        nodes = @n_row[:nodes]
+        nodes = @nmos_row[:nodes]
         vss = nodes.find { |node| node[:node].net == 'VSS' }
         canvas.box(:metal1, vss[:metal][0], 0, vss[:metal][2], vss[:metal][3])
         [['F', @plan.f_row], ['X', @plan.x_row]].each do |net, row|
@@ -310,7 +310,7 @@ module Blade
       end
 
       def pmos_wiring(canvas)
-        @p_row[:nodes].each do |node|
+        @pmos_row[:nodes].each do |node|
           metal = node[:metal]
           case node[:node].net
           when 'VDD' then canvas.box(:metal1, metal[0], metal[1], metal[2], ROW_HEIGHT)
@@ -319,7 +319,7 @@ module Blade
             canvas.box(:metal1, metal[0], @plan.y_bus[0], metal[2], metal[3]) if @fingers.size > 1
           end
         end
-        y_nodes = @p_row[:nodes].select { |node| node[:node].net == 'Y' }
+        y_nodes = @pmos_row[:nodes].select { |node| node[:node].net == 'Y' }
         canvas.box(:metal1, @y_pin[0], @plan.y_bus[0], y_nodes.last[:xc] + CONT_SIZE / 2, @plan.y_bus[1]) if @fingers.size > 1
 
         # X lane from the inverter gates to MPRE's drain and the X link
@@ -374,9 +374,9 @@ module Blade
           canvas.contact(pin[:xc], @plan.track)
           canvas.pin(:metal1, pin[:gate][:gate].net, pin[:metal][0], @plan.pins[0], pin[:metal][1], @plan.pins[1])
         end
-        y_low = @n_row[:nodes].find { |node| node[:node].net == 'Y' }[:metal][1]
-        p_first = @p_row[:nodes].first
-        y_high = @fingers.size > 1 ? @plan.y_bus[1] : p_first[:metal][3]
+        y_low = @nmos_row[:nodes].find { |node| node[:node].net == 'Y' }[:metal][1]
+        pmos_first = @pmos_row[:nodes].first
+        y_high = @fingers.size > 1 ? @plan.y_bus[1] : pmos_first[:metal][3]
         canvas.pin(:metal1, 'Y', @y_pin[0], y_low, @y_pin[1], y_high)
       end
     end

@@ -99,7 +99,7 @@ The widths below come from drawing the macro over a grid of sizes in KLayout (MI
 | 0.8 to 1.05 | 0.93 to 2.4, L 0.13 to 0.18 | either form | 9 |
 | 0.8 to 0.9, 1.05 | 3.0, L 0.13 to 0.18 | general form | 9 |
 | 0.95 to 1.0 | 3.0, L 0.15 to 0.18 | general form | 9, or 10 where MPRE or MKP2 is long |
-| 1.1 to 1.785 | 0.93 to 2.4 | MKP1 to 1.29 um in one finger | 9 |
+| 1.05 to 1.785 | 0.93 to 2.4 | either form, MKP1 to 1.29 um in one finger | 9 |
 | 1.79 and over | | | not drawn; the macro stops with the reason |
 
 MKP1 is drawn as one finger, up to the 1.29 um that the PMOS band holds, and so is a widened MKP2, up to 1.18 um where the pins sit on y 2.52 and 2.94.

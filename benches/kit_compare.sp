@@ -97,10 +97,43 @@ xe1111 dom_state pclk=1 pa=1 pb=1 pc=1 pd=1
 
 * Eval-idle and discharged have the same inputs and differ only by the node set that starts the operating point.
 * The discharged state is the one that A leaves behind when it falls with CLK high, with X held low by MKN.
+* Every instance starts the operating point from its own X and Y, because one that needs gmin stepping can
+* lose a start level and settle in the other state of eval-idle or discharged.
 xidle dom_state pclk=1
 xdischarged dom_state pclk=1
 .nodeset v(xidle.xcell.x)={vdd} v(xidle.y)=0
 .nodeset v(xdischarged.xcell.x)=0 v(xdischarged.y)={vdd}
+.nodeset v(xp0000.xcell.x)={vdd} v(xp0000.y)=0
+.nodeset v(xp0001.xcell.x)={vdd} v(xp0001.y)=0
+.nodeset v(xp0010.xcell.x)={vdd} v(xp0010.y)=0
+.nodeset v(xp0011.xcell.x)={vdd} v(xp0011.y)=0
+.nodeset v(xp0100.xcell.x)={vdd} v(xp0100.y)=0
+.nodeset v(xp0101.xcell.x)={vdd} v(xp0101.y)=0
+.nodeset v(xp0110.xcell.x)={vdd} v(xp0110.y)=0
+.nodeset v(xp0111.xcell.x)={vdd} v(xp0111.y)=0
+.nodeset v(xp1000.xcell.x)={vdd} v(xp1000.y)=0
+.nodeset v(xp1001.xcell.x)={vdd} v(xp1001.y)=0
+.nodeset v(xp1010.xcell.x)={vdd} v(xp1010.y)=0
+.nodeset v(xp1011.xcell.x)={vdd} v(xp1011.y)=0
+.nodeset v(xp1100.xcell.x)={vdd} v(xp1100.y)=0
+.nodeset v(xp1101.xcell.x)={vdd} v(xp1101.y)=0
+.nodeset v(xp1110.xcell.x)={vdd} v(xp1110.y)=0
+.nodeset v(xp1111.xcell.x)={vdd} v(xp1111.y)=0
+.nodeset v(xe0001.xcell.x)=0 v(xe0001.y)={vdd}
+.nodeset v(xe0010.xcell.x)=0 v(xe0010.y)={vdd}
+.nodeset v(xe0011.xcell.x)=0 v(xe0011.y)={vdd}
+.nodeset v(xe0100.xcell.x)=0 v(xe0100.y)={vdd}
+.nodeset v(xe0101.xcell.x)=0 v(xe0101.y)={vdd}
+.nodeset v(xe0110.xcell.x)=0 v(xe0110.y)={vdd}
+.nodeset v(xe0111.xcell.x)=0 v(xe0111.y)={vdd}
+.nodeset v(xe1000.xcell.x)=0 v(xe1000.y)={vdd}
+.nodeset v(xe1001.xcell.x)=0 v(xe1001.y)={vdd}
+.nodeset v(xe1010.xcell.x)=0 v(xe1010.y)={vdd}
+.nodeset v(xe1011.xcell.x)=0 v(xe1011.y)={vdd}
+.nodeset v(xe1100.xcell.x)=0 v(xe1100.y)={vdd}
+.nodeset v(xe1101.xcell.x)=0 v(xe1101.y)={vdd}
+.nodeset v(xe1110.xcell.x)=0 v(xe1110.y)={vdd}
+.nodeset v(xe1111.xcell.x)=0 v(xe1111.y)={vdd}
 
 .control
 

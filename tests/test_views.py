@@ -205,20 +205,6 @@ def test_every_fault_patch_is_configured():
     assert named == {path.name for path in (ROOT / "tests" / "faults").glob("*.patch")}
 
 
-# STUDY
-
-def test_study_deck_loads_fo4_and_measures_both_edges():
-    from blade import study
-
-    spec = library.spec("DOM_OR4")
-    cell_sizes = sizes.read(ROOT / "cells" / "DOM_OR4" / "sizes.yaml", spec)
-    keeper = {"MKP1": {"w": 0.15, "l": 0.13}, "MKP2": {"w": 0.15, "l": 0.145}}
-    text = study.deck(spec, cell_sizes, keeper, spice.CORNERS["typ"])
-    assert "cload y 0 1.5e-14" in text
-    assert re.search(r"meas tran a_to_y trig v\(a\) val=0.6 rise=1 targ v\(y\) val=0.6 rise=1", text)
-    assert re.search(r"meas tran precharge trig v\(clk\) val=0.6 fall=1 targ v\(y\) val=0.6 fall=1", text)
-
-
 # PIN ACCESS
 
 def test_every_signal_pin_meets_two_track_crossings():

@@ -152,3 +152,99 @@ The change went through the same kind of review as the plan: a reviewer with onl
      - tests/test_views.py (the same netlist, one older than the GDS, one short of a device). Fixed.
 
 The reviewer also found these sound, by its own runs: Kkeeper 0.10095 with and without MKN; the DC noise margin unchanged at seven corners, with the split keeper within 2.6% of a standard keeper of the same Kkeeper (442 against 431 mV at skew_hot); hold droop 0.043% at fs, 125 C; the keeper-deleted fault still caught (X below 0.9 VDD in 76 to 80 ns); setup and hold boundaries moved by at most 1.4 ps; evaluate arcs 0.8 to 3.6% slower; no worse charge sharing in DOM_AND4. MKN costs area: DOM_OR4 is eleven sites wide with it and ten without (the layout macro with and without the patch of the fault mkn_deleted).
+
+Review after the first cells
+----------------------------
+
+The first cells were run against sg13g2_or4_1 on extracted netlists and swept at schematic level over the DOM_OR4 sizes, and a new user's path through the command line was tried. The failing cases give that review's figures. Where our own runs later gave other figures, the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - DOM_OR4 is slower than sg13g2_or4_1 at FO4: A to Y 122.2 against 112.5 ps at typ (1.09 times) in the review. benches/kit_compare.sp, with both cells and their four sg13g2_inv_1 loads extracted by ``signoff extract`` and an 18.6 ps slew, gave 107.1 against 88.2 ps (1.21 times) and CLK to Y 1.31 times for the same cell.
+     - high
+     - DOM_OR4 is sized from the output-stage study (``python -m blade.study output_stage DOM_OR4``), in the general form of the keeper, with MINVP as fingers.
+     - Spec rows speed_DOM_OR4, speed_clk_DOM_OR4 and standby_leak_DOM_OR4 of signoff/blade.toml on benches/kit_compare.sp, and doc/reports/output_stage.md. The resized cell gives 0.976 and 1.080 at typ, so both speed rows pass. Its worst precharge vector leaks 1.154 times the kit gate's mean at typ and 1.391 times at slow, so standby_leak_DOM_OR4 stands on signoff/pending.
+   * - C2
+     - The DOM_OR4 macro stops at an MKP1 wider than 0.3 um, so the special case never reaches layout.
+     - high
+     - MKP1 is drawn as one or more fingers up to 1.2 um.
+     - tests/test_layout.py builds DOM_OR4 from tests/cases/dom_or4_special.yaml (1.5 um PDN, MKP1 0.71 um in the special case) in a copy of the tree and holds signoff's drc and lvs items of it. Fixed.
+   * - C3
+     - ``blade build`` wrote cells/ while ``blade check`` read build/views/; a build with a bad cell name rewrote the views of the good one first; a size file that is not UTF-8, a folder in its place and ``--views`` outside the project ended in tracebacks.
+     - medium
+     - One view folder (build/views) for both commands, every input checked before anything is written, a message and a non-zero exit for each bad input, and a time limit on ``blade check``'s signoff calls.
+     - tests/test_cli.py, one case each, on copies of the tree. Fixed.
+   * - C4
+     - DOM_OR4's least DC noise margin lies at fs, 125 C and 1.08 V (363 mV with all four inputs), which no locked corner held.
+     - medium
+     - Rows noise_margin_twins_hot_low and noise_margin_DOM_OR4_hot_low in the locked limits.
+     - Those rows, once the noise margin bench exists. Open.
+   * - C5
+     - The twins hold the same Kkeeper at typ only (0.127 against 0.116 at sf, 1.08 V, 125 C).
+     - low
+     - None to the design. The noise margin bench prints both Kkeeper values at every corner.
+     - The noise margin bench. Open.
+   * - C6
+     - Cases 2 (no check that data rises before CLK falls) and 3 (the CI budget of the whole list at four corners) of the second review had no answer.
+     - medium
+     - A setup_falling arc with a rise_constraint on every data pin, and a 20-minute characterisation budget for the whole list.
+     - The characterisation. Open.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At the plan's table sizes the whole list is 19,000 to 24,000 characterisation runs, 63 to 178 minutes on two cores, and a point changed with ``alterparam`` and ``reset`` costs 0.97 s because the models are read again.
+     - high
+     - Sources changed with ``alter``, never ``reset``; the run cost measured on the extracted DOM_OR4 at slow_low first; constraint tables cut to about 0.1 s a run.
+     - CI's printed time of each corner, with the characterisation. Open.
+   * - D2
+     - A Liberty latch with enable CLK drops Y when the data falls with CLK high (0, 1, 0 in Icarus Verilog), while the cell holds Y.
+     - high
+     - The model sets Y on CLK and the function and clears it on !CLK; the characterisation picks a Liberty form that says so and reads it back into Yosys.
+     - That run as a test, with the characterisation. Open.
+   * - D3
+     - OpenSTA disables a precharge arc written as clear unless ``sta_preset_clear_arcs_enabled`` is set, so a two-stage chain with a 50 ps low phase showed no violation.
+     - high
+     - Every STA script sets the variable, or the arc takes a form that OpenSTA times by default; a test with a short low phase must fail.
+     - That test, with the characterisation. Open.
+   * - D4
+     - The special case does not lower the loop gain where the inverter switches: 38.5 against 19.3 uS at Y = 0.6 V, delay sigma 1.243 against 1.164 ps in 200 samples, and the noise margin 4.6% above the twin's at hot.
+     - high
+     - The study reports the keeper's current and transconductance at Y = VDD/2 against its twin for both forms, and doc/domino.md states the result. The Kkeeper 0.1 cells stay in the general form.
+     - The keeper table of doc/reports/output_stage.md (general form 1.42 to 1.56 times the twin's transconductance at Y = VDD/2, special case 1.99 times at a 1.5 um PDN), and the Monte Carlo study for the delay sigma (``library:study:montecarlo``). Done for the sizing.
+   * - D5
+     - The discharged state of a fast cell leaks 1.6 to 2.5 times more than the present cell's, and a block cannot reach it through its ports.
+     - medium
+     - The standby state stays precharge; every state is measured and reported.
+     - The four states in doc/reports/output_stage.md and in benches/kit_compare.sp; Liberty ``when`` states with the characterisation. Done for the study.
+
+Findings while resizing DOM_OR4
+-------------------------------
+
+These came up in the runs of the output-stage study, the comparison bench and the layout tests.
+
+- The review's ratio of 1.09 for the first DOM_OR4 was not reproduced. benches/kit_compare.sp gave 1.21 on the same cells, with the kit's 18.6 ps slew and four extracted sg13g2_inv_1 on each output.
+- No point of the general form meets the delay goals and the standby leakage goal together. The off MINVP sets most of the precharge leakage at slow, and the same device sets the evaluate delay (doc/domino.md, Comparison with sg13g2_or4_1).
+- The schematic with the study's wiring stand-ins (1.5 fF on X, 1 fF on Y) gave delay ratios 3% (A to Y) and 7% (CLK to Y) above the extracted cell's at the chosen point. The study therefore builds and extracts every front point within 1.1 times the delay goals before it chooses.
+- In one candidate of the study (PDN 1.0 um, MINVP 2.4 um) at slow, the operating point of the comparison bench needed gmin stepping and settled the eval-idle instance with X low. The deck's state check stopped the run, and no figure of the wrong state was printed. Every DOM_OR4 instance of the deck now starts the operating point from its own X and Y levels.
+- The project's figure reader took a number from the next line where a printed name had no value. It now reads within one line.
+- The nine-site layout draws a PDN of at most 1.785 um. The study's 2.0 um points (departure form) are schematic only.
+- The precharge figures with and without MKN in M4 (470 against 398 ps) were not reproduced. benches/precharge_edge.sp with a 1 ns CLK fall gives 362 against 322 ps for the present DOM_OR4 at typ (doc/domino.md).

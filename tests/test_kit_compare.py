@@ -150,13 +150,17 @@ def test_wrong_state_is_refused(tmp_path):
     assert not re.search(r"^\w+_pw = ", log, re.M)
 
 
-@pytest.mark.parametrize("node, level, state", REFUSED)
-def test_state_just_past_a_bar_is_refused(tmp_path, node, level, state):
+@pytest.mark.parametrize("node_kind", ["x", "y"])
+def test_state_just_past_a_bar_is_refused(tmp_path, node_kind):
+    # one node of each of four instances in one run, so that every instance's check must trip on its own
+    points = [(node, level, state) for node, level, state in REFUSED if node.endswith("." + node_kind)]
+    assert len(points) == 4
     with pytest.raises(BladeError, match="ngspice failed"):
-        run(variant(tmp_path, forced(DECK.read_text(), [(node, level)])), tmp_path / "run")
+        run(variant(tmp_path, forced(DECK.read_text(), [(node, level) for node, level, _ in points])), tmp_path / "run")
     log = (tmp_path / "run" / "kit_compare.log").read_text()
-    assert f"DOM_OR4 {state} settled with" in log
-    assert re.search(r"DOM_OR4 leakage instances in the wrong state: 1\b", log)
+    for _, _, state in points:
+        assert f"DOM_OR4 {state} settled with" in log, state
+    assert re.search(r"DOM_OR4 leakage instances in the wrong state: 4\b", log)
     assert not re.search(r"^\w+_pw = ", log, re.M)
 
 

@@ -153,13 +153,15 @@ def test_a_garbled_or_missing_delay_is_refused():
 
 def test_a_failed_run_fails_the_study(monkeypatch, tmp_path):
     # one point whose leakage deck prints nothing: the study must stop, not drop the point
+    sized = yaml.safe_load((ROOT / "cells" / "DOM_OR4" / "keeper.yaml").read_text())["keeper"]
+    monkeypatch.setattr(study.sizing, "size_keeper", lambda *args: sized)
     real = spice.run
 
     def broken(deck, folder, name="run"):
         return "" if name == "leakage" else real(deck, folder, name)
     monkeypatch.setattr(spice, "run", broken)
     with pytest.raises(BladeError, match="no value for"):
-        study.run([study.Point(1.0, 0.93, 0.15, 0.5, 0.13)], tmp_path, workers=1)
+        study.run([study.Point(1.0, 1.35, 0.13, 0.5, 0.13)], tmp_path, workers=1)
 
 
 def test_table_round_trip(tmp_path):

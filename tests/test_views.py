@@ -125,13 +125,14 @@ def test_missing_extracted_netlist_stops(project):
         measure.kkeeper_extracted("DOM_OR4", project)
 
 
-def extracted_copy(project, devices, gds_later=False):
+def extracted_copy(project, without=None, gds_later=False):
+    """The hand-written extracted DOM_OR4 of tests/cases, less the transistor whose gate is on net without."""
     import os
 
     folder = project / "build" / "extracted"
     folder.mkdir(parents=True)
-    lines = (ROOT / "build" / "extracted" / "DOM_OR4.spice").read_text().splitlines()
-    kept = [line for line in lines if not line.startswith("X")] + [line for line in lines if line.startswith("X")][:devices]
+    lines = (ROOT / "tests" / "cases" / "dom_or4_extracted.spice").read_text().splitlines()
+    kept = [line for line in lines if not (line.startswith("X") and line.split()[2] == without)]
     (folder / "DOM_OR4.spice").write_text("\n".join(kept) + "\n")
     (project / "build" / "gds").mkdir(parents=True)
     gds = project / "build" / "gds" / "DOM_OR4.gds"
@@ -141,18 +142,18 @@ def extracted_copy(project, devices, gds_later=False):
 
 
 def test_extracted_netlist_of_the_same_devices_is_taken(project):
-    extracted_copy(project, 11)
+    extracted_copy(project)
     assert measure.extracted_netlist("DOM_OR4", project).name == "DOM_OR4.spice"
 
 
 def test_extracted_netlist_older_than_the_layout_stops(project):
-    extracted_copy(project, 11, gds_later=True)
+    extracted_copy(project, gds_later=True)
     with pytest.raises(BladeError, match="is older than build/gds/DOM_OR4.gds"):
         measure.extracted_netlist("DOM_OR4", project)
 
 
 def test_extracted_netlist_short_of_a_device_stops(project):
-    extracted_copy(project, 10)
+    extracted_copy(project, without="D")
     with pytest.raises(BladeError, match="holds 10 transistors and cells/DOM_OR4/DOM_OR4.cdl 11"):
         measure.extracted_netlist("DOM_OR4", project)
 
@@ -170,22 +171,22 @@ def split_inverter(project, length=None):
 
 
 def test_extracted_netlist_with_fingers_of_one_device_is_taken(project):
-    extracted_copy(project, 11)
+    extracted_copy(project)
     split_inverter(project)
     assert measure.extracted_netlist("DOM_OR4", project).name == "DOM_OR4.spice"
 
 
 def test_extracted_netlist_with_a_finger_of_another_length_stops(project):
-    extracted_copy(project, 11)
+    extracted_copy(project)
     split_inverter(project, "0.18u")
     with pytest.raises(BladeError, match="holds 12 transistors and cells/DOM_OR4/DOM_OR4.cdl 11"):
         measure.extracted_netlist("DOM_OR4", project)
 
 
 def test_extracted_transistor_line_without_a_length_counts_as_none(project):
-    extracted_copy(project, 11)
+    extracted_copy(project)
     path = project / "build" / "extracted" / "DOM_OR4.spice"
-    path.write_text(re.sub(r"(?m)^(X0 .*?) l=\S+", r"\1", path.read_text()))
+    path.write_text(re.sub(r"(?m)^(X1 .*?) l=\S+", r"\1", path.read_text()))
     with pytest.raises(BladeError, match="holds 10 transistors"):
         measure.extracted_netlist("DOM_OR4", project)
 

@@ -18,6 +18,7 @@ Two commands do all the set-up and run everything:
 | `blade build DOM_OR4 --kkeeper 0.1` | measures the pull-down and keeper currents in ngspice, sizes the keeper, writes the CDL and keeper.yaml, draws the GDS (build/gds) and writes the LEF from it |
 | `blade check DOM_OR4` | runs `signoff extract` and signoff's drawn checks on the cell as last built, and prints the items of that cell |
 | `blade char`, `blade leak` | not written yet; they stand on signoff/pending |
+| `python -m blade.study output_stage DOM_OR4` | the output-stage study that DOM_OR4 is sized from: a schematic sweep, then its front built and extracted; writes doc/reports/ (about an hour on 5 workers, not run in CI) |
 
 `blade build` and `make` write the CDL, LEF and keeper.yaml into build/views/CELL/, the folder that signoff/blade.toml reads, so `blade check` always checks the last build. signoff's `rebuilt` check holds the committed views in cells/ equal to the rebuilt ones. `make update` is the way to refresh them. It copies build/views/ into cells/ for a commit.
 
@@ -39,11 +40,11 @@ Where the brief names tools that the library does not run, these stand in:
 
 | Path | Holds |
 |---|---|
-| blade/ | the Python package: command line, sizing, ngspice runs, CDL and LEF writers |
+| blade/ | the Python package: command line, sizing, ngspice runs, CDL and LEF writers, the output-stage study, a Liberty reader |
 | layout/ | the Ruby macros: template.rb (rules and row), devices.rb (strips, contacts, pins), domino.rb, one macro per cell in layout/cells/ |
 | cells/CELL/ | size file, committed CDL, LEF, keeper.yaml and Verilog model of each cell |
 | lef/ | the site LEF |
-| benches/ | SPICE benches for the specification rows |
+| benches/ | SPICE benches for the specification rows, and the comparison with sg13g2_or4_1 |
 | signoff/ | blade.toml, the locked blade.limits.toml and pending |
 | tests/ | pytest files, the tests' own inputs in cases/, and the planted faults in faults/ |
-| doc/ | template, design review and other notes |
+| doc/ | template, domino notes, design review, and the generated study reports in doc/reports/ |

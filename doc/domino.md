@@ -22,8 +22,8 @@ We measure that slow precharge with benches/precharge_edge.sp on the extracted D
 
 | Data at the CLK fall | With MKN | Without MKN | Change |
 |---|---|---|---|
-| low (A fallen) | 355 ps | 314 ps | +13% |
-| high (A still high) | 370 ps | 363 ps | +2% |
+| low (A fallen) | 362 ps | 322 ps | +12% |
+| high (A still high) | 377 ps | 371 ps | +2% |
 
 The figures with MKN are from `signoff sim signoff/blade.toml precharge_edge --corner typ` on the tree that `make` built. Those without MKN are from the same command on a copy of the tree with the mkn_deleted fault applied and DOM_OR4 built again:
 
@@ -32,7 +32,21 @@ The figures with MKN are from `signoff sim signoff/blade.toml precharge_edge --c
     signoff extract signoff/blade.toml DOM_OR4
     signoff sim signoff/blade.toml precharge_edge --corner typ
 
-The fault also moves the X column in the layout, but the extracted wire capacitance on X differs by only 0.03 fF (2.27 fF with MKN, 2.23 fF without). The runs used this release's sizes (MPRE 0.6/0.13 um, MINVP 0.93/0.15 um) and must be repeated when DOM_OR4 is resized. Earlier figures for this arc (470 against 398 ps, and 378 against 337 ps) came from runs whose decks were not kept, so their load and edges are not known.
+The fault also moves the Y wire in the layout, but the extracted wire capacitance on X differs by less than 0.01 fF (1.97 fF with and without MKN). The runs used the sizes of cells/DOM_OR4/sizes.yaml (MPRE 0.6/0.13 um, MINVP 1.35/0.13 um) and must be repeated when DOM_OR4 is resized. Earlier figures for this arc (470 against 398 ps, 378 against 337 ps, and 355 against 314 ps with the first release's MINVP of 0.93/0.15 um) came from the first two runs, whose decks were not kept, and from this bench on the first release's layout.
+
+## Keeper form and loop gain
+
+The paper lowers the loop gain of keeper and output inverter by degenerating the source of a short keeper device (MKP1, driven by Y) with a second device (MKP2). Its first-order analysis looks at the keeper with Y low. The output-stage study (doc/reports/output_stage.md, made by `python -m blade.study output_stage DOM_OR4`) measures the keeper at two biases, at typ, for the split keeper and for a standard twin of the same measured Kkeeper. X is held at VDD/2 in both, and Y is at 0 or at VDD/2, where the output inverter switches.
+
+| PDN (um) | Form | Transconductance to Y, split over twin, Y at 0 | The same, Y at VDD/2 |
+|---|---|---|---|
+| 0.8 | general | 0.62 | 1.56 |
+| 1.0 | general | 0.69 | 1.45 |
+| 1.05 | general | 0.69 | 1.42 |
+| 1.5 | special | 0.49 | 1.99 |
+| 2.0 | departure | 0.47 | 2.20 |
+
+So in SG13G2 the paper's lower loop gain holds with Y low, but not where the inverter switches. There the split keeper has 1.4 to 1.6 times the twin's transconductance in the general form and about twice in the special case. The reason is that a device at Lmin near threshold conducts far more than one long device of the same saturation current. The Monte Carlo study will measure what this does to the delay sigma. In a review run the special case also put the noise margin 4.6% above its twin's at hot (design review D4), close to the specification's 5%, so the library's Kkeeper 0.1 cells stay in the general form. That holds the PDN to at most about 1.05 um, the widest for which the Wmin/Lmin pair still reaches Kkeeper 0.1.
 
 ## Standby states
 
@@ -61,22 +75,24 @@ benches/kit_compare.sp runs DOM_OR4 beside the kit's sg13g2_or4_1 on the netlist
 
 The standby figure of DOM_OR4 is the worst of its 16 data vectors with CLK low, because the clock is stopped low in standby and the data is then free. It is set beside the mean of the kit gate's 16 states, which is how the kit's cell_leakage_power is defined. Eval-idle, evaluated (the worst of the 15 vectors with a path on) and discharged (the fallen state above) are printed only. Eval-idle and discharged have the same inputs, so the operating point of each starts from its own X and Y levels. The deck stops with an error, before it prints any leakage, if X or Y of any DOM_OR4 instance settles on the wrong side of 90% or 10% of VDD.
 
-| Figure | typ | slow |
-|---|---|---|
-| A to Y of DOM_OR4 | 107.1 ps | 162.4 ps |
-| CLK to Y of DOM_OR4 | 115.6 ps | 176.0 ps |
-| Precharge of DOM_OR4 | 154.7 ps | 241.8 ps |
-| A to X of sg13g2_or4_1 | 88.2 ps | 137.6 ps |
-| A to Y over A to X (speed_DOM_OR4, at most 1.0 at typ) | 1.213 | 1.180 |
-| CLK to Y over A to X (speed_clk_DOM_OR4, at most 1.1 at typ) | 1.310 | 1.279 |
-| sg13g2_or4_1 leakage, mean and worst | 109.9 and 195.4 pW | 539.7 and 1012.5 pW |
-| DOM_OR4 precharge leakage, worst and mean | 81.7 and 79.5 pW | 550.1 and 540.7 pW |
-| Worst precharge over the kit's mean (standby_leak_DOM_OR4, at most 1.0) | 0.744 | 1.019 |
-| DOM_OR4 eval-idle leakage | 194.6 pW | 1159.5 pW |
-| DOM_OR4 evaluated leakage, worst | 238.1 pW | 388.2 pW |
-| DOM_OR4 discharged leakage | 100.1 pW | 364.8 pW |
+DOM_OR4 was resized from the output-stage study (doc/reports/output_stage.md, made by `python -m blade.study output_stage DOM_OR4`). The study sweeps the schematic over the PDN and foot width, MINVP width and length, MINVN width and MPRE length, sizes the keeper at every point, and builds and extracts every point of its front that lies near the delay goals. It then picks, among the extracted points that meet the delay goals on nine sites, the one with the least precharge leakage at typ and slow. cells/DOM_OR4/sizes.yaml gives the reasons for each size. The first release had MINVP 0.93/0.15 um and was eleven sites wide; the present cell has MINVP 1.35/0.13 um as two fingers and is nine sites wide, with the same PDN, foot, MPRE, MINVN and keeper.
 
-The figures are from `signoff sim signoff/blade.toml kit_compare --corner typ` and `--corner slow` on the tree that `make` built, with this release's sizes. At these sizes DOM_OR4 misses speed_DOM_OR4 and speed_clk_DOM_OR4 at typ and standby_leak_DOM_OR4 at slow. The simulated leakage of sg13g2_or4_1 lies below the kit's Liberty leakage_power in every state, by 8 to 15% at typ and by 1 to 2% at slow, so the miss at slow is not an artefact of the kit gate's simulation.
+| Figure | First release, typ | First release, slow | Present, typ | Present, slow |
+|---|---|---|---|---|
+| A to Y of DOM_OR4 | 107.1 ps | 162.4 ps | 86.1 ps | 132.9 ps |
+| CLK to Y of DOM_OR4 | 115.6 ps | 176.0 ps | 95.3 ps | 147.6 ps |
+| Precharge of DOM_OR4 | 154.7 ps | 241.8 ps | 160.8 ps | 252.3 ps |
+| A to X of sg13g2_or4_1 | 88.2 ps | 137.6 ps | 88.2 ps | 137.6 ps |
+| A to Y over A to X (speed_DOM_OR4, at most 1.0 at typ) | 1.213 | 1.180 | 0.976 | 0.966 |
+| CLK to Y over A to X (speed_clk_DOM_OR4, at most 1.1 at typ) | 1.310 | 1.279 | 1.080 | 1.072 |
+| sg13g2_or4_1 leakage, mean and worst | 109.9 and 195.4 pW | 539.7 and 1012.5 pW | the same | the same |
+| DOM_OR4 precharge leakage, worst and mean | 81.7 and 79.5 pW | 550.1 and 540.7 pW | 126.9 and 124.6 pW | 750.8 and 741.4 pW |
+| Worst precharge over the kit's mean (standby_leak_DOM_OR4, at most 1.0) | 0.744 | 1.019 | 1.154 | 1.391 |
+| DOM_OR4 eval-idle leakage | 194.6 pW | 1159.5 pW | 239.8 pW | 1360.3 pW |
+| DOM_OR4 evaluated leakage, worst | 238.1 pW | 388.2 pW | 242.2 pW | 389.4 pW |
+| DOM_OR4 discharged leakage | 100.1 pW | 364.8 pW | 104.1 pW | 366.1 pW |
+
+The figures are from `signoff sim signoff/blade.toml kit_compare --corner typ` and `--corner slow` on the tree that `make` built, for the first release at commit 888a020 and for the present sizes. The present cell meets speed_DOM_OR4 and speed_clk_DOM_OR4 and misses standby_leak_DOM_OR4 at typ and at slow, which stands on signoff/pending. MINVP is off with VDD across it in precharge. Each um of its width adds about 38 pW of precharge leakage at typ and 400 pW at slow (the study's schematic points at a 1.0 um PDN with MINVP 0.93 to 3.0 um wide and 0.13 um long), which is about half of the present cell's precharge leakage at typ and most of it at slow. The same width sets the evaluate delay, so no general-form point of the study meets the delay goals and the standby goal together. The simulated leakage of sg13g2_or4_1 lies below the kit's Liberty leakage_power in every state, by 8 to 15% at typ and by 1 to 2% at slow, so the miss is not an artefact of the kit gate's simulation.
 
 ## Layout of DOM_OR4
 
@@ -92,7 +108,7 @@ DOM_OR4 is nine sites wide (4.32 um), as `make` draws it from cells/DOM_OR4/size
 
 A contact beside a narrower gate steps back by Gat.d only where its Activ pad would otherwise meet that gate's poly, so the VSS node and the F node before MKN are as narrow as the nodes between two pull-down devices. The NMOS strip starts 0.105 um from the cell edge (Row template, Side edges), which, with those two nodes, makes room for MKP2's poly at the right end of a nine-site cell.
 
-The widths below come from drawing the macro over a grid of sizes in KLayout (MINVN at 0.5 and 1.0 um, MPRE at 0.4/0.13, 0.6/0.13 and 1.0/0.18, MKP2 0.13 to 0.3 um long; the runs were not kept). signoff's drc and lvs passed on thirty-six such points drawn by hand in this tree (five of them with abutment and lef as well), and the layout tests draw the corners in tests/cases and run the kit's DRC on them through signoff.
+The widths below come from drawing the macro over a grid of sizes in KLayout (MINVN at 0.5 and 1.0 um, MPRE at 0.4/0.13, 0.6/0.13 and 1.0/0.18, MKP2 0.13 to 0.3 um long; the runs were not kept). signoff's drc and lvs passed on thirty-six such points in separate runs of this tree, which were not kept either (five of them with abutment and lef as well), and the layout tests draw the corners in tests/cases and run the kit's DRC on them through signoff.
 
 | Pull-down network and foot (um) | MINVP (um) | Keeper | Sites |
 |---|---|---|---|

@@ -320,23 +320,28 @@ def measure(spec, base, point, folder):
     return row
 
 
-def run(points, folder, workers=2, log=sys.stderr):
-    """Every point through a pool of workers, one ngspice thread each. One failed point fails the study."""
-    spec = library.spec("DOM_OR4")
-    base = sizes.read(library.root() / "cells" / "DOM_OR4" / "sizes.yaml", spec)
+def in_pool(points, work, workers, progress, log):
+    """work(point) for every point through a pool of workers, with a progress line each. One failure stops the lot."""
     done, lock = [0], threading.Lock()
 
     def one(point):
-        row = measure(spec, base, point, Path(folder) / point.name)
+        row = work(point)
         with lock:
             done[0] += 1
-            print(f"[{done[0]}/{len(points)}] {point.name}: A to Y {row['delay_ratio_typ']:.3f}, "
-                  f"precharge leakage {row['leak_ratio_typ']:.3f} and {row['leak_ratio_slow']:.3f} of {KIT_GATE}",
-                  file=log, flush=True)
+            print(f"[{done[0]}/{len(points)}] {point.name}: {progress(row)}", file=log, flush=True)
         return row
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(one, points))
+
+
+def run(points, folder, workers=2, log=sys.stderr):
+    """Every point on the schematic, one ngspice thread a worker."""
+    spec = library.spec("DOM_OR4")
+    base = sizes.read(library.root() / "cells" / "DOM_OR4" / "sizes.yaml", spec)
+    return in_pool(points, lambda point: measure(spec, base, point, Path(folder) / point.name), workers,
+                   lambda row: f"A to Y {row['delay_ratio_typ']:.3f}, precharge leakage {row['leak_ratio_typ']:.3f} and "
+                               f"{row['leak_ratio_slow']:.3f} of {KIT_GATE}", log)
 
 
 # PICKING
@@ -461,20 +466,9 @@ def confirm(point, root, folder):
 
 def run_extracted(rows, folder, workers=2, log=sys.stderr):
     root = library.root()
-    points = [point_of(row) for row in rows]
-    done, lock = [0], threading.Lock()
-
-    def one(point):
-        row = confirm(point, root, Path(folder) / point.name)
-        with lock:
-            done[0] += 1
-            print(f"[extracted {done[0]}/{len(points)}] {point.name}: {row['sites']:g} sites, A to Y {row['delay_ratio_typ']:.3f}, "
-                  f"CLK to Y {row['clk_ratio_typ']:.3f}, precharge leakage {row['leak_ratio_typ']:.3f} and {row['leak_ratio_slow']:.3f}",
-                  file=log, flush=True)
-        return row
-
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(one, points))
+    return in_pool([point_of(row) for row in rows], lambda point: confirm(point, root, Path(folder) / point.name), workers,
+                   lambda row: f"extracted, {row['sites']:g} sites, A to Y {row['delay_ratio_typ']:.3f}, CLK to Y "
+                               f"{row['clk_ratio_typ']:.3f}, precharge leakage {row['leak_ratio_typ']:.3f} and {row['leak_ratio_slow']:.3f}", log)
 
 
 # REPORT

@@ -1,4 +1,4 @@
-* DOM_OR4 as signoff extract writes it, written by hand for the tests of the stale-netlist check
+* DOM_OR4 in the form that signoff extract writes, made up for the tests of the stale-netlist check
 .subckt DOM_OR4 A B C D CLK Y VDD VSS
 X0 Y x VDD VDD sg13_lv_pmos ad=0.3p pd=2.5u as=0.3p ps=2.5u w=1.35u l=0.13u pre_layout=0
 X1 f CLK VSS VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.34p ps=2.68u w=1u l=0.13u pre_layout=0

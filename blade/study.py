@@ -106,16 +106,10 @@ def kit_loads():
 
 
 def kit_gate(root=None):
-    """The kit's gate as signoff extracts it, which is what the goals are judged on; extracted here if missing."""
-    root = Path(root) if root else library.root()
-    path = root / "build" / "extracted" / f"{KIT_GATE}.spice"
-    if not path.exists():
-        if not shutil.which("signoff"):
-            raise BladeError(f"{path} is missing and signoff is not on PATH to extract it")
-        done = subprocess.run(["signoff", "extract", "signoff/blade.toml", KIT_GATE], cwd=root, capture_output=True, text=True,
-                              timeout=EXTRACT_LIMIT_SECONDS)
-        if done.returncode != 0 or not path.exists():
-            raise BladeError(f"signoff extract of {KIT_GATE} failed: {(done.stdout + done.stderr).strip()[-300:]}")
+    """The kit's gate as signoff extracts it (make does), which is what the goals are judged on."""
+    from .measure import extracted_netlist
+
+    path = extracted_netlist(KIT_GATE, root)
     text = path.read_text()
     if not re.search(rf"(?m)^\.subckt {KIT_GATE} X A B C D VDD VSS\s*$", text):
         raise BladeError(f"{path} holds no subcircuit {KIT_GATE} with the ports X A B C D VDD VSS")

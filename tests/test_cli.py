@@ -125,24 +125,25 @@ def test_build_writes_no_cell_when_a_later_one_fails(project):
 
 # SIZE FILES
 
-def test_size_file_not_in_utf8_stops(built):
-    shutil.copy(CASES / "inv_x1_sizes_latin1.yaml", built / "cells" / "INV_X1" / "sizes.yaml")
-    before = files(built / "build")
-    code, output = blade(built, "build", "TAP", "INV_X1")
-    assert code != 0
-    assert "INV_X1/sizes.yaml is not UTF-8 text (byte 0xb5 at offset 54)" in output
-    assert "Traceback" not in output
-    assert files(built / "build") == before
+def latin1_size_file(path):
+    shutil.copy(CASES / "inv_x1_sizes_latin1.yaml", path)
 
 
-def test_folder_in_place_of_size_file_stops(built):
-    path = built / "cells" / "INV_X1" / "sizes.yaml"
+def folder_in_place(path):
     path.unlink()
     path.mkdir()
+
+
+@pytest.mark.parametrize("damage, message", [
+    (latin1_size_file, "INV_X1/sizes.yaml is not UTF-8 text (byte 0xb5 at offset 54)"),
+    (folder_in_place, "INV_X1/sizes.yaml is a folder, not a size file"),
+], ids=["not utf-8", "folder"])
+def test_unreadable_size_file_stops(built, damage, message):
+    damage(built / "cells" / "INV_X1" / "sizes.yaml")
     before = files(built / "build")
     code, output = blade(built, "build", "TAP", "INV_X1")
     assert code != 0
-    assert "INV_X1/sizes.yaml is a folder, not a size file" in output
+    assert message in output
     assert "Traceback" not in output
     assert files(built / "build") == before
 

@@ -102,6 +102,19 @@ def test_kit_subckt_from_the_cdl():
         study.kit_subckt(study.kit_cdl().read_text(), "sg13g2_nokit_1")
 
 
+def test_kit_gate_missing_or_with_other_ports_stops(tmp_path):
+    with pytest.raises(BladeError, match="sg13g2_or4_1.spice is missing"):
+        study.kit_gate(tmp_path)
+    folder = tmp_path / "build" / "extracted"
+    folder.mkdir(parents=True)
+    text = (ROOT / "build" / "extracted" / "sg13g2_or4_1.spice").read_text()
+    (folder / "sg13g2_or4_1.spice").write_text(text)
+    assert study.kit_gate(tmp_path) == text
+    (folder / "sg13g2_or4_1.spice").write_text(text.replace("X A B C D VDD VSS", "X B A C D VDD VSS", 1))
+    with pytest.raises(BladeError, match="no subcircuit sg13g2_or4_1 with the ports X A B C D VDD VSS"):
+        study.kit_gate(tmp_path)
+
+
 def leakage_output(changes=None):
     """What a leakage deck prints when every state settled, with some figures replaced."""
     vdd = TYP.vdd

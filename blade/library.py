@@ -35,6 +35,7 @@ CELLS = {
         CellSpec("FILL1", "fill", ("VDD", "VSS"), SUPPLIES, lef_class="CORE SPACER", has_sizes=False),
         CellSpec("FILL2", "fill", ("VDD", "VSS"), SUPPLIES, lef_class="CORE SPACER", has_sizes=False),
         CellSpec("FILL4", "fill", ("VDD", "VSS"), SUPPLIES, lef_class="CORE SPACER", has_sizes=False),
+        _domino("DOM_AND2", ("A", "B"), "series", "A & B"),
         _domino("DOM_OR4", ("A", "B", "C", "D"), "parallel", "A | B | C | D"),
     ]
 }
@@ -43,7 +44,7 @@ CELLS = {
 VIEWS = "build/views"
 
 # cells of the library that are not drawn yet
-PLANNED = ("INV_X4", "BUF_X4", "TIEHILO", "DOM_BUF", "DOM_AND2", "DOM_AND4", "DOM_OR8", "DOM_OR4_STD")
+PLANNED = ("INV_X4", "BUF_X4", "TIEHILO", "DOM_BUF", "DOM_AND4", "DOM_OR8", "DOM_OR4_STD")
 
 
 def spec(name):

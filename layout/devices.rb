@@ -13,7 +13,8 @@ module Blade
 
   # A source or drain of a strip: its net and the y span of its contact column, or no contacts where span is nil.
   # ends names the ends of the column that need Metal1 end cover; a bus row covers the other end sideways.
-  Node = Struct.new(:net, :span, :ends, keyword_init: true)
+  # widening adds Activ past the contacts, which moves the rest of the strip to the right.
+  Node = Struct.new(:net, :span, :ends, :widening, keyword_init: true)
 
   # A cell being drawn: boxes on kit layers, transistor strips, contacts and pins.
   class Canvas
@@ -139,7 +140,8 @@ module Blade
       placed[:nodes].each do |node|
         left, right = node[:left], node[:right]
         x1, x2 = node[:x1], node[:x2]
-        box(:activ, x1, left.low, right ? x2 - POLY_TO_ACTIV : x2, left.high) if left
+        # a widened node keeps the left gate's Activ by its contacts and reaches on at the right gate's height
+        box(:activ, x1, left.low, right ? x2 - (node[:node].widening || 0) - POLY_TO_ACTIV : x2, left.high) if left
         box(:activ, left ? x1 + POLY_TO_ACTIV : x1, right.low, x2, right.high) if right
         if left && right
           low, high = [left.low, right.low].max, [left.high, right.high].min
@@ -215,7 +217,7 @@ module Blade
 
         pad = [bottom - CONT_IN_ACTIV, top + CONT_IN_ACTIV]
         xc = x + contact_side(left, pad) + CONT_SIZE / 2
-        x2 = xc + CONT_SIZE / 2 + contact_side(right, pad)
+        x2 = xc + CONT_SIZE / 2 + contact_side(right, pad) + (part.widening || 0)
       else
         raise ArgumentError, "node #{part.net} has no contact and is not between two gates" unless left && right
 

@@ -16,24 +16,41 @@ module Blade
       [Blade.nm(entry.fetch('w')), Blade.nm(entry.fetch('l'))]
     end
 
-    # PARALLEL NETWORK
-    # Y [MINVN] VSS [CLK] F [A] X [B] F ... [MKN] X: the inverter shares VSS with the foot and MKN ends the strip.
+    # PULL-DOWN NETWORKS
+    # Both start Y [MINVN] VSS [CLK] F: the inverter shares VSS with the foot.
 
-    def self.parallel_nmos(inputs, pdn, foot, invn, mkn)
-      parts = [[:node, 'Y'], [:gate, 'X', *invn], [:node, 'VSS'], [:gate, 'CLK', *foot], [:node, 'F']]
+    # Y [MINVN] VSS [CLK] F [A] X [B] F ... [MKN] X: MKN ends the strip, at its top.
+    def self.parallel_network(inputs, pdn, mkn)
+      parts = []
       inputs.each_with_index { |input, index| parts += [[:gate, input, *pdn], [:node, index.even? ? 'X' : 'F']] }
       raise ArgumentError, 'a parallel network with an even number of inputs ends on F, where MKN starts' unless parts.last[1] == 'F'
 
       parts + [[:gate, 'Y', *mkn, :top], [:node, 'X']]
     end
 
+    # Y [MINVN] VSS [CLK] F [B] N1 [A] X [MKN] F: the last input sits on F and the first on X, and MKN closes the
+    # loop back to F at the bottom of the strip. The F row joins both ends of the stack.
+    def self.series_network(inputs, pdn, mkn)
+      parts = []
+      inputs.each_with_index.reverse_each { |input, index| parts += [[:gate, input, *pdn], [:node, index.zero? ? 'X' : "N#{index}"]] }
+      parts + [[:gate, 'Y', *mkn], [:node, 'F']]
+    end
+
     def self.draw_parallel(layout, name, sizes, inputs)
+      draw_network(layout, name, sizes) { |pdn, mkn| parallel_network(inputs, pdn, mkn) }
+    end
+
+    def self.draw_series(layout, name, sizes, inputs)
+      draw_network(layout, name, sizes) { |pdn, mkn| series_network(inputs, pdn, mkn) }
+    end
+
+    def self.draw_network(layout, name, sizes)
       devices = sizes.fetch('devices')
       keeper = sizes.fetch('keeper') || raise("#{name} has no keeper sizes")
       raise "#{name}: the foot and the pull-down devices must have one width" if dims(devices, 'MFOOT')[0] != dims(devices, 'PDN')[0]
 
-      nmos = parallel_nmos(inputs, dims(devices, 'PDN'), dims(devices, 'MFOOT'), dims(devices, 'MINVN'), dims(devices, 'MKN'))
-      draw(layout, name, devices, keeper, nmos)
+      head = [[:node, 'Y'], [:gate, 'X', *dims(devices, 'MINVN')], [:node, 'VSS'], [:gate, 'CLK', *dims(devices, 'MFOOT')], [:node, 'F']]
+      draw(layout, name, devices, keeper, head + yield(dims(devices, 'PDN'), dims(devices, 'MKN')))
     end
 
     # PLAN IN Y
@@ -171,7 +188,10 @@ module Blade
       kp2 = dims(keeper, 'MKP2')
       net_height = nmos_items.select { |item| item[0] == :gate && item[4] != :top && item[1] != 'X' }.map { |item| item[2] }.max
       plan = plan(NMOS_GATE_LOW + net_height)
-      raise "#{name}: a pull-down network #{net_height} nm wide leaves no room for the PMOS wiring" if plan.y_bus[0] > Y_BUS_CEILING
+      if plan.y_bus[0] > Y_BUS_CEILING
+        widest = net_height.step(0, -GRID).find { |height| plan(NMOS_GATE_LOW + height).y_bus[0] <= Y_BUS_CEILING }
+        raise "#{name}: a pull-down network #{net_height} nm wide leaves no room for the PMOS wiring (the widest that fits is #{widest} nm)"
+      end
       raise "#{name}: the pull-down network reaches past the NMOS band (NW.d)" if plan.top > NMOS_GATE_HIGH
 
       [['MPRE', w_pre], ['MKP1', kp1[0]], ['MKP2', kp2[0]]].each do |device, width|
@@ -182,13 +202,34 @@ module Blade
 
       nmos = nmos_parts(nmos_items, plan)
       pmos = pmos_parts(fingers(w_invp, PMOS_GATE_HIGH - plan.pmos_low), l_invp, pre, kp1, kp2, plan)
-      route = Route.new(name, plan, Blade.place_row(NMOS_ACTIV_EDGE, nmos), Blade.place_row(ACTIV_EDGE, pmos))
+      route = route(name, plan, nmos, pmos)
       canvas = Canvas.new(layout, name, route.sites)
       canvas.frame
       nmos_row = canvas.row(NMOS_ACTIV_EDGE, nmos)
       pmos_row = canvas.row(ACTIV_EDGE, pmos)
       route.draw(canvas, nmos_row, pmos_row)
       canvas
+    end
+
+    # The wiring for the least widening of F past the foot, in grid steps up to one track pitch, that it accepts.
+    # The pads of a series stack lie one track pitch apart, so the widening sets their offset from the tracks.
+    def self.route(name, plan, nmos, pmos)
+      pmos_row = Blade.place_row(ACTIV_EDGE, pmos)
+      pre = pmos_row[:gates].find { |gate| gate[:gate].net == 'CLK' }
+      feed = nmos.index { |part| part.is_a?(Node) && part.net == 'F' }
+      before_mkn = nmos.index { |part| part.is_a?(Gate) && part.net == 'Y' } - 1
+      first_error = nil
+      (0...TRACK_PITCH_X).step(GRID) do |widening|
+        nmos[feed].widening = widening
+        nmos[before_mkn].widening = 0
+        mkn = Blade.place_row(NMOS_ACTIV_EDGE, nmos)[:gates].find { |gate| gate[:gate].net == 'Y' }
+        # MKN stays right of MPRE, so that the jog that takes Y to MKP1 clears the CLK jog
+        nmos[before_mkn].widening = [pre[:x2] + POLY_SPACE - mkn[:x1], 0].max
+        return Route.new(name, plan, Blade.place_row(NMOS_ACTIV_EDGE, nmos), pmos_row)
+      rescue RuntimeError => error
+        first_error ||= error
+      end
+      raise first_error
     end
 
     # The wiring of a domino cell, from the placed strips.
@@ -210,7 +251,8 @@ module Blade
         @pre = pmos_gates.find { |gate| gate[:gate].net == 'CLK' }
         @kp1 = pmos_gates.find { |gate| gate[:gate].net == 'Y' }
         @kp2 = pmos_gates.find { |gate| gate[:gate].net == 'VSS' }
-        @x_end = nmos_row[:nodes].select { |node| node[:node].net == 'X' }.max_by { |node| node[:x1] }
+        # X rises to the X lane over the node after MKN, which ends the strip clear of the input pins
+        @link_node = nmos_row[:nodes].last
         place
       end
 
@@ -241,21 +283,29 @@ module Blade
           @pins << pin_for(gate, window)
         end
 
-        # MKN's Y contact: under MKN's drain pad in a tall strip, beside MKN's poly over a short one
+        # MKN's Y contact: inside a tall strip past MKN's channel, beside MKN's poly over a short one
         if @plan.y_inside
           @y_contact_x = @mkn[:x1] + POLY_PAD / 2
         else
           before = @nmos_row[:gates][@nmos_row[:gates].index(@mkn) - 1]
-          @y_contact_x = before[:x2] + POLY_SPACE + POLY_PAD / 2
-          fail "MKN's Y pad misses its gate" if @y_contact_x + POLY_PAD / 2 <= @mkn[:x1]
+          # past a widened node the pad stays on MKN's poly, up to the middle of its line
+          @y_contact_x = [before[:x2] + POLY_SPACE + POLY_PAD / 2, @mkn[:x1] + GATE_MIN_LENGTH / 2 - POLY_PAD / 2].max
         end
-        @x_link = @x_end[:xc]
+        @x_link = @link_node[:xc]
         fail "MKN's Y contact crowds the X link" if !@plan.y_inside && @y_contact_x + CONT_SIZE / 2 + METAL1_ENDCAP + METAL1_SPACE > @x_link - CONT_SIZE / 2
         fail 'the last input pin crowds the X link' if @pins.last[:metal][1] + METAL1_SPACE > @x_link - CONT_SIZE / 2
 
         # MKP2's gate drops to VSS past the end of the NMOS strip and clear of the jog that takes Y to MKP1
         y_pad_right = @plan.y_inside ? @mkn[:x1] + POLY_PAD : @y_contact_x + POLY_PAD / 2
-        @drop = [@nmos_row[:right] + POLY_TO_ACTIV, [@mkn[:x2], @kp1[:x2]].max + POLY_SPACE, y_pad_right + POLY_SPACE].max
+        drop_low = [@nmos_row[:right] + POLY_TO_ACTIV, [@mkn[:x2], @kp1[:x2]].max + POLY_SPACE, y_pad_right + POLY_SPACE]
+        if @link_node[:node].net == 'F'
+          # A strip that ends on F has Activ and the F row at the bottom, beside the VSS pad at the foot of the drop.
+          pad_reach = POLY_PAD - GATE_MIN_LENGTH
+          metal_reach = pad_reach - CONT_IN_POLY
+          f_row_end = @link_node[:xc] + CONT_SIZE / 2 + METAL1_ENDCAP
+          drop_low += [@nmos_row[:right] + POLY_TO_ACTIV + pad_reach, f_row_end + METAL1_SPACE + metal_reach]
+        end
+        @drop = drop_low.max
         width = [@drop + GATE_MIN_LENGTH + POLY_EDGE, @pmos_row[:right] + ACTIV_EDGE, @x_link + CONT_SIZE / 2 + METAL1_EDGE].max
         @sites = (width + SITE_WIDTH - 1) / SITE_WIDTH
         fail 'MKP1 sits past the drop of MKP2' if @kp1[:x1] > @drop
@@ -296,8 +346,9 @@ module Blade
         vss = nodes.find { |node| node[:node].net == 'VSS' }
         canvas.box(:metal1, vss[:metal][0], 0, vss[:metal][2], vss[:metal][3])
         [['F', @plan.f_row], ['X', @plan.x_row]].each do |net, row|
-          members = nodes.select { |node| node[:node].net == net }
-          canvas.box(:metal1, members.first[:xc] - CONT_SIZE / 2 - METAL1_ENDCAP, row[0], members.last[:xc] + CONT_SIZE / 2 + METAL1_ENDCAP, row[1])
+          ends = nodes.select { |node| node[:node].net == net }.map { |node| node[:xc] }
+          ends << @x_link if net == 'X'
+          canvas.box(:metal1, ends.min - CONT_SIZE / 2 - METAL1_ENDCAP, row[0], ends.max + CONT_SIZE / 2 + METAL1_ENDCAP, row[1])
         end
 
         # Y from the inverter's drain to MKN's gate
@@ -351,7 +402,7 @@ module Blade
         end
 
         # Y: MKN up to the jog level, over to MKP1
-        mkn_low = @plan.y_inside ? @plan.y_contact[0] - CONT_IN_POLY : @mkn[:gate].high
+        mkn_low = @plan.y_inside ? [@plan.y_contact[0] - CONT_IN_POLY, @mkn[:gate].high].min : @mkn[:gate].high
         canvas.poly_line(@mkn[:x1], @mkn[:x2], mkn_low, jog[1])
         canvas.box(:gatpoly, [@mkn[:x1], @kp1[:x1]].min, jog[0], [@mkn[:x2], @kp1[:x2]].max, jog[1])
         canvas.poly_line(@kp1[:x1], @kp1[:x2], jog[0], @kp1[:gate].low)

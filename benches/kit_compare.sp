@@ -1,8 +1,9 @@
-* DOM_OR4 beside sg13g2_or4_1: delays at a load of four sg13g2_inv_1, and standby leakage per state
+* DOM_OR4 beside sg13g2_or4_1 and DOM_AND2 beside sg13g2_and2_1: delays at a load of four sg13g2_inv_1, and standby leakage per state
 
 * TIMING
 * Every edge is 31 ps from 0 to 100%, which is 18.6 ps from 20% to 80%, the least slew index of the kit's Liberty.
 * CLK rises with the data low, A rises, CLK falls with A still high and rises again with A high.
+* B of DOM_AND2 is high throughout, so A is its late input. Each input of sg13g2_and2_1 rises in turn with the other high.
 
 vdd vdd 0 {vdd}
 vclk clk 0 pwl(0 0 1n 0 1.031n {vdd} 3n {vdd} 3.031n 0 4n 0 4.031n {vdd})
@@ -19,6 +20,28 @@ xload_x1 x_out1 x vdd 0 sg13g2_inv_1
 xload_x2 x_out2 x vdd 0 sg13g2_inv_1
 xload_x3 x_out3 x vdd 0 sg13g2_inv_1
 xload_x4 x_out4 x vdd 0 sg13g2_inv_1
+
+xdut_and2 a vdd clk y_and2 vdd 0 DOM_AND2
+xload_y_and2_1 y_and2_out1 y_and2 vdd 0 sg13g2_inv_1
+xload_y_and2_2 y_and2_out2 y_and2 vdd 0 sg13g2_inv_1
+xload_y_and2_3 y_and2_out3 y_and2 vdd 0 sg13g2_inv_1
+xload_y_and2_4 y_and2_out4 y_and2 vdd 0 sg13g2_inv_1
+
+xkit_and2a x_and2a a vdd vdd 0 sg13g2_and2_1
+xload_x_and2a1 x_and2a_out1 x_and2a vdd 0 sg13g2_inv_1
+xload_x_and2a2 x_and2a_out2 x_and2a vdd 0 sg13g2_inv_1
+xload_x_and2a3 x_and2a_out3 x_and2a vdd 0 sg13g2_inv_1
+xload_x_and2a4 x_and2a_out4 x_and2a vdd 0 sg13g2_inv_1
+
+xkit_and2b x_and2b vdd a vdd 0 sg13g2_and2_1
+xload_x_and2b1 x_and2b_out1 x_and2b vdd 0 sg13g2_inv_1
+xload_x_and2b2 x_and2b_out2 x_and2b vdd 0 sg13g2_inv_1
+xload_x_and2b3 x_and2b_out3 x_and2b vdd 0 sg13g2_inv_1
+xload_x_and2b4 x_and2b_out4 x_and2b vdd 0 sg13g2_inv_1
+
+* The operating point that starts the transient also starts the leakage states. Without a start level here, DOM_AND2's X
+* sent the solver into gmin stepping, which drops every node set below and lost eval-idle in all four of its instances.
+.nodeset v(xdut.x)={vdd} v(y)=0 v(xdut_and2.x)={vdd} v(y_and2)=0
 
 * LEAKAGE STATES
 * Each instance has its own supply and input sources, so that its power can be summed source by source.
@@ -101,6 +124,50 @@ xe1111 dom_state pclk=1 pa=1 pb=1 pc=1 pd=1
 * lose a start level and settle in the other state of eval-idle or discharged.
 xidle dom_state pclk=1
 xdischarged dom_state pclk=1
+
+* DOM_AND2 and sg13g2_and2_1, instance names giving A and B. With CLK high, every vector but 11 leaves the function false,
+* so each of them is run both as eval-idle (X high) and as discharged (X low, held by MKN).
+.subckt and2_state pa=0 pb=0
+vsup sup 0 {vdd}
+va a 0 {pa * vdd}
+vb b 0 {pb * vdd}
+xcell x a b sup 0 sg13g2_and2_1
+.ends
+
+.subckt dom_and2_state pclk=0 pa=0 pb=0
+vsup sup 0 {vdd}
+vclk clk 0 {pclk * vdd}
+va a 0 {pa * vdd}
+vb b 0 {pb * vdd}
+xcell a b clk y sup 0 DOM_AND2
+.ends
+
+xk2_00 and2_state pa=0 pb=0
+xk2_01 and2_state pa=0 pb=1
+xk2_10 and2_state pa=1 pb=0
+xk2_11 and2_state pa=1 pb=1
+xp2_00 dom_and2_state pclk=0 pa=0 pb=0
+xp2_01 dom_and2_state pclk=0 pa=0 pb=1
+xp2_10 dom_and2_state pclk=0 pa=1 pb=0
+xp2_11 dom_and2_state pclk=0 pa=1 pb=1
+xe2_11 dom_and2_state pclk=1 pa=1 pb=1
+xi2_00 dom_and2_state pclk=1 pa=0 pb=0
+xi2_01 dom_and2_state pclk=1 pa=0 pb=1
+xi2_10 dom_and2_state pclk=1 pa=1 pb=0
+xd2_00 dom_and2_state pclk=1 pa=0 pb=0
+xd2_01 dom_and2_state pclk=1 pa=0 pb=1
+xd2_10 dom_and2_state pclk=1 pa=1 pb=0
+.nodeset v(xp2_00.xcell.x)={vdd} v(xp2_00.y)=0
+.nodeset v(xp2_01.xcell.x)={vdd} v(xp2_01.y)=0
+.nodeset v(xp2_10.xcell.x)={vdd} v(xp2_10.y)=0
+.nodeset v(xp2_11.xcell.x)={vdd} v(xp2_11.y)=0
+.nodeset v(xe2_11.xcell.x)=0 v(xe2_11.y)={vdd}
+.nodeset v(xi2_00.xcell.x)={vdd} v(xi2_00.y)=0
+.nodeset v(xi2_01.xcell.x)={vdd} v(xi2_01.y)=0
+.nodeset v(xi2_10.xcell.x)={vdd} v(xi2_10.y)=0
+.nodeset v(xd2_00.xcell.x)=0 v(xd2_00.y)={vdd}
+.nodeset v(xd2_01.xcell.x)=0 v(xd2_01.y)={vdd}
+.nodeset v(xd2_10.xcell.x)=0 v(xd2_10.y)={vdd}
 .nodeset v(xidle.xcell.x)={vdd} v(xidle.y)=0
 .nodeset v(xdischarged.xcell.x)=0 v(xdischarged.y)={vdd}
 .nodeset v(xp0000.xcell.x)={vdd} v(xp0000.y)=0
@@ -206,9 +273,88 @@ if discharged_x_level > low | discharged_y_level < high
   let wrong = wrong + 1
 end
 
+* DOM_AND2, checked the same way
+let and2_leak = vector(4)
+let position = 0
+foreach state 00 01 10 11
+  let and2_leak_{$state}_pw = -1e12 * (v(xk2_{$state}.sup) * i(v.xk2_{$state}.vsup) + v(xk2_{$state}.a) * i(v.xk2_{$state}.va) + v(xk2_{$state}.b) * i(v.xk2_{$state}.vb))
+  let and2_leak[position] = and2_leak_{$state}_pw
+  let position = position + 1
+end
+
+let wrong_and2 = 0
+let and2_precharge_leak = vector(4)
+let and2_x_least = 1
+let and2_y_most = 0
+let position = 0
+foreach state 00 01 10 11
+  let dom_and2_precharge_leak_{$state}_pw = -1e12 * (v(xp2_{$state}.sup) * i(v.xp2_{$state}.vsup) + v(xp2_{$state}.clk) * i(v.xp2_{$state}.vclk) + v(xp2_{$state}.a) * i(v.xp2_{$state}.va) + v(xp2_{$state}.b) * i(v.xp2_{$state}.vb))
+  let and2_precharge_leak[position] = dom_and2_precharge_leak_{$state}_pw
+  let position = position + 1
+  let x_level = v(xp2_{$state}.xcell.x) / v(xp2_{$state}.sup)
+  let y_level = v(xp2_{$state}.y) / v(xp2_{$state}.sup)
+  if x_level < high | y_level > low
+    echo "error: DOM_AND2 precharge $state settled with X at $&x_level and Y at $&y_level of VDD, not X high and Y low"
+    let wrong_and2 = wrong_and2 + 1
+  end
+  let and2_x_least = min(and2_x_least, x_level)
+  let and2_y_most = max(and2_y_most, y_level)
+end
+let dom_and2_precharge_x_least_mv = and2_x_least * v(vdd) * 1000
+let dom_and2_precharge_y_most_mv = and2_y_most * v(vdd) * 1000
+
+let dom_and2_evaluated_leak_11_pw = -1e12 * (v(xe2_11.sup) * i(v.xe2_11.vsup) + v(xe2_11.clk) * i(v.xe2_11.vclk) + v(xe2_11.a) * i(v.xe2_11.va) + v(xe2_11.b) * i(v.xe2_11.vb))
+let and2_evaluated_x_level = v(xe2_11.xcell.x) / v(xe2_11.sup)
+let and2_evaluated_y_level = v(xe2_11.y) / v(xe2_11.sup)
+if and2_evaluated_x_level > low | and2_evaluated_y_level < high
+  echo "error: DOM_AND2 evaluated 11 settled with X at $&and2_evaluated_x_level and Y at $&and2_evaluated_y_level of VDD, not X low and Y high"
+  let wrong_and2 = wrong_and2 + 1
+end
+
+let and2_idle_leak = vector(3)
+let and2_idle_x_least = 1
+let and2_idle_y_most = 0
+let position = 0
+foreach state 00 01 10
+  let dom_and2_eval_idle_leak_{$state}_pw = -1e12 * (v(xi2_{$state}.sup) * i(v.xi2_{$state}.vsup) + v(xi2_{$state}.clk) * i(v.xi2_{$state}.vclk) + v(xi2_{$state}.a) * i(v.xi2_{$state}.va) + v(xi2_{$state}.b) * i(v.xi2_{$state}.vb))
+  let and2_idle_leak[position] = dom_and2_eval_idle_leak_{$state}_pw
+  let position = position + 1
+  let x_level = v(xi2_{$state}.xcell.x) / v(xi2_{$state}.sup)
+  let y_level = v(xi2_{$state}.y) / v(xi2_{$state}.sup)
+  if x_level < high | y_level > low
+    echo "error: DOM_AND2 eval-idle $state settled with X at $&x_level and Y at $&y_level of VDD, not X high and Y low"
+    let wrong_and2 = wrong_and2 + 1
+  end
+  let and2_idle_x_least = min(and2_idle_x_least, x_level)
+  let and2_idle_y_most = max(and2_idle_y_most, y_level)
+end
+
+let and2_discharged_leak = vector(3)
+let and2_discharged_x_most = 0
+let and2_discharged_y_least = 1
+let position = 0
+foreach state 00 01 10
+  let dom_and2_discharged_leak_{$state}_pw = -1e12 * (v(xd2_{$state}.sup) * i(v.xd2_{$state}.vsup) + v(xd2_{$state}.clk) * i(v.xd2_{$state}.vclk) + v(xd2_{$state}.a) * i(v.xd2_{$state}.va) + v(xd2_{$state}.b) * i(v.xd2_{$state}.vb))
+  let and2_discharged_leak[position] = dom_and2_discharged_leak_{$state}_pw
+  let position = position + 1
+  let x_level = v(xd2_{$state}.xcell.x) / v(xd2_{$state}.sup)
+  let y_level = v(xd2_{$state}.y) / v(xd2_{$state}.sup)
+  if x_level > low | y_level < high
+    echo "error: DOM_AND2 discharged $state settled with X at $&x_level and Y at $&y_level of VDD, not X low and Y high"
+    let wrong_and2 = wrong_and2 + 1
+  end
+  let and2_discharged_x_most = max(and2_discharged_x_most, x_level)
+  let and2_discharged_y_least = min(and2_discharged_y_least, y_level)
+end
+
 * A wrong state ends the run here with an error, so none of its leakage figures is printed.
 if wrong > 0
   echo "error: DOM_OR4 leakage instances in the wrong state: $&wrong"
+end
+if wrong_and2 > 0
+  echo "error: DOM_AND2 leakage instances in the wrong state: $&wrong_and2"
+end
+if wrong + wrong_and2 > 0
   quit 1
 end
 
@@ -225,6 +371,21 @@ let dom_or4_eval_idle_y_mv = idle_y_level * v(vdd) * 1000
 let dom_or4_discharged_x_mv = discharged_x_level * v(vdd) * 1000
 let dom_or4_discharged_y_mv = discharged_y_level * v(vdd) * 1000
 
+let and2_leak_mean_pw = mean(and2_leak)
+let and2_leak_worst_pw = vecmax(and2_leak)
+let dom_and2_precharge_leak_pw = vecmax(and2_precharge_leak)
+let dom_and2_precharge_leak_mean_pw = mean(and2_precharge_leak)
+let dom_and2_precharge_leak_ratio = dom_and2_precharge_leak_pw / and2_leak_mean_pw
+let dom_and2_evaluated_leak_pw = dom_and2_evaluated_leak_11_pw
+let dom_and2_eval_idle_leak_pw = vecmax(and2_idle_leak)
+let dom_and2_discharged_leak_pw = vecmax(and2_discharged_leak)
+let dom_and2_evaluated_x_mv = and2_evaluated_x_level * v(vdd) * 1000
+let dom_and2_evaluated_y_mv = and2_evaluated_y_level * v(vdd) * 1000
+let dom_and2_eval_idle_x_least_mv = and2_idle_x_least * v(vdd) * 1000
+let dom_and2_eval_idle_y_most_mv = and2_idle_y_most * v(vdd) * 1000
+let dom_and2_discharged_x_most_mv = and2_discharged_x_most * v(vdd) * 1000
+let dom_and2_discharged_y_least_mv = and2_discharged_y_least * v(vdd) * 1000
+
 * DELAYS
 tran 10p 5n
 let half = v(vdd)[0] / 2
@@ -232,6 +393,11 @@ meas tran a_to_y trig v(a) val=$&half rise=1 targ v(y) val=$&half rise=1 td=1.5n
 meas tran clk_to_y trig v(clk) val=$&half rise=2 targ v(y) val=$&half rise=1 td=3.5n
 meas tran precharge trig v(clk) val=$&half fall=1 targ v(y) val=$&half fall=1 td=2.5n
 meas tran a_to_x trig v(a) val=$&half rise=1 targ v(x) val=$&half rise=1 td=1.5n
+meas tran and2_a_to_y trig v(a) val=$&half rise=1 targ v(y_and2) val=$&half rise=1 td=1.5n
+meas tran and2_clk_to_y trig v(clk) val=$&half rise=2 targ v(y_and2) val=$&half rise=1 td=3.5n
+meas tran and2_precharge trig v(clk) val=$&half fall=1 targ v(y_and2) val=$&half fall=1 td=2.5n
+meas tran and2_a_to_x trig v(a) val=$&half rise=1 targ v(x_and2a) val=$&half rise=1 td=1.5n
+meas tran and2_b_to_x trig v(a) val=$&half rise=1 targ v(x_and2b) val=$&half rise=1 td=1.5n
 
 setplot op1
 let dom_or4_a_to_y_ps = tran1.a_to_y * 1e12
@@ -240,6 +406,14 @@ let dom_or4_precharge_ps = tran1.precharge * 1e12
 let or4_a_to_x_ps = tran1.a_to_x * 1e12
 let dom_or4_delay_ratio = tran1.a_to_y / tran1.a_to_x
 let dom_or4_clk_delay_ratio = tran1.clk_to_y / tran1.a_to_x
+let dom_and2_a_to_y_ps = tran1.and2_a_to_y * 1e12
+let dom_and2_clk_to_y_ps = tran1.and2_clk_to_y * 1e12
+let dom_and2_precharge_ps = tran1.and2_precharge * 1e12
+let and2_a_to_x_ps = tran1.and2_a_to_x * 1e12
+let and2_b_to_x_ps = tran1.and2_b_to_x * 1e12
+let and2_to_x_ps = max(and2_a_to_x_ps, and2_b_to_x_ps)
+let dom_and2_delay_ratio = dom_and2_a_to_y_ps / and2_to_x_ps
+let dom_and2_clk_delay_ratio = dom_and2_clk_to_y_ps / and2_to_x_ps
 
 * FIGURES
 print dom_or4_a_to_y_ps dom_or4_clk_to_y_ps dom_or4_precharge_ps or4_a_to_x_ps dom_or4_delay_ratio dom_or4_clk_delay_ratio
@@ -253,6 +427,19 @@ end
 foreach state 0001 0010 0011 0100 0101 0110 0111 1000 1001 1010 1011 1100 1101 1110 1111
   print dom_or4_evaluated_leak_{$state}_pw
 end
+print dom_and2_a_to_y_ps dom_and2_clk_to_y_ps dom_and2_precharge_ps and2_a_to_x_ps and2_b_to_x_ps and2_to_x_ps
+print dom_and2_delay_ratio dom_and2_clk_delay_ratio
+print and2_leak_mean_pw and2_leak_worst_pw dom_and2_precharge_leak_pw dom_and2_precharge_leak_mean_pw dom_and2_precharge_leak_ratio
+print dom_and2_eval_idle_leak_pw dom_and2_evaluated_leak_pw dom_and2_discharged_leak_pw
+print dom_and2_precharge_x_least_mv dom_and2_precharge_y_most_mv dom_and2_evaluated_x_mv dom_and2_evaluated_y_mv
+print dom_and2_eval_idle_x_least_mv dom_and2_eval_idle_y_most_mv dom_and2_discharged_x_most_mv dom_and2_discharged_y_least_mv
+foreach state 00 01 10 11
+  print and2_leak_{$state}_pw dom_and2_precharge_leak_{$state}_pw
+end
+foreach state 00 01 10
+  print dom_and2_eval_idle_leak_{$state}_pw dom_and2_discharged_leak_{$state}_pw
+end
+print dom_and2_evaluated_leak_11_pw
 .endc
 
 .end

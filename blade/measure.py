@@ -68,8 +68,9 @@ def kkeeper_extracted(name, root=None, corner="typ"):
 
 # KIT COMPARISON
 
-KIT_COMPARE_CELLS = ("DOM_OR4", "sg13g2_or4_1", "sg13g2_inv_1")
+KIT_COMPARE_CELLS = ("DOM_OR4", "DOM_AND2", "sg13g2_or4_1", "sg13g2_and2_1", "sg13g2_inv_1")
 VECTORS = tuple(f"{value:04b}" for value in range(16))   # A B C D
+AND2_VECTORS = ("00", "01", "10", "11")                   # A B
 KIT_COMPARE_FIGURES = ("dom_or4_a_to_y_ps", "dom_or4_clk_to_y_ps", "dom_or4_precharge_ps", "or4_a_to_x_ps",
                        "dom_or4_delay_ratio", "dom_or4_clk_delay_ratio", "or4_leak_mean_pw", "or4_leak_worst_pw",
                        "dom_or4_precharge_leak_pw", "dom_or4_precharge_leak_mean_pw", "dom_or4_precharge_leak_ratio",
@@ -79,7 +80,19 @@ KIT_COMPARE_FIGURES = ("dom_or4_a_to_y_ps", "dom_or4_clk_to_y_ps", "dom_or4_prec
                        "dom_or4_discharged_x_mv", "dom_or4_discharged_y_mv",
                        *(f"or4_leak_{vector}_pw" for vector in VECTORS),
                        *(f"dom_or4_precharge_leak_{vector}_pw" for vector in VECTORS),
-                       *(f"dom_or4_evaluated_leak_{vector}_pw" for vector in VECTORS[1:]))
+                       *(f"dom_or4_evaluated_leak_{vector}_pw" for vector in VECTORS[1:]),
+                       "dom_and2_a_to_y_ps", "dom_and2_clk_to_y_ps", "dom_and2_precharge_ps", "and2_a_to_x_ps", "and2_b_to_x_ps",
+                       "and2_to_x_ps", "dom_and2_delay_ratio", "dom_and2_clk_delay_ratio", "and2_leak_mean_pw", "and2_leak_worst_pw",
+                       "dom_and2_precharge_leak_pw", "dom_and2_precharge_leak_mean_pw", "dom_and2_precharge_leak_ratio",
+                       "dom_and2_eval_idle_leak_pw", "dom_and2_evaluated_leak_pw", "dom_and2_discharged_leak_pw",
+                       "dom_and2_precharge_x_least_mv", "dom_and2_precharge_y_most_mv", "dom_and2_evaluated_x_mv",
+                       "dom_and2_evaluated_y_mv", "dom_and2_eval_idle_x_least_mv", "dom_and2_eval_idle_y_most_mv",
+                       "dom_and2_discharged_x_most_mv", "dom_and2_discharged_y_least_mv",
+                       *(f"and2_leak_{vector}_pw" for vector in AND2_VECTORS),
+                       *(f"dom_and2_precharge_leak_{vector}_pw" for vector in AND2_VECTORS),
+                       *(f"dom_and2_eval_idle_leak_{vector}_pw" for vector in AND2_VECTORS[:3]),
+                       *(f"dom_and2_discharged_leak_{vector}_pw" for vector in AND2_VECTORS[:3]),
+                       "dom_and2_evaluated_leak_11_pw")
 
 
 def kit_compare_figures(text):
@@ -89,7 +102,7 @@ def kit_compare_figures(text):
 
 
 def kit_compare(root=None, corner="typ", deck=None, folder=None):
-    """The comparison bench on the netlists that signoff extract wrote for DOM_OR4 and the two kit cells."""
+    """The comparison bench on the netlists that signoff extract wrote for the domino cells and the kit cells."""
     root = Path(root) if root else library.root()
     netlists = [extracted_netlist(name, root) for name in KIT_COMPARE_CELLS]
     text = run_bench(deck or root / "benches" / "kit_compare.sp", netlists, spice.CORNERS[corner],

@@ -30,16 +30,7 @@ GM_STEP_VOLTS = 0.005
 KKEEPER = 0.1
 CORNERS = ("typ", "slow")
 
-# the kit's nearest gate and the load
-KIT_GATE = "sg13g2_or4_1"
 KIT_LOAD = "sg13g2_inv_1"
-
-# SWEEP
-PDN_UM = (0.8, 0.9, 1.0, 1.05, 1.5, 2.0)
-MINVP_W_UM = (0.93, 1.2, 1.35, 1.5, 1.8, 2.4, 3.0)
-MINVP_L_UM = (0.13, 0.15, 0.18)
-MINVN_W_UM = (0.5, 1.0)
-MPRE_L_UM = (0.13, 0.18)
 
 STATE_LEVEL = 0.1   # a settled node lies within 10% of VDD of its rail
 EXTRACT_LIMIT_SECONDS = 120
@@ -48,6 +39,43 @@ EXTRACT_LIMIT_SECONDS = 120
 # front point within this factor of a delay goal is built, extracted and measured before the choice is made.
 SCHEMATIC_SLACK = 1.1
 PROJECT_FOLDERS = ("layout", "cells", "benches", "lef", "signoff")
+
+
+@dataclasses.dataclass(frozen=True)
+class Subject:
+    """A domino cell, the kit's nearest gate, the input that the delay goal times, and the grid of the sweep."""
+    cell: str
+    kit_gate: str
+    prefix: str             # of the kit gate's figures in benches/kit_compare.sp
+    late: str               # the input that rises last in the data timing
+    kit_inputs: tuple       # the kit gate's inputs that are timed; the slower sets the goal
+    sites: int              # width goal of the drawn cell
+    pdn_um: tuple
+    minvp_w_um: tuple
+    minvp_l_um: tuple
+    minvn_w_um: tuple
+    mpre_l_um: tuple
+
+    @property
+    def figure(self):
+        return self.cell.lower()
+
+
+SUBJECTS = {
+    "DOM_OR4": Subject("DOM_OR4", "sg13g2_or4_1", "or4", "A", ("A",), 9, pdn_um=(0.8, 0.9, 1.0, 1.05, 1.5, 2.0),
+                       minvp_w_um=(0.93, 1.2, 1.35, 1.5, 1.8, 2.4, 3.0), minvp_l_um=(0.13, 0.15, 0.18), minvn_w_um=(0.5, 1.0),
+                       mpre_l_um=(0.13, 0.18)),
+    # MPRE's length moved neither delay nor leakage of DOM_OR4, so the series cell's sweep leaves it out.
+    "DOM_AND2": Subject("DOM_AND2", "sg13g2_and2_1", "and2", "A", ("A", "B"), 8, pdn_um=(0.8, 1.0, 1.2, 1.4, 1.55),
+                        minvp_w_um=(0.6, 0.75, 0.93, 1.2, 1.35, 1.5, 1.8), minvp_l_um=(0.13, 0.15, 0.18), minvn_w_um=(0.5, 1.0),
+                        mpre_l_um=(0.13,)),
+}
+
+
+def subject_of(name):
+    if name not in SUBJECTS:
+        raise BladeError(f"the output-stage study has no set-up for {name}; it has {', '.join(SUBJECTS)}")
+    return SUBJECTS[name]
 
 
 @dataclasses.dataclass(frozen=True)
@@ -63,8 +91,9 @@ class Point:
         return f"pdn{self.pdn:g}_p{self.minvp_w:g}x{self.minvp_l:g}_n{self.minvn_w:g}_pre{self.mpre_l:g}"
 
 
-def sweep():
-    return [Point(*values) for values in itertools.product(PDN_UM, MINVP_W_UM, MINVP_L_UM, MINVN_W_UM, MPRE_L_UM)]
+def sweep(subject):
+    return [Point(*values) for values in itertools.product(subject.pdn_um, subject.minvp_w_um, subject.minvp_l_um, subject.minvn_w_um,
+                                                           subject.mpre_l_um)]
 
 
 def point_sizes(base, point):
@@ -105,14 +134,15 @@ def kit_loads():
     return kit_subckt(path.read_text(), KIT_LOAD)
 
 
-def kit_gate(root=None):
+def kit_gate(subject, root=None):
     """The kit's gate as signoff extracts it (make does), which is what the goals are judged on."""
     from .measure import extracted_netlist
 
-    path = extracted_netlist(KIT_GATE, root)
+    path = extracted_netlist(subject.kit_gate, root)
     text = path.read_text()
-    if not re.search(rf"(?m)^\.subckt {KIT_GATE} X A B C D VDD VSS\s*$", text):
-        raise BladeError(f"{path} holds no subcircuit {KIT_GATE} with the ports X A B C D VDD VSS")
+    ports = " ".join(["X", *library.spec(subject.cell).inputs, "VDD", "VSS"])
+    if not re.search(rf"(?m)^\.subckt {subject.kit_gate} {ports}\s*$", text):
+        raise BladeError(f"{path} holds no subcircuit {subject.kit_gate} with the ports {ports}")
     return text
 
 
@@ -128,38 +158,52 @@ def loads(net, tag):
            [f"cwire_{tag} {net} 0 {Y_WIRING_FARADS}"]
 
 
-def timing_deck(spec, cell_sizes, keeper, corner):
-    """CLK rise to Y rise and CLK fall to Y fall (xclk), A rise to Y rise (xdata), and the kit gate's A rise to X rise."""
+def held(spec, pin):
+    """The level of a data input that is not switching: the one that lets the other input decide the function."""
+    return "vdd" if spec.pdn == "series" else "0"
+
+
+def timing_deck(spec, subject, cell_sizes, keeper, corner):
+    """CLK rise to Y rise and CLK fall to Y fall (xclk), the late input's rise to Y rise (xdata), and each timed input
+    of the kit gate rising to X."""
     vdd = corner.vdd
     circuit = netlist.spice(spec, netlist.devices(spec, cell_sizes, keeper))
-    return "\n".join([
-        f"* {spec.name} output stage, timing at {corner.name}", spice.header(corner), circuit, kit_gate(), kit_loads(),
+    late = subject.late.lower()
+    evaluate = ["vdd" if pin == subject.late else held(spec, pin) for pin in spec.inputs]
+    data = [f"{late}_d" if pin == subject.late else held(spec, pin) for pin in spec.inputs]
+    lines = [
+        f"* {spec.name} output stage, timing at {corner.name}", spice.header(corner), circuit, kit_gate(subject), kit_loads(),
         f"vdd vdd 0 {vdd}",
         "",
-        "* evaluate from CLK with A high, then precharge",
+        f"* evaluate from CLK with {subject.late} high, then precharge",
         f"vclk_c clk_c 0 pwl(0 0 {ramp(0.5e-9, 0, vdd)} {ramp(2e-9, vdd, 0)})",
-        f"xclk vdd 0 0 0 clk_c y_c vdd 0 {spec.name}",
+        f"xclk {' '.join(evaluate)} clk_c y_c vdd 0 {spec.name}",
         f"cx_c xclk.x 0 {X_WIRING_FARADS}",
         *loads("y_c", "c"),
         "",
-        "* evaluate from A with CLK high",
+        f"* evaluate from {subject.late} with CLK high",
         f"vclk_d clk_d 0 pwl(0 0 {ramp(0.2e-9, 0, vdd)})",
-        f"va_d a_d 0 pwl(0 0 {ramp(1e-9, 0, vdd)})",
-        f"xdata a_d 0 0 0 clk_d y_d vdd 0 {spec.name}",
+        f"v{late}_d {late}_d 0 pwl(0 0 {ramp(1e-9, 0, vdd)})",
+        f"xdata {' '.join(data)} clk_d y_d vdd 0 {spec.name}",
         f"cx_d xdata.x 0 {X_WIRING_FARADS}",
         *loads("y_d", "d"),
-        "",
-        "* the kit's gate",
-        f"va_k a_k 0 pwl(0 0 {ramp(1e-9, 0, vdd)})",
-        f"xkit x_k a_k 0 0 0 vdd 0 {KIT_GATE}",
-        *loads("x_k", "k"),
+    ]
+    for timed in subject.kit_inputs:
+        tag = f"k{timed.lower()}"
+        pins = [f"{timed.lower()}_{tag}" if pin == timed else held(spec, pin) for pin in spec.inputs]
+        lines += ["", f"* the kit's gate, {timed} rising",
+                  f"v{timed.lower()}_{tag} {timed.lower()}_{tag} 0 pwl(0 0 {ramp(1e-9, 0, vdd)})",
+                  f"x{tag} x_{tag} {' '.join(pins)} vdd 0 {subject.kit_gate}", *loads(f"x_{tag}", tag)]
+    lines += [
         "",
         ".tran 1p 3.5n",
         f".meas tran clk_to_y trig v(clk_c) val={vdd / 2} rise=1 targ v(y_c) val={vdd / 2} rise=1",
         f".meas tran precharge trig v(clk_c) val={vdd / 2} fall=1 targ v(y_c) val={vdd / 2} fall=1",
-        f".meas tran a_to_y trig v(a_d) val={vdd / 2} rise=1 targ v(y_d) val={vdd / 2} rise=1",
-        f".meas tran kit_a_to_x trig v(a_k) val={vdd / 2} rise=1 targ v(x_k) val={vdd / 2} rise=1",
-        ".end", ""])
+        f".meas tran {late}_to_y trig v({late}_d) val={vdd / 2} rise=1 targ v(y_d) val={vdd / 2} rise=1",
+        *(f".meas tran kit_{pin.lower()}_to_x trig v({pin.lower()}_k{pin.lower()}) val={vdd / 2} rise=1 "
+          f"targ v(x_k{pin.lower()}) val={vdd / 2} rise=1" for pin in subject.kit_inputs),
+        ".end", ""]
+    return "\n".join(lines)
 
 
 def vectors(count):
@@ -176,12 +220,18 @@ class State:
     y: int = None
 
 
-def states(inputs):
-    found = [State(f"p{index}", "precharge", 0, vector, 1, 0) for index, vector in enumerate(vectors(inputs))]
-    found.append(State("i", "eval_idle", 1, (0,) * inputs, 1, 0))
-    found += [State(f"e{index}", "evaluated", 1, vector, 0, 1) for index, vector in enumerate(vectors(inputs)) if any(vector)]
-    found.append(State("d", "discharged", 1, (0,) * inputs, 0, 1))
-    found += [State(f"k{index}", "kit", 0, vector, None, int(any(vector))) for index, vector in enumerate(vectors(inputs))]
+def function(spec, vector):
+    return all(vector) if spec.pdn == "series" else any(vector)
+
+
+def states(spec):
+    """Every standby state. With CLK high and the function false, X is high in eval-idle and low once discharged."""
+    every = list(enumerate(vectors(len(spec.inputs))))
+    found = [State(f"p{index}", "precharge", 0, vector, 1, 0) for index, vector in every]
+    found += [State(f"i{index}", "eval_idle", 1, vector, 1, 0) for index, vector in every if not function(spec, vector)]
+    found += [State(f"e{index}", "evaluated", 1, vector, 0, 1) for index, vector in every if function(spec, vector)]
+    found += [State(f"d{index}", "discharged", 1, vector, 0, 1) for index, vector in every if not function(spec, vector)]
+    found += [State(f"k{index}", "kit", 0, vector, None, int(function(spec, vector))) for index, vector in every]
     return found
 
 
@@ -206,20 +256,20 @@ def keeper_biases(vdd):
     return found
 
 
-def leakage_deck(spec, cell_sizes, keeper, twin, corner):
+def leakage_deck(spec, subject, cell_sizes, keeper, twin, corner):
     """Every standby state of the cell and every input state of the kit's gate, each on its own supplies, and the
     keeper probes, in one operating point."""
     vdd = corner.vdd
     circuit = netlist.spice(spec, netlist.devices(spec, cell_sizes, keeper))
-    lines = [f"* {spec.name} output stage, leakage and keeper at {corner.name}", spice.header(corner), circuit, kit_gate(),
+    lines = [f"* {spec.name} output stage, leakage and keeper at {corner.name}", spice.header(corner), circuit, kit_gate(subject),
              keeper_cells(keeper, twin)]
     prints = []
-    for state in states(len(spec.inputs)):
+    for state in states(spec):
         tag = state.tag
         pins = [f"hi_{tag}" if level else "0" for level in state.data]
         lines += [f"vdd_{tag} vdd_{tag} 0 {vdd}", f"vhi_{tag} hi_{tag} 0 {vdd}"]
         if state.kind == "kit":
-            lines.append(f"x{tag} y_{tag} {' '.join(pins)} vdd_{tag} 0 {KIT_GATE}")
+            lines.append(f"x{tag} y_{tag} {' '.join(pins)} vdd_{tag} 0 {subject.kit_gate}")
             power = f"{vdd} * (-i(vdd_{tag}) - i(vhi_{tag}))"
             prints += [f"let leak_{tag} = {power}", f"let y_{tag} = v(y_{tag})"]
         else:
@@ -248,7 +298,7 @@ def leakage_figures(spec, text, corner):
     """
     vdd = corner.vdd
     wanted = []
-    every = states(len(spec.inputs))
+    every = states(spec)
     for state in every:
         wanted += [f"leak_{state.tag}", f"y_{state.tag}"] + ([f"x_{state.tag}"] if state.kind != "kit" else [])
     keeper_names = [f"keeper_{kind}_{name}" for kind in ("split", "twin") for name, _ in keeper_biases(vdd)]
@@ -269,8 +319,8 @@ def leakage_figures(spec, text, corner):
         groups.setdefault(state.kind, []).append(power)
 
     figures = {"precharge_pw": max(groups["precharge"]), "precharge_mean_pw": mean(groups["precharge"]),
-               "eval_idle_pw": groups["eval_idle"][0], "evaluated_pw": max(groups["evaluated"]),
-               "discharged_pw": groups["discharged"][0], "kit_mean_pw": mean(groups["kit"]), "kit_worst_pw": max(groups["kit"])}
+               "eval_idle_pw": max(groups["eval_idle"]), "evaluated_pw": max(groups["evaluated"]),
+               "discharged_pw": max(groups["discharged"]), "kit_mean_pw": mean(groups["kit"]), "kit_worst_pw": max(groups["kit"])}
     for kind in ("split", "twin"):
         for where in ("half", "zero"):
             low, middle, high = (found[f"keeper_{kind}_{where}_{side}"] for side in ("lo", "mid", "hi"))
@@ -279,13 +329,17 @@ def leakage_figures(spec, text, corner):
     return figures
 
 
-def timing_figures(spec, text, corner):
-    found = spice.values(text, "clk_to_y", "precharge", "a_to_y", "kit_a_to_x")
-    figures = {name: found[name] * 1e12 for name in ("clk_to_y", "precharge", "a_to_y", "kit_a_to_x")}
+def timing_figures(spec, subject, text, corner):
+    """The delays in ps. The kit gate's is its slower timed input's, and each input's is kept beside it."""
+    kit = [f"kit_{pin.lower()}_to_x" for pin in subject.kit_inputs]
+    late = f"{subject.late.lower()}_to_y"
+    names = ["clk_to_y", "precharge", late, *kit]
+    found = spice.values(text, *names)
+    figures = {name: found[name] * 1e12 for name in names}
     if wrong := [name for name, value in figures.items() if not 0 < value < 3000]:
         raise BladeError(f"{spec.name} at {corner.name}: delays out of range: {', '.join(wrong)}")
-    return {"a_to_y_ps": figures["a_to_y"], "clk_to_y_ps": figures["clk_to_y"], "precharge_ps": figures["precharge"],
-            "kit_a_to_x_ps": figures["kit_a_to_x"]}
+    return {"a_to_y_ps": figures[late], "clk_to_y_ps": figures["clk_to_y"], "precharge_ps": figures["precharge"],
+            **{f"{name}_ps": figures[name] for name in kit}, "kit_to_x_ps": max(figures[name] for name in kit)}
 
 
 def mean(values):
@@ -294,7 +348,7 @@ def mean(values):
 
 # ONE POINT
 
-def measure(spec, base, point, folder):
+def measure(spec, subject, base, point, folder):
     """Size the keeper at one point, then measure it at every corner of the study. Returns one table row."""
     trial = point_sizes(base, point)
     result = sizing.size_keeper(spec, trial, KKEEPER, folder / "sizing")
@@ -305,11 +359,12 @@ def measure(spec, base, point, folder):
            "kkeeper": result["kkeeper"], "twin_kkeeper": result["standard"]["kkeeper"]}
     for name in CORNERS:
         corner = spice.CORNERS[name]
-        timing = timing_figures(spec, spice.run(timing_deck(spec, trial, keeper, corner), folder / name, "timing"), corner)
-        leakage = leakage_figures(spec, spice.run(leakage_deck(spec, trial, keeper, twin, corner), folder / name, "leakage"), corner)
+        timing = timing_figures(spec, subject, spice.run(timing_deck(spec, subject, trial, keeper, corner), folder / name, "timing"), corner)
+        leakage = leakage_figures(spec, spice.run(leakage_deck(spec, subject, trial, keeper, twin, corner), folder / name, "leakage"),
+                                  corner)
         row |= {f"{key}_{name}": value for key, value in (timing | leakage).items()}
-        row[f"delay_ratio_{name}"] = timing["a_to_y_ps"] / timing["kit_a_to_x_ps"]
-        row[f"clk_ratio_{name}"] = timing["clk_to_y_ps"] / timing["kit_a_to_x_ps"]
+        row[f"delay_ratio_{name}"] = timing["a_to_y_ps"] / timing["kit_to_x_ps"]
+        row[f"clk_ratio_{name}"] = timing["clk_to_y_ps"] / timing["kit_to_x_ps"]
         row[f"leak_ratio_{name}"] = leakage["precharge_pw"] / leakage["kit_mean_pw"]
     return row
 
@@ -329,20 +384,20 @@ def in_pool(points, work, workers, progress, log):
         return list(pool.map(one, points))
 
 
-def run(points, folder, workers=2, log=sys.stderr):
+def run(subject, points, folder, workers=2, log=sys.stderr):
     """Every point on the schematic, one ngspice thread a worker."""
-    spec = library.spec("DOM_OR4")
-    base = sizes.read(library.root() / "cells" / "DOM_OR4" / "sizes.yaml", spec)
-    return in_pool(points, lambda point: measure(spec, base, point, Path(folder) / point.name), workers,
-                   lambda row: f"A to Y {row['delay_ratio_typ']:.3f}, precharge leakage {row['leak_ratio_typ']:.3f} and "
-                               f"{row['leak_ratio_slow']:.3f} of {KIT_GATE}", log)
+    spec = library.spec(subject.cell)
+    base = sizes.read(library.root() / "cells" / subject.cell / "sizes.yaml", spec)
+    return in_pool(points, lambda point: measure(spec, subject, base, point, Path(folder) / point.name), workers,
+                   lambda row: f"{subject.late} to Y {row['delay_ratio_typ']:.3f}, precharge leakage {row['leak_ratio_typ']:.3f} and "
+                               f"{row['leak_ratio_slow']:.3f} of {subject.kit_gate}", log)
 
 
 # PICKING
 
 @dataclasses.dataclass(frozen=True)
 class Goals:
-    delay_ratio: float = 1.0        # A to Y over the kit gate's A to X, at typ
+    delay_ratio: float = 1.0        # the late input to Y over the kit gate's slower input to X, at typ
     clk_ratio: float = 1.1          # CLK to Y over the same
     kkeeper: tuple = (0.09, 0.11)
     form: str = "general"
@@ -350,6 +405,10 @@ class Goals:
 
 
 EXTRACTED_GOALS = Goals(sites=9)
+
+
+def extracted_goals(subject):
+    return dataclasses.replace(EXTRACTED_GOALS, sites=subject.sites)
 
 
 def standby(row):
@@ -415,9 +474,9 @@ def point_of(row):
     return Point(*(float(row[field.name]) for field in dataclasses.fields(Point)))
 
 
-def size_text(cell_sizes):
+def size_text(cell, cell_sizes):
     devices = "".join(f"  {name}: {{w: {entry['w']:g}, l: {entry['l']:g}}}\n" for name, entry in cell_sizes["devices"].items())
-    return f"cell: DOM_OR4\ndevices:\n{devices}"
+    return f"cell: {cell}\ndevices:\n{devices}"
 
 
 def lef_sites(text):
@@ -427,40 +486,43 @@ def lef_sites(text):
     return round(float(found[1]) / 0.48, 6)
 
 
-def confirm(point, root, folder):
+def confirm(subject, point, root, folder):
     """Build one point in a scratch copy of the project, extract it with signoff and run the comparison bench at typ and slow."""
     from . import build, measure
 
-    spec = library.spec("DOM_OR4")
+    name, kit, cell = subject.figure, subject.prefix, subject.cell
+    spec = library.spec(cell)
     copy_root = Path(folder) / "project"
     for name in PROJECT_FOLDERS:
         shutil.rmtree(copy_root / name, ignore_errors=True)
         shutil.copytree(root / name, copy_root / name)
-    base = sizes.read(root / "cells" / "DOM_OR4" / "sizes.yaml", spec)
-    (copy_root / "cells" / "DOM_OR4" / "sizes.yaml").write_text(size_text(point_sizes(base, point)))
-    build.build(["DOM_OR4"], KKEEPER, "build/views", root=copy_root)
-    done = subprocess.run(["signoff", "extract", "signoff/blade.toml", "DOM_OR4", *measure.KIT_COMPARE_CELLS[1:]], cwd=copy_root,
+    base = sizes.read(root / "cells" / cell / "sizes.yaml", spec)
+    (copy_root / "cells" / cell / "sizes.yaml").write_text(size_text(cell, point_sizes(base, point)))
+    # the comparison bench runs every domino cell of the library, so each is built in the copy
+    build.build([name for name in measure.KIT_COMPARE_CELLS if name in library.CELLS], KKEEPER, "build/views", root=copy_root)
+    done = subprocess.run(["signoff", "extract", "signoff/blade.toml", *measure.KIT_COMPARE_CELLS], cwd=copy_root,
                           capture_output=True, text=True, timeout=EXTRACT_LIMIT_SECONDS)
     if done.returncode != 0:
         raise BladeError(f"signoff extract failed on {point.name}: {(done.stdout + done.stderr).strip()[-300:]}")
 
-    keeper = yaml.safe_load((copy_root / "build" / "views" / "DOM_OR4" / "keeper.yaml").read_text())["keeper"]
-    row = {**dataclasses.asdict(point), "form": keeper["form"], "sites": lef_sites((copy_root / "build" / "views" / "DOM_OR4" / "DOM_OR4.lef").read_text()),
-           "kkeeper": measure.kkeeper_extracted("DOM_OR4", copy_root)}
-    for name in CORNERS:
-        figures = measure.kit_compare(copy_root, name, folder=Path(folder) / name)
-        row |= {f"a_to_y_ps_{name}": figures["dom_or4_a_to_y_ps"], f"clk_to_y_ps_{name}": figures["dom_or4_clk_to_y_ps"],
-                f"precharge_ps_{name}": figures["dom_or4_precharge_ps"], f"kit_a_to_x_ps_{name}": figures["or4_a_to_x_ps"],
-                f"delay_ratio_{name}": figures["dom_or4_delay_ratio"], f"clk_ratio_{name}": figures["dom_or4_clk_delay_ratio"],
-                f"leak_ratio_{name}": figures["dom_or4_precharge_leak_ratio"], f"precharge_pw_{name}": figures["dom_or4_precharge_leak_pw"],
-                f"eval_idle_pw_{name}": figures["dom_or4_eval_idle_leak_pw"], f"evaluated_pw_{name}": figures["dom_or4_evaluated_leak_pw"],
-                f"discharged_pw_{name}": figures["dom_or4_discharged_leak_pw"], f"kit_mean_pw_{name}": figures["or4_leak_mean_pw"]}
+    views = copy_root / "build" / "views" / cell
+    keeper = yaml.safe_load((views / "keeper.yaml").read_text())["keeper"]
+    row = {**dataclasses.asdict(point), "form": keeper["form"], "sites": lef_sites((views / f"{cell}.lef").read_text()),
+           "kkeeper": measure.kkeeper_extracted(cell, copy_root)}
+    for corner in CORNERS:
+        figures = measure.kit_compare(copy_root, corner, folder=Path(folder) / corner)
+        row |= {f"a_to_y_ps_{corner}": figures[f"{name}_{subject.late.lower()}_to_y_ps"], f"clk_to_y_ps_{corner}": figures[f"{name}_clk_to_y_ps"],
+                f"precharge_ps_{corner}": figures[f"{name}_precharge_ps"], f"kit_to_x_ps_{corner}": max(figures[f"{kit}_{pin.lower()}_to_x_ps"] for pin in subject.kit_inputs),
+                f"delay_ratio_{corner}": figures[f"{name}_delay_ratio"], f"clk_ratio_{corner}": figures[f"{name}_clk_delay_ratio"],
+                f"leak_ratio_{corner}": figures[f"{name}_precharge_leak_ratio"], f"precharge_pw_{corner}": figures[f"{name}_precharge_leak_pw"],
+                f"eval_idle_pw_{corner}": figures[f"{name}_eval_idle_leak_pw"], f"evaluated_pw_{corner}": figures[f"{name}_evaluated_leak_pw"],
+                f"discharged_pw_{corner}": figures[f"{name}_discharged_leak_pw"], f"kit_mean_pw_{corner}": figures[f"{kit}_leak_mean_pw"]}
     return row
 
 
-def run_extracted(rows, folder, workers=2, log=sys.stderr):
+def run_extracted(subject, rows, folder, workers=2, log=sys.stderr):
     root = library.root()
-    return in_pool([point_of(row) for row in rows], lambda point: confirm(point, root, Path(folder) / point.name), workers,
+    return in_pool([point_of(row) for row in rows], lambda point: confirm(subject, point, root, Path(folder) / point.name), workers,
                    lambda row: f"extracted, {row['sites']:g} sites, A to Y {row['delay_ratio_typ']:.3f}, CLK to Y "
                                f"{row['clk_ratio_typ']:.3f}, precharge leakage {row['leak_ratio_typ']:.3f} and {row['leak_ratio_slow']:.3f}", log)
 
@@ -485,6 +547,15 @@ def csv_text(rows, command):
     return out.getvalue()
 
 
+def with_kit_delay(row):
+    """A row with kit_to_x_ps at each corner, the slower of its kit_PIN_to_x_ps, which tables of one timed input lack."""
+    for corner in CORNERS:
+        timed = [value for key, value in row.items() if re.fullmatch(rf"kit_[a-z]_to_x_ps_{corner}", key)]
+        if f"kit_to_x_ps_{corner}" not in row and timed:
+            row[f"kit_to_x_ps_{corner}"] = max(timed)
+    return row
+
+
 def read_csv(path):
     lines = [line for line in Path(path).read_text().splitlines() if not line.startswith("#")]
     rows = []
@@ -495,7 +566,7 @@ def read_csv(path):
                 parsed[key] = float(value)
             except (TypeError, ValueError):
                 parsed[key] = value
-        rows.append(parsed)
+        rows.append(with_kit_delay(parsed))
     return rows
 
 
@@ -508,27 +579,42 @@ def markdown_row(cells):
     return "| " + " | ".join(cells) + " |"
 
 
-FIGURES = (("A to Y rise", "a_to_y_ps", "ps"), ("CLK to Y rise", "clk_to_y_ps", "ps"), ("CLK fall to Y fall", "precharge_ps", "ps"),
-           (f"{KIT_GATE} A to X rise", "kit_a_to_x_ps", "ps"), ("Precharge leakage, worst vector", "precharge_pw", "pW"),
-           ("Eval-idle leakage", "eval_idle_pw", "pW"), ("Evaluated leakage, worst vector", "evaluated_pw", "pW"),
-           ("Discharged leakage", "discharged_pw", "pW"), (f"{KIT_GATE} leakage, mean of 16", "kit_mean_pw", "pW"))
+def figures_of(subject):
+    count = 2 ** len(library.spec(subject.cell).inputs)
+    return ((f"{subject.late} to Y rise", "a_to_y_ps", "ps"), ("CLK to Y rise", "clk_to_y_ps", "ps"),
+            ("CLK fall to Y fall", "precharge_ps", "ps"), (f"{subject.kit_gate}, slower input to X rise", "kit_to_x_ps", "ps"),
+            ("Precharge leakage, worst vector", "precharge_pw", "pW"), ("Eval-idle leakage, worst vector", "eval_idle_pw", "pW"),
+            ("Evaluated leakage, worst vector", "evaluated_pw", "pW"), ("Discharged leakage, worst vector", "discharged_pw", "pW"),
+            (f"{subject.kit_gate} leakage, mean of {count}", "kit_mean_pw", "pW"))
 
 
-def report(rows, extracted, chosen, command):
+def report_names(subject):
+    stem = f"output_stage_{subject.cell}"
+    return f"{stem}.md", f"{stem}.csv", f"{stem}_extracted.csv"
+
+
+def report(subject, rows, extracted, chosen, command):
     marks = front(rows)
-    lines = [f"<!-- Generated by {command}; the whole tables are output_stage.csv and output_stage_extracted.csv beside it. -->", "",
-             "# Output-stage study of DOM_OR4", "",
-             f"The sweep runs the schematic of DOM_OR4, with the keeper sized by blade's sizer at Kkeeper {KKEEPER} at every point, "
-             f"beside {KIT_GATE} as `signoff extract` writes it. Both drive {FANOUT} {KIT_LOAD} from the kit's CDL and "
+    spec = library.spec(subject.cell)
+    count = 2 ** len(spec.inputs)
+    held_level = "high" if spec.pdn == "series" else "low"
+    others = [pin for pin in spec.inputs if pin != subject.late]
+    timed = " and ".join(subject.kit_inputs)
+    _, table, extracted_table = report_names(subject)
+    lines = [f"<!-- Generated by {command}; the whole tables are {table} and {extracted_table} beside it. -->", "",
+             f"# Output-stage study of {subject.cell}", "",
+             f"The sweep runs the schematic of {subject.cell}, with the keeper sized by blade's sizer at Kkeeper {KKEEPER} at every "
+             f"point, beside {subject.kit_gate} as `signoff extract` writes it. Both drive {FANOUT} {KIT_LOAD} from the kit's CDL and "
              f"{Y_WIRING_FARADS * 1e15:g} fF of wiring, X carries {X_WIRING_FARADS * 1e15:g} fF more, and every input edge has an "
-             f"{SLEW_SECONDS * 1e12:g} ps slew (20% to 80%). Delay ratios are over the kit gate's A to X rise at typ. Leakage is the "
-             "power drawn from VDD, CLK and the data inputs, and its ratios are over the kit gate's mean over its 16 input states at "
-             "the same corner. Standby is the worse of the precharge ratios at typ and slow, each taken at the worst of the 16 data "
-             "vectors with CLK low.", "",
+             f"{SLEW_SECONDS * 1e12:g} ps slew (20% to 80%). {subject.late} rises with {', '.join(others)} {held_level}, and the "
+             f"kit gate is timed from {timed} in the same way. Delay ratios are over the slower of the kit gate's timed inputs at "
+             f"typ. Leakage is the power drawn from VDD, CLK and the data inputs, and its ratios are over the kit gate's mean over "
+             f"its {count} input states at the same corner. Standby is the worse of the precharge ratios at typ and slow, each taken "
+             f"at the worst of the {count} data vectors with CLK low.", "",
              f"Every point of the general-form front within {SCHEMATIC_SLACK:g} times the delay goals is then built, extracted by "
              "`signoff extract` and run through benches/kit_compare.sp, and the choice is made on those figures.", "",
-             "## Front of A to Y delay against standby leakage, schematic, general form", "",
-             markdown_row(["Point", "A to Y (ps)", "Delay ratio", "CLK ratio", "Standby ratio", "Precharge typ (pW)", "Precharge slow (pW)"]),
+             f"## Front of {subject.late} to Y delay against standby leakage, schematic, general form", "",
+             markdown_row(["Point", f"{subject.late} to Y (ps)", "Delay ratio", "CLK ratio", "Standby ratio", "Precharge typ (pW)", "Precharge slow (pW)"]),
              markdown_row(["---"] * 7)]
     for index in marks:
         row = rows[index]
@@ -546,7 +632,7 @@ def report(rows, extracted, chosen, command):
 
     lines += ["", "## Chosen point", "", f"{describe(chosen)}, extracted, {chosen['sites']:g} sites, Kkeeper {chosen['kkeeper']:.4f}.", "",
               markdown_row(["Figure", "typ", "slow"]), markdown_row(["---"] * 3)]
-    for label, key, unit in FIGURES:
+    for label, key, unit in figures_of(subject):
         lines.append(markdown_row([f"{label} ({unit})", f"{chosen[key + '_typ']:.1f}", f"{chosen[key + '_slow']:.1f}"]))
 
     lines += ["", "## Keeper at the switching point", "",
@@ -573,30 +659,34 @@ def report(rows, extracted, chosen, command):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m blade.study")
     parser.add_argument("study", choices=["output_stage"])
-    parser.add_argument("cell", choices=["DOM_OR4"])
+    parser.add_argument("cell", choices=list(SUBJECTS))
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--report", default="doc/reports", help="folder of the committed report (default doc/reports)")
     parser.add_argument("--from-table", help="the schematic table of an earlier run, in place of the sweep")
     parser.add_argument("--extracted-table", help="the extracted table of an earlier run, in place of building the candidates")
     args = parser.parse_args(argv)
     command = f"python -m blade.study output_stage {args.cell}"
-    folder = library.root() / "build" / "study" / "output_stage"
+    subject = SUBJECTS[args.cell]
+    folder = library.root() / "build" / "study" / "output_stage" / subject.cell
     try:
         if args.from_table:
             rows = read_csv(args.from_table)
         else:
-            rows = run(sweep(), folder / "schematic", args.workers)
+            folder.mkdir(parents=True, exist_ok=True)
+            rows = run(subject, sweep(subject), folder / "schematic", args.workers)
             (folder / "schematic.csv").write_text(csv_text(rows, command))
         if args.extracted_table:
             extracted = read_csv(args.extracted_table)
         else:
-            extracted = run_extracted(candidates(rows), folder / "extracted", args.workers)
-        chosen = pick(extracted, EXTRACTED_GOALS)
+            extracted = run_extracted(subject, candidates(rows), folder / "extracted", args.workers)
+            (folder / "extracted.csv").write_text(csv_text(extracted, command))
+        chosen = pick(extracted, extracted_goals(subject))
         report_folder = library.root() / args.report
         report_folder.mkdir(parents=True, exist_ok=True)
-        (report_folder / "output_stage.csv").write_text(csv_text(rows, command))
-        (report_folder / "output_stage_extracted.csv").write_text(csv_text(extracted, command))
-        (report_folder / "output_stage.md").write_text(report(rows, extracted, chosen, command))
+        name, table, extracted_table = report_names(subject)
+        (report_folder / table).write_text(csv_text(rows, command))
+        (report_folder / extracted_table).write_text(csv_text(extracted, command))
+        (report_folder / name).write_text(report(subject, rows, extracted, chosen, command))
     except BladeError as error:
         print(f"blade.study: {error}", file=sys.stderr)
         return 1

@@ -21,7 +21,12 @@ REFUSED = [("xidle.xcell.x", 0.89, "eval-idle"), ("xidle.y", 0.11, "eval-idle"),
            ("xp0110.xcell.x", 0.89, "precharge 0110"), ("xp0110.y", 0.11, "precharge 0110"),
            ("xe1001.xcell.x", 0.11, "evaluated 1001"), ("xe1001.y", 0.89, "evaluated 1001")]
 ACCEPTED = [("xidle.xcell.x", 0.91), ("xidle.y", 0.09), ("xdischarged.xcell.x", 0.09), ("xdischarged.y", 0.91),
-            ("xp0110.xcell.x", 0.91), ("xp0110.y", 0.09), ("xe1001.xcell.x", 0.09), ("xe1001.y", 0.91)]
+            ("xp0110.xcell.x", 0.91), ("xp0110.y", 0.09), ("xe1001.xcell.x", 0.09), ("xe1001.y", 0.91),
+            ("xi2_01.xcell.x", 0.91), ("xd2_10.y", 0.91), ("xp2_11.y", 0.09), ("xe2_11.xcell.x", 0.09)]
+AND2_REFUSED = [("xi2_01.xcell.x", 0.89, "eval-idle 01"), ("xi2_10.y", 0.11, "eval-idle 10"),
+                ("xd2_00.xcell.x", 0.11, "discharged 00"), ("xd2_10.y", 0.89, "discharged 10"),
+                ("xp2_11.xcell.x", 0.89, "precharge 11"), ("xp2_01.y", 0.11, "precharge 01"),
+                ("xe2_11.xcell.x", 0.11, "evaluated 11")]
 
 
 def variant(tmp_path, text, name="kit_compare.sp"):
@@ -72,12 +77,53 @@ def test_ratios_against_the_printed_delays_and_leakages(typ_run):
     assert max(evaluated) > 1.2 * min(evaluated)
 
 
+def test_and2_ratios_against_the_printed_delays_and_leakages(typ_run):
+    _, figures = typ_run
+    kit = [figures[f"and2_leak_{vector}_pw"] for vector in measure.AND2_VECTORS]
+    precharge = [figures[f"dom_and2_precharge_leak_{vector}_pw"] for vector in measure.AND2_VECTORS]
+    idle = [figures[f"dom_and2_eval_idle_leak_{vector}_pw"] for vector in measure.AND2_VECTORS[:3]]
+    discharged = [figures[f"dom_and2_discharged_leak_{vector}_pw"] for vector in measure.AND2_VECTORS[:3]]
+    slower = max(figures["and2_a_to_x_ps"], figures["and2_b_to_x_ps"])
+    expected = {
+        "and2_to_x_ps": slower,
+        "dom_and2_delay_ratio": figures["dom_and2_a_to_y_ps"] / slower,
+        "dom_and2_clk_delay_ratio": figures["dom_and2_clk_to_y_ps"] / slower,
+        "and2_leak_mean_pw": sum(kit) / 4,
+        "and2_leak_worst_pw": max(kit),
+        "dom_and2_precharge_leak_pw": max(precharge),
+        "dom_and2_precharge_leak_mean_pw": sum(precharge) / 4,
+        "dom_and2_precharge_leak_ratio": max(precharge) / (sum(kit) / 4),
+        "dom_and2_eval_idle_leak_pw": max(idle),
+        "dom_and2_discharged_leak_pw": max(discharged),
+        "dom_and2_evaluated_leak_pw": figures["dom_and2_evaluated_leak_11_pw"],
+    }
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=1e-6), name
+    assert max(kit) > 1.2 * min(kit) and max(precharge) > 1.1 * min(precharge)
+
+
+def test_and2_slower_kit_input_in_either_order(typ_run, tmp_path):
+    # the two kit instances trade inputs, so that the slower edge is read from the other measure
+    _, forward = typ_run
+    text = DECK.read_text()
+    swapped = text.replace("xkit_and2a x_and2a a vdd vdd 0", "xkit_and2a x_and2a vdd a vdd 0", 1) \
+                  .replace("xkit_and2b x_and2b vdd a vdd 0", "xkit_and2b x_and2b a vdd vdd 0", 1)
+    assert swapped.count("x_and2a vdd a vdd 0") == 1
+    backward = run(variant(tmp_path, swapped), tmp_path / "run")
+    assert backward["and2_a_to_x_ps"] == pytest.approx(forward["and2_b_to_x_ps"], rel=1e-3)
+    assert backward["and2_b_to_x_ps"] == pytest.approx(forward["and2_a_to_x_ps"], rel=1e-3)
+    assert backward["and2_to_x_ps"] == pytest.approx(forward["and2_to_x_ps"], rel=1e-3)
+    assert forward["and2_a_to_x_ps"] != pytest.approx(forward["and2_b_to_x_ps"], rel=1e-2)
+
+
 def test_delays_and_leakage_are_in_their_units(typ_run):
     _, figures = typ_run
-    for name in ("dom_or4_a_to_y_ps", "dom_or4_clk_to_y_ps", "dom_or4_precharge_ps", "or4_a_to_x_ps"):
+    for name in ("dom_or4_a_to_y_ps", "dom_or4_clk_to_y_ps", "dom_or4_precharge_ps", "or4_a_to_x_ps", "dom_and2_a_to_y_ps",
+                 "dom_and2_clk_to_y_ps", "dom_and2_precharge_ps", "and2_a_to_x_ps", "and2_b_to_x_ps"):
         assert 20 < figures[name] < 1000, name
     for name in ("or4_leak_mean_pw", "dom_or4_precharge_leak_pw", "dom_or4_eval_idle_leak_pw",
-                 "dom_or4_evaluated_leak_pw", "dom_or4_discharged_leak_pw"):
+                 "dom_or4_evaluated_leak_pw", "dom_or4_discharged_leak_pw", "and2_leak_mean_pw", "dom_and2_precharge_leak_pw",
+                 "dom_and2_eval_idle_leak_pw", "dom_and2_evaluated_leak_pw", "dom_and2_discharged_leak_pw"):
         assert 1 < figures[name] < 10000, name
 
 
@@ -89,6 +135,10 @@ def test_kit_leakage_against_its_liberty(typ_run):
     for vector in measure.VECTORS:
         when = "&".join(("" if bit == "1" else "!") + pin for pin, bit in zip("ABCD", vector))
         assert figures[f"or4_leak_{vector}_pw"] == pytest.approx(states[when], rel=0.2), vector
+    states = liberty.leakage(liberty.read(KIT_LIBERTY), "sg13g2_and2_1")
+    for vector in measure.AND2_VECTORS:
+        when = "&".join(("" if bit == "1" else "!") + pin for pin, bit in zip("AB", vector))
+        assert figures[f"and2_leak_{vector}_pw"] == pytest.approx(states[when], rel=0.2), vector
 
 
 # WORST AND MEAN IN BOTH ORDERS
@@ -112,7 +162,8 @@ def test_worst_and_mean_do_not_depend_on_the_order_of_states(typ_run, tmp_path):
 # OUTPUT READER
 
 @pytest.mark.parametrize("name", ["dom_or4_delay_ratio", "dom_or4_precharge_leak_ratio", "or4_leak_1010_pw",
-                                  "dom_or4_evaluated_leak_1111_pw"])
+                                  "dom_or4_evaluated_leak_1111_pw", "dom_and2_delay_ratio", "and2_to_x_ps",
+                                  "dom_and2_discharged_leak_10_pw"])
 def test_missing_figure_fails(typ_run, name):
     text, _ = typ_run
     damaged = re.sub(rf"^{name} = .*\n", "", text, flags=re.M)
@@ -161,6 +212,17 @@ def test_state_just_past_a_bar_is_refused(tmp_path, node_kind):
     for _, _, state in points:
         assert f"DOM_OR4 {state} settled with" in log, state
     assert re.search(r"DOM_OR4 leakage instances in the wrong state: 4\b", log)
+    assert not re.search(r"^\w+_pw = ", log, re.M)
+
+
+def test_and2_state_just_past_a_bar_is_refused(tmp_path):
+    with pytest.raises(BladeError, match="ngspice failed"):
+        run(variant(tmp_path, forced(DECK.read_text(), [(node, level) for node, level, _ in AND2_REFUSED])), tmp_path / "run")
+    log = (tmp_path / "run" / "kit_compare.log").read_text()
+    for _, _, state in AND2_REFUSED:
+        assert f"DOM_AND2 {state} settled with" in log, state
+    assert re.search(rf"DOM_AND2 leakage instances in the wrong state: {len(AND2_REFUSED)}\b", log)
+    assert "DOM_OR4 leakage instances in the wrong state" not in log
     assert not re.search(r"^\w+_pw = ", log, re.M)
 
 

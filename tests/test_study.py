@@ -9,6 +9,9 @@ from blade.errors import BladeError
 from conftest import ROOT
 
 SPEC = library.spec("DOM_OR4")
+SUBJECT = study.SUBJECTS["DOM_OR4"]
+AND2 = library.spec("DOM_AND2")
+AND2_SUBJECT = study.SUBJECTS["DOM_AND2"]
 TYP = spice.CORNERS["typ"]
 
 
@@ -85,13 +88,49 @@ def chosen():
 
 def test_timing_deck_loads_fo4_with_the_kit_slew(chosen):
     cell_sizes, keeper, _ = chosen
-    text = study.timing_deck(SPEC, cell_sizes, keeper, TYP)
+    text = study.timing_deck(SPEC, SUBJECT, cell_sizes, keeper, TYP)
     assert len(re.findall(r"(?m)^xload_d\d load_d\d y_d vdd 0 sg13g2_inv_1$", text)) == 4
-    assert len(re.findall(r"(?m)^xload_k\d load_k\d x_k vdd 0 sg13g2_inv_1$", text)) == 4
+    assert len(re.findall(r"(?m)^xload_ka\d load_ka\d x_ka vdd 0 sg13g2_inv_1$", text)) == 4
     # 0 to 100% over 31 ps is 18.6 ps from 20% to 80%
     assert re.search(r"va_d a_d 0 pwl\(0 0 1e-09 0 1\.031e-09 1\.2\)", text)
     assert "meas tran a_to_y trig v(a_d) val=0.6 rise=1 targ v(y_d) val=0.6 rise=1" in text
     assert "meas tran precharge trig v(clk_c) val=0.6 fall=1 targ v(y_c) val=0.6 fall=1" in text
+    assert re.search(r"(?m)^xdata a_d 0 0 0 clk_d y_d vdd 0 DOM_OR4$", text)
+    assert re.search(r"(?m)^xka x_ka a_ka 0 0 0 vdd 0 sg13g2_or4_1$", text)
+
+
+def test_series_timing_holds_the_other_input_high_and_times_both_kit_inputs():
+    cell_sizes = sizes.read(ROOT / "cells" / "DOM_AND2" / "sizes.yaml", AND2)
+    keeper = {"MKP1": {"w": 0.15, "l": 0.13}, "MKP2": {"w": 0.15, "l": 0.135}}
+    text = study.timing_deck(AND2, AND2_SUBJECT, cell_sizes, keeper, TYP)
+    assert re.search(r"(?m)^xclk vdd vdd clk_c y_c vdd 0 DOM_AND2$", text)
+    assert re.search(r"(?m)^xdata a_d vdd clk_d y_d vdd 0 DOM_AND2$", text)
+    assert re.search(r"(?m)^xka x_ka a_ka vdd vdd 0 sg13g2_and2_1$", text)
+    assert re.search(r"(?m)^xkb x_kb vdd b_kb vdd 0 sg13g2_and2_1$", text)
+    assert "meas tran kit_b_to_x trig v(b_kb) val=0.6 rise=1 targ v(x_kb) val=0.6 rise=1" in text
+
+
+@pytest.mark.parametrize("first, second", [(1.0e-10, 1.1e-10), (1.1e-10, 1.0e-10)], ids=["b slower", "a slower"])
+def test_the_slower_kit_input_sets_the_goal_in_either_order(first, second):
+    text = f"clk_to_y = 1.3e-10\nprecharge = 1.8e-10\na_to_y = 1.2e-10\nkit_a_to_x = {first}\nkit_b_to_x = {second}\n"
+    figures = study.timing_figures(AND2, AND2_SUBJECT, text, TYP)
+    assert figures["kit_to_x_ps"] == pytest.approx(110)
+    assert figures["kit_a_to_x_ps"] == pytest.approx(first * 1e12)
+
+
+def test_series_states_follow_the_and_function():
+    kinds = {}
+    for state in study.states(AND2):
+        kinds.setdefault(state.kind, []).append(state.data)
+    assert kinds["evaluated"] == [(1, 1)]
+    assert kinds["eval_idle"] == kinds["discharged"] == [(0, 0), (0, 1), (1, 0)]
+    assert len(kinds["precharge"]) == len(kinds["kit"]) == 4
+    assert [state.y for state in study.states(AND2) if state.kind == "kit"] == [0, 0, 0, 1]
+
+
+def test_unknown_subject_stops():
+    with pytest.raises(BladeError, match="no set-up for DOM_OR8"):
+        study.subject_of("DOM_OR8")
 
 
 def test_kit_subckt_from_the_cdl():
@@ -104,22 +143,22 @@ def test_kit_subckt_from_the_cdl():
 
 def test_kit_gate_missing_or_with_other_ports_stops(tmp_path):
     with pytest.raises(BladeError, match="sg13g2_or4_1.spice is missing"):
-        study.kit_gate(tmp_path)
+        study.kit_gate(SUBJECT, tmp_path)
     folder = tmp_path / "build" / "extracted"
     folder.mkdir(parents=True)
     text = (ROOT / "build" / "extracted" / "sg13g2_or4_1.spice").read_text()
     (folder / "sg13g2_or4_1.spice").write_text(text)
-    assert study.kit_gate(tmp_path) == text
+    assert study.kit_gate(SUBJECT, tmp_path) == text
     (folder / "sg13g2_or4_1.spice").write_text(text.replace("X A B C D VDD VSS", "X B A C D VDD VSS", 1))
     with pytest.raises(BladeError, match="no subcircuit sg13g2_or4_1 with the ports X A B C D VDD VSS"):
-        study.kit_gate(tmp_path)
+        study.kit_gate(SUBJECT, tmp_path)
 
 
 def leakage_output(changes=None):
     """What a leakage deck prints when every state settled, with some figures replaced."""
     vdd = TYP.vdd
     lines = []
-    for state in study.states(4):
+    for state in study.states(SPEC):
         values = {"leak": 100e-12, "y": vdd * state.y, "x": None if state.x is None else vdd * state.x}
         for key, value in values.items():
             if value is not None:
@@ -141,7 +180,7 @@ def test_leakage_figures_from_settled_states():
     assert figures["split_half_gm_us"] == pytest.approx(10)
 
 
-@pytest.mark.parametrize("tag, node, value", [("p3", "x", 0.5), ("i", "x", 0.1), ("d", "y", 0.2), ("e7", "x", 1.2),
+@pytest.mark.parametrize("tag, node, value", [("p3", "x", 0.5), ("i0", "x", 0.1), ("d0", "y", 0.2), ("e7", "x", 1.2),
                                               ("k0", "y", 1.2), ("k9", "y", 0.0)])
 def test_a_state_that_settled_wrong_is_refused(tag, node, value):
     with pytest.raises(BladeError, match=f"instance {tag} did not settle"):
@@ -157,11 +196,13 @@ def test_a_garbled_leakage_figure_is_refused():
 
 def test_a_garbled_or_missing_delay_is_refused():
     good = "clk_to_y = 1.3e-10\nprecharge = 1.8e-10\na_to_y = 1.2e-10\nkit_a_to_x = 1.0e-10\n"
-    assert study.timing_figures(SPEC, good, TYP)["a_to_y_ps"] == pytest.approx(120)
+    assert study.timing_figures(SPEC, SUBJECT, good, TYP)["a_to_y_ps"] == pytest.approx(120)
     with pytest.raises(BladeError, match="no value for a_to_y"):
-        study.timing_figures(SPEC, good.replace("a_to_y = 1.2e-10", "a_to_y = failed"), TYP)
+        study.timing_figures(SPEC, SUBJECT, good.replace("a_to_y = 1.2e-10", "a_to_y = failed"), TYP)
     with pytest.raises(BladeError, match="out of range: precharge"):
-        study.timing_figures(SPEC, good.replace("1.8e-10", "-1.8e-10"), TYP)
+        study.timing_figures(SPEC, SUBJECT, good.replace("1.8e-10", "-1.8e-10"), TYP)
+    with pytest.raises(BladeError, match="no value for kit_b_to_x"):
+        study.timing_figures(AND2, AND2_SUBJECT, good, TYP)
 
 
 def test_a_failed_run_fails_the_study(monkeypatch, tmp_path):
@@ -174,7 +215,7 @@ def test_a_failed_run_fails_the_study(monkeypatch, tmp_path):
         return "" if name == "leakage" else real(deck, folder, name)
     monkeypatch.setattr(spice, "run", broken)
     with pytest.raises(BladeError, match="no value for"):
-        study.run([study.Point(1.0, 1.35, 0.13, 0.5, 0.13)], tmp_path, workers=1)
+        study.run(SUBJECT, [study.Point(1.0, 1.35, 0.13, 0.5, 0.13)], tmp_path, workers=1)
 
 
 def test_table_round_trip(tmp_path):
@@ -183,6 +224,13 @@ def test_table_round_trip(tmp_path):
     path.write_text(study.csv_text(rows, "test"))
     assert path.read_text().startswith("# Generated by test\n")
     assert study.read_csv(path) == rows
+
+
+@pytest.mark.parametrize("first, second", [(90.0, 95.0), (95.0, 90.0)])
+def test_a_table_without_the_kit_delay_takes_the_slower_input_in_either_order(tmp_path, first, second):
+    path = tmp_path / "table.csv"
+    path.write_text(study.csv_text([row(kit_a_to_x_ps_typ=first, kit_b_to_x_ps_typ=second)], "test"))
+    assert study.read_csv(path)[0]["kit_to_x_ps_typ"] == 95.0
 
 
 # KEEPER TRANSCONDUCTANCE
@@ -197,7 +245,8 @@ def keeper_current(cell_sizes, keeper, y_volts, folder):
 
 def test_keeper_gm_against_a_hand_difference(chosen, tmp_path):
     cell_sizes, keeper, twin = chosen
-    figures = study.leakage_figures(SPEC, spice.run(study.leakage_deck(SPEC, cell_sizes, keeper, twin, TYP), tmp_path, "leak"), TYP)
+    figures = study.leakage_figures(SPEC, spice.run(study.leakage_deck(SPEC, SUBJECT, cell_sizes, keeper, twin, TYP), tmp_path, "leak"),
+                                    TYP)
 
     # two DC points 20 mV apart, run apart from the study's deck
     half = TYP.vdd / 2

@@ -34,6 +34,12 @@ The figures with MKN are from `signoff sim signoff/blade.toml precharge_edge --c
 
 The fault also moves the Y wire in the layout, but the extracted wire capacitance on X differs by less than 0.01 fF (1.97 fF with and without MKN). The runs used the sizes of cells/DOM_OR4/sizes.yaml (MPRE 0.6/0.13 um, MINVP 1.35/0.13 um) and must be repeated when DOM_OR4 is resized. Earlier figures for this arc (470 against 398 ps, 378 against 337 ps, and 355 against 314 ps with the first release's MINVP of 0.93/0.15 um) came from the first two runs, whose decks were not kept, and from this bench on the first release's layout.
 
+## Input order of DOM_AND2
+
+DOM_AND2 stacks its inputs as X [MA] N1 [MB] F, so A sits next to X. In zero_detect16, A takes the output of the second-level DOM_OR4, which arrives last, and B takes EN, which is stable before CLK rises. By the time A rises, MB and the foot have already pulled N1 and F to VSS, and A discharges only X. With the order reversed, the late input would also have to discharge the inner node through the device above it. On the schematic at typ (PDN and foot 1.5/0.13 um, MINVP 1.35/0.13 um, four sg13g2_inv_1), A to Y with B already high is 85.9 ps, and B to Y with A already high is 95.5 ps, 11% slower (the study's timing deck, run once with each input late).
+
+The same order sets the charge-sharing case. When EN is low and the OR tree rises, A turns on with B off, and X shares its charge with N1, which the previous evaluation may have left at VSS. The charge-sharing bench and its row hold Y low in that case.
+
 ## Keeper form and loop gain
 
 The paper lowers the loop gain of keeper and output inverter by degenerating the source of a short keeper device (MKP1, driven by Y) with a second device (MKP2). Its first-order analysis looks at the keeper with Y low. The output-stage study (doc/reports/output_stage.md, made by `python -m blade.study output_stage DOM_OR4`) measures the keeper at two biases, at typ, for the split keeper and for a standard twin of the same measured Kkeeper. X is held at VDD/2 in both, and Y is at 0 or at VDD/2, where the output inverter switches.

@@ -1,10 +1,13 @@
+import math
 import re
 
 import klayout.db as db
 
 from .errors import BladeError
+from .netlist import NMOS, PMOS
 
 METALS = {"Metal1": ((8, 0), (8, 2), (8, 25)), "Metal2": ((10, 0), (10, 2), (10, 25))}
+ACTIV, GATPOLY, CONT, VIA1 = (1, 0), (5, 0), (6, 0), (19, 0)
 BOUNDARY = (189, 4)
 SITE = "BladeSite"
 USES = {"VDD": "POWER", "VSS": "GROUND"}
@@ -43,8 +46,77 @@ def region(layout, cell, layer):
     return db.Region() if index is None else db.Region(cell.shapes(index))
 
 
-def abstract(spec, gds, gate_areas, first_line):
-    """The LEF macro of a cell, read from its GDS. gate_areas: {input pin: gate area in um2}."""
+def area(value):
+    return f"{value:.4f}".rstrip("0").rstrip(".")
+
+
+# ANTENNA DATA
+
+def gate_areas(devices):
+    """{net: W x L summed over the gates on it, in um2} of the schematic's devices."""
+    areas = {}
+    for device in devices:
+        gate, w, l = (getattr(device, key, None) for key in ("gate", "w", "l"))
+        sizes_valid = all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
+                          for value in (w, l))
+        if not isinstance(gate, str) or not gate or not sizes_valid:
+            raise BladeError(f"the device {device!r} has no gate net or no positive W and L, so its gate area is unknown")
+        if getattr(device, "model", None) not in (NMOS, PMOS):
+            raise BladeError(f"the device {getattr(device, 'name', device)!r} is no thin-oxide device, so it has no antenna model here")
+        areas[gate] = areas.get(gate, 0.0) + w * l
+    return areas
+
+
+def diffusion_areas(layout, cell, nets):
+    """{net: Activ area in um2 of the sources and drains on it, outside the gates}, read from the drawn layout."""
+    # The strip nodes differ in length (shared, notched, end and contacted nodes), so the drawing is read rather
+    # than a rule applied to the devices.
+    extraction = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {key: extraction.make_layer(layout.layer(*key), f"{key[0]}/{key[1]}") for key in (ACTIV, GATPOLY, CONT, VIA1)}
+    metal1, metal2 = (extraction.make_layer(layout.layer(*METALS[metal][0]), metal) for metal in METALS)
+    diffusion = layers[ACTIV] - layers[GATPOLY]
+    extraction.register(diffusion, "diffusion")
+    for metal, shapes in (("Metal1", metal1), ("Metal2", metal2)):
+        extraction.connect(shapes, extraction.make_text_layer(layout.layer(*METALS[metal][2]), f"{metal} labels"))
+    for shapes in (diffusion, layers[GATPOLY], layers[CONT], metal1, layers[VIA1], metal2):
+        extraction.connect(shapes)
+    for lower, upper in ((diffusion, layers[CONT]), (layers[GATPOLY], layers[CONT]), (layers[CONT], metal1),
+                         (metal1, layers[VIA1]), (layers[VIA1], metal2)):
+        extraction.connect(lower, upper)
+    extraction.extract_netlist()
+
+    # area on each pin net
+    circuit = extraction.netlist().circuit_by_name(cell.name)
+    areas = {}
+    for name in nets:
+        net = circuit.net_by_name(name) if circuit else None
+        if net is None:
+            raise BladeError(f"the drawn {cell.name} has no net {name}, so its diffusion area can't be read")
+        areas[name] = extraction.shapes_of_net(net, diffusion, True).merged().area() / 1e6
+    return areas
+
+
+def antenna_lines(spec, port, gate_area, diffusion_area):
+    """The kit's antenna lines for one pin: none on supplies, diffusion on outputs, gate area where gates hang."""
+    if port in USES:
+        return []
+    if spec.directions[port] == "OUTPUT" and not diffusion_area:
+        raise BladeError(f"output {port} of {spec.name} has no drawn source or drain diffusion on its net")
+    if not gate_area and not diffusion_area:
+        raise BladeError(f"pin {port} of {spec.name} reaches no gate in the schematic and no diffusion in the layout")
+    lines = [f"    ANTENNADIFFAREA {area(diffusion_area)} LAYER Metal1 ;"] if diffusion_area else []
+    # An output that also drives gates in the cell (Y of a domino cell) gives its gate area as well, as the
+    # kit's sg13g2_sighold does for its driven and fed-back SH.
+    if gate_area:
+        lines += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {area(gate_area)} LAYER Metal1 ;"]
+    return lines
+
+
+# MACRO
+
+def abstract(spec, gds, devices, first_line):
+    """The LEF macro of a cell, read from its GDS. devices: the schematic's devices, for the gate areas."""
+    gates = gate_areas(devices)
     layout, cell = read_cell(gds, spec.name)
     boundary = region(layout, cell, BOUNDARY)
     if boundary.is_empty():
@@ -70,6 +142,9 @@ def abstract(spec, gds, gate_areas, first_line):
     if missing := [port for port in spec.ports if port not in pins]:
         raise BladeError(f"{gds} has no pin shape for {', '.join(missing)} of {spec.name}")
 
+    signals = [port for port in spec.ports if port not in USES]
+    diffusions = diffusion_areas(layout, cell, signals)
+
     lines = [f"# {first_line}", "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
              f"MACRO {spec.name}", f"  CLASS {spec.lef_class} ;", "  ORIGIN 0 0 ;", f"  FOREIGN {spec.name} 0 0 ;",
              f"  SIZE {microns(box.width())} BY {microns(box.height())} ;", "  SYMMETRY X Y ;", f"  SITE {SITE} ;"]
@@ -77,8 +152,7 @@ def abstract(spec, gds, gate_areas, first_line):
         lines += [f"  PIN {port}", f"    DIRECTION {spec.directions[port]} ;", f"    USE {USES.get(port, 'SIGNAL')} ;"]
         if port in USES:
             lines.append("    SHAPE ABUTMENT ;")
-        if gate_areas.get(port):
-            lines.append(f"    ANTENNAGATEAREA {gate_areas[port]:.4f} ;")
+        lines += antenna_lines(spec, port, gates.get(port, 0.0), diffusions.get(port, 0.0))
         lines.append("    PORT")
         for metal, shapes in pins[port].items():
             lines.append(f"      LAYER {metal} ;")
@@ -127,7 +201,7 @@ def pin_rects(text):
             elif match := re.match(r"\s*RECT (\S+) (\S+) (\S+) (\S+) ;", line):
                 if layer == "Metal1":
                     rects.append(tuple(round(float(value) * 1000) for value in match.groups()))
-            elif line.strip() not in ("PORT", "END") and not re.match(r"\s*(DIRECTION|USE|ANTENNAGATEAREA|SHAPE) ", line):
+            elif line.strip() not in ("PORT", "END") and not re.match(r"\s*(DIRECTION|USE|SHAPE|ANTENNAMODEL|ANTENNAGATEAREA|ANTENNADIFFAREA) ", line):
                 raise BladeError(f"PIN {name} holds a line that is not read: {line.strip()}")
         found[name] = rects
     return found

@@ -96,7 +96,7 @@ def draw_case(root, name, entry):
     folder = root / "build" / "views" / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.cdl").write_text(netlist.cdl(renamed, parts, "sweep case"))
-    (folder / f"{name}.lef").write_text(lef.abstract(renamed, gds, build.gate_areas(parts), "sweep case"))
+    (folder / f"{name}.lef").write_text(lef.abstract(renamed, gds, parts, "sweep case"))
     return layout.top_cell().bbox().width()
 
 

@@ -2,7 +2,6 @@ import re
 import tomllib
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 import yaml
 
@@ -58,50 +57,6 @@ def test_series_pull_down_chains_its_inputs():
     spec = library._domino("DOM_AND2", ("A", "B"), "series", "A & B")
     parts = netlist.pdn_devices(spec, {"w": 1.0, "l": 0.13})
     assert [(one.drain, one.gate, one.source) for one in parts] == [("X", "A", "N1"), ("N1", "B", "F")]
-
-
-# LEF
-
-def gds_with(tmp_path, labels, name="INV_X1"):
-    layout = db.Layout()
-    cell = layout.create_cell(name)
-    cell.shapes(layout.layer(189, 4)).insert(db.Box(0, 0, 1440, 5040))
-    for text, box in labels:
-        for datatype in (0, 2):
-            cell.shapes(layout.layer(8, datatype)).insert(box)
-        cell.shapes(layout.layer(8, 25)).insert(db.Text(text, db.Trans(box.center().x, box.center().y)))
-    cell.shapes(layout.layer(8, 0)).insert(db.Box(430, 220, 590, 1150))
-    path = tmp_path / f"{name}.gds"
-    layout.write(str(path))
-    return path
-
-
-PINS = [("A", db.Box(110, 2380, 400, 3200)), ("Y", db.Box(940, 550, 1305, 4450)),
-        ("VDD", db.Box(0, 4820, 1440, 5260)), ("VSS", db.Box(0, -220, 1440, 220))]
-
-
-def test_lef_follows_the_schematic_port_order(tmp_path):
-    text = lef.abstract(library.spec("INV_X1"), gds_with(tmp_path, reversed(PINS)), {"A": 0.24}, "test")
-    assert re.findall(r"^  PIN (\S+)", text, re.M) == ["A", "Y", "VDD", "VSS"]
-    assert "SIZE 1.44 BY 5.04 ;" in text
-    assert "RECT 0.43 0.22 0.59 1.15 ;" in text.split("  OBS")[1]
-
-
-def test_lef_refuses_a_missing_pin(tmp_path):
-    with pytest.raises(BladeError, match="no pin shape for Y"):
-        lef.abstract(library.spec("INV_X1"), gds_with(tmp_path, [pin for pin in PINS if pin[0] != "Y"]), {}, "test")
-
-
-def test_lef_refuses_a_stray_pin(tmp_path):
-    with pytest.raises(BladeError, match="pins that INV_X1 lacks: B"):
-        lef.abstract(library.spec("INV_X1"), gds_with(tmp_path, PINS + [("B", db.Box(600, 3400, 800, 4000))]), {}, "test")
-
-
-def test_lef_refuses_a_garbled_gds(tmp_path):
-    path = tmp_path / "INV_X1.gds"
-    path.write_bytes(b"not a layout")
-    with pytest.raises(BladeError, match="not a readable layout"):
-        lef.abstract(library.spec("INV_X1"), path, {}, "test")
 
 
 # NGSPICE

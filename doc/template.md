@@ -25,6 +25,8 @@ All values are in um. Rule names are those of the SG13G2 Layout Rules.
 
 Pins are on Metal1. Each signal pin is a vertical strip at least 0.21 wide that holds a Metal2 track and spans at least two Metal1 tracks, so that a router meets it at two track crossings with a Via1 that Metal1 encloses by 0.01 at its sides and 0.05 at its ends (V1.c, V1.c1). A pytest case holds every committed LEF to that.
 
+Every signal pin carries antenna data in the form of the kit's cell LEF. An input lists ANTENNAMODEL OXIDE1 and its ANTENNAGATEAREA on Metal1, the W x L sum of the schematic's gates on its net. An output lists its ANTENNADIFFAREA on Metal1, the Activ of the sources and drains on its net outside the gates, which is read from the drawn GDS because the nodes of a strip differ in length. Y of a domino cell also drives MKN and MKP1 inside the cell, so it lists their gate area as well, as the kit's sg13g2_sighold does for its SH pin. The supply pins carry none, although VSS drives the gate of MKP2. signoff does not check antenna data, and pytest holds the figures of INV_X1 to a hand sum of its gate and drain areas.
+
 ## Wells and implant
 
 | Layer | Bottom edge | Top edge | Reason |

@@ -345,6 +345,52 @@ def test_reach(bench, search, keeper, form, step):
     assert limit in (float(found[4]), float(found[5]))
 
 
+# SERIES NETWORK
+
+AND2 = library.spec("DOM_AND2")
+ONE_INPUT = library._domino("DOM_AND2", ("A",), "series", "A")
+
+
+def stack(pdn, foot):
+    """The committed DOM_AND2 sizes with another pull-down and foot width."""
+    result = size_file.read(ROOT / "cells" / "DOM_AND2" / "sizes.yaml", AND2)
+    result["devices"]["PDN"]["w"] = pdn
+    result["devices"]["MFOOT"]["w"] = foot
+    return result
+
+
+def two_resistors(pdn, foot):
+    """The pair's share of a single device's current, with each device a resistor of 1/W."""
+    return (1 / pdn + 1 / foot) / (2 / pdn + 1 / foot)
+
+
+@pytest.mark.parametrize("pdn, foot", [(1.5, 15.0), (1.5, 1.5)], ids=["wide foot", "equal foot"])
+def test_series_pair_against_two_resistors(tmp_path, pdn, foot):
+    sizes = stack(pdn, foot)
+    pair = sizing.measure_ipdn(AND2, sizes, tmp_path / "pair")
+    single = sizing.measure_ipdn(ONE_INPUT, sizes, tmp_path / "single")
+    assert pair / single == pytest.approx(two_resistors(pdn, foot), rel=0.2)
+
+
+@pytest.mark.parametrize("case, side", [("dom_and2_narrow_stack", "below"), ("dom_and2_wide_stack", "above")])
+def test_series_stack_out_of_the_keeper_reach(tmp_path, case, side):
+    sizes = size_file.read(ROOT / "tests" / "cases" / f"{case}.yaml", AND2)
+    with pytest.raises(BladeError) as error:
+        sizing.size_keeper(AND2, sizes, 0.1, tmp_path / "size")
+
+    message = str(error.value)
+    assert message.startswith("DOM_AND2, standard keeper length")
+    found = REACH.search(message)
+    assert found, message
+    target = round(0.1 * sizing.measure_ipdn(AND2, sizes, tmp_path / "pdn"), 3)
+    ends = sizing.measure_keepers(AND2, sizes, [sizing.standard_keeper(LMIN_UM), sizing.standard_keeper(sizing.LONGEST_UM)],
+                                  tmp_path / "ends")
+    assert float(found[1]) == target
+    assert (float(found[2]), float(found[3])) == (LMIN_UM, sizing.LONGEST_UM)
+    assert (float(found[4]), float(found[5])) == (ends[1], ends[0])
+    assert (target < ends[1]) if side == "below" else (target > ends[0])
+
+
 # BATCHES AND BAD INPUT
 
 def test_second_reading_from_the_rails(base, tmp_path):

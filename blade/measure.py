@@ -5,6 +5,7 @@ from . import library, spice
 from .errors import BladeError
 
 
+SECTION = re.compile(r"^\*\s+(\S+)\s*$")
 TRANSISTOR = re.compile(r"[MX]\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sg13_lv_[np]mos)\s.*\bl=(\S+)", re.I)
 
 
@@ -45,12 +46,26 @@ def bench_body(deck):
     return "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
 
 
-def run_bench(deck, netlists, corner, folder):
-    """Run one of the project's benches on one netlist or a list of them, with the models that blade's own runs load."""
+def cell_part(deck, name):
+    """The lines of a bench deck ahead of its first cell section, and the section of one cell (from '* DOM_OR4' to the next)."""
+    shared, parts, current = [], {}, None
+    for line in bench_body(deck).splitlines():
+        if (found := SECTION.match(line)) and found[1] in library.CELLS:
+            current = parts.setdefault(found[1], [])
+        (shared if current is None else current).append(line)
+    if name not in parts:
+        raise BladeError(f"{deck} has no section for {name}")
+    return "\n".join(shared + parts[name])
+
+
+def run_bench(deck, netlists, corner, folder, cell=None):
+    """Run one of the project's benches on one netlist or a list of them, with the models that blade's own runs load.
+    With cell, only the shared lines and that cell's section run."""
     netlists = [netlists] if isinstance(netlists, (str, Path)) else list(netlists)
     names = ", ".join(Path(netlist).name for netlist in netlists)
+    body = cell_part(deck, cell) if cell else bench_body(deck)
     text = "\n".join([f"* {Path(deck).stem} on {names} at {corner.name}", spice.header(corner),
-                      *(f".include {Path(netlist).resolve()}" for netlist in netlists), bench_body(deck), ".end", ""])
+                      *(f".include {Path(netlist).resolve()}" for netlist in netlists), body, ".end", ""])
     return spice.run(text, folder, Path(deck).stem)
 
 
@@ -62,7 +77,7 @@ def kkeeper_extracted(name, root=None, corner="typ"):
         raise BladeError(f"{name} is a {spec.kind} cell and has no keeper")
     netlist = extracted_netlist(name, root)
     figure = re.sub(r"\W", "_", name.lower())
-    printed = run_bench(root / "benches" / "kkeeper.sp", netlist, spice.CORNERS[corner], root / "build" / "measure" / name)
+    printed = run_bench(root / "benches" / "kkeeper.sp", netlist, spice.CORNERS[corner], root / "build" / "measure" / name, name)
     return spice.values(printed, figure)[figure]
 
 

@@ -20,7 +20,7 @@ cload y 0 15f
 * Every vector with the function false is held, and the figures are the worst of the three. At hot, B high with
 * A low holds X lowest, as MA then has all of VDD across it. With A high, X is joined to N1 and MB has VDD less a
 * threshold across it, and with both low the two off devices share VDD. The keeper holds X within 0.3 mV of VDD in
-* every vector, so the least X of each comes just after CLK rises rather than at the end of the hold.
+* every vector, so the least X of each comes within the first microsecond rather than at the end of the hold.
 xand2_low 0 0 clk and2_low_y vdd 0 DOM_AND2
 cand2_low and2_low_y 0 15f
 xand2_a high 0 clk and2_a_y vdd 0 DOM_AND2

@@ -65,9 +65,60 @@ So in SG13G2 the paper's lower loop gain holds with Y low, but not where the inv
 
 The fallen state has the inputs of eval-idle, and in the series cells (DOM_AND2, DOM_AND4) every vector with CLK high and the function false can be held with Y high as well as with Y low. A Liberty `when` condition tells these states apart by Y, and `blade leak` must set X and Y for each and check the state that settles, since an operating point alone can settle in either.
 
-## Checks of the fallen state
+## Hold and fallen-state checks
 
-benches/fallen_data.sp evaluates DOM_OR4 on A, lets A fall, and holds CLK high for 1 ms. The rows fallen_data_x_DOM_OR4 and fallen_data_y_DOM_OR4 of signoff/blade.toml hold X below 10% of VDD and Y above 90% of VDD at sf and fs, 125 C, 1.08 V and 1.32 V. The sf corner (skew_hot) is the project's own, beside the locked corners. The fault mkn_deleted removes MKN from the schematic writer and from the layout, and must fail fallen_data_x_DOM_OR4 while LVS still matches.
+benches/hold.sp holds each cell in eval-idle for 1 ms with CLK high, so that only the keeper holds X. The rows hold_DOM_OR4 and hold_DOM_AND2 of the specification hold X within 10% of VDD at fs, 125 C, 1.08 V and 1.32 V. DOM_OR4 is held with every input low. DOM_AND2 is held in each of its three vectors with the function false (both inputs low, A high, B high), and its figure is the worst of the three. At hot, B high with A low holds X lowest, as MA then has all of VDD across it. There the keeper holds X within 0.3 mV of VDD in every vector, so the least X of each comes within the first microsecond and not at the end of the hold. The fault keeper_deleted must fail hold_DOM_OR4.
+
+benches/fallen_data.sp evaluates DOM_OR4 on A, lets A fall, and holds CLK high for 1 ms. DOM_AND2 evaluates with A and B high, and then A falls in one instance and B in another. Its figures are the worse of the two. X rises higher with B fallen at every corner of the rows, while the lower Y comes from either instance. The rows fallen_data_x_DOM_OR4, fallen_data_x_DOM_AND2, fallen_data_y_DOM_OR4 and fallen_data_y_DOM_AND2 of signoff/blade.toml hold X below 10% of VDD and Y above 90% of VDD at sf and fs, 125 C, 1.08 V and 1.32 V. The sf corner (skew_hot) is the project's own, beside the locked corners. The fault mkn_deleted removes MKN from the schematic writer and from the layout, and must fail fallen_data_x_DOM_OR4 while LVS still matches.
+
+| Row | Worst figure of DOM_AND2 | Where | Limit |
+|---|---|---|---|
+| kkeeper_DOM_AND2 | 0.1006 | typ | 0.09 to 0.11 |
+| hold_DOM_AND2 | 0.020% droop of X | hot, 1.32 V | at most 10% |
+| fallen_data_x_DOM_AND2 | 0.017% rise of X | hot, 1.32 V | at most 10% |
+| fallen_data_y_DOM_AND2 | 0.005% drop of Y | hot, 1.08 V | at most 10% |
+
+The figures are from `signoff run signoff/blade.toml --only spec` on the tree that `make` built, with DOM_AND2 at the sizes of cells/DOM_AND2/sizes.yaml (PDN and foot 1.5/0.13 um, MINVP 1.35/0.13 um, MKP2 0.15/0.135 um). The sizer's schematic figure for the keeper ratio is 0.1006 as well.
+
+## Charge sharing in DOM_AND2
+
+With CLK high and B low, a rising A joins X to N1. If the cycle before left N1 at VSS, X gives part of its charge to N1, and a droop of X past the inverter's threshold makes Y rise falsely. In zero_detect16 this happens when EN is low and the OR tree rises.
+
+benches/charge_sharing.sp drives the extracted DOM_AND2 through that case, with Y loaded by 15 fF as in the hold and fallen-data benches. Every edge takes 31 ps from 0 to 100%.
+
+| Time | Event |
+|---|---|
+| 1 ns | CLK rises |
+| 1.5 ns | A and B rise, and X, N1 and F discharge |
+| 3 ns | A falls, as a domino output does in precharge |
+| 4 ns | CLK falls, and X precharges while B stays high |
+| 6 ns | B falls |
+| 7 ns | CLK rises |
+| 8 ns | A rises with B low, and X shares its charge with N1 |
+
+The deck prints the peak of Y after 8 ns over VDD (dom_and2_y_rise_pct), the least X (dom_and2_x_least_mv) and its droop over VDD (dom_and2_x_droop_pct). It stops with an error before it prints them if X is below 90% of VDD or N1 above 10% of VDD at 7.9 ns, or if the transient ends early. The row charge_sharing_DOM_AND2 of signoff/blade.toml holds Y below 10% of VDD at every corner.
+
+Note that N1 does not simply stay at VSS through the precharge. While CLK is low, MKN joins X to F until Y falls, and the high B joins F to N1, so N1 and F rise to 0.33 V at typ. B's falling edge then pulls N1 down through MB's gate to -0.15 V, below VSS, where A finds it.
+
+| Corner | Peak of Y | Least X | Droop of X |
+|---|---|---|---|
+| typ | 0.54% | 1194 mV | 0.47% |
+| slow | 0.69% | 1074 mV | 0.55% |
+| hot | 0.55% | 1314 mV | 0.49% |
+| typ_low | 0.79% | 896 mV | 0.46% |
+| slow_low | 0.99% | 805 mV | 0.61% |
+| skew_hot | 0.66% | 1074 mV | 0.60% |
+
+The figures are from the same `signoff run signoff/blade.toml --only spec`. The worst corner, slow_low, leaves 9.0 points of VDD below the limit.
+
+A hand estimate by charge conservation, with X starting at VDD and N1 at 0 V, gives a droop of VDD C_N1 / (C_X + C_N1). An AC run on the extracted cell at typ (tests/cases/dom_and2_node_capacitance.sp, run by pytest), with both nodes at those levels and carrying the same AC source so that the capacitance between them drops out, gives C_X = 4.82 fF and C_N1 = 1.83 fF. The estimate is then 27.5% of VDD, 58 times the bench's 0.47%, and the case stands in pytest as a listed miss. The estimate leaves out two effects that decide the result:
+
+- A's rising edge supplies the charge that N1 takes, through the gate of MA. In a run at typ with X held at VDD by a source (a deck that was not kept), A's source delivered 1.63 fC between 7.95 and 8.2 ns while N1 rose from -0.15 to 0.76 V, and the source on X took up 0.2 fC from X rather than supplying any. In the bench the same edge first lifts X 31 mV above VDD.
+- N1 rises fast only to about 0.76 V, a threshold below A, where MA turns off, and then creeps on in weak inversion (0.86 V at 12 ns), so X and N1 never reach one level.
+
+The droop that remains comes after the edge, while MA still conducts weakly, and the keeper restores X to within 1 mV of VDD by 9 ns.
+
+The levels of N1 and X outside the table come from the bench at typ with probes added, in runs that were not kept.
 
 ## Comparison with sg13g2_or4_1
 

@@ -66,9 +66,11 @@ SUBJECTS = {
                        minvp_w_um=(0.93, 1.2, 1.35, 1.5, 1.8, 2.4, 3.0), minvp_l_um=(0.13, 0.15, 0.18), minvn_w_um=(0.5, 1.0),
                        mpre_l_um=(0.13, 0.18)),
     # MPRE's length moved neither delay nor leakage of DOM_OR4, so the series cell's sweep leaves it out.
-    "DOM_AND2": Subject("DOM_AND2", "sg13g2_and2_1", "and2", "A", ("A", "B"), 8, pdn_um=(0.8, 1.0, 1.2, 1.4, 1.55),
-                        minvp_w_um=(0.6, 0.75, 0.93, 1.2, 1.35, 1.5, 1.8), minvp_l_um=(0.13, 0.15, 0.18), minvn_w_um=(0.5, 1.0),
-                        mpre_l_um=(0.13,)),
+    # A first sweep of 210 points put every front point at MINVP 0.13 um long and MINVN 0.5 um, with the extracted front
+    # between MINVP 0.93 and 1.2 um, so this one leaves out the 0.18 um length and the 1.0 um MINVN and steps finer there.
+    "DOM_AND2": Subject("DOM_AND2", "sg13g2_and2_1", "and2", "A", ("A", "B"), 8, pdn_um=(0.8, 1.0, 1.2, 1.3, 1.4, 1.55),
+                        minvp_w_um=(0.6, 0.75, 0.85, 0.93, 1.05, 1.2, 1.35, 1.5, 1.8), minvp_l_um=(0.13, 0.15),
+                        minvn_w_um=(0.3, 0.5), mpre_l_um=(0.13,)),
 }
 
 
@@ -490,7 +492,7 @@ def confirm(subject, point, root, folder):
     """Build one point in a scratch copy of the project, extract it with signoff and run the comparison bench at typ and slow."""
     from . import build, measure
 
-    name, kit, cell = subject.figure, subject.prefix, subject.cell
+    figure, kit, cell = subject.figure, subject.prefix, subject.cell
     spec = library.spec(cell)
     copy_root = Path(folder) / "project"
     for name in PROJECT_FOLDERS:
@@ -511,12 +513,12 @@ def confirm(subject, point, root, folder):
            "kkeeper": measure.kkeeper_extracted(cell, copy_root)}
     for corner in CORNERS:
         figures = measure.kit_compare(copy_root, corner, folder=Path(folder) / corner)
-        row |= {f"a_to_y_ps_{corner}": figures[f"{name}_{subject.late.lower()}_to_y_ps"], f"clk_to_y_ps_{corner}": figures[f"{name}_clk_to_y_ps"],
-                f"precharge_ps_{corner}": figures[f"{name}_precharge_ps"], f"kit_to_x_ps_{corner}": max(figures[f"{kit}_{pin.lower()}_to_x_ps"] for pin in subject.kit_inputs),
-                f"delay_ratio_{corner}": figures[f"{name}_delay_ratio"], f"clk_ratio_{corner}": figures[f"{name}_clk_delay_ratio"],
-                f"leak_ratio_{corner}": figures[f"{name}_precharge_leak_ratio"], f"precharge_pw_{corner}": figures[f"{name}_precharge_leak_pw"],
-                f"eval_idle_pw_{corner}": figures[f"{name}_eval_idle_leak_pw"], f"evaluated_pw_{corner}": figures[f"{name}_evaluated_leak_pw"],
-                f"discharged_pw_{corner}": figures[f"{name}_discharged_leak_pw"], f"kit_mean_pw_{corner}": figures[f"{kit}_leak_mean_pw"]}
+        row |= {f"a_to_y_ps_{corner}": figures[f"{figure}_{subject.late.lower()}_to_y_ps"], f"clk_to_y_ps_{corner}": figures[f"{figure}_clk_to_y_ps"],
+                f"precharge_ps_{corner}": figures[f"{figure}_precharge_ps"], f"kit_to_x_ps_{corner}": max(figures[f"{kit}_{pin.lower()}_to_x_ps"] for pin in subject.kit_inputs),
+                f"delay_ratio_{corner}": figures[f"{figure}_delay_ratio"], f"clk_ratio_{corner}": figures[f"{figure}_clk_delay_ratio"],
+                f"leak_ratio_{corner}": figures[f"{figure}_precharge_leak_ratio"], f"precharge_pw_{corner}": figures[f"{figure}_precharge_leak_pw"],
+                f"eval_idle_pw_{corner}": figures[f"{figure}_eval_idle_leak_pw"], f"evaluated_pw_{corner}": figures[f"{figure}_evaluated_leak_pw"],
+                f"discharged_pw_{corner}": figures[f"{figure}_discharged_leak_pw"], f"kit_mean_pw_{corner}": figures[f"{kit}_leak_mean_pw"]}
     return row
 
 

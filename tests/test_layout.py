@@ -1,3 +1,4 @@
+import concurrent.futures
 import dataclasses
 import json
 import os
@@ -15,7 +16,7 @@ from conftest import ROOT, blade, copy_sources
 
 SIGNOFF_LIMIT_SECONDS = 600     # hang guard; a healthy run takes well under a minute
 CASES = ROOT / "tests" / "cases"
-SWEEP = CASES / "dom_or4_sweep.toml"
+SWEEP = CASES / "domino_sweep.toml"
 
 
 def signoff(root, *args):
@@ -72,7 +73,7 @@ def test_special_case_keeper_passes_drc_and_lvs(project):
 def sweep_cases():
     """{cell name: case} for the size files that give a width in sites, which the sweep draws."""
     found = {}
-    for path in sorted(CASES.glob("dom_or4_*.yaml")):
+    for path in sorted(CASES.glob("dom_*.yaml")):
         case = yaml.safe_load(path.read_text())
         if "sites" in case:
             found[path.stem.upper()] = {"path": path, "sites": case["sites"], "case": case}
@@ -81,8 +82,8 @@ def sweep_cases():
 
 def draw_case(root, name, entry):
     """Draw a sweep case with the cell's own macro, under its own name, with its schematic and LEF."""
-    spec = library.spec("DOM_OR4")
     case = entry["case"]
+    spec = library.spec(case["cell"])
     keeper = {device: case["keeper"][device] for device in ("MKP1", "MKP2")}
     gds = root / "build" / "gds" / f"{name}.gds"
     partial = build.draw(spec, root, entry["path"], entry["path"], gds)
@@ -105,32 +106,42 @@ def test_sweep_lists_every_case_with_a_width():
     assert sorted(cells) == sorted(["TAP", *sweep_cases()])
 
 
-def test_size_corners_draw_and_pass_drc(tmp_path):
+def test_size_corners_draw_and_pass_drc_and_lvs(tmp_path):
     root = copy_sources(tmp_path)
     shutil.copy(SWEEP, root / "signoff" / SWEEP.name)
     copy_built(root, ["TAP"])
-    widths = {name: draw_case(root, name, entry) for name, entry in sweep_cases().items()}
+    # two KLayout runs at a time, the project's share of the machine
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        drawn = {name: pool.submit(draw_case, root, name, entry) for name, entry in sweep_cases().items()}
+    widths = {name: future.result() for name, future in drawn.items()}
     assert {name: width / 480 for name, width in widths.items()} == {name: entry["sites"] for name, entry in sweep_cases().items()}
 
-    _, output = signoff(root, "run", f"signoff/{SWEEP.name}", "-j", "2", "--only", "drc")
-    items = report_items(root, SWEEP.stem, "drc", output)
-    for name in widths:
-        found = cell_items(items, name)
-        assert found and all(item["status"] == "pass" for item in found), (name, found)
+    _, output = signoff(root, "run", f"signoff/{SWEEP.name}", "-j", "2", "--only", "drc,lvs")
+    for check in ("drc", "lvs"):
+        items = report_items(root, SWEEP.stem, check, output)
+        for name in widths:
+            found = cell_items(items, name)
+            assert found and all(item["status"] == "pass" for item in found), (check, name, found)
 
 
 # LIMITS OF THE ROW
 
-# The sweep draws the cases just inside these limits: dom_or4_tallest_network and dom_or4_special_wide.
+# The sweep draws the cases just inside these limits, at a pull-down network of 1.785 um and MKP1 of 1.29 um.
+TALLEST = r"a pull-down network 1790 nm wide leaves no room for the PMOS wiring \(the widest that fits is 1785 nm\)"
+
+
 @pytest.mark.parametrize("case, devices, width, message", [
-    ("dom_or4_tallest_network", ("PDN", "MFOOT"), 1.79, "a pull-down network 1790 nm wide leaves no room for the PMOS wiring"),
-    ("dom_or4_special_wide", ("MKP1",), 1.295, "MKP1 is 1295 nm wide and the PMOS band holds 1290 nm"),
+    ("dom_or4_tallest_network", ("PDN", "MFOOT"), 1.79, f"DOM_OR4: {TALLEST}"),
+    ("dom_or4_special_wide", ("MKP1",), 1.295, "DOM_OR4: MKP1 is 1295 nm wide and the PMOS band holds 1290 nm"),
+    ("dom_and2_corner_high", ("PDN", "MFOOT"), 1.79, f"DOM_AND2: {TALLEST}"),
+    ("dom_and2_special_wide", ("MKP1",), 1.295, "DOM_AND2: MKP1 is 1295 nm wide and the PMOS band holds 1290 nm"),
 ])
 def test_sizes_just_past_the_row_stop(project, case, devices, width, message):
     sizes = yaml.safe_load((CASES / f"{case}.yaml").read_text())
     for device in devices:
         (sizes["keeper"] if device in sizes["keeper"] else sizes["devices"])[device]["w"] = width
-    path = project / "cells" / "DOM_OR4" / "sizes.yaml"
+    cell = sizes["cell"]
+    path = project / "cells" / cell / "sizes.yaml"
     path.write_text(yaml.safe_dump(sizes))
     with pytest.raises(BladeError, match=message):
-        build.draw(library.spec("DOM_OR4"), project, path, path, project / "build" / "gds" / "DOM_OR4.gds")
+        build.draw(library.spec(cell), project, path, path, project / "build" / "gds" / f"{cell}.gds")

@@ -114,7 +114,7 @@ DOM_OR4 is nine sites wide (4.32 um), as `make` draws it from cells/DOM_OR4/size
 
 A contact beside a narrower gate steps back by Gat.d only where its Activ pad would otherwise meet that gate's poly, so the VSS node and the F node before MKN are as narrow as the nodes between two pull-down devices. The NMOS strip starts 0.105 um from the cell edge (Row template, Side edges), which, with those two nodes, makes room for MKP2's poly at the right end of a nine-site cell.
 
-The widths below come from drawing the macro over a grid of sizes in KLayout (MINVN at 0.5 and 1.0 um, MPRE at 0.4/0.13, 0.6/0.13 and 1.0/0.18, MKP2 0.13 to 0.3 um long; the runs were not kept). signoff's drc and lvs passed on thirty-six such points in separate runs of this tree, which were not kept either (five of them with abutment and lef as well), and the layout tests draw the corners in tests/cases and run the kit's DRC on them through signoff.
+The widths below come from drawing the macro over a grid of sizes in KLayout (MINVN at 0.5 and 1.0 um, MPRE at 0.4/0.13, 0.6/0.13 and 1.0/0.18, MKP2 0.13 to 0.3 um long; the runs were not kept). signoff's drc and lvs passed on thirty-six such points in separate runs of this tree, which were not kept either (five of them with abutment and lef as well), and the layout tests draw the corners in tests/cases and run the kit's DRC and signoff's LVS on them.
 
 | Pull-down network and foot (um) | MINVP (um) | Keeper | Sites |
 |---|---|---|---|
@@ -125,3 +125,30 @@ The widths below come from drawing the macro over a grid of sizes in KLayout (MI
 | 1.79 and over | | | not drawn; the macro stops with the reason |
 
 MKP1 is drawn as one finger, up to the 1.29 um that the PMOS band holds, and so is a widened MKP2, up to 1.18 um where the pins sit on y 2.52 and 2.94.
+
+## Layout of DOM_AND2
+
+DOM_AND2 is eight sites wide (3.84 um), as `make` draws it from cells/DOM_AND2/sizes.yaml (PDN and foot 1.5/0.13 um, MINVP 1.35/0.13 um). It comes from the same generator as DOM_OR4, so the PMOS strip, the jogs, the X lane and the pin rows are drawn the same way. Only the NMOS strip and its wiring differ.
+
+- The NMOS strip is Y [MINVN] VSS [CLK] F [B] N1 [A] X [MKN] F. N1 takes no contact, and MB and MA sit at poly spacing. Every channel starts on the lower edge of the NMOS band, MKN's as well.
+- F sits at both ends of the stack, after the foot and after MKN. The F wire is the bottom contact row, which runs from the foot's F contacts under B, N1, A, X and MKN to the single contact after MKN, so no F wiring leaves the strip.
+- X takes contacts from the top row down. The top row runs on over MKN, and X rises to the X lane over the F contact at the end of the strip, because A's pin lies over the X node.
+- Over a pull-down network of 1.04 um or more, Y runs between the F and X rows to a contact on MKN's poly just right of its channel, above the last F contact. Over a shorter one it runs above the strip to a contact beside MKN's poly, over the X node.
+- MKP2's gate drops to VSS past the end of the strip as in DOM_OR4. Its pad keeps M1.b from the F row and Gat.d from the F Activ, which costs 0.19 um beside a strip that ends on a node at the top.
+
+F joins three devices (the foot, MB and MKN) and a node of a strip joins two, so every order in one strip visits F twice and needs an F wire. Y and F are the only nets with an odd number of devices, so a strip that starts on Y at the left ends on F. We chose the order with MKN at the end because MKN then lies right of MPRE, next to MKP1, as in DOM_OR4. The Y jog to MKP1 then clears the CLK jog to MPRE, and the F wire is the bottom row that the generator already draws. With MKN next to the foot (Y [MINVN] VSS [CLK] F [MKN] X [A] N1 [B] F), MKN would lie under MPRE, and its jog would cross the CLK jog unless MKN were moved right by the width of the PMOS strip up to MPRE. MKN on the upper band edge, as in DOM_OR4, would put the last F contact at the top, which would need an F wire down across the Y wire. Any order that ends on F at the bottom of the strip pays the same clearance at the drop.
+
+Because MB and MA sit at poly spacing, B's pad lies left of its gate and A's right of its gate, 0.48 um apart. The macro widens the F node after the foot, in 5 nm steps up to one track pitch, by the least amount that puts the CLK, B and A pins on Metal2 tracks. That is 0.205 um at every point of the grid below, because it depends only on the strip left of B. Where MINVP takes four fingers, and at some points with three fingers 0.18 um long, MPRE would lie past MKN. The X node is then widened too, so that MKN keeps Gat.b from MPRE and the two jogs stay apart. The added Activ has MKN's height (0.15 um) and is 0.48 to 0.6 um long in the corner cases of tests/cases.
+
+The widths below come from drawing the macro of commit 00d94ee in KLayout over PDN and foot from 0.8 to 1.785 um in 0.05 um steps, MINVP of 0.93, 1.2, 1.35, 1.5, 1.8, 2.1, 2.4, 2.7 and 3.0 um at lengths 0.13, 0.15 and 0.18 um, MINVN of 0.5, 0.75 and 1.0 um, MPRE of 0.6/0.13 and 0.6/0.18 um, MKP2 of 0.13, 0.2 and 0.3 um, and from a PDN of 1.5 um also MKP1 of 0.5, 1.0 and 1.29 um (13,608 points, not kept). signoff's drc, lvs and lef passed on 32 of these points drawn at random (seed 7) in a separate run, which was not kept either. The layout tests draw four corners (tests/cases/dom_and2_*.yaml) and run the kit's DRC and signoff's LVS on them.
+
+| Pull-down network and foot (um) | MINVP (um) | Keeper | Sites |
+|---|---|---|---|
+| 0.8 to 1.785 | 0.93 to 1.8, and up to 2.7 at L 0.13 | either form | 8 |
+| 0.8 to 1.785 | 2.1 to 2.7 at L 0.15 or 0.18 | general form, MPRE at L 0.13, MKP2 up to 0.2 um long | 8 |
+| 0.8 to 1.785 | 2.1 to 2.7 at L 0.15 or 0.18 | any other | 8 or 9 |
+| 0.8 to 1.785 | 3.0 | general form | 8 to 10 |
+| 1.5 to 1.785 | 3.0 | special case, MKP1 0.5 to 1.29 um | 9 or 10 |
+| 1.79 and over | | | not drawn; the macro stops and names the widest that fits |
+
+In the special case MKP1 is drawn as one finger up to the 1.29 um that the PMOS band holds, and the cell stays eight sites wide with MINVP up to 1.8 um (tests/cases/dom_and2_special_wide.yaml is MKP1 1.29 um over a 1.55 um stack with MINVP 2.4/0.15 um, on eight sites).

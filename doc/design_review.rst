@@ -171,7 +171,7 @@ The first cells were run against sg13g2_or4_1 on extracted netlists and swept at
      - DOM_OR4 is slower than sg13g2_or4_1 at FO4: A to Y 122.2 against 112.5 ps at typ (1.09 times) in the review. benches/kit_compare.sp, with both cells and their four sg13g2_inv_1 loads extracted by ``signoff extract`` and an 18.6 ps slew, gave 107.1 against 88.2 ps (1.21 times) and CLK to Y 1.31 times for the same cell.
      - high
      - DOM_OR4 is sized from the output-stage study (``python -m blade.study output_stage DOM_OR4``), in the general form of the keeper, with MINVP as fingers.
-     - Spec rows speed_DOM_OR4, speed_clk_DOM_OR4 and standby_leak_DOM_OR4 of signoff/blade.toml on benches/kit_compare.sp, and doc/reports/output_stage.md. The resized cell gives 0.976 and 1.080 at typ, so both speed rows pass. Its worst precharge vector leaks 1.154 times the kit gate's mean at typ and 1.391 times at slow, so standby_leak_DOM_OR4 stands on signoff/pending.
+     - Spec rows speed_DOM_OR4, speed_clk_DOM_OR4 and standby_leak_DOM_OR4 of signoff/blade.toml on benches/kit_compare.sp, and doc/reports/output_stage_DOM_OR4.md. The resized cell gives 0.976 and 1.080 at typ, so both speed rows pass. Its worst precharge vector leaks 1.154 times the kit gate's mean at typ and 1.391 times at slow, so standby_leak_DOM_OR4 stands on signoff/pending.
    * - C2
      - The DOM_OR4 macro stops at an MKP1 wider than 0.3 um, so the special case never reaches layout.
      - high
@@ -229,12 +229,12 @@ Review of the changed plan
      - The special case does not lower the loop gain where the inverter switches: 38.5 against 19.3 uS at Y = 0.6 V, delay sigma 1.243 against 1.164 ps in 200 samples, and the noise margin 4.6% above the twin's at hot.
      - high
      - The study reports the keeper's current and transconductance at Y = VDD/2 against its twin for both forms, and doc/domino.md states the result. The Kkeeper 0.1 cells stay in the general form.
-     - The keeper table of doc/reports/output_stage.md (general form 1.42 to 1.56 times the twin's transconductance at Y = VDD/2, special case 1.99 times at a 1.5 um PDN), and the Monte Carlo study for the delay sigma (``library:study:montecarlo``). Done for the sizing.
+     - The keeper table of doc/reports/output_stage_DOM_OR4.md (general form 1.42 to 1.56 times the twin's transconductance at Y = VDD/2, special case 1.99 times at a 1.5 um PDN), and the Monte Carlo study for the delay sigma (``library:study:montecarlo``). Done for the sizing.
    * - D5
      - The discharged state of a fast cell leaks 1.6 to 2.5 times more than the present cell's, and a block cannot reach it through its ports.
      - medium
      - The standby state stays precharge; every state is measured and reported.
-     - The four states in doc/reports/output_stage.md and in benches/kit_compare.sp; Liberty ``when`` states with the characterisation. Done for the study.
+     - The four states in doc/reports/output_stage_DOM_OR4.md and in benches/kit_compare.sp; Liberty ``when`` states with the characterisation. Done for the study.
 
 Findings while resizing DOM_OR4
 -------------------------------

@@ -42,7 +42,7 @@ The same order sets the charge-sharing case. When EN is low and the OR tree rise
 
 ## Keeper form and loop gain
 
-The paper lowers the loop gain of keeper and output inverter by degenerating the source of a short keeper device (MKP1, driven by Y) with a second device (MKP2). Its first-order analysis looks at the keeper with Y low. The output-stage study (doc/reports/output_stage.md, made by `python -m blade.study output_stage DOM_OR4`) measures the keeper at two biases, at typ, for the split keeper and for a standard twin of the same measured Kkeeper. X is held at VDD/2 in both, and Y is at 0 or at VDD/2, where the output inverter switches.
+The paper lowers the loop gain of keeper and output inverter by degenerating the source of a short keeper device (MKP1, driven by Y) with a second device (MKP2). Its first-order analysis looks at the keeper with Y low. The output-stage study (doc/reports/output_stage_DOM_OR4.md, made by `python -m blade.study output_stage DOM_OR4`) measures the keeper at two biases, at typ, for the split keeper and for a standard twin of the same measured Kkeeper. X is held at VDD/2 in both, and Y is at 0 or at VDD/2, where the output inverter switches.
 
 | PDN (um) | Form | Transconductance to Y, split over twin, Y at 0 | The same, Y at VDD/2 |
 |---|---|---|---|
@@ -81,7 +81,7 @@ benches/kit_compare.sp runs DOM_OR4 beside the kit's sg13g2_or4_1 on the netlist
 
 The standby figure of DOM_OR4 is the worst of its 16 data vectors with CLK low, because the clock is stopped low in standby and the data is then free. It is set beside the mean of the kit gate's 16 states, which is how the kit's cell_leakage_power is defined. Eval-idle, evaluated (the worst of the 15 vectors with a path on) and discharged (the fallen state above) are printed only. Eval-idle and discharged have the same inputs, so the operating point of each starts from its own X and Y levels. The deck stops with an error, before it prints any leakage, if X or Y of any DOM_OR4 instance settles on the wrong side of 90% or 10% of VDD.
 
-DOM_OR4 was resized from the output-stage study (doc/reports/output_stage.md, made by `python -m blade.study output_stage DOM_OR4`). The study sweeps the schematic over the PDN and foot width, MINVP width and length, MINVN width and MPRE length, sizes the keeper at every point, and builds and extracts every point of its front that lies near the delay goals. It then picks, among the extracted points that meet the delay goals on nine sites, the one with the least precharge leakage at typ and slow. cells/DOM_OR4/sizes.yaml gives the reasons for each size. The first release had MINVP 0.93/0.15 um and was eleven sites wide; the present cell has MINVP 1.35/0.13 um as two fingers and is nine sites wide, with the same PDN, foot, MPRE, MINVN and keeper.
+DOM_OR4 was resized from the output-stage study (doc/reports/output_stage_DOM_OR4.md, made by `python -m blade.study output_stage DOM_OR4`). The study sweeps the schematic over the PDN and foot width, MINVP width and length, MINVN width and MPRE length, sizes the keeper at every point, and builds and extracts every point of its front that lies near the delay goals. It then picks, among the extracted points that meet the delay goals on nine sites, the one with the least precharge leakage at typ and slow. cells/DOM_OR4/sizes.yaml gives the reasons for each size. The first release had MINVP 0.93/0.15 um and was eleven sites wide; the present cell has MINVP 1.35/0.13 um as two fingers and is nine sites wide, with the same PDN, foot, MPRE, MINVN and keeper.
 
 | Figure | First release, typ | First release, slow | Present, typ | Present, slow |
 |---|---|---|---|---|

@@ -18,7 +18,7 @@ Two commands do all the set-up and run everything:
 | `blade build DOM_OR4 --kkeeper 0.1` | measures the pull-down and keeper currents in ngspice, sizes the keeper, writes the CDL and keeper.yaml, draws the GDS (build/gds) and writes the LEF from it |
 | `blade check DOM_OR4` | runs `signoff extract` and signoff's drawn checks on the cell as last built, and prints the items of that cell |
 | `blade char`, `blade leak` | not written yet; they stand on signoff/pending |
-| `python -m blade.study output_stage DOM_OR4` | the output-stage study that DOM_OR4 is sized from: a schematic sweep, then its front built and extracted; writes doc/reports/ (about an hour on 5 workers, not run in CI) |
+| `python -m blade.study output_stage DOM_OR4` | the output-stage study that a domino cell is sized from (DOM_OR4 or DOM_AND2): a schematic sweep, then its front built and extracted; writes doc/reports/output_stage_CELL.md and its tables (about an hour for DOM_OR4 and half an hour for DOM_AND2 on 4 workers, not run in CI) |
 
 `blade build` and `make` write the CDL, LEF and keeper.yaml into build/views/CELL/, the folder that signoff/blade.toml reads, so `blade check` always checks the last build. signoff's `rebuilt` check holds the committed views in cells/ equal to the rebuilt ones. `make update` is the way to refresh them. It copies build/views/ into cells/ for a commit.
 

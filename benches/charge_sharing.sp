@@ -1,4 +1,4 @@
-* Charge sharing in DOM_AND2: A rises with CLK high and B low, after a cycle that left N1 at VSS
+* Charge sharing in DOM_AND2: A rises with CLK high and B low, after a cycle that left N1 discharged
 
 * The first evaluation, with A and B high, discharges X, N1 and F. A falls before CLK does, as a domino output
 * falls in precharge, and B stays high through the precharge. MKN shares X's charge with F and N1 until Y falls,

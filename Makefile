@@ -11,7 +11,7 @@ KIT_CELLS := sg13g2_or4_1 sg13g2_inv_1
 KKEEPER := 0.1
 export PDK := ihp-sg13g2
 
-.PHONY: all setup views extract test pytest signoff update clean
+.PHONY: all setup views extract block block-sim test pytest signoff update clean
 
 all: extract
 
@@ -31,9 +31,18 @@ extract: views
 	signoff extract signoff/blade.toml
 	signoff extract signoff/blade.toml $(KIT_CELLS)
 
+# the zero-detect block, placed, routed and merged into build/block/, from the views that make built
+block:
+	$(MAKE) --no-print-directory -C block
+
+# the testbench on the routed netlist of the block
+block-sim:
+	$(MAKE) --no-print-directory -C block sim
+
 # each stage prints its time, so the CI budget is measured at every landing
 test:
 	@start=$$(date +%s); $(MAKE) --no-print-directory all; echo "=== stage build and extract: $$(($$(date +%s) - start)) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory block; echo "=== stage block: $$(($$(date +%s) - start)) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory pytest; echo "=== stage pytest: $$(($$(date +%s) - start)) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; echo "=== stage signoff: $$(($$(date +%s) - start)) s"
 

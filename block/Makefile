@@ -1,0 +1,53 @@
+ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
+OUT := build/block
+TOP := zero_detect16
+SYSTEM_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+LAYER_MAP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map
+ROW_CELLS := INV_X1 TAP FILL1 FILL2 FILL4 DOM_OR4 DOM_AND2
+LOGIC_CELLS := DOM_OR4 DOM_AND2 INV_X1
+GDS_FOLDER := build/gds
+CELL_LEFS := $(foreach cell,$(ROW_CELLS),build/views/$(cell)/$(cell).lef)
+LEFS := $(TECH_LEF) lef/blade_site.lef $(CELL_LEFS)
+MODELS := $(foreach cell,$(LOGIC_CELLS),cells/$(cell)/$(cell).v)
+NETLIST := $(OUT)/$(TOP)_routed.v
+SIM_OUT := $(OUT)/sim
+
+.PHONY: all clean netlist route merge sim
+
+# Every step runs again on each call, and the folder is emptied first, so that a failed step leaves
+# no output of an earlier run behind.
+all: clean
+	@$(MAKE) --no-print-directory -f $(lastword $(MAKEFILE_LIST)) merge
+
+clean:
+	rm -rf $(ROOT)/$(OUT)
+
+# NETLIST
+netlist:
+	cd $(ROOT) && mkdir -p $(OUT) && yosys -q -l $(OUT)/yosys.log \
+	  -p 'read_verilog -lib $(MODELS)' \
+	  -p 'read_slang block/$(TOP).v --top $(TOP)' \
+	  -p 'hierarchy -check -top $(TOP)' \
+	  -p 'check -assert' \
+	  -p 'flatten' \
+	  -p 'write_verilog -noattr $(OUT)/$(TOP).v'
+
+# PLACE AND ROUTE
+route: netlist
+	cd $(ROOT) && BLOCK_NETLIST=$(OUT)/$(TOP).v BLOCK_LEFS="$(LEFS)" BLOCK_OUT=$(OUT) \
+	  openroad -no_init -no_splash -exit -threads 1 -log $(OUT)/flow.log block/flow.tcl
+
+# MERGED GDS
+merge: route
+	cd $(ROOT) && $(SYSTEM_PYTHON) block/merge.py --def $(OUT)/$(TOP).def $(foreach lef,$(LEFS),--lef $(lef)) \
+	  --map $(LAYER_MAP) --gds-folder $(GDS_FOLDER) --top $(TOP) --output $(OUT)/$(TOP).gds
+
+# FUNCTION
+# NETLIST, MODELS and SIM_OUT may name other paths, relative to the project's root.
+sim:
+	@cd $(ROOT) && for file in $(NETLIST) $(MODELS); do \
+	  [ -f $$file ] || { echo "sim: missing $$file; make block writes the routed netlist" >&2; exit 1; }; \
+	done
+	cd $(ROOT) && mkdir -p $(SIM_OUT) && iverilog -g2012 -o $(SIM_OUT)/$(TOP)_tb.vvp \
+	  block/$(TOP)_tb.v $(NETLIST) $(MODELS) && vvp -n $(SIM_OUT)/$(TOP)_tb.vvp

@@ -9,7 +9,8 @@ The layout comes from KLayout Ruby macros, and Python drives ngspice, the CDL an
 Two commands do all the set-up and run everything:
 
     make          # builds every cell from source: sizing, CDL, GDS, LEF, extraction (the main job)
-    make test     # what make does, then pytest and signoff run signoff/blade.toml
+    make block    # places and routes the zero-detect block from what make built (build/block)
+    make test     # what make does, then the block, pytest and signoff run signoff/blade.toml
 
 `make` creates a Python environment in build/venv from `$PYTHON_EXE` (/opt/eda/bin/python3 where that is unset), which carries the klayout module, and installs the package with its `blade` command there. CI runs `.ci/run`, which checks the tools, calls `make test` and prints the time of each stage and then signoff/pending.
 
@@ -18,6 +19,8 @@ Two commands do all the set-up and run everything:
 | `blade build DOM_OR4 --kkeeper 0.1` | measures the pull-down and keeper currents in ngspice, sizes the keeper, writes the CDL and keeper.yaml, draws the GDS (build/gds) and writes the LEF from it |
 | `blade check DOM_OR4` | runs `signoff extract` and signoff's drawn checks on the cell as last built, and prints the items of that cell |
 | `blade char`, `blade leak` | not written yet; they stand on signoff/pending |
+| `make block` | synthesises block/zero_detect16.v in Yosys, places and routes it in OpenROAD and merges the cell GDS into build/block/zero_detect16.gds (doc/block.md) |
+| `make block-sim` | runs the block's testbench in Icarus Verilog on the routed netlist |
 | `python -m blade.study output_stage DOM_OR4` | the output-stage study that DOM_OR4 is sized from: a schematic sweep, then its front built and extracted; writes doc/reports/ (about an hour on 5 workers, not run in CI) |
 
 `blade build` and `make` write the CDL, LEF and keeper.yaml into build/views/CELL/, the folder that signoff/blade.toml reads, so `blade check` always checks the last build. signoff's `rebuilt` check holds the committed views in cells/ equal to the rebuilt ones. `make update` is the way to refresh them. It copies build/views/ into cells/ for a commit.
@@ -26,7 +29,7 @@ Two commands do all the set-up and run everything:
 
 ## Tools
 
-The project needs these tools on the machine: `signoff`, KLayout 0.30, ngspice 45, Magic, netgen, Icarus Verilog, GNU make and patch, and the IHP SG13G2 kit under `$PDK_ROOT`. Set `PDK=ihp-sg13g2` for any hand run of ngspice with the kit's .spiceinit.
+The project needs these tools on the machine: `signoff`, KLayout 0.30, ngspice 45, Magic, netgen, Icarus Verilog, Yosys with its built-in read_slang, OpenROAD, GNU make and patch, and the IHP SG13G2 kit under `$PDK_ROOT`. Set `PDK=ihp-sg13g2` for any hand run of ngspice with the kit's .spiceinit.
 
 `signoff` is the project's sign-off. Only a last line of `SIGNOFF PASS` from `signoff run signoff/blade.toml` is signed off; `SIGNOFF OPEN` means that every open item stands on signoff/pending, which CI prints.
 
@@ -45,6 +48,7 @@ Where the brief names tools that the library does not run, these stand in:
 | cells/CELL/ | size file, committed CDL, LEF, keeper.yaml and Verilog model of each cell |
 | lef/ | the site LEF |
 | benches/ | SPICE benches for the specification rows, and the comparison with sg13g2_or4_1 |
+| block/ | the zero-detect block: RTL, testbench, Makefile, OpenROAD flow with its track, tap and power-grid steps, and the GDS merge |
 | signoff/ | blade.toml, the locked blade.limits.toml and pending |
 | tests/ | pytest files, the tests' own inputs in cases/, and the planted faults in faults/ |
-| doc/ | template, domino notes, design review, and the generated study reports in doc/reports/ |
+| doc/ | template, domino notes, block note, design review, and the generated study reports in doc/reports/ |

@@ -10,6 +10,9 @@ GDS_FOLDER := build/gds
 CELL_LEFS := $(foreach cell,$(ROW_CELLS),build/views/$(cell)/$(cell).lef)
 LEFS := $(TECH_LEF) lef/blade_site.lef $(CELL_LEFS)
 MODELS := $(foreach cell,$(LOGIC_CELLS),cells/$(cell)/$(cell).v)
+# Three rows of 36 sites hold the seven logic cells at 52% of the core, and leave gaps that take every filler.
+ROWS := 3
+SITES := 36
 NETLIST := $(OUT)/$(TOP)_routed.v
 SIM_OUT := $(OUT)/sim
 
@@ -35,7 +38,7 @@ netlist:
 
 # PLACE AND ROUTE
 route: netlist
-	cd $(ROOT) && BLOCK_NETLIST=$(OUT)/$(TOP).v BLOCK_LEFS="$(LEFS)" BLOCK_OUT=$(OUT) \
+	cd $(ROOT) && BLOCK_NETLIST=$(OUT)/$(TOP).v BLOCK_LEFS="$(LEFS)" BLOCK_OUT=$(OUT) BLOCK_ROWS=$(ROWS) BLOCK_SITES=$(SITES) \
 	  openroad -no_init -no_splash -exit -threads 1 -log $(OUT)/flow.log block/flow.tcl
 
 # MERGED GDS
@@ -47,7 +50,7 @@ merge: route
 # NETLIST, MODELS and SIM_OUT may name other paths, relative to the project's root.
 sim:
 	@cd $(ROOT) && for file in $(NETLIST) $(MODELS); do \
-	  [ -f $$file ] || { echo "sim: missing $$file; make block writes the routed netlist" >&2; exit 1; }; \
+	  [ -f $$file ] || { echo "sim: missing $$file" >&2; exit 1; }; \
 	done
 	cd $(ROOT) && mkdir -p $(SIM_OUT) && iverilog -g2012 -o $(SIM_OUT)/$(TOP)_tb.vvp \
 	  block/$(TOP)_tb.v $(NETLIST) $(MODELS) && vvp -n $(SIM_OUT)/$(TOP)_tb.vvp

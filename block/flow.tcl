@@ -1,9 +1,8 @@
-# Place and route of zero_detect16 on BladeSite rows. Paths come from the environment, relative to the
-# project's root: BLOCK_NETLIST, BLOCK_LEFS (the kit's technology LEF first) and BLOCK_OUT.
-
 set script_dir [file dirname [file normalize [info script]]]
 
-foreach name {BLOCK_NETLIST BLOCK_LEFS BLOCK_OUT} {
+# INPUTS
+# Paths are relative to the project's root, and BLOCK_LEFS names the kit's technology LEF first.
+foreach name {BLOCK_NETLIST BLOCK_LEFS BLOCK_OUT BLOCK_ROWS BLOCK_SITES} {
   if {![info exists ::env($name)]} {
     puts stderr "flow: $name is not set"
     exit 1
@@ -18,11 +17,10 @@ foreach path [concat $::env(BLOCK_LEFS) [list $::env(BLOCK_NETLIST)]] {
 set out $::env(BLOCK_OUT)
 
 # CORE
-# Four rows of 36 sites, the least core on which the 18 um tap distance still puts a TAP at both ends
-# of every row. The margins are whole Metal2 and Metal1 pitches, so that the tracks keep their place in
-# every cell.
-set rows 4
-set sites 36
+# initialize_floorplan moves the core's lower edge onto a whole row height, so the margin below and above
+# is one row. The side margin is four Metal2 pitches, so that the tracks keep their place in every cell.
+set rows $::env(BLOCK_ROWS)
+set sites $::env(BLOCK_SITES)
 set margin_x 1.92
 set margin_y 5.04
 set core_x [expr {$margin_x + $sites * 0.48}]
@@ -37,7 +35,7 @@ link_design zero_detect16
 
 # CONSTANTS
 # The library has no tie cell. A constant input goes on its supply net, which the router does not reach, so
-# the pin stays open in the layout and only LVS against the routed netlist shows it.
+# the pin stays open in the layout, which LVS against the routed netlist reports.
 set block [ord::get_db_block]
 foreach net [$block getNets] {
   set type [$net getSigType]

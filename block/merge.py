@@ -62,10 +62,13 @@ def merge(def_path, lefs, layer_map, gds_folder, top, output):
     if strays:
         raise MergeError(f"cells outside {top}: {', '.join(strays)}")
 
-    # Written beside the output and renamed, so that a failed run leaves no half-written GDS.
+    # Written beside the output and renamed, so that a failed run leaves no half-written GDS. The stream
+    # carries no time stamp, so that every run writes the same bytes.
     output = Path(output)
     partial = output.with_name(output.stem + ".partial.gds")
-    merged.write(str(partial))
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    merged.write(str(partial), options)
     os.replace(partial, output)
     return placed
 

@@ -172,8 +172,8 @@ def test_missing_cell_model_stops_the_netlist(block_tree):
 def test_flow_gives_the_same_block_on_a_second_run(block_tree):
     code, output = make(block_tree)
     assert code == 0, output
-    for name in ("zero_detect16.def", "zero_detect16_routed.v"):
-        assert (block_tree / "build" / "block" / name).read_text() == (BUILT / name).read_text(), name
+    for name in ("zero_detect16.def", "zero_detect16_routed.v", "zero_detect16.gds"):
+        assert (block_tree / "build" / "block" / name).read_bytes() == (BUILT / name).read_bytes(), name
 
 
 def test_missing_cell_lef_stops_the_flow(block_tree):

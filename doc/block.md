@@ -1,0 +1,118 @@
+# The zero-detect block
+
+zero_detect16 is a clocked 16-input zero detect built from blade cells only. Four DOM_OR4 each take one nibble of D (D[3:0] into the first, and so on), a fifth DOM_OR4 takes their four outputs, and a DOM_AND2 gates that result with EN to give NZ. An INV_X1 drives Z from NZ. The three domino levels share CLK and evaluate in one high phase, since each domino output rises monotonically and feeds the next level's pull-down network. The RTL in block/zero_detect16.v instances every cell by name.
+
+The second-level output goes to input A of DOM_AND2, which sits next to X, and EN goes to B, next to the foot. EN is settled before CLK rises, so the late input does not wait for EN's series device.
+
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| CLK | input | precharge while low, evaluate while high |
+| EN | input | stable from before CLK rises until CLK falls |
+| D[15:0] | input | monotonic while CLK is high |
+| NZ | output | EN & (D != 0), a domino output |
+| Z | output | !NZ, static |
+| VDD, VSS | supply | Metal2 pins at the top and bottom edges |
+
+NZ is low through every CLK-low phase and is valid only in an evaluate phase that follows one.
+
+## Flow
+
+`make block` runs three steps into build/block/, and empties that folder first, so that a failed step leaves no output of an earlier run:
+
+1. Yosys reads the cells' Verilog models as black boxes (`read_verilog -lib`), reads the RTL with its built-in read_slang, and runs `hierarchy -check`, `check -assert` and `flatten` before it writes the netlist.
+2. OpenROAD runs block/flow.tcl: floorplan on BladeSite, tracks (block/make_tracks.tcl), pins, taps (block/tapcell.tcl), power grid (block/pdn.tcl), global and detailed placement, `filler_placement` with FILL4, FILL2 and FILL1, `check_placement`, global and detailed routing, and `check_antennas`. It writes the ODB, the DEF and the routed Verilog netlist.
+3. block/merge.py, run in the kit tools' Python, reads the DEF with the kit's KLayout layer map, so that the routed wires, vias and pins come in, then fills every placed cell from build/gds/CELL.gds. It writes the GDS beside its target and renames it at the end.
+
+There is no clock tree, because the library has no buffer cell. CLK is routed as an ordinary signal net. The flow uses one thread and no random seed, and two runs give the same DEF, routed netlist and GDS to the byte (a pytest case holds this).
+
+A missing LEF or netlist stops the flow with `flow: missing input FILE`, and a missing cell GDS stops the merge with `merge: missing cell GDS FILE for CELL`. The merge also stops on a GDS that holds no shapes of its cell and on a placed cell that no LEF holds. Any of these leaves no GDS in build/block/.
+
+The library has no tie cell. A constant input (which the block does not have) is put on its supply net and left unrouted, and the flow prints a warning that names the pin. The layout then has an open gate, so the block's LVS fails, as it did in a run of the or_input_tied_low fault described below.
+
+## Floorplan
+
+| Item | Value |
+|---|---|
+| Rows | 3 BladeSite rows of 36 sites, the middle one flipped (MX) |
+| Core | 17.28 by 15.12 um, 261.27 um² |
+| Die | 21.12 by 25.20 um, 532.22 um² |
+| Utilisation | 51.9% of the core in logic cells, 63.0% with the taps |
+| Signal pins | 20, on Metal3, all placed on the right edge |
+| Power pins | VDD and VSS on Metal2 at the top and bottom edges |
+
+The side margin is four Metal2 pitches, so that the tracks fall on the site centres in every cell. `initialize_floorplan` moves the core's lower edge onto a whole row height, so the margin below and above the core is one row (5.04 um). Signal pins are kept off the top and bottom edges, where the power straps meet the die edge on Metal2.
+
+The tracks follow doc/template.md. Metal1 lies at y = 0.42 k and Metal2 at x = 0.24 + 0.48 k. Metal3 to Metal5 keep the kit's pitches (0.42 um for the horizontal layers, 0.48 um for Metal4) on the same origins, so that stacked vias line up. Routing is held to Metal1 to Metal4.
+
+The power grid is the cells' own Metal1 rails (0.44 um, `-followpins`), joined by a pair of 0.20 um Metal2 straps over the TAP at each end of the rows. VSS lies on the TAP's first Metal2 track and VDD on its second. Those columns hold no signal pin, so the straps take no track that a pin needs.
+
+### Taps
+
+`tapcell -tapcell_master TAP -endcap_master TAP -distance 18` placed 6 TAPs, one at each end of every row, and no TAP inside a row, because the rows are shorter than 18 um. The kit's latch-up rules LU.a and LU.b allow at most 20 um from any P+ Activ in NWell to an NWell tie and from any N+ Activ in the substrate to a substrate tie. By hand from the template, the tie Activ of the two end TAPs of a row are 15.84 um apart, so no device lies more than 7.92 um from a tie along the row. The device bands lie within 2.64 um of the rail that holds their tie, so the farthest device is less than 8.4 um from its tie. The kit's DRC in signoff's routed check ran LU.a (in the kit's maximal deck) and LU.b (in its main deck) and found no error.
+
+### Fillers
+
+`filler_placement` fills each gap in a row with as many FILL4 as fit, then FILL2, then FILL1, so a gap of 4 k + 1 or 4 k + 3 sites needs FILL1 and a gap of 4 k + 2 or 4 k + 3 needs FILL2. The logic cells are 9 (DOM_OR4), 8 (DOM_AND2) and 3 (INV_X1) sites wide, and every row has 32 free sites between its end TAPs. In the chosen core the placement leaves gaps of 12 and 11 sites in the first row, 2 in the second, and 9 and 6 in the third. That takes 8 FILL4, 3 FILL2 and 2 FILL1.
+
+Nothing in this forces every filler for any cell width, so we ran the flow over nearby cores with `make block ROWS=R SITES=S`:
+
+| Rows | Sites | FILL4 | FILL2 | FILL1 |
+|---|---|---|---|---|
+| 3 | 32 | 5 | 2 | 4 |
+| 3 | 33 | 6 | 1 | 5 |
+| 3 | 34 | 7 | 2 | 2 |
+| 3 | 35 | 7 | 4 | 1 |
+| 3 | 36 | 8 | 3 | 2 |
+| 4 | 32 | 12 | 1 | 6 |
+| 4 | 33 | 13 | 2 | 4 |
+| 4 | 34 | 13 | 6 | 0 |
+| 4 | 35 | 14 | 4 | 4 |
+| 4 | 36 | 15 | 4 | 4 |
+
+Every core but 4 by 34 needs all three. A change of a cell's width can move the gaps, and signoff's routed check (uses/FILL1, uses/FILL2, uses/FILL4) then fails until ROWS and SITES in block/Makefile are chosen again.
+
+## Area
+
+| Part | Sites | Area (um²) |
+|---|---|---|
+| DOM_OR4, 5 of 9 sites | 45 | 108.86 |
+| DOM_AND2, 8 sites | 8 | 19.35 |
+| INV_X1, 3 sites | 3 | 7.26 |
+| Logic cells | 56 | 135.48 |
+| TAP, 6 of 2 sites | 12 | 29.03 |
+| Fillers | 40 | 96.77 |
+| Core | 108 | 261.27 |
+| Die | | 532.22 |
+
+The die is 3.9 times the area of the logic cells that it holds, and the core 1.9 times. About half of the die is the margin of one row above and below the core.
+
+## Routing and antennas
+
+Detailed routing ended with no violation after its first iteration, with 342 um of wire (10 um on Metal1, 121 um on Metal2, 210 um on Metal3) and 73 vias. `check_antennas` found no net and no pin violation, on the LEF antenna data of the library as built (gate area on Metal1 with OXIDE1 on inputs, drain diffusion on outputs). signoff does not judge antennas in a cells project, so this is the only antenna check of the block.
+
+## Function
+
+block/zero_detect16_tb.v runs the routed netlist that OpenROAD writes against the cells' Verilog models in Icarus Verilog (`make block-sim`). Each cycle holds CLK low, checks that NZ is low and Z high, sets EN and D, raises CLK and compares NZ with `EN & (D != 0)` and Z with its inverse. It covers D = 0, the 16 one-hot words, all ones and 200 words from the fixed seed 7919, each with EN low and high, so 436 evaluations. A wrong value stops the run through `$fatal` with the word, EN and both outputs.
+
+TAP and FILL cells are left out of the routed netlist (`write_verilog -remove_cells`), so they need no model. The routed netlist has VDD and VSS ports, and the testbench ties them to supply1 and supply0, so a pin that the flow put on a supply net simulates at its level.
+
+The tied-input fault (tests/faults/or_input_tied_low.patch) ties input A of the first DOM_OR4 to 1'b0 in the RTL. The block is built again with `make block`, and `make block-sim` then stops at D = 0001 with EN high, where NZ stays low.
+
+## Standby
+
+The block's standby state is CLK stopped low, as the kit's clock gates stop a clock. Every domino cell is then in precharge: MPRE holds X high, the foot is off, and Y is low. So NZ is low and Z is high, and EN and D may take any value, because the off foot cuts every pull-down path. The standby leakage of the block has not been measured, because `blade leak` is not written yet.
+
+## Runs behind these figures
+
+| Figure | Run |
+|---|---|
+| floorplan, fillers, routing, antennas | `make block` on the tree of this note; its log is build/block/flow.log |
+| filler table | `make block ROWS=R SITES=S` for each row of the table, on the same tree |
+| taps, DRC and LVS | `signoff run signoff/blade.toml --only routed` on that build: every uses item, lvs (66 devices match) and drc/KLayout (no violation) passed |
+| function | `make block-sim` on that build: 436 evaluations passed |
+| tied-input LVS | the fault patch applied to a copy of the tree, `make block` there, and signoff's routed check on the result: lvs failed with an open gate on VSS, drc passed |
+| run time | `taskset -c 0,1 make block`, three runs of 2.2 to 3.2 s |
+
+Not run: static timing (the cells have no Liberty yet), a leakage run of the block, and the same function in kit cells through this flow.

@@ -21,7 +21,7 @@ Two commands do all the set-up and run everything:
 | `blade char`, `blade leak` | not written yet; they stand on signoff/pending |
 | `make block` | synthesises block/zero_detect16.v in Yosys, places and routes it in OpenROAD and merges the cell GDS into build/block/zero_detect16.gds (doc/block.md) |
 | `make block-sim` | runs the block's testbench in Icarus Verilog on the routed netlist |
-| `python -m blade.study output_stage DOM_OR4` | the output-stage study that DOM_OR4 is sized from: a schematic sweep, then its front built and extracted; writes doc/reports/ (about an hour on 5 workers, not run in CI) |
+| `python -m blade.study output_stage DOM_OR4` | the output-stage study that a domino cell is sized from (DOM_OR4 or DOM_AND2): a schematic sweep, then its front built and extracted; writes doc/reports/output_stage_CELL.md and its tables (about an hour for DOM_OR4 and half an hour for DOM_AND2 on 4 workers, not run in CI) |
 
 `blade build` and `make` write the CDL, LEF and keeper.yaml into build/views/CELL/, the folder that signoff/blade.toml reads, so `blade check` always checks the last build. signoff's `rebuilt` check holds the committed views in cells/ equal to the rebuilt ones. `make update` is the way to refresh them. It copies build/views/ into cells/ for a commit.
 

@@ -39,12 +39,12 @@ block:
 block-sim:
 	$(MAKE) --no-print-directory -C block sim
 
-# each stage prints its time, so the CI budget is measured at every landing
+# each stage prints its time, so the CI budget is measured at every landing, and a failed stage stops the run
 test:
-	@start=$$(date +%s); $(MAKE) --no-print-directory all; echo "=== stage build and extract: $$(($$(date +%s) - start)) s"
-	@start=$$(date +%s); $(MAKE) --no-print-directory block; echo "=== stage block: $$(($$(date +%s) - start)) s"
-	@start=$$(date +%s); $(MAKE) --no-print-directory pytest; echo "=== stage pytest: $$(($$(date +%s) - start)) s"
-	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; echo "=== stage signoff: $$(($$(date +%s) - start)) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory all; status=$$?; echo "=== stage build and extract: $$(($$(date +%s) - start)) s"; exit $$status
+	@start=$$(date +%s); $(MAKE) --no-print-directory block; status=$$?; echo "=== stage block: $$(($$(date +%s) - start)) s"; exit $$status
+	@start=$$(date +%s); $(MAKE) --no-print-directory pytest; status=$$?; echo "=== stage pytest: $$(($$(date +%s) - start)) s"; exit $$status
+	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; status=$$?; echo "=== stage signoff: $$(($$(date +%s) - start)) s"; exit $$status
 
 pytest: setup
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q

@@ -113,6 +113,6 @@ The block's standby state is CLK stopped low, as the kit's clock gates stop a cl
 | taps, DRC and LVS | `signoff run signoff/blade.toml --only routed` on that build: every uses item, lvs (66 devices match) and drc/KLayout (no violation) passed |
 | function | `make block-sim` on that build: 436 evaluations passed |
 | tied-input LVS | the fault patch applied to a copy of the tree, `make block` there, and signoff's routed check on the result: lvs failed with an open gate on VSS, drc passed |
-| run time | `taskset -c 0,1 make block`, three runs of 2.2 to 3.2 s |
+| run time | the block stage of `taskset -c 0,1 make test` took 3 s, against a budget of 5 minutes, and three runs of `taskset -c 0,1 make block` took 2.2 to 3.2 s |
 
 Not run: static timing (the cells have no Liberty yet), a leakage run of the block, and the same function in kit cells through this flow.

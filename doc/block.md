@@ -56,7 +56,7 @@ The power grid is the cells' own Metal1 rails (0.44 um, `-followpins`), joined b
 
 `filler_placement` fills each gap in a row with as many FILL4 as fit, then FILL2, then FILL1, so a gap of 4 k + 1 or 4 k + 3 sites needs FILL1 and a gap of 4 k + 2 or 4 k + 3 needs FILL2. The logic cells are 9 (DOM_OR4), 8 (DOM_AND2) and 3 (INV_X1) sites wide, and every row has 32 free sites between its end TAPs. In the chosen core the placement leaves gaps of 12 and 11 sites in the first row, 2 in the second, and 9 and 6 in the third. That takes 8 FILL4, 3 FILL2 and 2 FILL1.
 
-Nothing in this forces every filler for any cell width, so we ran the flow over nearby cores with `make block ROWS=R SITES=S`:
+Nothing in this forces every filler for any cell, so we ran the flow over nearby cores with `make block ROWS=R SITES=S`:
 
 | Rows | Sites | FILL4 | FILL2 | FILL1 |
 |---|---|---|---|---|
@@ -65,13 +65,13 @@ Nothing in this forces every filler for any cell width, so we ran the flow over 
 | 3 | 34 | 7 | 2 | 2 |
 | 3 | 35 | 7 | 4 | 1 |
 | 3 | 36 | 8 | 3 | 2 |
-| 4 | 32 | 12 | 1 | 6 |
-| 4 | 33 | 13 | 2 | 4 |
-| 4 | 34 | 13 | 6 | 0 |
-| 4 | 35 | 14 | 4 | 4 |
+| 4 | 32 | 12 | 2 | 4 |
+| 4 | 33 | 13 | 3 | 2 |
+| 4 | 34 | 13 | 5 | 2 |
+| 4 | 35 | 13 | 5 | 6 |
 | 4 | 36 | 15 | 4 | 4 |
 
-Every core but 4 by 34 needs all three. A change of a cell's width can move the gaps, and signoff's routed check (uses/FILL1, uses/FILL2, uses/FILL4) then fails until ROWS and SITES in block/Makefile are chosen again.
+Every core of the table needs all three. The same sweep on the DOM_AND2 of the build before (also 8 sites, with other pin shapes) left the 4 by 34 core without FILL1, so a change of a cell's pins or width can move the gaps. signoff's routed check (uses/FILL1, uses/FILL2, uses/FILL4) then fails until ROWS and SITES in block/Makefile are chosen again.
 
 ## Area
 
@@ -90,7 +90,7 @@ The die is 3.9 times the area of the logic cells that it holds, and the core 1.9
 
 ## Routing and antennas
 
-Detailed routing ended with no violation after its first iteration, with 342 um of wire (10 um on Metal1, 121 um on Metal2, 210 um on Metal3) and 73 vias. `check_antennas` found no net and no pin violation, on the LEF antenna data of the library as built (gate area on Metal1 with OXIDE1 on inputs, drain diffusion on outputs). signoff does not judge antennas in a cells project, so this is the only antenna check of the block.
+Detailed routing ended with no violation after its first iteration, with 342 um of wire (10 um on Metal1, 120 um on Metal2, 210 um on Metal3) and 73 vias. `check_antennas` found no net and no pin violation, on the LEF antenna data of the library as built (gate area on Metal1 with OXIDE1 on inputs, drain diffusion on outputs). signoff does not judge antennas in a cells project, so this is the only antenna check of the block.
 
 ## Function
 
@@ -112,7 +112,7 @@ The block's standby state is CLK stopped low, as the kit's clock gates stop a cl
 | filler table | `make block ROWS=R SITES=S` for each row of the table, on the same tree |
 | taps, DRC and LVS | `signoff run signoff/blade.toml --only routed` on that build: every uses item, lvs (66 devices match) and drc/KLayout (no violation) passed |
 | function | `make block-sim` on that build: 436 evaluations passed |
-| tied-input LVS | the fault patch applied to a copy of the tree, `make block` there, and signoff's routed check on the result: lvs failed with an open gate on VSS, drc passed |
-| run time | the block stage of `taskset -c 0,1 make test` took 3 s, against a budget of 5 minutes, and three runs of `taskset -c 0,1 make block` took 2.2 to 3.2 s |
+| tied-input LVS | the fault patch applied to a copy of the build before, `make block` there, and signoff's routed check on the result: lvs failed with an open gate on VSS, drc passed |
+| run time | three runs of `taskset -c 0,1 make block` took 2.3 to 2.9 s, against a budget of 5 minutes; the block stage of `taskset -c 0,1 make test` took 3 s on the build before, whose DOM_AND2 had other device sizes |
 
 Not run: static timing (the cells have no Liberty yet), a leakage run of the block, and the same function in kit cells through this flow.

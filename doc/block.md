@@ -44,7 +44,7 @@ The library has no tie cell. A constant input (which the block does not have) is
 
 The side margin is four Metal2 pitches, so that the tracks fall on the site centres in every cell. `initialize_floorplan` moves the core's lower edge onto a whole row height, so the margin below and above the core is one row (5.04 um). Signal pins are kept off the top and bottom edges, where the power straps meet the die edge on Metal2.
 
-The tracks follow doc/template.md. Metal1 lies at y = 0.42 k and Metal2 at x = 0.24 + 0.48 k. Metal3 to Metal5 keep the kit's pitches (0.42 um for the horizontal layers, 0.48 um for Metal4) on the same origins, so that stacked vias line up. Routing is held to Metal1 to Metal4.
+The tracks follow "Row template", section "Rails and tracks". Metal1 lies at y = 0.42 k and Metal2 at x = 0.24 + 0.48 k. Metal3 to Metal5 keep the kit's pitches (0.42 um for the horizontal layers, 0.48 um for Metal4) on the same origins, so that stacked vias line up. Routing is held to Metal1 to Metal4.
 
 The power grid is the cells' own Metal1 rails (0.44 um, `-followpins`), joined by a pair of 0.20 um Metal2 straps over the TAP at each end of the rows. VSS lies on the TAP's first Metal2 track and VDD on its second. Those columns hold no signal pin, so the straps take no track that a pin needs.
 

@@ -90,8 +90,8 @@ def test_node_capacitances_do_not_depend_on_frequency(tmp_path):
     assert 1 < found["n1_ff_low"] < found["x_ff_low"] < 50
 
 
-@pytest.mark.xfail(strict=True, reason="charge conservation gives 27.5% (C_X 4.82 fF, C_N1 1.83 fF) against the bench's "
-                   "0.47% at typ: A's rising edge supplies nearly all of N1's charge through MA's gate, and N1 stops near "
+@pytest.mark.xfail(strict=True, reason="charge conservation gives 27.3% (C_X 3.91 fF, C_N1 1.46 fF) against the bench's "
+                   "0.39% at typ: A's rising edge supplies nearly all of N1's charge through MA's gate, and N1 stops near "
                    "0.76 V, about a threshold below A, so X and N1 never reach one level")
 def test_droop_against_charge_conservation(plain, tmp_path):
     found = node_capacitances(tmp_path)

@@ -73,12 +73,12 @@ benches/fallen_data.sp evaluates DOM_OR4 on A, lets A fall, and holds CLK high f
 
 | Row | Worst figure of DOM_AND2 | Where | Limit |
 |---|---|---|---|
-| kkeeper_DOM_AND2 | 0.1006 | typ | 0.09 to 0.11 |
-| hold_DOM_AND2 | 0.020% droop of X | hot, 1.32 V | at most 10% |
-| fallen_data_x_DOM_AND2 | 0.017% rise of X | hot, 1.32 V | at most 10% |
-| fallen_data_y_DOM_AND2 | 0.005% drop of Y | hot, 1.08 V | at most 10% |
+| kkeeper_DOM_AND2 | 0.1000 | typ | 0.09 to 0.11 |
+| hold_DOM_AND2 | 0.021% droop of X | hot, 1.32 V | at most 10% |
+| fallen_data_x_DOM_AND2 | 0.023% rise of X | skew_hot, 1.32 V | at most 10% |
+| fallen_data_y_DOM_AND2 | 0.003% drop of Y | skew_hot, 1.08 V | at most 10% |
 
-The figures are from `signoff run signoff/blade.toml --only spec` on the tree that `make` built, with DOM_AND2 at the sizes of cells/DOM_AND2/sizes.yaml (PDN and foot 1.5/0.13 um, MINVP 1.35/0.13 um, MKP2 0.15/0.135 um). The sizer's schematic figure for the keeper ratio is 0.1006 as well.
+The figures are from `signoff run signoff/blade.toml --only spec` on the tree that `make` built, with DOM_AND2 at the sizes of cells/DOM_AND2/sizes.yaml (PDN and foot 1.2/0.13 um, MINVP 0.93/0.13 um, MINVN 0.3/0.13 um, MKP2 0.15/0.185 um). The sizer's schematic figure for the keeper ratio is 0.1000 as well (0.10004 extracted).
 
 ## Charge sharing in DOM_AND2
 
@@ -98,22 +98,22 @@ benches/charge_sharing.sp drives the extracted DOM_AND2 through that case, with 
 
 The deck prints the peak of Y after 8 ns over VDD (dom_and2_y_rise_pct), the least X (dom_and2_x_least_mv) and its droop over VDD (dom_and2_x_droop_pct). It stops with an error before it prints them if X is below 90% of VDD or N1 above 10% of VDD at 7.9 ns, or if the transient ends early. The row charge_sharing_DOM_AND2 of signoff/blade.toml holds Y below 10% of VDD at every corner.
 
-Note that N1 does not simply stay at VSS through the precharge. While CLK is low, MKN joins X to F until Y falls, and the high B joins F to N1, so N1 and F rise to 0.33 V at typ. B's falling edge then pulls N1 down through MB's gate to -0.15 V, below VSS, where A finds it.
+Note that N1 does not simply stay at VSS through the precharge. While CLK is low, MKN joins X to F until Y falls, and the high B joins F to N1, so N1 and F rise to 0.35 V at typ. B's falling edge then pulls N1 down through MB's gate to -0.13 V, below VSS, where A finds it.
 
 | Corner | Peak of Y | Least X | Droop of X |
 |---|---|---|---|
-| typ | 0.54% | 1194 mV | 0.47% |
-| slow | 0.69% | 1074 mV | 0.55% |
-| hot | 0.55% | 1314 mV | 0.49% |
-| typ_low | 0.79% | 896 mV | 0.46% |
-| slow_low | 0.99% | 805 mV | 0.61% |
-| skew_hot | 0.66% | 1074 mV | 0.60% |
+| typ | 0.59% | 1195 mV | 0.39% |
+| slow | 0.73% | 1075 mV | 0.48% |
+| hot | 0.61% | 1314 mV | 0.42% |
+| typ_low | 0.82% | 896 mV | 0.42% |
+| slow_low | 0.94% | 805 mV | 0.56% |
+| skew_hot | 0.71% | 1074 mV | 0.52% |
 
-The figures are from the same `signoff run signoff/blade.toml --only spec`. The worst corner, slow_low, leaves 9.0 points of VDD below the limit.
+The figures are from the same `signoff run signoff/blade.toml --only spec`. The worst corner, slow_low, leaves 9.1 points of VDD below the limit.
 
-A hand estimate by charge conservation, with X starting at VDD and N1 at 0 V, gives a droop of VDD C_N1 / (C_X + C_N1). An AC run on the extracted cell at typ (tests/cases/dom_and2_node_capacitance.sp, run by pytest), with both nodes at those levels and carrying the same AC source so that the capacitance between them drops out, gives C_X = 4.82 fF and C_N1 = 1.83 fF. The estimate is then 27.5% of VDD, 58 times the bench's 0.47%, and the case stands in pytest as a listed miss. The estimate leaves out two effects that decide the result:
+A hand estimate by charge conservation, with X starting at VDD and N1 at 0 V, gives a droop of VDD C_N1 / (C_X + C_N1). An AC run on the extracted cell at typ (tests/cases/dom_and2_node_capacitance.sp, run by pytest), with both nodes at those levels and carrying the same AC source so that the capacitance between them drops out, gives C_X = 3.91 fF and C_N1 = 1.46 fF. The estimate is then 27.3% of VDD, 70 times the bench's 0.39%, and the case stands in pytest as a listed miss. The estimate leaves out two effects that decide the result:
 
-- A's rising edge supplies the charge that N1 takes, through the gate of MA. In a run at typ with X held at VDD by a source (a deck that was not kept), A's source delivered 1.63 fC between 7.95 and 8.2 ns while N1 rose from -0.15 to 0.76 V, and the source on X took up 0.2 fC from X rather than supplying any. In the bench the same edge first lifts X 31 mV above VDD.
+- A's rising edge supplies the charge that N1 takes, through the gate of MA. In a run at typ with X held at VDD by a source (a deck that was not kept), A's source delivered 1.40 fC between 7.95 and 8.2 ns while N1 rose from -0.13 to 0.76 V, and the source on X took up 0.22 fC from X rather than supplying any. In the bench the same edge first lifts X 105 mV above VDD.
 - N1 rises fast only to about 0.76 V, a threshold below A, where MA turns off, and then creeps on in weak inversion (0.86 V at 12 ns), so X and N1 never reach one level.
 
 The droop that remains comes after the edge, while MA still conducts weakly, and the keeper restores X to within 1 mV of VDD by 9 ns.

@@ -111,6 +111,8 @@ Note that N1 does not simply stay at VSS through the precharge. While CLK is low
 
 The figures are from the same `signoff run signoff/blade.toml --only spec`. The worst corner, slow_low, leaves 9.1 points of VDD below the limit.
 
+At every corner Y peaks at the end of A's edge (8.03 ns), before X reaches its least, so the row's figure is set by A's coupling into Y and not by the droop of X. The droop is the figure that follows the charge sharing itself.
+
 A hand estimate by charge conservation, with X starting at VDD and N1 at 0 V, gives a droop of VDD C_N1 / (C_X + C_N1). An AC run on the extracted cell at typ (tests/cases/dom_and2_node_capacitance.sp, run by pytest), with both nodes at those levels and carrying the same AC source so that the capacitance between them drops out, gives C_X = 3.91 fF and C_N1 = 1.46 fF. The estimate is then 27.3% of VDD, 70 times the bench's 0.39%, and the case stands in pytest as a listed miss. The estimate leaves out two effects that decide the result:
 
 - A's rising edge supplies the charge that N1 takes, through the gate of MA. In a run at typ with X held at VDD by a source (a deck that was not kept), A's source delivered 1.40 fC between 7.95 and 8.2 ns while N1 rose from -0.13 to 0.76 V, and the source on X took up 0.22 fC from X rather than supplying any. In the bench the same edge first lifts X 105 mV above VDD.

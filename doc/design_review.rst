@@ -248,3 +248,18 @@ These came up in the runs of the output-stage study, the comparison bench and th
 - The project's figure reader took a number from the next line where a printed name had no value. It now reads within one line.
 - The nine-site layout draws a PDN of at most 1.785 um. The study's 2.0 um points (departure form) are schematic only.
 - The precharge figures with and without MKN in M4 (470 against 398 ps) were not reproduced. benches/precharge_edge.sp with a 1 ns CLK fall gives 362 against 322 ps for the present DOM_OR4 at typ (doc/domino.md).
+
+Findings while drawing DOM_AND2 and routing the block
+-----------------------------------------------------
+
+These came up in the output-stage study of DOM_AND2, the comparison bench, the DOM_AND2 benches and the first runs of the zero-detect block.
+
+- ``make test`` ended every stage's recipe line with the ``echo`` of its time, so the line's status was that of the ``echo``, and neither a failing pytest nor a SIGNOFF FAIL stopped CI. Each stage now prints its time and then exits with the stage's own status.
+- With DOM_AND2 added, the operating point of benches/kit_compare.sp needed gmin stepping, which drops every node set, and every eval-idle instance of both cells settled with X low. The deck's state check stopped the run before any leakage figure was printed. The timing instances now start from their own X and Y levels as well, and the direct solution converges.
+- For DOM_AND2 the extracted cell is faster than its schematic with the study's wiring stand-ins, where DOM_OR4's was about as fast. At the chosen point A to Y is 0.971 times the kit gate's extracted against 1.025 on the schematic, and CLK to Y 1.086 against 1.192. The first sweep's grid was too coarse near the goals, so the best extracted points lay between its steps, and a finer sweep was run (doc/reports/output_stage_DOM_AND2.md).
+- The charge-sharing hand estimate, charge conservation between X at VDD and N1 at 0 V over their extracted capacitances, gives a droop of 27.3% of VDD at typ against the bench's 0.39%. A's rising edge supplies most of N1's charge through the gate of MA, and MA turns off a threshold below A before the two nodes meet. The case stands in pytest as a listed miss (doc/domino.md, Charge sharing in DOM_AND2).
+- N1 is not at VSS when evaluation starts. During precharge MKN and the high B join X, F and N1 until Y falls (0.35 V at typ), and B's fall then couples N1 to -0.13 V. Y peaks at the end of A's edge at every corner, so the row charge_sharing_DOM_AND2 measures A's coupling into Y as much as the droop of X.
+- The block uses every filler only because of where the placer leaves its gaps. The filler sweep of doc/block.md shows one core of the earlier DOM_AND2 without FILL1, so a change of a cell's width or pins can fail ``routed`` until the core is chosen again.
+- The library has no tie cell, so a constant input of a block is left on its supply net unrouted and LVS of the block fails. TIEHILO stays on signoff/pending.
+- The layout hunk of the fault mkn_deleted cuts MKN from the end of the strip, where DOM_AND2 has F, and the fault builds only DOM_OR4. A fault that removes DOM_AND2's MKN needs its own patch.
+- In the extracted stage of the study, the loop that copies the project's folders reused the name of the cell's figure prefix, and the first run stopped with a KeyError before any point was measured. It was found on that first run and fixed before the study ran.

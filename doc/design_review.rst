@@ -34,7 +34,7 @@ First review of the plan
      - On a small core, ``tapcell -distance 19.2`` or ``38.4`` inserts no TAP, so wells stay untied.
      - high
      - ``tapcell -tapcell_master TAP -endcap_master TAP -distance 18``; TAP has SYMMETRY X Y (it has, see cells/TAP/TAP.lef).
-     - signoff routed (uses/TAP, lvs, drc), with the block. Open.
+     - signoff routed on zero_detect16 (three rows of 36 sites, doc/block.md), in ``.ci/run`` on a fresh clone of commit 0e1af60 on two cores: the flow placed a TAP at both ends of every row (6 TAPs), and uses/TAP, lvs and drc, with the kit's LU.a and LU.b, passed. Done.
    * - R5
      - Four Liberty corners at about 1,500 runs each and two OpenMP threads per ngspice run break the 60-minute CI budget.
      - high

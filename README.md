@@ -9,8 +9,7 @@ The layout comes from KLayout Ruby macros, and Python drives ngspice, the CDL an
 Two commands do all the set-up and run everything:
 
     make          # builds every cell from source: sizing, CDL, GDS, LEF, extraction (the main job)
-    make block    # places and routes the zero-detect block from what make built (build/block)
-    make test     # what make does, then the block, pytest and signoff run signoff/blade.toml
+    make test     # what make does, then the zero-detect block, pytest and signoff run signoff/blade.toml
 
 `make` creates a Python environment in build/venv from `$PYTHON_EXE` (/opt/eda/bin/python3 where that is unset), which carries the klayout module, and installs the package with its `blade` command there. CI runs `.ci/run`, which checks the tools, calls `make test` and prints the time of each stage and then signoff/pending.
 
@@ -47,7 +46,7 @@ Where the brief names tools that the library does not run, these stand in:
 | layout/ | the Ruby macros: template.rb (rules and row), devices.rb (strips, contacts, pins), domino.rb, one macro per cell in layout/cells/ |
 | cells/CELL/ | size file, committed CDL, LEF, keeper.yaml and Verilog model of each cell |
 | lef/ | the site LEF |
-| benches/ | SPICE benches for the specification rows, and the comparison with sg13g2_or4_1 |
+| benches/ | SPICE benches for the specification rows, and the comparison with sg13g2_or4_1 and sg13g2_and2_1 |
 | block/ | the zero-detect block: RTL, testbench, Makefile, OpenROAD flow with its track, tap and power-grid steps, and the GDS merge |
 | signoff/ | blade.toml, the locked blade.limits.toml and pending |
 | tests/ | pytest files, the tests' own inputs in cases/, and the planted faults in faults/ |

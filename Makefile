@@ -9,6 +9,8 @@ CELLS := INV_X1 TAP FILL1 FILL2 FILL4 DOM_AND2 DOM_OR4
 # kit cells that the comparison bench and its tests run
 KIT_CELLS := sg13g2_or4_1 sg13g2_and2_1 sg13g2_inv_1
 KKEEPER := 0.1
+# pytest workers, one for each of CI's two cores
+PYTEST_WORKERS ?= 2
 export PDK := ihp-sg13g2
 
 .PHONY: all setup views extract block block-sim test pytest signoff update clean
@@ -46,8 +48,10 @@ test:
 	@start=$$(date +%s); $(MAKE) --no-print-directory pytest; status=$$?; echo "=== stage pytest: $$(($$(date +%s) - start)) s"; exit $$status
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; status=$$?; echo "=== stage signoff: $$(($$(date +%s) - start)) s"; exit $$status
 
+# Each test file runs whole on one worker, so that a file's module fixtures run once and no two workers share a
+# folder under build/. Every ngspice run inside keeps to one thread.
 pytest: setup
-	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q -n $(PYTEST_WORKERS) --dist loadfile
 
 signoff:
 	signoff run signoff/blade.toml

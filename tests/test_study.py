@@ -269,6 +269,12 @@ def test_extracted_pick_holds_the_width():
         study.pick([row()], study.EXTRACTED_GOALS)
 
 
+def test_each_cell_is_picked_on_its_own_width():
+    seven, eight, nine = (row(sites=sites, slow=1.0 - sites / 100, tag=str(sites)) for sites in (7, 8, 9))
+    assert study.pick([seven, eight, nine], study.extracted_goals(AND2_SUBJECT))["tag"] == "8"
+    assert study.pick([nine, eight, seven], study.extracted_goals(SUBJECT))["tag"] == "9"
+
+
 def test_candidates_are_the_front_within_the_slack():
     rows = [row(delay=1.1, clk=1.0, typ=0.1, slow=0.5, tag="edge"), row(delay=1.1001, clk=1.0, typ=0.1, slow=0.4, tag="past delay"),
             row(delay=0.9, clk=1.2101, typ=0.1, slow=0.55, tag="past clk"), row(delay=0.8, typ=0.1, slow=2.0, tag="fast"),

@@ -153,6 +153,30 @@ DOM_OR4 was resized from the output-stage study (doc/reports/output_stage_DOM_OR
 
 The figures are from `signoff sim signoff/blade.toml kit_compare --corner typ` and `--corner slow` on the tree that `make` built, for the first release at commit 888a020 and for the present sizes. The present cell meets speed_DOM_OR4 and speed_clk_DOM_OR4 and misses standby_leak_DOM_OR4 at typ and at slow, which stands on signoff/pending. MINVP is off with VDD across it in precharge. Each um of its width adds about 38 pW of precharge leakage at typ and 400 pW at slow (the study's schematic points at a 1.0 um PDN with MINVP 0.93 to 3.0 um wide and 0.13 um long), which is about half of the present cell's precharge leakage at typ and most of it at slow. The same width sets the evaluate delay, so no general-form point of the study meets the delay goals and the standby goal together. The simulated leakage of sg13g2_or4_1 lies below the kit's Liberty leakage_power in every state, by 8 to 15% at typ and by 1 to 2% at slow, so the miss is not an artefact of the kit gate's simulation.
 
+## Comparison with sg13g2_and2_1
+
+The same bench runs DOM_AND2 beside sg13g2_and2_1, loaded and driven the same way. A is the late input of DOM_AND2 and rises with B already high. Each input of sg13g2_and2_1 rises in turn with the other high, and the slower of the two (B, whose device sits next to VSS) sets the ratios. The kit gate's figures are the mean and the worst of its 4 states, and DOM_AND2's precharge figure is the worst of its 4 data vectors. Eval-idle and discharged are each run on the three vectors with the function false and give their worst.
+
+| Figure | typ | slow |
+|---|---|---|
+| A to Y of DOM_AND2 | 87.9 ps | 133.4 ps |
+| CLK to Y of DOM_AND2 | 98.3 ps | 149.3 ps |
+| Precharge of DOM_AND2 | 164.6 ps | 259.9 ps |
+| A to X and B to X of sg13g2_and2_1 | 85.5 and 90.5 ps | 132.8 and 140.7 ps |
+| A to Y over the slower (speed_DOM_AND2, at most 1.0 at typ) | 0.971 | 0.948 |
+| CLK to Y over the slower (speed_clk_DOM_AND2, at most 1.1 at typ) | 1.086 | 1.061 |
+| sg13g2_and2_1 leakage, mean and worst | 126.5 and 163.8 pW | 628.4 and 846.3 pW |
+| DOM_AND2 precharge leakage, worst and mean | 95.5 and 78.7 pW | 611.1 and 490.1 pW |
+| Worst precharge over the kit's mean (standby_leak_DOM_AND2, at most 1.0) | 0.755 | 0.972 |
+| DOM_AND2 eval-idle leakage, worst | 180.5 pW | 676.2 pW |
+| DOM_AND2 evaluated leakage | 187.3 pW | 343.7 pW |
+| DOM_AND2 discharged leakage, worst | 144.5 pW | 336.4 pW |
+| Area | 19.35 um2 (8 sites) | sg13g2_and2_1: 9.07 um2 |
+
+The figures are from `signoff sim signoff/blade.toml kit_compare --corner typ` and `--corner slow` on the tree that `make` built at commit 9c6cb85, with the sizes that the output-stage study chose (doc/reports/output_stage_DOM_AND2.md). DOM_AND2 meets all three rows, with 1.3% to spare on CLK to Y and 2.8% on the standby leakage at slow.
+
+The worst precharge vector is A and B both high, where the off foot alone stands between X and VSS. In zero_detect16, A is the output of a DOM_OR4, which is low while CLK is low, so in the block's standby state DOM_AND2 sits in vector 00 or 01 and leaks at most 77.2 pW at typ and 457.1 pW at slow, 0.61 and 0.73 times the kit gate's mean.
+
 ## Layout of DOM_OR4
 
 DOM_OR4 is nine sites wide (4.32 um), as `make` draws it from cells/DOM_OR4/sizes.yaml. Every transistor sits in one of two strips, the NMOS strip in the NMOS band and the PMOS strip in the PMOS band, and the wiring between them lies in levels.

@@ -209,7 +209,9 @@ def merge_inputs(tmp_path):
         pytest.fail("build/block/zero_detect16.def is missing; run make block first")
     gds = tmp_path / "gds"
     shutil.copytree(ROOT / "build" / "gds", gds)
-    lefs = [Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef",
+    if "PDK_ROOT" not in os.environ:
+        pytest.fail("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+    lefs = [Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef",
             ROOT / "lef" / "blade_site.lef", *sorted((ROOT / "build" / "views").glob("*/*.lef"))]
     layer_map = lefs[0].parents[3] / "libs.tech" / "klayout" / "tech" / "sg13g2.map"
     return {"def_path": BUILT / "zero_detect16.def", "lefs": lefs, "layer_map": layer_map, "gds_folder": gds,

@@ -36,7 +36,7 @@ The fault also moves the Y wire in the layout, but the extracted wire capacitanc
 
 ## Input order of DOM_AND2
 
-DOM_AND2 stacks its inputs as X [MA] N1 [MB] F, so A sits next to X. In zero_detect16, A takes the output of the second-level DOM_OR4, which arrives last, and B takes EN, which is stable before CLK rises. By the time A rises, MB and the foot have already pulled N1 and F to VSS, and A discharges only X. With the order reversed, the late input would also have to discharge the inner node through the device above it. On the schematic at typ, with the sizes of cells/DOM_AND2/sizes.yaml and four sg13g2_inv_1, A to Y with B already high is 101.9 ps, and B to Y with A already high is 111.9 ps, 10% slower (the output-stage study's timing deck, run once with each input late). The first size file (PDN 1.5 um, MINVP 1.35 um) gave 85.9 against 95.5 ps.
+DOM_AND2 stacks its inputs as X [MA] N1 [MB] F, so A sits next to X. In zero_detect16, A takes the output of the second-level DOM_OR4, which arrives last, and B takes EN, which is stable before CLK rises. By the time A rises, MB and the foot have already pulled N1 and F to VSS, and A discharges only X. With the order reversed, the late input would also have to discharge the inner node through the device above it. On the schematic at typ, with the sizes of cells/DOM_AND2/sizes.yaml and four sg13g2_inv_1, A to Y with B already high is 101.9 ps, and B to Y with A already high is 111.9 ps, 10% slower (the output-stage study's timing deck at typ, generated once with each input as the late one by a short script that was not kept). The first size file (PDN 1.5 um, MINVP 1.35 um) gave 85.9 against 95.5 ps.
 
 The same order sets the charge-sharing case. When EN is low and the OR tree rises, A turns on with B off, and X shares its charge with N1, which the previous evaluation may have left at VSS. The charge-sharing bench and its row hold Y low in that case.
 

@@ -5,7 +5,7 @@ BLADE := PYTHONPATH=$(CURDIR) $(PYTHON) -m blade.cli
 # the kit tools' Python, which carries the klayout module
 SYSTEM_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 VIEWS := build/views
-CELLS := INV_X1 TAP FILL1 FILL2 FILL4 DOM_AND2 DOM_OR4
+CELLS := INV_X1 TAP FILL1 FILL2 FILL4 DOM_AND2 DOM_OR4 DOM_OR4_STD
 # kit cells that the comparison bench and its tests run
 KIT_CELLS := sg13g2_or4_1 sg13g2_and2_1 sg13g2_inv_1
 KKEEPER := 0.1

@@ -17,12 +17,13 @@ class CellSpec:
     keeper: str = ""            # split or standard, for domino cells
     lef_class: str = "CORE"
     has_sizes: bool = True
+    sizes_from: str = ""        # the cell whose size file this one reads, where not its own
 
 
-def _domino(name, inputs, pdn, function, keeper="split"):
+def _domino(name, inputs, pdn, function, keeper="split", sizes_from=""):
     ports = (*inputs, "CLK", "Y", "VDD", "VSS")
     directions = {port: "INPUT" for port in (*inputs, "CLK")} | {"Y": "OUTPUT", "VDD": "INOUT", "VSS": "INOUT"}
-    return CellSpec(name, "domino", ports, directions, tuple(inputs), function, pdn, keeper)
+    return CellSpec(name, "domino", ports, directions, tuple(inputs), function, pdn, keeper, sizes_from=sizes_from)
 
 
 SUPPLIES = {"VDD": "INOUT", "VSS": "INOUT"}
@@ -37,6 +38,8 @@ CELLS = {
         CellSpec("FILL4", "fill", ("VDD", "VSS"), SUPPLIES, lef_class="CORE SPACER", has_sizes=False),
         _domino("DOM_AND2", ("A", "B"), "series", "A & B"),
         _domino("DOM_OR4", ("A", "B", "C", "D"), "parallel", "A | B | C | D"),
+        # the reference twin: DOM_OR4 with one keeper PMOS of the same measured Kkeeper
+        _domino("DOM_OR4_STD", ("A", "B", "C", "D"), "parallel", "A | B | C | D", "standard", "DOM_OR4"),
     ]
 }
 
@@ -44,7 +47,12 @@ CELLS = {
 VIEWS = "build/views"
 
 # cells of the library that are not drawn yet
-PLANNED = ("INV_X4", "BUF_X4", "TIEHILO", "DOM_BUF", "DOM_AND4", "DOM_OR8", "DOM_OR4_STD")
+PLANNED = ("INV_X4", "BUF_X4", "TIEHILO", "DOM_BUF", "DOM_AND4", "DOM_OR8")
+
+
+def size_cell(spec):
+    """The cell whose size file spec reads."""
+    return spec.sizes_from or spec.name
 
 
 def spec(name):

@@ -55,8 +55,10 @@ def read(path, spec):
         raise BladeError(f"{path} is not readable YAML: {str(error).splitlines()[0]}") from None
     if not isinstance(data, dict):
         raise BladeError(f"{path} holds no mapping of sizes")
-    if data.get("cell") != spec.name:
-        raise BladeError(f"{path} is the size file of {data.get('cell')!r}, not of {spec.name}")
+    owner = spec.sizes_from or spec.name
+    if data.get("cell") != owner:
+        shared = f" (whose sizes {spec.name} takes)" if spec.sizes_from else ""
+        raise BladeError(f"{path} is the size file of {data.get('cell')!r}, not of {owner}{shared}")
     devices = data.get("devices")
     wanted = DEVICES[spec.kind][spec.name] if spec.kind == "static" else DEVICES[spec.kind]
     if not isinstance(devices, dict) or set(devices) != set(wanted):

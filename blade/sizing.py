@@ -310,3 +310,16 @@ def size_keeper(spec, sizes, kkeeper, folder=None):
     bench = Bench(spec, sizes, folder or default_folder(spec))
     i_pdn = bench.pdn()
     return sizing(bench, round(kkeeper * i_pdn, 3), i_pdn, round(float(kkeeper), 4))
+
+
+def size_standard_keeper(spec, sizes, kkeeper, folder=None):
+    """The single keeper MKP of a standard-keeper cell for a keeper ratio, measured against the cell's own I_PDN."""
+    if not positive(kkeeper):
+        raise BladeError(f"Kkeeper of {spec.name} must be a positive number, not {kkeeper!r}")
+    bench = Bench(spec, sizes, folder or default_folder(spec))
+    i_pdn = bench.pdn()
+    target = round(kkeeper * i_pdn, 3)
+    found = standard(bench, target)
+    return {"carries": "standard", "kkeeper_target": round(float(kkeeper), 4), "i_pdn_ua": i_pdn, "target_ua": target,
+            "MKP": found["MKP"], "i_kp_ua": found["i_kp_ua"], "kkeeper": round(found["i_kp_ua"] / i_pdn, 4),
+            "residual_pct": found["residual_pct"]}

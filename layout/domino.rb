@@ -1,7 +1,7 @@
 require_relative 'devices'
 
 module Blade
-  # Footed domino gate with the split keeper, on one NMOS strip and one PMOS strip.
+  # Footed domino gate with the split keeper or a standard one, on one NMOS strip and one PMOS strip.
   module Domino
     FAR = 4 * ROW_HEIGHT          # poly that runs on out of the strip
     ROW_END = CONT_IN_ACTIV + CONT_SIZE
@@ -36,17 +36,30 @@ module Blade
       parts + [[:gate, 'Y', *mkn], [:node, 'F']]
     end
 
-    def self.draw_parallel(layout, name, sizes, inputs)
-      draw_network(layout, name, sizes) { |pdn, mkn| parallel_network(inputs, pdn, mkn) }
+    def self.draw_parallel(layout, name, sizes, inputs, form = :split)
+      draw_network(layout, name, sizes, form) { |pdn, mkn| parallel_network(inputs, pdn, mkn) }
     end
 
-    def self.draw_series(layout, name, sizes, inputs)
-      draw_network(layout, name, sizes) { |pdn, mkn| series_network(inputs, pdn, mkn) }
+    def self.draw_series(layout, name, sizes, inputs, form = :split)
+      draw_network(layout, name, sizes, form) { |pdn, mkn| series_network(inputs, pdn, mkn) }
     end
 
-    def self.draw_network(layout, name, sizes)
+    # KEEPER DEVICES
+    # form :split is MKP1 (gate Y) over MKP2 (gate VSS), :standard the single MKP (gate Y).
+    KEEPERS = { split: %w[MKP1 MKP2], standard: %w[MKP] }.freeze
+
+    def self.keeper_dims(name, keeper, form)
+      wanted = KEEPERS.fetch(form)
+      raise "#{name} carries the #{form} keeper (#{wanted.join(', ')}), and its keeper sizes hold #{keeper.keys.sort.join(', ')}" unless
+        keeper.is_a?(Hash) && wanted.all? { |device| keeper[device].is_a?(Hash) } && (keeper.keys & KEEPERS.values.flatten).sort == wanted.sort
+
+      wanted.to_h { |device| [device, dims(keeper, device)] }
+    end
+
+    def self.draw_network(layout, name, sizes, form)
       devices = sizes.fetch('devices')
       keeper = sizes.fetch('keeper') || raise("#{name} has no keeper sizes")
+      keeper = keeper_dims(name, keeper, form)
       raise "#{name}: the foot and the pull-down devices must have one width" if dims(devices, 'MFOOT')[0] != dims(devices, 'PDN')[0]
 
       head = [[:node, 'Y'], [:gate, 'X', *dims(devices, 'MINVN')], [:node, 'VSS'], [:gate, 'CLK', *dims(devices, 'MFOOT')], [:node, 'F']]
@@ -140,12 +153,18 @@ module Blade
       end
     end
 
-    # The PMOS strip: MINVP fingers, MPRE, MKP1, MKP2, every channel ending on the upper gate edge.
-    def self.pmos_parts(fingers, l_invp, pre, kp1, kp2, plan)
+    # The PMOS strip: MINVP fingers, MPRE, then MKP1 and MKP2 or the single MKP, every channel ending on the upper
+    # gate edge.
+    def self.pmos_parts(fingers, l_invp, pre, keeper, plan)
       nets = fingers.size.odd? ? %w[Y VDD] : %w[VDD Y]
       items = [[:node, nets[0]]]
       fingers.each_with_index { |w, index| items += [[:gate, 'X', w, l_invp], [:node, nets[(index + 1) % 2]]] }
-      items += [[:gate, 'CLK', *pre], [:node, 'X'], [:gate, 'Y', *kp1], [:node, 'K'], [:gate, 'VSS', *kp2], [:node, 'VDD']]
+      items += [[:gate, 'CLK', *pre], [:node, 'X']]
+      items += if keeper.key?('MKP')
+                 [[:gate, 'Y', *keeper['MKP']], [:node, 'VDD']]
+               else
+                 [[:gate, 'Y', *keeper['MKP1']], [:node, 'K'], [:gate, 'VSS', *keeper['MKP2']], [:node, 'VDD']]
+               end
       gates = items.each_with_index.map do |item, index|
         next unless item[0] == :gate
 
@@ -184,8 +203,6 @@ module Blade
     def self.draw(layout, name, devices, keeper, nmos_items)
       w_pre, l_pre = pre = dims(devices, 'MPRE')
       w_invp, l_invp = dims(devices, 'MINVP')
-      kp1 = dims(keeper, 'MKP1')
-      kp2 = dims(keeper, 'MKP2')
       net_height = nmos_items.select { |item| item[0] == :gate && item[4] != :top && item[1] != 'X' }.map { |item| item[2] }.max
       plan = plan(NMOS_GATE_LOW + net_height)
       if plan.y_bus[0] > Y_BUS_CEILING
@@ -194,14 +211,16 @@ module Blade
       end
       raise "#{name}: the pull-down network reaches past the NMOS band (NW.d)" if plan.top > NMOS_GATE_HIGH
 
-      [['MPRE', w_pre], ['MKP1', kp1[0]], ['MKP2', kp2[0]]].each do |device, width|
+      [['MPRE', w_pre], *keeper.map { |device, (width, _)| [device, width] }].each do |device, width|
         floor = [PMOS_GATE_LOW, plan.clock_jog[1] + POLY_TO_ACTIV].max
         raise "#{name}: #{device} is #{width} nm wide and the PMOS band holds #{PMOS_GATE_HIGH - floor} nm" if PMOS_GATE_HIGH - width < floor
       end
-      raise "#{name}: MKP2 is #{kp2[0]} nm wide and its jog to VSS needs room under it" if PMOS_GATE_HIGH - [kp2[0], CONTACTED_ACTIV].max < plan.vss_jog[1] + POLY_TO_ACTIV
+      if (kp2 = keeper['MKP2']) && PMOS_GATE_HIGH - [kp2[0], CONTACTED_ACTIV].max < plan.vss_jog[1] + POLY_TO_ACTIV
+        raise "#{name}: MKP2 is #{kp2[0]} nm wide and its jog to VSS needs room under it"
+      end
 
       nmos = nmos_parts(nmos_items, plan)
-      pmos = pmos_parts(fingers(w_invp, PMOS_GATE_HIGH - plan.pmos_low), l_invp, pre, kp1, kp2, plan)
+      pmos = pmos_parts(fingers(w_invp, PMOS_GATE_HIGH - plan.pmos_low), l_invp, pre, keeper, plan)
       route = route(name, plan, nmos, pmos)
       canvas = Canvas.new(layout, name, route.sites)
       canvas.frame
@@ -249,6 +268,7 @@ module Blade
         pmos_gates = pmos_row[:gates]
         @fingers = pmos_gates.select { |gate| gate[:gate].net == 'X' }
         @pre = pmos_gates.find { |gate| gate[:gate].net == 'CLK' }
+        # MKP1, or MKP in a standard keeper; MKP2 is missing there
         @kp1 = pmos_gates.find { |gate| gate[:gate].net == 'Y' }
         @kp2 = pmos_gates.find { |gate| gate[:gate].net == 'VSS' }
         # X rises to the X lane over the node after MKN, which ends the strip clear of the input pins
@@ -295,8 +315,14 @@ module Blade
         fail "MKN's Y contact crowds the X link" if !@plan.y_inside && @y_contact_x + CONT_SIZE / 2 + METAL1_ENDCAP + METAL1_SPACE > @x_link - CONT_SIZE / 2
         fail 'the last input pin crowds the X link' if @pins.last[:metal][1] + METAL1_SPACE > @x_link - CONT_SIZE / 2
 
-        # MKP2's gate drops to VSS past the end of the NMOS strip and clear of the jog that takes Y to MKP1
         y_pad_right = @plan.y_inside ? @mkn[:x1] + POLY_PAD : @y_contact_x + POLY_PAD / 2
+        width = @kp2 ? drop_width(y_pad_right) : standard_width(y_pad_right)
+        @sites = (width + SITE_WIDTH - 1) / SITE_WIDTH
+      end
+
+      # The right edge of a cell with MKP2: its gate drops to VSS past the end of the NMOS strip and clear of the jog
+      # that takes Y to MKP1.
+      def drop_width(y_pad_right)
         drop_low = [@nmos_row[:right] + POLY_TO_ACTIV, [@mkn[:x2], @kp1[:x2]].max + POLY_SPACE, y_pad_right + POLY_SPACE]
         if @link_node[:node].net == 'F'
           # A strip that ends on F has Activ and the F row at the bottom, beside the VSS pad at the foot of the drop.
@@ -306,9 +332,17 @@ module Blade
           drop_low += [@nmos_row[:right] + POLY_TO_ACTIV + pad_reach, f_row_end + METAL1_SPACE + metal_reach]
         end
         @drop = drop_low.max
-        width = [@drop + GATE_MIN_LENGTH + POLY_EDGE, @pmos_row[:right] + ACTIV_EDGE, @x_link + CONT_SIZE / 2 + METAL1_EDGE].max
-        @sites = (width + SITE_WIDTH - 1) / SITE_WIDTH
         fail 'MKP1 sits past the drop of MKP2' if @kp1[:x1] > @drop
+        [@drop + GATE_MIN_LENGTH + POLY_EDGE, @pmos_row[:right] + ACTIV_EDGE, @x_link + CONT_SIZE / 2 + METAL1_EDGE].max
+      end
+
+      # The right edge of a cell with the single MKP, which ends at the farthest of its strips, poly and Metal1.
+      def standard_width(y_pad_right)
+        metal_right = [@x_link, @y_contact_x].max + CONT_SIZE / 2 + METAL1_ENDCAP   # M1.c1 past the last contacts
+        [@nmos_row[:right] + NMOS_ACTIV_EDGE,                    # Act.b
+         @pmos_row[:right] + ACTIV_EDGE,                         # pSD.c
+         [@mkn[:x2], @kp1[:x2], y_pad_right].max + POLY_EDGE,   # Gat.b
+         metal_right + METAL1_EDGE].max                          # M1.b
       end
 
       def pin_for(gate, window)
@@ -401,13 +435,16 @@ module Blade
           canvas.poly_line(gate[:x1], gate[:x2], gate[:gate].high, @plan.track) unless gate.equal?(@foot)
         end
 
-        # Y: MKN up to the jog level, over to MKP1
+        # Y: MKN up to the jog level, over to MKP1 or MKP
         mkn_low = @plan.y_inside ? [@plan.y_contact[0] - CONT_IN_POLY, @mkn[:gate].high].min : @mkn[:gate].high
         canvas.poly_line(@mkn[:x1], @mkn[:x2], mkn_low, jog[1])
         canvas.box(:gatpoly, [@mkn[:x1], @kp1[:x1]].min, jog[0], [@mkn[:x2], @kp1[:x2]].max, jog[1])
         canvas.poly_line(@kp1[:x1], @kp1[:x2], jog[0], @kp1[:gate].low)
+        vss_drop(canvas) if @kp2
+      end
 
-        # VSS: MKP2 down to its jog, over to the drop past the NMOS strip, and down to a contact on the rail
+      # VSS: MKP2 down to its jog, over to the drop past the NMOS strip, and down to a contact on the rail
+      def vss_drop(canvas)
         vss = @plan.vss_jog
         canvas.poly_line(@kp2[:x1], @kp2[:x2], vss[0], @kp2[:gate].low)
         canvas.box(:gatpoly, [@kp2[:x1], @drop].min, vss[0], [@kp2[:x2], @drop + GATE_MIN_LENGTH].max, vss[1])

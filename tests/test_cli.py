@@ -251,4 +251,8 @@ def test_committed_schematics_name_a_size_file_only_where_there_is_one():
     for spec in library.CELLS.values():
         first = (ROOT / "cells" / spec.name / f"{spec.name}.cdl").read_text().splitlines()[0]
         assert ("sizes.yaml" in first) == spec.has_sizes, first
-        assert (ROOT / "cells" / spec.name / "sizes.yaml").exists() == spec.has_sizes
+        owner = library.size_cell(spec)
+        assert (f"cells/{owner}/sizes.yaml" in first) == spec.has_sizes, first
+        assert (ROOT / "cells" / owner / "sizes.yaml").exists() == spec.has_sizes
+        # a cell that takes another's sizes has no size file of its own
+        assert (ROOT / "cells" / spec.name / "sizes.yaml").exists() == (spec.has_sizes and owner == spec.name)

@@ -33,4 +33,13 @@ cand2_b and2_b_y 0 15f
 .meas tran dom_and2_x_rise_pct param='max(and2_a_x_peak, and2_b_x_peak) / vdd * 100'
 .meas tran dom_and2_y_drop_pct param='(vdd - min(and2_a_y_least, and2_b_y_least)) / vdd * 100'
 
+* DOM_OR4_STD
+xstd pulse 0 0 0 clk std_y vdd 0 DOM_OR4_STD
+cstd std_y 0 15f
+
+.meas tran std_x_peak max v(xstd.x) from=10n to=1m
+.meas tran std_y_least min v(std_y) from=10n to=1m
+.meas tran dom_or4_std_x_rise_pct param='std_x_peak / vdd * 100'
+.meas tran dom_or4_std_y_drop_pct param='(vdd - std_y_least) / vdd * 100'
+
 .end

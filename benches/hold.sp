@@ -37,4 +37,13 @@ cand2_b and2_b_y 0 15f
 .meas tran dom_and2_x_droop_pct param='(vdd - min(min(and2_low_x_least, and2_a_x_least), and2_b_x_least)) / vdd * 100'
 .meas tran dom_and2_y_rise_pct param='max(max(and2_low_y_most, and2_a_y_most), and2_b_y_most) / vdd * 100'
 
+* DOM_OR4_STD
+xstd 0 0 0 0 clk std_y vdd 0 DOM_OR4_STD
+cstd std_y 0 15f
+
+.meas tran std_x_least min v(xstd.x) from=2n to=1m
+.meas tran std_y_most max v(std_y) from=2n to=1m
+.meas tran dom_or4_std_x_droop_pct param='(vdd - std_x_least) / vdd * 100'
+.meas tran dom_or4_std_y_rise_pct param='std_y_most / vdd * 100'
+
 .end

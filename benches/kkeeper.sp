@@ -57,4 +57,28 @@ let dom_and2_keeper_ua = keeper_current * 1e6
 print dom_and2 dom_and2_pdn_ua dom_and2_keeper_ua
 .endc
 
+* DOM_OR4_STD
+xstd std_a 0 0 0 clk std_y vdd 0 DOM_OR4_STD
+vstd_a std_a 0 {vdd}
+vstd_y std_y 0 0
+vstd_x xstd.x 0 {vdd}
+
+.control
+* pull-down: X at VDD, CLK and A high
+op
+let pdn_current = -i(vstd_x)
+set std_pdn = $curplot
+
+* keeper: X and Y at 0 V, CLK high, inputs low
+alter vstd_a dc 0
+alter vstd_x dc 0
+op
+let keeper_current = i(vstd_x)
+
+let dom_or4_std = keeper_current / {$std_pdn}.pdn_current
+let dom_or4_std_pdn_ua = {$std_pdn}.pdn_current * 1e6
+let dom_or4_std_keeper_ua = keeper_current * 1e6
+print dom_or4_std dom_or4_std_pdn_ua dom_or4_std_keeper_ua
+.endc
+
 .end

@@ -69,3 +69,31 @@ def test_missing_droop_stops(tmp_path):
     deck.write_text("\n".join(line for line in DECK.read_text().splitlines() if "dom_and2_x_droop_pct" not in line))
     with pytest.raises(BladeError, match="no value for dom_and2_x_droop_pct"):
         run(deck, tmp_path / "run")
+
+
+# DOM_OR4_STD
+
+def run_twin(deck, folder):
+    text = measure.run_bench(deck, measure.extracted_netlist("DOM_OR4_STD", ROOT), TYP, folder, "DOM_OR4_STD")
+    return spice.values(text, "dom_or4_std_x_droop_pct", "dom_or4_std_y_rise_pct", "std_x_least", "std_y_most")
+
+
+def test_twin_figures_are_percent_of_vdd(tmp_path):
+    figures = run_twin(DECK, tmp_path)
+    assert figures["dom_or4_std_x_droop_pct"] == pytest.approx((TYP.vdd - figures["std_x_least"]) / TYP.vdd * 100, rel=1e-4, abs=1e-4)
+    assert figures["dom_or4_std_y_rise_pct"] == pytest.approx(figures["std_y_most"] / TYP.vdd * 100, rel=1e-4, abs=1e-4)
+    assert 0.9 * TYP.vdd < figures["std_x_least"] <= 1.01 * TYP.vdd
+    assert 0 <= figures["dom_or4_std_y_rise_pct"] < 10
+
+
+def test_twin_section_holds_the_twin_alone():
+    part = measure.cell_part(DECK, "DOM_OR4_STD")
+    assert "xstd 0 0 0 0 clk std_y vdd 0 DOM_OR4_STD" in part.splitlines()
+    assert "xdut" not in part and "xand2" not in part
+
+
+def test_missing_twin_droop_stops(tmp_path):
+    deck = tmp_path / "hold.sp"
+    deck.write_text("\n".join(line for line in DECK.read_text().splitlines() if "dom_or4_std_x_droop_pct" not in line))
+    with pytest.raises(BladeError, match="no value for dom_or4_std_x_droop_pct"):
+        run_twin(deck, tmp_path / "run")

@@ -17,6 +17,7 @@ from conftest import ROOT, blade, copy_sources
 SIGNOFF_LIMIT_SECONDS = 600     # hang guard; a healthy run takes well under a minute
 CASES = ROOT / "tests" / "cases"
 SWEEP = CASES / "domino_sweep.toml"
+KEEPERS = {"split": ("MKP1", "MKP2"), "standard": ("MKP",)}
 
 
 def signoff(root, *args):
@@ -84,7 +85,7 @@ def draw_case(root, name, entry):
     """Draw a sweep case with the cell's own macro, under its own name, with its schematic and LEF."""
     case = entry["case"]
     spec = library.spec(case["cell"])
-    keeper = {device: case["keeper"][device] for device in ("MKP1", "MKP2")}
+    keeper = {device: case["keeper"][device] for device in KEEPERS[spec.keeper]}
     gds = root / "build" / "gds" / f"{name}.gds"
     partial = build.draw(spec, root, entry["path"], entry["path"], gds)
     layout = db.Layout()
@@ -142,6 +143,22 @@ def test_sizes_just_past_the_row_stop(project, case, devices, width, message):
         (sizes["keeper"] if device in sizes["keeper"] else sizes["devices"])[device]["w"] = width
     cell = sizes["cell"]
     path = project / "cells" / cell / "sizes.yaml"
+    path.write_text(yaml.safe_dump(sizes))
+    with pytest.raises(BladeError, match=message):
+        build.draw(library.spec(cell), project, path, path, project / "build" / "gds" / f"{cell}.gds")
+
+
+# KEEPER FORM
+
+@pytest.mark.parametrize("cell, case, keeper, message", [
+    ("DOM_OR4_STD", "dom_or4_std_short_keeper", {"MKP1": {"w": 0.15, "l": 0.13}, "MKP2": {"w": 0.15, "l": 0.145}},
+     r"DOM_OR4_STD carries the standard keeper \(MKP\), and its keeper sizes hold MKP1, MKP2"),
+    ("DOM_OR4", "dom_or4_corner_low", {"MKP": {"w": 0.15, "l": 0.245}},
+     r"DOM_OR4 carries the split keeper \(MKP1, MKP2\), and its keeper sizes hold MKP\b"),
+])
+def test_keeper_of_the_other_form_stops(project, cell, case, keeper, message):
+    sizes = yaml.safe_load((CASES / f"{case}.yaml").read_text()) | {"keeper": keeper}
+    path = project / "cells" / "DOM_OR4" / "sizes.yaml"
     path.write_text(yaml.safe_dump(sizes))
     with pytest.raises(BladeError, match=message):
         build.draw(library.spec(cell), project, path, path, project / "build" / "gds" / f"{cell}.gds")

@@ -112,12 +112,13 @@ def test_inverter_antenna_data_match_a_hand_sum():
     assert found["VDD"] == found["VSS"] == {}
 
 
-def test_domino_output_lists_its_diffusion_and_the_keeper_gates():
-    cdl = (ROOT / "cells" / "DOM_OR4" / "DOM_OR4.cdl").read_text()
-    gates = re.findall(r"(?m)^(MKN|MKP1) \S+ Y \S+ \S+ \S+ W=(\S+)u L=(\S+)u$", cdl)
-    assert sorted(name for name, _, _ in gates) == ["MKN", "MKP1"]
+@pytest.mark.parametrize("cell, keeper", [("DOM_OR4", "MKP1"), ("DOM_OR4_STD", "MKP")])
+def test_domino_output_lists_its_diffusion_and_the_keeper_gates(cell, keeper):
+    cdl = (ROOT / "cells" / cell / f"{cell}.cdl").read_text()
+    gates = re.findall(r"(?m)^(M\S+) \S+ Y \S+ \S+ \S+ W=(\S+)u L=(\S+)u$", cdl)
+    assert sorted(name for name, _, _ in gates) == sorted(["MKN", keeper])
 
-    found = antenna((ROOT / "cells" / "DOM_OR4" / "DOM_OR4.lef").read_text())
+    found = antenna((ROOT / "cells" / cell / f"{cell}.lef").read_text())
     assert value(found["Y"]["ANTENNAGATEAREA"]) == pytest.approx(sum(float(w) * float(l) for _, w, l in gates), abs=1e-4)
     assert value(found["Y"]["ANTENNADIFFAREA"]) > 0
     assert found["VDD"] == found["VSS"] == {}

@@ -434,6 +434,21 @@ def test_bad_keeper(base, tmp_path):
         sizing.measure_keeper(SPEC, base, sizing.standard_keeper(0.1325), tmp_path)
 
 
+def test_twin_takes_the_standard_result(sized, base, tmp_path):
+    split = sized["width", 1.0].result()[0]
+    twin = sizing.size_standard_keeper(library.spec("DOM_OR4_STD"), base, 0.1, tmp_path)
+    assert twin["carries"] == "standard"
+    assert twin["i_pdn_ua"] == split["i_pdn_ua"] and twin["target_ua"] == split["target_ua"]
+    assert {key: twin[key] for key in ("MKP", "i_kp_ua", "kkeeper", "residual_pct")} == split["standard"]
+    assert not {"MKP1", "MKP2", "form"} & set(twin)
+
+
+@pytest.mark.parametrize("kkeeper", [0, float("nan")])
+def test_twin_bad_kkeeper(base, tmp_path, kkeeper):
+    with pytest.raises(BladeError, match="Kkeeper of DOM_OR4_STD"):
+        sizing.size_standard_keeper(library.spec("DOM_OR4_STD"), base, kkeeper, tmp_path)
+
+
 def test_static_cell(tmp_path):
     with pytest.raises(BladeError, match="static cell"):
         sizing.size_keeper(library.spec("INV_X1"), {"devices": {}}, 0.1, tmp_path)

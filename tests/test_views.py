@@ -35,6 +35,19 @@ def test_size_file_of_another_cell_fails(tmp_path):
         sizes.read(size_file(tmp_path, 0.74, 0.13), library.spec("DOM_OR4"))
 
 
+def test_twin_reads_the_size_file_of_dom_or4():
+    twin = sizes.read(ROOT / "cells" / "DOM_OR4" / "sizes.yaml", library.spec("DOM_OR4_STD"))
+    assert twin == sizes.read(ROOT / "cells" / "DOM_OR4" / "sizes.yaml", library.spec("DOM_OR4"))
+
+
+def test_twin_refuses_a_size_file_in_its_own_name(tmp_path):
+    path = tmp_path / "sizes.yaml"
+    path.write_text((ROOT / "cells" / "DOM_OR4" / "sizes.yaml").read_text().replace("cell: DOM_OR4\n", "cell: DOM_OR4_STD\n"))
+    assert "cell: DOM_OR4_STD" in path.read_text()
+    with pytest.raises(BladeError, match=r"not of DOM_OR4 \(whose sizes DOM_OR4_STD takes\)"):
+        sizes.read(path, library.spec("DOM_OR4_STD"))
+
+
 def test_missing_size_file_fails(tmp_path):
     with pytest.raises(BladeError, match="is missing"):
         sizes.read(tmp_path / "sizes.yaml", library.spec("INV_X1"))
@@ -51,6 +64,15 @@ def test_split_keeper_schematic():
     assert "MKP2 K VSS VDD VDD sg13_lv_pmos W=0.15u L=0.145u" in lines
     assert "MKP1 X Y K VDD sg13_lv_pmos W=0.15u L=0.13u" in lines
     assert [line.split()[2] for line in lines if re.match("M[ABCD] ", line)] == ["A", "B", "C", "D"]
+
+
+def test_standard_keeper_schematic():
+    spec = library.spec("DOM_OR4_STD")
+    cell_sizes = sizes.read(ROOT / "cells" / "DOM_OR4" / "sizes.yaml", spec)
+    lines = netlist.cdl(spec, netlist.devices(spec, cell_sizes, {"MKP": {"w": 0.15, "l": 0.245}}), "test").splitlines()
+    assert ".SUBCKT DOM_OR4_STD A B C D CLK Y VDD VSS" in lines
+    assert "MKP X Y VDD VDD sg13_lv_pmos W=0.15u L=0.245u" in lines
+    assert not [line for line in lines if line.startswith(("MKP1", "MKP2"))]
 
 
 def test_series_pull_down_chains_its_inputs():

@@ -186,12 +186,12 @@ The first cells were run against sg13g2_or4_1 on extracted netlists and swept at
      - DOM_OR4's least DC noise margin lies at fs, 125 C and 1.08 V (363 mV with all four inputs), which no locked corner held.
      - medium
      - Rows noise_margin_twins_hot_low and noise_margin_DOM_OR4_hot_low in the locked limits.
-     - Those rows, once the noise margin bench exists. Open.
+     - Those rows, on benches/noise_margin.sp. ``signoff sim signoff/blade.toml noise_margin`` on the tree of commit 5c7791f gave DOM_OR4 360.0 mV and DOM_OR4_STD 356.8 mV at hot with 1.08 V, the least of every corner run, and a difference of 0.91%. Done.
    * - C5
      - The twins hold the same Kkeeper at typ only (0.127 against 0.116 at sf, 1.08 V, 125 C).
      - low
      - None to the design. The noise margin bench prints both Kkeeper values at every corner.
-     - The noise margin bench. Open.
+     - The noise margin bench, which prints dom_or4_kkeeper and dom_or4_std_kkeeper beside the margins at every corner (doc/domino.md, Noise margin of the split keeper). The same run gave 0.1267 against 0.1156 at skew_hot and 0.0909 against 0.1071 at slow_low, with the margins 2.6% and 2.1% apart. Done.
    * - C6
      - Cases 2 (no check that data rises before CLK falls) and 3 (the CI budget of the whole list at four corners) of the second review had no answer.
      - medium
@@ -263,3 +263,12 @@ These came up in the output-stage study of DOM_AND2, the comparison bench, the D
 - The library has no tie cell, so a constant input of a block is left on its supply net unrouted and LVS of the block fails. TIEHILO stays on signoff/pending.
 - The layout hunk of the fault mkn_deleted cuts MKN from the end of the strip, where DOM_AND2 has F, and the fault builds only DOM_OR4. A fault that removes DOM_AND2's MKN needs its own patch.
 - In the extracted stage of the study, the loop that copies the project's folders reused the name of the cell's figure prefix, and the first run stopped with a KeyError before any point was measured. It was found on that first run and fixed before the study ran.
+
+Findings while drawing DOM_OR4_STD and writing the noise bench
+--------------------------------------------------------------
+
+These came up in the first runs of benches/noise_margin.sp and in reading the notes beside it.
+
+- In a first version of the bench, both twins shared one DC sweep. Where one cell's keeper lost, the solver restarted the whole circuit and the other cell flipped at the same sweep point, so the two margins agreed to 0.01 mV at hot with 1.08 V. Each cell now has its own source and its own sweep, and the twins then differ by 0.9% there.
+- The note on the skew_hot corner in signoff/blade.toml, and the reason for MKN in doc/domino.md, called sf fast NMOS and slow PMOS. In the kit's models mos_sf has the higher NMOS threshold, so sf is slow NMOS and fast PMOS, which is the case where an off PMOS leaks more into a low X than the off pull-down leaks out of it. The corners and rows were right, and only the words were changed.
+- The locked noise rows carry no corner list, so they run at every corner of the configuration, skew_hot among them. A row of our own for the twins at skew_hot would repeat noise_margin_twins there, and none was added.

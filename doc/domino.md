@@ -54,6 +54,28 @@ The paper lowers the loop gain of keeper and output inverter by degenerating the
 
 So in SG13G2 the paper's lower loop gain holds with Y low, but not where the inverter switches. There the split keeper has 1.4 to 1.6 times the twin's transconductance in the general form and about twice in the special case. The reason is that a device at Lmin near threshold conducts far more than one long device of the same saturation current. The Monte Carlo study will measure what this does to the delay sigma. In a review run the special case also put the noise margin 4.6% above its twin's at hot (design review D4), close to the specification's 5%, so the library's Kkeeper 0.1 cells stay in the general form. That holds the PDN to at most about 1.05 um, the widest for which the Wmin/Lmin pair still reaches Kkeeper 0.1.
 
+## Noise margin of the split keeper
+
+The noise margin is the DC level on the data inputs, with CLK high and X precharged, at which Y reaches VDD/2. benches/noise_margin.sp measures it on the extracted DOM_OR4 and its standard-keeper twin DOM_OR4_STD, with all four inputs together and with A alone, and prints each cell's Kkeeper at the same corner. The rows noise_margin_twins and noise_margin_twins_hot_low hold the two margins within 5% of the twin's. The paper reports a difference of a few percent between the split keeper and a standard keeper of the same Kkeeper, so a larger one would mean that the split has changed the cell's robustness and not only its loop gain. The single-input margin is printed and gates nothing.
+
+With the inputs low and CLK high, both X high (held by the keeper) and X low (held by MKN) are stable, so every sweep starts from a node set on the precharged state. As the inputs rise, X falls slowly until the keeper loses, and then Y steps from a few tens of millivolts to VDD between two sweep points. The margin is therefore where that step lies. The deck finds it on a 2 mV sweep and sweeps again at 0.05 mV from 3 mV below to 1 mV above, and blade/noise.py interpolates the crossing of VDD/2 in that second table. A table in which Y starts above VDD/2 or never reaches it is an error, not a margin at the end of the sweep. Each cell has its own source and its own sweep. In a first version both twins shared one sweep, and where one cell flipped, the solver's restart flipped the other at the same point, so their margins agreed to 0.01 mV at hot.
+
+| Corner | Kkeeper split | Kkeeper twin | All four inputs, split (mV) | Twin (mV) | Difference | A alone, split (mV) | Twin (mV) | Difference |
+|---|---|---|---|---|---|---|---|---|
+| typ (tt, 1.20 V, 25 C) | 0.1010 | 0.1003 | 496.9 | 493.5 | 0.69% | 604.7 | 600.2 | 0.76% |
+| slow (ss, 1.08 V, 125 C) | 0.0891 | 0.0933 | 447.9 | 448.8 | 0.19% | 545.1 | 546.5 | 0.25% |
+| hot (fs, 1.32 V, 125 C) | 0.0808 | 0.0783 | 390.7 | 383.9 | 1.78% | 511.6 | 502.1 | 1.88% |
+| hot at 1.08 V | 0.0778 | 0.0774 | 360.0 | 356.8 | 0.91% | 463.9 | 459.6 | 0.94% |
+| typ_low (tt, 0.90 V, 25 C) | 0.1112 | 0.1157 | 453.2 | 454.7 | 0.33% | 536.2 | 538.4 | 0.40% |
+| slow_low (ss, 0.81 V, 125 C) | 0.0909 | 0.1071 | 397.4 | 406.0 | 2.13% | 473.1 | 484.2 | 2.28% |
+| skew_hot (sf, 1.08 V, 125 C) | 0.1267 | 0.1156 | 437.0 | 426.0 | 2.60% | 545.7 | 530.3 | 2.90% |
+
+The figures are from `signoff sim signoff/blade.toml noise_margin` on the tree of commit 5c7791f as `make` built it. The locked rows run at every corner of the configuration, skew_hot among them, and the least margin is at hot with 1.08 V, as the plan expected.
+
+The twins hold nearly the same Kkeeper only at typ, where they are sized, and at hot with 1.08 V. The split keeper is the stronger at skew_hot (slow NMOS, fast PMOS) and at hot, and the weaker at slow, typ_low and slow_low. At every corner the cell with the stronger keeper has the higher margin. The largest difference, 2.6% (2.9% with A alone), is at skew_hot. The keeper ratios part furthest at slow_low (0.091 against 0.107), where the margins differ by 2.1%.
+
+As a second source, tests/test_noise_margin.py ramps the four inputs from 0 V to VDD in 1 us at typ. Y crosses VDD/2 at 499.3 mV on DOM_OR4 and 496.0 mV on DOM_OR4_STD, 0.48% and 0.51% above the DC margins, since the ramp still moves while X falls.
+
 ## Standby states
 
 | State | CLK | Data inputs | X | X held by |

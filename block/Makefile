@@ -4,8 +4,8 @@ TOP := zero_detect16
 SYSTEM_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 LAYER_MAP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map
-ROW_CELLS := INV_X1 TAP FILL1 FILL2 FILL4 DOM_OR4 DOM_AND2
-LOGIC_CELLS := DOM_OR4 DOM_AND2 INV_X1
+ROW_CELLS := INV_X1 TAP FILL1 FILL2 FILL4 DOM_OR4 DOM_OR4_STD DOM_AND2
+LOGIC_CELLS := DOM_OR4 DOM_OR4_STD DOM_AND2 INV_X1
 GDS_FOLDER := build/gds
 CELL_LEFS := $(foreach cell,$(ROW_CELLS),build/views/$(cell)/$(cell).lef)
 LEFS := $(TECH_LEF) lef/blade_site.lef $(CELL_LEFS)

@@ -33,7 +33,7 @@ def built_block():
 def model_files(tmp_path, cell=None, text=None):
     """The logic cells' Verilog models, with one of them replaced by a wrong model written into tmp_path."""
     paths = []
-    for name in ("DOM_OR4", "DOM_AND2", "INV_X1"):
+    for name in ("DOM_OR4", "DOM_OR4_STD", "DOM_AND2", "INV_X1"):
         path = MODELS / name / f"{name}.v"
         if name == cell:
             path = tmp_path / f"{name}.v"
@@ -222,7 +222,7 @@ def test_merge_writes_every_placed_cell(tmp_path):
     inputs = merge_inputs(tmp_path)
     inputs["output"].parent.mkdir()
     placed = merge_module().merge(**inputs)
-    assert placed == ["DOM_AND2", "DOM_OR4", "FILL1", "FILL2", "FILL4", "INV_X1", "TAP"]
+    assert placed == ["DOM_AND2", "DOM_OR4", "DOM_OR4_STD", "FILL1", "FILL2", "FILL4", "INV_X1", "TAP"]
     assert sorted(path.name for path in inputs["output"].parent.iterdir()) == ["zero_detect16.gds"]
 
 

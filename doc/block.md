@@ -1,6 +1,8 @@
 # The zero-detect block
 
-zero_detect16 is a clocked 16-input zero detect built from blade cells only. Four DOM_OR4 each take one nibble of D (D[3:0] into the first, and so on), a fifth DOM_OR4 takes their four outputs, and a DOM_AND2 gates that result with EN to give NZ. An INV_X1 drives Z from NZ. The three domino levels share CLK and evaluate in one high phase, since each domino output rises monotonically and feeds the next level's pull-down network. The RTL in block/zero_detect16.v instances every cell by name.
+zero_detect16 is a clocked 16-input zero detect built from blade cells only. Four OR gates each take one nibble of D (D[3:0] into the first, and so on), a fifth DOM_OR4 takes their four outputs, and a DOM_AND2 gates that result with EN to give NZ. An INV_X1 drives Z from NZ. The three domino levels share CLK and evaluate in one high phase, since each domino output rises monotonically and feeds the next level's pull-down network. The RTL in block/zero_detect16.v instances every cell by name.
+
+The first three nibbles go to DOM_OR4 and the last (D[15:12]) to DOM_OR4_STD, the standard-keeper twin of the same function, width and pins. signoff's routed check asks for every row cell of the library in the block, and the twin is a row cell like the others.
 
 The second-level output goes to input A of DOM_AND2, which sits next to X, and EN goes to B, next to the foot. EN is settled before CLK rises, so the late input does not wait for EN's series device.
 
@@ -54,7 +56,7 @@ The power grid is the cells' own Metal1 rails (0.44 um, `-followpins`), joined b
 
 ### Fillers
 
-`filler_placement` fills each gap in a row with as many FILL4 as fit, then FILL2, then FILL1, so a gap of 4 k + 1 or 4 k + 3 sites needs FILL1 and a gap of 4 k + 2 or 4 k + 3 needs FILL2. The logic cells are 9 (DOM_OR4), 8 (DOM_AND2) and 3 (INV_X1) sites wide, and every row has 32 free sites between its end TAPs. In the chosen core the placement leaves gaps of 12 and 11 sites in the first row, 2 in the second, and 9 and 6 in the third. That takes 8 FILL4, 3 FILL2 and 2 FILL1.
+`filler_placement` fills each gap in a row with as many FILL4 as fit, then FILL2, then FILL1, so a gap of 4 k + 1 or 4 k + 3 sites needs FILL1 and a gap of 4 k + 2 or 4 k + 3 needs FILL2. The logic cells are 9 (DOM_OR4 and DOM_OR4_STD), 8 (DOM_AND2) and 3 (INV_X1) sites wide, and every row has 32 free sites between its end TAPs. In the chosen core the placement leaves gaps of 12 and 11 sites in the first row, 2 in the second, and 9 and 6 in the third. That takes 8 FILL4, 3 FILL2 and 2 FILL1.
 
 Nothing in this forces every filler for any cell, so we ran the flow over nearby cores with `make block ROWS=R SITES=S`:
 
@@ -71,13 +73,14 @@ Nothing in this forces every filler for any cell, so we ran the flow over nearby
 | 4 | 35 | 13 | 5 | 6 |
 | 4 | 36 | 15 | 4 | 4 |
 
-Every core of the table needs all three. The same sweep on the DOM_AND2 of the build before (also 8 sites, with other pin shapes) left the 4 by 34 core without FILL1, so a change of a cell's pins or width can move the gaps. signoff's routed check (uses/FILL1, uses/FILL2, uses/FILL4) then fails until ROWS and SITES in block/Makefile are chosen again.
+Every core of the table needs all three. DOM_OR4_STD in place of the last first-level DOM_OR4 left every core of the table with the same fillers, and the 3 by 36 core with the same placement, gaps and wire length. An earlier sweep, on a DOM_AND2 with other device sizes (also 8 sites, with other pin shapes), left the 4 by 34 core without FILL1, so a change of a cell's pins or width can move the gaps. signoff's routed check (uses/FILL1, uses/FILL2, uses/FILL4) then fails until ROWS and SITES in block/Makefile are chosen again.
 
 ## Area
 
 | Part | Sites | Area (um²) |
 |---|---|---|
-| DOM_OR4, 5 of 9 sites | 45 | 108.86 |
+| DOM_OR4, 4 of 9 sites | 36 | 87.09 |
+| DOM_OR4_STD, 9 sites | 9 | 21.77 |
 | DOM_AND2, 8 sites | 8 | 19.35 |
 | INV_X1, 3 sites | 3 | 7.26 |
 | Logic cells | 56 | 135.48 |
@@ -110,9 +113,9 @@ The block's standby state is CLK stopped low, as the kit's clock gates stop a cl
 |---|---|
 | floorplan, fillers, routing, antennas | `make block` on the tree of this note; its log is build/block/flow.log |
 | filler table | `make block ROWS=R SITES=S` for each row of the table, on the same tree |
-| taps, DRC and LVS | `signoff run signoff/blade.toml --only routed` on that build: every uses item, lvs (66 devices match) and drc/KLayout (no violation) passed |
+| taps, DRC and LVS | `signoff run signoff/blade.toml --only routed` on that build: every uses item, lvs (65 devices match, one fewer than with a fourth DOM_OR4, since the twin's keeper is one device) and drc/KLayout (no violation) passed |
 | function | `make block-sim` on that build: 436 evaluations passed |
-| tied-input LVS | the fault patch applied to a copy of the build before, `make block` there, and signoff's routed check on the result: lvs failed with an open gate on VSS, drc passed |
-| run time | three runs of `taskset -c 0,1 make block` took 2.3 to 2.9 s, against a budget of 5 minutes; the block stage of `taskset -c 0,1 make test` took 3 s on the build before, whose DOM_AND2 had other device sizes |
+| tied-input LVS | the fault patch applied to a copy of this build, `make block` there, and signoff's routed check on the result: lvs failed with an open gate on VSS, drc and every uses item passed |
+| run time | three runs of `taskset -c 0,1 make block` took 3.2 to 3.6 s, against a budget of 5 minutes; the block stage of `taskset -c 0,1 make test` took 3 s on an earlier build, before DOM_AND2 was resized and DOM_OR4_STD joined the block |
 
 Not run: static timing (the cells have no Liberty yet), a leakage run of the block, and the same function in kit cells through this flow.

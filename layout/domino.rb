@@ -50,7 +50,8 @@ module Blade
 
     def self.keeper_dims(name, keeper, form)
       wanted = KEEPERS.fetch(form)
-      raise "#{name} carries the #{form} keeper (#{wanted.join(', ')}), and its keeper sizes hold #{keeper.keys.sort.join(', ')}" unless
+      held = keeper.is_a?(Hash) ? keeper.keys.sort.join(', ') : keeper.inspect
+      raise "#{name} carries the #{form} keeper (#{wanted.join(', ')}), and its keeper sizes hold #{held}" unless
         keeper.is_a?(Hash) && wanted.all? { |device| keeper[device].is_a?(Hash) } && (keeper.keys & KEEPERS.values.flatten).sort == wanted.sort
 
       wanted.to_h { |device| [device, dims(keeper, device)] }

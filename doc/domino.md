@@ -251,3 +251,45 @@ The widths below come from drawing the macro of commit 00d94ee in KLayout over P
 | 1.79 and over | | | not drawn; the macro stops and names the widest that fits |
 
 In the special case MKP1 is drawn as one finger up to the 1.29 um that the PMOS band holds, and the cell stays eight sites wide with MINVP up to 1.8 um (tests/cases/dom_and2_special_wide.yaml is MKP1 1.29 um over a 1.55 um stack with MINVP 2.4/0.15 um, on eight sites).
+
+## DOM_OR4_STD
+
+DOM_OR4_STD is DOM_OR4 with the split keeper replaced by a single PMOS, MKP (drain X, gate Y, source and body VDD), of width Wmin. It is the reference twin against which the noise margin of the split keeper is measured. It reads DOM_OR4's size file (cells/DOM_OR4/sizes.yaml) and has none of its own, so MPRE, the PDN, the foot, MKN and the inverter are the same devices. `blade build DOM_OR4_STD` measures the twin's own I_PDN and searches MKP's length for Kkeeper times that current, which is the search that gives the `standard` entry of DOM_OR4's keeper.yaml. Only that search runs, and the twin's keeper.yaml says `carries: standard` and holds MKP alone.
+
+| Figure at typ | DOM_OR4 | DOM_OR4_STD |
+|---|---|---|
+| Keeper | MKP1 0.15/0.13 um over MKP2 0.15/0.145 um | MKP 0.15/0.245 um |
+| I_PDN, schematic | 213.932 uA | 213.932 uA |
+| Keeper current, schematic | 21.596 uA | 21.458 uA |
+| Kkeeper, schematic | 0.1009 | 0.1003 |
+| Kkeeper, extracted | 0.10095 | 0.10030 |
+| Width | 9 sites (4.32 um) | 9 sites (4.32 um) |
+
+The schematic figures are the keeper.yaml files that `make` wrote, and the extracted ones are from `signoff sim signoff/blade.toml kkeeper --corner typ` on the same build.
+
+The two cells are held to one grid step of each other on the extracted netlists. One step is the change of the twin's Kkeeper when MKP is made 5 nm longer or shorter, measured with the sizer's schematic bench, and the smaller of the two changes is taken. At the twin's 0.245 um, MKP gives Kkeeper 0.10245 at 0.240 um and 0.09825 at 0.250 um, so the step is 0.00205. The extracted cells lie 0.00065 apart, about a third of a step. These figures are printed by the twins' test in tests/test_kkeeper.py (`pytest tests/test_kkeeper.py -k twins -rP`), which fails when the two cells lie more than one step apart.
+
+The twin carries DOM_OR4's rows: kkeeper_DOM_OR4_STD and hold_DOM_OR4_STD of the specification, and fallen_data_x_DOM_OR4_STD and fallen_data_y_DOM_OR4_STD of signoff/blade.toml. Its sections of benches/kkeeper.sp, hold.sp and fallen_data.sp are DOM_OR4's with the instance and its nodes renamed.
+
+| Row | DOM_OR4 | DOM_OR4_STD | Where | Limit |
+|---|---|---|---|---|
+| kkeeper | 0.1010 | 0.1003 | typ | 0.09 to 0.11 |
+| hold | 0.054% droop of X | 0.058% droop of X | hot, 1.08 V | at most 10% |
+| fallen_data_x | 0.0083% rise of X | 0.0080% rise of X | skew_hot, 1.08 V | at most 10% |
+| fallen_data_y | 0.0031% drop of Y | 0.0032% drop of Y | hot, 1.08 V | at most 10% |
+
+The figures are the worst of each row's corners and supplies, from `signoff sim signoff/blade.toml kkeeper --corner typ`, `hold --corner hot --at vdd=1.08,1.32`, and `fallen_data --corner skew_hot` and `--corner hot`, each `--at vdd=1.08,1.32`, on the same build.
+
+### Layout
+
+The twin comes from the same generator as DOM_OR4 (layout/cells/dom_or4_std.rb), with the same NMOS strip, pins, CLK jog and X lane. Only the PMOS strip and the keeper's wiring differ.
+
+- The PMOS strip is the MINVP fingers, then VDD [MPRE] X [MKP] VDD. MKP's channel ends on the upper edge of the PMOS band, as every other PMOS channel does.
+- The Y jog takes Y from MKN to MKP's poly, as it does to MKP1 in DOM_OR4.
+- There is no MKP2, so there is no VSS jog and no poly drop to a contact on the VSS rail past the NMOS strip.
+
+Without the drop, the right edge is set by the farthest of the NMOS strip's Activ (Act.b), the PMOS strip's Activ (pSD.c), the poly of MKN, MKP and the Y pad (Gat.b), and the Metal1 of the X link and the Y contact (M1.b), each kept from the edge by its distance in the row template. At the library sizes the NMOS strip sets it. Its Activ ends at 4.005 um, so the cell needs 4.11 um, nine sites, as DOM_OR4 does, whose right edge is set by the drop at 4.295 um.
+
+The macro was drawn in KLayout at the library sizes with MKP from 0.13 to 0.6 um in 5 nm steps and at 1.0, 1.5 and 2.0 um. Every length up to 1.5 um gives nine sites, and 2.0 um gives ten. It was also drawn over PDN and foot of 0.8, 1.05 and 1.785 um, MINVP of 0.93, 2.4 and 3.0 um at lengths 0.13 and 0.18 um, MINVN of 0.5 and 1.0 um, MPRE of 0.6/0.13 and 1.0/0.18 um, and MKP of 0.15 and 0.5 um (144 points). Every point gives nine sites but the four with a 1.785 um PDN, MINVP 3.0/0.18 um and MKP 0.5 um, which give ten. None of these runs was kept.
+
+signoff's drc, lvs and lef ran on 25 of these points in a separate run that was not kept: the library sizes at nine MKP lengths from 0.13 to 0.5 um, and 16 points of the grid drawn at random (seed 7). Every point passed lvs and lef, and all but one passed drc. That point (PDN 1.785 um, MINVP 0.93/0.18 um, MINVN 0.5 um, MPRE 1.0/0.18 um, MKP 0.5 um) breaks Gat.d and Cnt.e where the X pad meets the Activ of MPRE's source, which reaches below the single MINVP finger. DOM_OR4 drawn at the same sizes, with MKP2 at 0.145 and at 0.3 um, breaks the same rules at the same place, so the fault lies in the part of the generator that the two cells share and not in the keeper. The macro does not stop at such a point yet. The layout tests draw two corners of the twin (tests/cases/dom_or4_std_*.yaml, MKP 0.15 um over the smallest sizes and MKP 0.5 um over the tallest PDN and widest MINVP) and run the kit's DRC and signoff's LVS on them.

@@ -44,7 +44,7 @@ Where the brief names tools that the library does not run, these stand in:
 |---|---|
 | blade/ | the Python package: command line, sizing, ngspice runs, CDL and LEF writers, the output-stage study, a Liberty reader |
 | layout/ | the Ruby macros: template.rb (rules and row), devices.rb (strips, contacts, pins), domino.rb, one macro per cell in layout/cells/ |
-| cells/CELL/ | size file, committed CDL, LEF, keeper.yaml and Verilog model of each cell |
+| cells/CELL/ | size file, committed CDL, LEF, keeper.yaml and Verilog model of each cell (DOM_OR4_STD reads the size file of DOM_OR4) |
 | lef/ | the site LEF |
 | benches/ | SPICE benches for the specification rows, and the comparison with sg13g2_or4_1 and sg13g2_and2_1 |
 | block/ | the zero-detect block: RTL, testbench, Makefile, OpenROAD flow with its track, tap and power-grid steps, and the GDS merge |

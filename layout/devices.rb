@@ -13,8 +13,9 @@ module Blade
 
   # A source or drain of a strip: its net and the y span of its contact column, or no contacts where span is nil.
   # ends names the ends of the column that need Metal1 end cover; a bus row covers the other end sideways.
-  # widening adds Activ past the contacts, which moves the rest of the strip to the right.
-  Node = Struct.new(:net, :span, :ends, :widening, keyword_init: true)
+  # widening adds Activ past the contacts, which moves the rest of the strip to the right. setback starts the Activ
+  # at the right gate's height that far from the node's left edge, instead of at Gat.d from the left gate's poly.
+  Node = Struct.new(:net, :span, :ends, :widening, :setback, keyword_init: true)
 
   # A cell being drawn: boxes on kit layers, transistor strips, contacts and pins.
   class Canvas
@@ -142,7 +143,7 @@ module Blade
         x1, x2 = node[:x1], node[:x2]
         # a widened node keeps the left gate's Activ by its contacts and reaches on at the right gate's height
         box(:activ, x1, left.low, right ? x2 - (node[:node].widening || 0) - POLY_TO_ACTIV : x2, left.high) if left
-        box(:activ, left ? x1 + POLY_TO_ACTIV : x1, right.low, x2, right.high) if right
+        box(:activ, left ? x1 + [POLY_TO_ACTIV, node[:node].setback || 0].max : x1, right.low, x2, right.high) if right
         if left && right
           low, high = [left.low, right.low].max, [left.high, right.high].min
           box(:activ, x1, low, x2, high) if high > low

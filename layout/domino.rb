@@ -231,9 +231,35 @@ module Blade
       canvas
     end
 
+    # The X pad's centre, clear of the Y pin and of the first PMOS node where that node is Y (M1.b).
+    def self.x_pad_centre(pmos_row)
+      first = pmos_row[:nodes].first
+      y_pin_right = Blade.track_x(0) + PIN_HALF_WIDTH
+      y_metal_right = first[:node].net == 'Y' ? [y_pin_right, first[:xc] + CONT_SIZE / 2].max : y_pin_right
+      y_metal_right + METAL1_SPACE + CONT_SIZE / 2
+    end
+
+    # Where MPRE is taller than a single MINVP finger, the Activ of its source reaches below the X pad. That Activ
+    # steps down only past the pad (Gat.d) and its contact (Cnt.e), and the node widens so that the step keeps
+    # MPRE's source extension (Act.c).
+    def self.clear_x_pad(plan, pmos)
+      placed = Blade.place_row(ACTIV_EDGE, pmos)
+      pad_x = x_pad_centre(placed)
+      contact_top = (plan.x_lane[0] + plan.x_lane[1]) / 2 + CONT_SIZE / 2
+      floor = [plan.x_pad[1] + POLY_TO_ACTIV, contact_top + POLY_CONT_TO_ACTIV].max
+      clear_x = [pad_x + POLY_PAD / 2 + POLY_TO_ACTIV, pad_x + CONT_SIZE / 2 + POLY_CONT_TO_ACTIV].max
+      placed[:nodes].each do |node|
+        next unless node[:left] && node[:right] && node[:right].low < floor && node[:x1] + POLY_TO_ACTIV < clear_x
+
+        node[:node].setback = clear_x - node[:x1]
+        node[:node].widening = [clear_x + SOURCE_DRAIN_EXTENSION - node[:x2], 0].max
+      end
+    end
+
     # The wiring for the least widening of F past the foot, in grid steps up to one track pitch, that it accepts.
     # The pads of a series stack lie one track pitch apart, so the widening sets their offset from the tracks.
     def self.route(name, plan, nmos, pmos)
+      clear_x_pad(plan, pmos)
       pmos_row = Blade.place_row(ACTIV_EDGE, pmos)
       pre = pmos_row[:gates].find { |gate| gate[:gate].net == 'CLK' }
       feed = nmos.index { |part| part.is_a?(Node) && part.net == 'F' }
@@ -285,9 +311,7 @@ module Blade
 
       def place
         @y_pin = [Blade.track_x(0) - PIN_HALF_WIDTH, Blade.track_x(0) + PIN_HALF_WIDTH]
-        pmos_first = @pmos_row[:nodes].first
-        y_metal_right = pmos_first[:node].net == 'Y' ? [@y_pin[1], pmos_first[:xc] + CONT_SIZE / 2].max : @y_pin[1]
-        @x_pad_x = y_metal_right + METAL1_SPACE + CONT_SIZE / 2
+        @x_pad_x = Domino.x_pad_centre(@pmos_row)
         pad_left = @x_pad_x - POLY_PAD / 2
         fail 'the X pad misses the inverter gates' if pad_left >= @invn[:x2] || pad_left >= @fingers.first[:x2]
         next_poly = @pmos_row[:gates][1][:x1]

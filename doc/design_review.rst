@@ -267,8 +267,9 @@ These came up in the output-stage study of DOM_AND2, the comparison bench, the D
 Findings while drawing DOM_OR4_STD and writing the noise bench
 --------------------------------------------------------------
 
-These came up in the first runs of benches/noise_margin.sp and in reading the notes beside it.
+These came up in the first runs of benches/noise_margin.sp, in reading the notes beside it and in the layout runs of DOM_OR4_STD.
 
 - In a first version of the bench, both twins shared one DC sweep. Where one cell's keeper lost, the solver restarted the whole circuit and the other cell flipped at the same sweep point, so the two margins agreed to 0.01 mV at hot with 1.08 V. Each cell now has its own source and its own sweep, and the twins then differ by 0.9% there.
 - The note on the skew_hot corner in signoff/blade.toml, and the reason for MKN in doc/domino.md, called sf fast NMOS and slow PMOS. In the kit's models mos_sf has the higher NMOS threshold, so sf is slow NMOS and fast PMOS, which is the case where an off PMOS leaks more into a low X than the off pull-down leaks out of it. The corners and rows were right, and only the words were changed.
 - The locked noise rows carry no corner list, so they run at every corner of the configuration, skew_hot among them. A row of our own for the twins at skew_hot would repeat noise_margin_twins there, and none was added.
+- The domino generator drew DOM_OR4_STD at PDN and foot 1.785/0.13 um, MINVP 0.93/0.18 um, MPRE 1.0/0.18 um and MKP 0.15/0.5 um without stopping, and the cell failed Gat.d and Cnt.e. The Activ of MPRE's source reached below the single MINVP finger and came within 0.045 um of the X pad. DOM_OR4 and DOM_AND2 failed in the same place, at every MPRE wider than 0.975 um beside a single finger. That Activ now steps down to MPRE's height only past the pad, and MPRE's source widens by 0.04 to 0.09 um to keep Act.c. The library's cells are drawn unchanged, and the point is a case of the layout sweep for DOM_OR4 and DOM_OR4_STD (doc/domino.md, DOM_OR4_STD).

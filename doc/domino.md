@@ -292,4 +292,19 @@ Without the drop, the right edge is set by the farthest of the NMOS strip's Acti
 
 The macro was drawn in KLayout at the library sizes with MKP from 0.13 to 0.6 um in 5 nm steps and at 1.0, 1.5 and 2.0 um. Every length up to 1.5 um gives nine sites, and 2.0 um gives ten. It was also drawn over PDN and foot of 0.8, 1.05 and 1.785 um, MINVP of 0.93, 2.4 and 3.0 um at lengths 0.13 and 0.18 um, MINVN of 0.5 and 1.0 um, MPRE of 0.6/0.13 and 1.0/0.18 um, and MKP of 0.15 and 0.5 um (144 points). Every point gives nine sites but the four with a 1.785 um PDN, MINVP 3.0/0.18 um and MKP 0.5 um, which give ten. None of these runs was kept.
 
-signoff's drc, lvs and lef ran on 25 of these points in a separate run that was not kept: the library sizes at nine MKP lengths from 0.13 to 0.5 um, and 16 points of the grid drawn at random (seed 7). Every point passed lvs and lef, and all but one passed drc. That point (PDN 1.785 um, MINVP 0.93/0.18 um, MINVN 0.5 um, MPRE 1.0/0.18 um, MKP 0.5 um) breaks Gat.d and Cnt.e where the X pad meets the Activ of MPRE's source, which reaches below the single MINVP finger. DOM_OR4 drawn at the same sizes, with MKP2 at 0.145 and at 0.3 um, breaks the same rules at the same place, so the fault lies in the part of the generator that the two cells share and not in the keeper. The macro does not stop at such a point yet. The layout tests draw two corners of the twin (tests/cases/dom_or4_std_*.yaml, MKP 0.15 um over the smallest sizes and MKP 0.5 um over the tallest PDN and widest MINVP) and run the kit's DRC and signoff's LVS on them.
+signoff's drc, lvs and lef ran on 25 of these points in a separate run that was not kept: the library sizes at nine MKP lengths from 0.13 to 0.5 um, and 16 points of the grid drawn at random (seed 7). Every point passed lvs and lef, and all but one passed drc. That point (PDN 1.785 um, MINVP 0.93/0.18 um, MINVN 0.5 um, MPRE 1.0/0.18 um, MKP 0.5 um) breaks Gat.d and Cnt.e where the X pad meets the Activ of MPRE's source, which reaches below the single MINVP finger. DOM_OR4 drawn at the same sizes, with MKP2 at 0.145 and at 0.3 um, breaks the same rules at the same place, so the fault lies in the part of the generator that the two cells share and not in the keeper.
+
+The plan keeps the MINVP fingers clear of the X pad by Gat.d. Where the X lane lies on its upper track (a PDN of 0.925 to 1.035 um or of 1.37 to 1.785 um), no finger may reach below y 3.565 um, but MPRE was held only to the PMOS band. Beside a single finger, the Activ of MPRE's source stepped down to MPRE's height 0.07 um right of the finger's poly, 0.045 um above the pad and 0.117 um from its contact. An MPRE wider than 0.975 um does this beside any single finger there, in all three cells. The generator now starts that step 0.07 um past the pad (Gat.d), which is also 0.14 um past its contact (Cnt.e), and widens MPRE's source so that the step lies 0.23 um before MPRE's gate (Act.c). This moves MPRE and the PMOS strip right of it by 0.09 um with a finger 0.13 um long and by 0.04 um with one of 0.18 um. The library's cells are drawn as before, because their MPRE is narrower than their MINVP fingers, and their GDS are equal to those of the tree before the fix in a KLayout XOR.
+
+We drew a grid around the point in KLayout with the macro before and after the fix, and ran `signoff run --only drc` on both and `--only lvs` on the second, with configurations like that of the layout sweep. The scripts were not kept. The grid holds DOM_OR4 (MKP2 0.145 and 0.3 um in turn), DOM_OR4_STD (MKP 0.5 um) and DOM_AND2 (MKP2 0.145 and 0.3 um in turn), each at PDN and foot of 0.95, 1.0, 1.5, 1.6, 1.7 and 1.785 um, MPRE 0.8, 0.975, 0.98 and 1.0 um at L 0.13 and 0.18 um, MINVP 0.93, 0.955, 0.96 and 1.35 um at L 0.13, 0.15 and 0.18 um, and MINVN 0.5 um, which is 576 points a cell. At these PDNs a single finger holds at most 0.955 um, so the two wider MINVP are drawn as two fingers.
+
+| Grid of 576 points a cell | DOM_OR4 | DOM_OR4_STD | DOM_AND2 |
+|---|---|---|---|
+| drc failures before the fix (Gat.d and Cnt.e) | 144 | 144 | 144 |
+| drc failures after the fix | 0 | 0 | 0 |
+| lvs failures after the fix | 0 | 0 | 0 |
+| Sites, before and after | 9 | 9 | 8 |
+
+The 144 failing points of each cell are those with MPRE 0.98 or 1.0 um beside a single finger, at every PDN of the grid. No point stopped the macro, and every point kept its width in sites.
+
+The layout tests draw three cases of the twin (tests/cases/dom_or4_std_*.yaml, MKP 0.15 um over the smallest sizes, MKP 0.5 um over the tallest PDN and widest MINVP, and the failing point above) and DOM_OR4 at the failing point with MKP2 0.3 um (tests/cases/dom_or4_wide_precharge.yaml), and run the kit's DRC and signoff's LVS on them. With the macro before the fix, signoff's drc fails on both new cases, and `pytest tests/test_layout.py -k size_corners` fails.

@@ -29,7 +29,7 @@ First review of the plan
      - The twin noise margin row needs DOM_OR4_STD, and a row cell that the block does not use fails the routed check.
      - high
      - Route the block with the five first-release cells, then draw DOM_OR4_STD and swap it for one first-level DOM_OR4.
-     - signoff spec noise_margin_twins and routed uses/DOM_OR4_STD, with the block. Open.
+     - signoff spec noise_margin_twins and routed uses/DOM_OR4_STD. The block's first_or3 is DOM_OR4_STD (doc/block.md), and in ``.ci/run`` on a fresh clone of commit b0eb263 on two cores, routed passed every uses item with lvs on 65 devices, and noise_margin_twins passed at every corner (worst 2.60% at skew_hot). Done.
    * - R4
      - On a small core, ``tapcell -distance 19.2`` or ``38.4`` inserts no TAP, so wells stay untied.
      - high

@@ -70,7 +70,7 @@ With the inputs low and CLK high, both X high (held by the keeper) and X low (he
 | slow_low (ss, 0.81 V, 125 C) | 0.0909 | 0.1071 | 397.4 | 406.0 | 2.13% | 473.1 | 484.2 | 2.28% |
 | skew_hot (sf, 1.08 V, 125 C) | 0.1267 | 0.1156 | 437.0 | 426.0 | 2.60% | 545.7 | 530.3 | 2.90% |
 
-The figures are from `signoff sim signoff/blade.toml noise_margin` on the tree of commit 5c7791f as `make` built it. The locked rows run at every corner of the configuration, skew_hot among them, and the least margin is at hot with 1.08 V, as the plan expected.
+The figures are from `signoff sim signoff/blade.toml noise_margin` on the tree of commit 5c7791f as `make` built it, and the signoff run of `.ci/run` on a fresh clone of commit b0eb263 gave the same rows (2.602% at skew_hot, 0.906% at hot with 1.08 V). The locked rows run at every corner of the configuration, skew_hot among them, and the least margin is at hot with 1.08 V, as the plan expected.
 
 The twins hold nearly the same Kkeeper only at typ, where they are sized, and at hot with 1.08 V. The split keeper is the stronger at skew_hot (slow NMOS, fast PMOS) and at hot, and the weaker at slow, typ_low and slow_low. At every corner the cell with the stronger keeper has the higher margin. The largest difference, 2.6% (2.9% with A alone), is at skew_hot. The keeper ratios part furthest at slow_low (0.091 against 0.107), where the margins differ by 2.1%.
 

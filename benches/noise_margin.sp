@@ -48,13 +48,15 @@ print dom_or4_kkeeper dom_or4_std_kkeeper
 alter vratio_a dc 0
 
 * Each sweep finds Y's step on a 2 mV grid and then runs again at 0.05 mV across it, which the margin is read from.
+* The coarse sweep can leave the precharged branch a few millivolts before the keeper loses, so the fine one runs on
+* well past the coarse step.
 let half = $top / 2
 set half = "$&half"
 foreach cell or4_four std_four or4_single std_single
   dc v$cell 0 $top 2m
   meas dc coarse when v({$cell}_y)=$half cross=1
   let low = coarse - 3m
-  let high = coarse + 1m
+  let high = coarse + 12m
   dc v$cell $&low $&high 0.05m
   wrdata noise_{$cell}.txt v({$cell}_y)
 end

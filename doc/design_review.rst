@@ -271,4 +271,5 @@ These came up in the first runs of benches/noise_margin.sp and in reading the no
 
 - In a first version of the bench, both twins shared one DC sweep. Where one cell's keeper lost, the solver restarted the whole circuit and the other cell flipped at the same sweep point, so the two margins agreed to 0.01 mV at hot with 1.08 V. Each cell now has its own source and its own sweep, and the twins then differ by 0.9% there.
 - The note on the skew_hot corner in signoff/blade.toml, and the reason for MKN in doc/domino.md, called sf fast NMOS and slow PMOS. In the kit's models mos_sf has the higher NMOS threshold, so sf is slow NMOS and fast PMOS, which is the case where an off PMOS leaks more into a low X than the off pull-down leaks out of it. The corners and rows were right, and only the words were changed.
+- The first run of the fault twin_keeper_doubled stopped noise_margin_twins_hot_low with "the output stays below 0.54 V up to the sweep's end at 0.41 V". The 2 mV sweep had left the precharged branch 1 mV before the keeper lost, and the 0.05 mV sweep, which then ran only 1 mV past that step, ended before Y rose. The margin search failed as it must, rather than report the end of the sweep. The second sweep now runs 12 mV past the first one's step, and the twin's margin there is 410.0 mV, 1.0 mV past the coarse step. The library's own figures did not move.
 - The locked noise rows carry no corner list, so they run at every corner of the configuration, skew_hot among them. A row of our own for the twins at skew_hot would repeat noise_margin_twins there, and none was added.

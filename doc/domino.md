@@ -58,7 +58,7 @@ So in SG13G2 the paper's lower loop gain holds with Y low, but not where the inv
 
 The noise margin is the DC level on the data inputs, with CLK high and X precharged, at which Y reaches VDD/2. benches/noise_margin.sp measures it on the extracted DOM_OR4 and its standard-keeper twin DOM_OR4_STD, with all four inputs together and with A alone, and prints each cell's Kkeeper at the same corner. The rows noise_margin_twins and noise_margin_twins_hot_low hold the two margins within 5% of the twin's. The paper reports a difference of a few percent between the split keeper and a standard keeper of the same Kkeeper, so a larger one would mean that the split has changed the cell's robustness and not only its loop gain. The single-input margin is printed and gates nothing.
 
-With the inputs low and CLK high, both X high (held by the keeper) and X low (held by MKN) are stable, so every sweep starts from a node set on the precharged state. As the inputs rise, X falls slowly until the keeper loses, and then Y steps from a few tens of millivolts to VDD between two sweep points. The margin is therefore where that step lies. The deck finds it on a 2 mV sweep and sweeps again at 0.05 mV from 3 mV below to 1 mV above, and blade/noise.py interpolates the crossing of VDD/2 in that second table. A table in which Y starts above VDD/2 or never reaches it is an error, not a margin at the end of the sweep. Each cell has its own source and its own sweep. In a first version both twins shared one sweep, and where one cell flipped, the solver's restart flipped the other at the same point, so their margins agreed to 0.01 mV at hot.
+With the inputs low and CLK high, both X high (held by the keeper) and X low (held by MKN) are stable, so every sweep starts from a node set on the precharged state. As the inputs rise, X falls slowly until the keeper loses, and then Y steps from a few tens of millivolts to VDD between two sweep points. The margin is therefore where that step lies. The deck finds it on a 2 mV sweep and sweeps again at 0.05 mV from 3 mV below to 12 mV above, and blade/noise.py interpolates the crossing of VDD/2 in that second table. The 2 mV sweep can leave the precharged branch a millivolt or so before the keeper loses, which is why the second sweep runs on well past the first one's step. A table in which Y starts above VDD/2 or never reaches it is an error, not a margin at the end of the sweep. Each cell has its own source and its own sweep. In a first version both twins shared one sweep, and where one cell flipped, the solver's restart flipped the other at the same point, so their margins agreed to 0.01 mV at hot.
 
 | Corner | Kkeeper split | Kkeeper twin | All four inputs, split (mV) | Twin (mV) | Difference | A alone, split (mV) | Twin (mV) | Difference |
 |---|---|---|---|---|---|---|---|---|
@@ -73,6 +73,8 @@ With the inputs low and CLK high, both X high (held by the keeper) and X low (he
 The figures are from `signoff sim signoff/blade.toml noise_margin` on the tree of commit 5c7791f as `make` built it, and the signoff run of `.ci/run` on a fresh clone of commit b0eb263 gave the same rows (2.602% at skew_hot, 0.906% at hot with 1.08 V). The locked rows run at every corner of the configuration, skew_hot among them, and the least margin is at hot with 1.08 V, as the plan expected.
 
 The twins hold nearly the same Kkeeper only at typ, where they are sized, and at hot with 1.08 V. The split keeper is the stronger at skew_hot (slow NMOS, fast PMOS) and at hot, and the weaker at slow, typ_low and slow_low. At every corner the cell with the stronger keeper has the higher margin. The largest difference, 2.6% (2.9% with A alone), is at skew_hot. The keeper ratios part furthest at slow_low (0.091 against 0.107), where the margins differ by 2.1%.
+
+The fault twin_keeper_doubled sizes DOM_OR4_STD for twice DOM_OR4's keeper current (MKP 0.15/0.14 um, Kkeeper 0.198 on the schematic), and noise_margin_twins must fail. `signoff run signoff/blade.toml --only faults` on the tree of this note gave 8.7% to 12.7% over the six corners.
 
 As a second source, tests/test_noise_margin.py ramps the four inputs from 0 V to VDD in 1 us at typ. Y crosses VDD/2 at 499.3 mV on DOM_OR4 and 496.0 mV on DOM_OR4_STD, 0.48% and 0.51% above the DC margins, since the ramp still moves while X falls.
 

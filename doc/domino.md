@@ -74,7 +74,7 @@ The figures are from `signoff sim signoff/blade.toml noise_margin` on the tree o
 
 The twins hold nearly the same Kkeeper only at typ, where they are sized, and at hot with 1.08 V. The split keeper is the stronger at skew_hot (slow NMOS, fast PMOS) and at hot, and the weaker at slow, typ_low and slow_low. At every corner the cell with the stronger keeper has the higher margin. The largest difference, 2.6% (2.9% with A alone), is at skew_hot. The keeper ratios part furthest at slow_low (0.091 against 0.107), where the margins differ by 2.1%.
 
-The fault twin_keeper_doubled sizes DOM_OR4_STD for twice DOM_OR4's keeper current (MKP 0.15/0.14 um, Kkeeper 0.198 on the schematic), and noise_margin_twins must fail. `signoff run signoff/blade.toml --only faults` on the tree of this note gave 8.7% to 12.7% over the six corners.
+The fault twin_keeper_doubled sizes DOM_OR4_STD for twice DOM_OR4's keeper current (MKP 0.15/0.14 um, Kkeeper 0.198 on the schematic), and noise_margin_twins must fail. `signoff run signoff/blade.toml --only faults` on the tree of commit af70070 gave 8.7% to 12.7% over the six corners.
 
 As a second source, tests/test_noise_margin.py ramps the four inputs from 0 V to VDD in 1 us at typ. Y crosses VDD/2 at 499.3 mV on DOM_OR4 and 496.0 mV on DOM_OR4_STD, 0.48% and 0.51% above the DC margins, since the ramp still moves while X falls.
 

@@ -273,4 +273,4 @@ These came up in the first runs of benches/noise_margin.sp, in reading the notes
 - The note on the skew_hot corner in signoff/blade.toml, and the reason for MKN in doc/domino.md, called sf fast NMOS and slow PMOS. In the kit's models mos_sf has the higher NMOS threshold, so sf is slow NMOS and fast PMOS, which is the case where an off PMOS leaks more into a low X than the off pull-down leaks out of it. The corners and rows were right, and only the words were changed.
 - The first run of the fault twin_keeper_doubled stopped noise_margin_twins_hot_low with "the output stays below 0.54 V up to the sweep's end at 0.41 V". The 2 mV sweep had left the precharged branch 1 mV before the keeper lost, and the 0.05 mV sweep, which then ran only 1 mV past that step, ended before Y rose. The margin search failed as it must, rather than report the end of the sweep. The second sweep now runs 12 mV past the first one's step, and the twin's margin there is 410.0 mV, 1.0 mV past the coarse step. The library's own figures did not move.
 - The locked noise rows carry no corner list, so they run at every corner of the configuration, skew_hot among them. A row of our own for the twins at skew_hot would repeat noise_margin_twins there, and none was added.
-- The domino generator drew DOM_OR4_STD at PDN and foot 1.785/0.13 um, MINVP 0.93/0.18 um, MPRE 1.0/0.18 um and MKP 0.15/0.5 um without stopping, and the cell failed Gat.d and Cnt.e. The Activ of MPRE's source reached below the single MINVP finger and came within 0.045 um of the X pad. DOM_OR4 and DOM_AND2 failed in the same place, at every MPRE wider than 0.975 um beside a single finger. That Activ now steps down to MPRE's height only past the pad, and MPRE's source widens by 0.04 to 0.09 um to keep Act.c. The library's cells are drawn unchanged, and the point is a case of the layout sweep for DOM_OR4 and DOM_OR4_STD (doc/domino.md, DOM_OR4_STD).
+- The domino generator drew DOM_OR4_STD at PDN and foot 1.785/0.13 um, MINVP 0.93/0.18 um, MPRE 1.0/0.18 um and MKP 0.15/0.5 um without stopping, and the cell failed Gat.d and Cnt.e. The Activ of MPRE's source reached below the single MINVP finger and came within 0.045 um of the X pad. DOM_OR4 and DOM_AND2 failed in the same place. Every MPRE wider than 0.975 um beside a single finger does this where the X lane lies on its upper track (PDN 0.925 to 1.035 um and 1.37 to 1.785 um). That Activ now steps down to MPRE's height only past the pad, and MPRE's source widens by 0.04 to 0.09 um to keep Act.c. The library's cells are drawn unchanged, and the point is a case of the layout sweep for DOM_OR4 and DOM_OR4_STD (doc/domino.md, DOM_OR4_STD).

@@ -27,6 +27,8 @@ AND2_REFUSED = [("xi2_01.xcell.x", 0.89, "eval-idle 01"), ("xi2_10.y", 0.11, "ev
                 ("xd2_00.xcell.x", 0.11, "discharged 00"), ("xd2_10.y", 0.89, "discharged 10"),
                 ("xp2_11.xcell.x", 0.89, "precharge 11"), ("xp2_01.y", 0.11, "precharge 01"),
                 ("xe2_11.xcell.x", 0.11, "evaluated 11")]
+# figures of the operating point, which the deck has all computed before its transient starts
+OPERATING_POINT = [name for name in measure.KIT_COMPARE_FIGURES if "leak" in name or name.endswith("_mv")]
 
 
 def variant(tmp_path, text, name="kit_compare.sp"):
@@ -43,6 +45,19 @@ def forced(text, points):
 
 def run(deck, folder):
     return measure.kit_compare(ROOT, "typ", deck, folder)
+
+
+def operating_point(text):
+    """The deck without its transient, printing the leakage and level figures as soon as the state check has passed."""
+    start, end = text.index("\n* DELAYS\n"), text.index("\n.endc\n")
+    kept, dropped = text[:start], text[start:end]
+    assert "wrong state" in kept and "quit 1" in kept and "wrong" not in dropped
+    return kept + "\n" + "".join(f"print {name}\n" for name in OPERATING_POINT) + text[end:]
+
+
+def run_operating_point(deck, folder):
+    netlists = [measure.extracted_netlist(name, ROOT) for name in measure.KIT_COMPARE_CELLS]
+    return spice.values(measure.run_bench(deck, netlists, TYP, folder), *OPERATING_POINT)
 
 
 @pytest.fixture(scope="module")
@@ -148,15 +163,16 @@ def test_worst_and_mean_do_not_depend_on_the_order_of_states(typ_run, tmp_path):
     lines = DECK.read_text().splitlines()
     reversed_lines = [" ".join(["foreach state", *reversed(line.split()[2:])]) if line.startswith("foreach state") else line
                       for line in lines]
-    assert reversed_lines != lines
-    backward = run(variant(tmp_path, "\n".join(reversed_lines) + "\n"), tmp_path / "run")
+    # The states are read at the operating point, so the transient is left out of the reversed run.
+    reversed_deck = operating_point("\n".join(reversed_lines) + "\n")
+    assert reversed_deck != operating_point(DECK.read_text())
+    backward = run_operating_point(variant(tmp_path, reversed_deck), tmp_path / "run")
 
     # the worst kit state is the first in one order and the last in the other
     kit = [forward[f"or4_leak_{vector}_pw"] for vector in measure.VECTORS]
     assert kit.index(max(kit)) in (0, 15)
-    for name in measure.KIT_COMPARE_FIGURES:
-        if "leak" in name or name.endswith("_mv"):
-            assert backward[name] == pytest.approx(forward[name], rel=1e-6), name
+    for name in OPERATING_POINT:
+        assert backward[name] == pytest.approx(forward[name], rel=1e-6), name
 
 
 # OUTPUT READER
@@ -227,7 +243,8 @@ def test_and2_state_just_past_a_bar_is_refused(tmp_path):
 
 
 def test_states_just_inside_the_bars_pass(tmp_path):
-    figures = run(variant(tmp_path, forced(DECK.read_text(), ACCEPTED)), tmp_path / "run")
+    # the state check ends before the transient, which the forced nodes slow to half a minute
+    figures = run_operating_point(variant(tmp_path, operating_point(forced(DECK.read_text(), ACCEPTED))), tmp_path / "run")
     assert figures["dom_or4_eval_idle_leak_pw"] > 0
 
 

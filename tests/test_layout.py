@@ -1,4 +1,3 @@
-import concurrent.futures
 import dataclasses
 import json
 import os
@@ -81,13 +80,46 @@ def sweep_cases():
     return found
 
 
-def draw_case(root, name, entry):
-    """Draw a sweep case with the cell's own macro, under its own name, with its schematic and LEF."""
+# KLayout takes about 3.5 s to start, which was most of the sweep's drawing time with a run for each case. One run
+# loads the project's layout/build.rb once for each case, with the values that blade's draw passes it as -rd.
+DRAW_EVERY_CASE = """
+File.readlines($cases, chomp: true).each do |line|
+  $cell, $sizes, $keeper, $out = line.split("\\t")
+  load File.join($root, 'layout', 'build.rb')
+end
+"""
+
+
+def draw_cases(root, cases):
+    """Draw sweep cases with their cells' own macro in one KLayout run. Returns {cell name: drawn file}."""
+    partials = {name: root / "build" / "gds" / f"{name}.partial.gds" for name in cases}
+    (root / "build" / "gds").mkdir(parents=True, exist_ok=True)
+    listing = root / "build" / "sweep_cases.txt"
+    listing.write_text("".join(f"{entry['case']['cell']}\t{entry['path']}\t{entry['path']}\t{partials[name]}\n"
+                               for name, entry in cases.items()))
+    script = root / "build" / "draw_every_case.rb"
+    script.write_text(DRAW_EVERY_CASE)
+    done = subprocess.run([build.klayout(), "-b", "-r", str(script), "-rd", f"root={root}", "-rd", f"cases={listing}"],
+                          cwd=root, capture_output=True, text=True, timeout=build.KLAYOUT_LIMIT_SECONDS)
+    assert done.returncode == 0, done.stdout + done.stderr
+    for path in partials.values():
+        assert path.is_file(), f"{path} was not drawn:\n{done.stdout + done.stderr}"
+    return partials
+
+
+def same_layout(first, second):
+    layouts = [db.Layout(), db.Layout()]
+    for layout, path in zip(layouts, (first, second)):
+        layout.read(str(path))
+    return db.LayoutDiff().compare(*layouts)
+
+
+def finish_case(root, name, entry, partial):
+    """A drawn sweep case under its own name, with its schematic and LEF."""
     case = entry["case"]
     spec = library.spec(case["cell"])
     keeper = {device: case["keeper"][device] for device in KEEPERS[spec.keeper]}
     gds = root / "build" / "gds" / f"{name}.gds"
-    partial = build.draw(spec, root, entry["path"], entry["path"], gds)
     layout = db.Layout()
     layout.read(str(partial))
     layout.top_cell().name = name
@@ -111,11 +143,17 @@ def test_size_corners_draw_and_pass_drc_and_lvs(tmp_path):
     root = copy_sources(tmp_path)
     shutil.copy(SWEEP, root / "signoff" / SWEEP.name)
     copy_built(root, ["TAP"])
-    # two KLayout runs at a time, the project's share of the machine
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        drawn = {name: pool.submit(draw_case, root, name, entry) for name, entry in sweep_cases().items()}
-    widths = {name: future.result() for name, future in drawn.items()}
-    assert {name: width / 480 for name, width in widths.items()} == {name: entry["sites"] for name, entry in sweep_cases().items()}
+    cases = sweep_cases()
+    partials = draw_cases(root, cases)
+
+    # the last case of the shared run, drawn again by blade's own draw, gives the same layout
+    last = list(cases)[-1]
+    spec = library.spec(cases[last]["case"]["cell"])
+    alone = build.draw(spec, root, cases[last]["path"], cases[last]["path"], tmp_path / "alone" / f"{last}.gds")
+    assert same_layout(alone, partials[last]), last
+
+    widths = {name: finish_case(root, name, entry, partials[name]) for name, entry in cases.items()}
+    assert {name: width / 480 for name, width in widths.items()} == {name: entry["sites"] for name, entry in cases.items()}
 
     _, output = signoff(root, "run", f"signoff/{SWEEP.name}", "-j", "2", "--only", "drc,lvs")
     for check in ("drc", "lvs"):

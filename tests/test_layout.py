@@ -54,7 +54,8 @@ def copy_built(root, cells):
 
 def test_special_case_keeper_passes_drc_and_lvs(project):
     shutil.copy(CASES / "dom_or4_special.yaml", project / "cells" / "DOM_OR4" / "sizes.yaml")
-    copy_built(project, ["INV_X1", "TAP", "FILL1", "FILL2", "FILL4"])
+    # DOM_OR4's items are read alone, and signoff checks it between taps, so the tap is the one other cell built
+    copy_built(project, ["TAP"])
     code, output = blade(project, "build", "DOM_OR4", "--kkeeper", "0.1", "--views", "build/views")
     assert code == 0, output
     keeper = yaml.safe_load((project / "build" / "views" / "DOM_OR4" / "keeper.yaml").read_text())["keeper"]

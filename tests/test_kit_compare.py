@@ -29,6 +29,7 @@ AND2_REFUSED = [("xi2_01.xcell.x", 0.89, "eval-idle 01"), ("xi2_10.y", 0.11, "ev
                 ("xe2_11.xcell.x", 0.11, "evaluated 11")]
 # figures of the operating point, which the deck has all computed before its transient starts
 OPERATING_POINT = [name for name in measure.KIT_COMPARE_FIGURES if "leak" in name or name.endswith("_mv")]
+DELAYS = [name for name in measure.KIT_COMPARE_FIGURES if name not in OPERATING_POINT]
 
 
 def variant(tmp_path, text, name="kit_compare.sp"):
@@ -55,9 +56,24 @@ def operating_point(text):
     return kept + "\n" + "".join(f"print {name}\n" for name in OPERATING_POINT) + text[end:]
 
 
+def transient(text):
+    """The deck without its leakage instances and its operating point, printing the delay figures."""
+    states, control = text.index("\n* LEAKAGE STATES\n"), text.index("\n.control\n")
+    start, figures, end = text.index("\n* DELAYS\n"), text.index("\n* FIGURES\n"), text.index("\n.endc\n")
+    assert not re.search(r"^x(dut|kit|load)", text[states:control], re.M)
+    assert text[start:figures].count("\nsetplot op1\n") == 1 and "leak" not in text[start:figures]
+    delays = text[start:figures].replace("\nsetplot op1\n", "\n")
+    return text[:states] + "\n.control\n" + delays + "\n" + "".join(f"print {name}\n" for name in DELAYS) + text[end:]
+
+
 def run_operating_point(deck, folder):
     netlists = [measure.extracted_netlist(name, ROOT) for name in measure.KIT_COMPARE_CELLS]
     return spice.values(measure.run_bench(deck, netlists, TYP, folder), *OPERATING_POINT)
+
+
+def run_transient(deck, folder):
+    netlists = [measure.extracted_netlist(name, ROOT) for name in measure.KIT_COMPARE_CELLS]
+    return spice.values(measure.run_bench(deck, netlists, TYP, folder), *DELAYS)
 
 
 @pytest.fixture(scope="module")
@@ -124,7 +140,8 @@ def test_and2_slower_kit_input_in_either_order(typ_run, tmp_path):
     swapped = text.replace("xkit_and2a x_and2a a vdd vdd 0", "xkit_and2a x_and2a vdd a vdd 0", 1) \
                   .replace("xkit_and2b x_and2b vdd a vdd 0", "xkit_and2b x_and2b a vdd vdd 0", 1)
     assert swapped.count("x_and2a vdd a vdd 0") == 1
-    backward = run(variant(tmp_path, swapped), tmp_path / "run")
+    # The leakage instances have sources of their own and leave the delays alone, so the transient runs without them.
+    backward = run_transient(variant(tmp_path, transient(swapped)), tmp_path / "run")
     assert backward["and2_a_to_x_ps"] == pytest.approx(forward["and2_b_to_x_ps"], rel=1e-3)
     assert backward["and2_b_to_x_ps"] == pytest.approx(forward["and2_a_to_x_ps"], rel=1e-3)
     assert backward["and2_to_x_ps"] == pytest.approx(forward["and2_to_x_ps"], rel=1e-3)

@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import shutil
@@ -8,6 +9,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+SIGNOFF_LIMIT_SECONDS = 600     # hang guard; a healthy run takes well under a minute
 
 
 def copy_sources(target):
@@ -46,3 +48,34 @@ def ramps(deck):
 def spice_number(text):
     scale = {"n": 1e-9, "p": 1e-12}
     return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def signoff(root, *args):
+    """Run signoff in a project folder. A missing signoff fails the calling test."""
+    found = shutil.which("signoff")
+    assert found, "signoff is not on PATH"
+    done = subprocess.run([found, *args], cwd=root, capture_output=True, text=True, timeout=SIGNOFF_LIMIT_SECONDS)
+    return done.returncode, done.stdout + done.stderr
+
+
+def report_items(root, name, check, output):
+    """The items of one check in a signoff report. A missing report or check fails the calling test."""
+    report = root / "build" / "signoff" / name / "report.json"
+    assert report.is_file(), f"signoff wrote no report:\n{output}"
+    checks = json.loads(report.read_text())["checks"]
+    assert check in checks, f"the report holds no {check} check:\n{output}"
+    return checks[check]["items"]
+
+
+def cell_items(items, cell):
+    return [item for item in items if item["name"] == cell or item["name"].startswith(f"{cell}/")]
+
+
+def copy_built(root, cells):
+    """The GDS and views that make built for cells that a case leaves alone, which signoff reads beside it."""
+    for cell in cells:
+        gds = ROOT / "build" / "gds" / f"{cell}.gds"
+        assert gds.is_file(), f"{gds} is missing: run make first"
+        (root / "build" / "gds").mkdir(parents=True, exist_ok=True)
+        shutil.copy(gds, root / "build" / "gds")
+        shutil.copytree(ROOT / "build" / "views" / cell, root / "build" / "views" / cell)

@@ -309,4 +309,4 @@ We drew a grid around the point in KLayout with the macro before and after the f
 
 The 144 failing points of each cell are those with MPRE 0.98 or 1.0 um beside a single finger, at every PDN of the grid. No point stopped the macro, and every point kept its width in sites.
 
-The layout tests draw three cases of the twin (tests/cases/dom_or4_std_*.yaml, MKP 0.15 um over the smallest sizes, MKP 0.5 um over the tallest PDN and widest MINVP, and the failing point above) and DOM_OR4 at the failing point with MKP2 0.3 um (tests/cases/dom_or4_wide_precharge.yaml), and run the kit's DRC and signoff's LVS on them. With the macro before the fix, signoff's drc fails on both new cases, and `pytest tests/test_layout.py -k size_corners` fails.
+The layout tests draw three cases of the twin (tests/cases/dom_or4_std_*.yaml, MKP 0.15 um over the smallest sizes, MKP 0.5 um over the tallest PDN and widest MINVP, and the failing point above) and DOM_OR4 at the failing point with MKP2 0.3 um (tests/cases/dom_or4_wide_precharge.yaml), and run the kit's DRC and signoff's LVS on them. With the macro before the fix, signoff's drc fails on both new cases, and `pytest tests/test_layout_sweep.py` fails.

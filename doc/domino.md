@@ -267,7 +267,7 @@ DOM_OR4_STD is DOM_OR4 with the split keeper replaced by a single PMOS, MKP (dra
 | Kkeeper, extracted | 0.10095 | 0.10030 |
 | Width | 9 sites (4.32 um) | 9 sites (4.32 um) |
 
-The schematic figures are the keeper.yaml files that `make` wrote, and the extracted ones are from `signoff sim signoff/blade.toml kkeeper --corner typ` on the same build.
+The schematic figures are the keeper.yaml files that `make` wrote, and the extracted ones are from `signoff sim signoff/blade.toml kkeeper --corner typ` while the cell was drawn. The signoff run of `.ci/run` on a fresh clone of commit fac5438 gave the same values.
 
 The two cells are held to one grid step of each other on the extracted netlists. One step is the change of the twin's Kkeeper when MKP is made 5 nm longer or shorter, measured with the sizer's schematic bench, and the smaller of the two changes is taken. At the twin's 0.245 um, MKP gives Kkeeper 0.10245 at 0.240 um and 0.09825 at 0.250 um, so the step is 0.00205. The extracted cells lie 0.00065 apart, about a third of a step. These figures are printed by the twins' test in tests/test_kkeeper.py (`pytest tests/test_kkeeper.py -k twins -rP`), which fails when the two cells lie more than one step apart.
 
@@ -280,7 +280,7 @@ The twin carries DOM_OR4's rows: kkeeper_DOM_OR4_STD and hold_DOM_OR4_STD of the
 | fallen_data_x | 0.0083% rise of X | 0.0080% rise of X | skew_hot, 1.08 V | at most 10% |
 | fallen_data_y | 0.0031% drop of Y | 0.0032% drop of Y | hot, 1.08 V | at most 10% |
 
-The figures are the worst of each row's corners and supplies, from `signoff sim signoff/blade.toml kkeeper --corner typ`, `hold --corner hot --at vdd=1.08,1.32`, and `fallen_data --corner skew_hot` and `--corner hot`, each `--at vdd=1.08,1.32`, on the same build.
+The figures are the worst of each row's corners and supplies, from `signoff sim signoff/blade.toml kkeeper --corner typ`, `hold --corner hot --at vdd=1.08,1.32`, and `fallen_data --corner skew_hot` and `--corner hot`, each `--at vdd=1.08,1.32`, while the cell was drawn. The signoff run of `.ci/run` on a fresh clone of commit fac5438 gave the same values.
 
 ### Layout
 

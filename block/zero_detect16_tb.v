@@ -60,14 +60,21 @@ module zero_detect16_tb;
     data = 16'h0000;
 
     // EDGE WORDS
+    // A zero word follows every other word, because a cell that never precharges holds its Y high from the word
+    // before, and only a zero word shows it.
     both(16'h0000);
-    for (bit_index = 0; bit_index < 16; bit_index = bit_index + 1)
+    for (bit_index = 0; bit_index < 16; bit_index = bit_index + 1) begin
       both(16'h0001 << bit_index);
+      both(16'h0000);
+    end
     both(16'hffff);
+    both(16'h0000);
 
     // RANDOM WORDS
-    for (index = 0; index < 200; index = index + 1)
+    for (index = 0; index < 200; index = index + 1) begin
       both($random(seed));
+      both(16'h0000);
+    end
 
     $display("zero_detect16_tb: %0d evaluations passed", checked);
     $finish;

@@ -73,7 +73,7 @@ def merge_module():
 def test_routed_block_meets_its_function(tmp_path):
     code, output = simulate(tmp_path, built_block())
     assert code == 0, output
-    assert "zero_detect16_tb: 436 evaluations passed" in output
+    assert "zero_detect16_tb: 870 evaluations passed" in output
 
 
 WRONG_AND2 = """module DOM_AND2 (input A, input B, input CLK, output reg Y);
@@ -122,6 +122,21 @@ def test_routed_netlist_with_an_input_on_vss_fails(tmp_path):
     code, output = simulate(tmp_path, netlist)
     assert code != 0
     assert "evaluate D=0001 EN=1: NZ=0 Z=1, expected NZ=1 Z=0" in output
+
+
+@pytest.mark.parametrize("instance", ["first_or0", "first_or1", "first_or2", "first_or3", "second_or"])
+def test_or_cell_that_never_precharges_fails(tmp_path, instance):
+    # CLK on VDD leaves Y high from the last word that set it, which only a later zero word shows
+    netlist = tmp_path / "clock_tied.v"
+    text = built_block().read_text()
+    start = text.index(f" {instance} (")
+    end = text.index(");", start)
+    cell = text[start:end]
+    assert cell.count(".CLK(CLK)") == 1, cell
+    netlist.write_text(text[:start] + cell.replace(".CLK(CLK)", ".CLK(VDD)") + text[end:])
+    code, output = simulate(tmp_path, netlist)
+    assert code != 0
+    assert "evaluate D=0000 EN=1: NZ=1 Z=0, expected NZ=0 Z=1" in output
 
 
 def test_missing_netlist_fails(tmp_path):

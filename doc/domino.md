@@ -42,17 +42,23 @@ The same order sets the charge-sharing case. When EN is low and the OR tree rise
 
 ## Keeper form and loop gain
 
-The paper lowers the loop gain of keeper and output inverter by degenerating the source of a short keeper device (MKP1, driven by Y) with a second device (MKP2). Its first-order analysis looks at the keeper with Y low. The output-stage study (doc/reports/output_stage_DOM_OR4.md, made by `python -m blade.study output_stage DOM_OR4`) measures the keeper at two biases, at typ, for the split keeper and for a standard twin of the same measured Kkeeper. X is held at VDD/2 in both, and Y is at 0 or at VDD/2, where the output inverter switches.
+The paper lowers the loop gain of keeper and output inverter by degenerating the source of a short keeper device (MKP1, driven by Y) with a second device (MKP2). It takes the keeper's transconductance Gm,KEEPER in saturation at the bias point of the inverter's logic threshold, where the inverter's input and output voltages are equal (Section III), and keeps Kkeeper equal so that the noise margin and the delay do not change. By that measure the split keeper raises the loop gain in SG13G2. It does not lower it.
 
-| PDN (um) | Form | Transconductance to Y, split over twin, Y at 0 | The same, Y at VDD/2 |
+The output-stage study (doc/reports/output_stage_DOM_OR4.md and output_stage_DOM_AND2.md, made by `python -m blade.study output_stage CELL`) measures the keeper at two biases, at typ, for the split keeper and for a standard twin of the same measured Kkeeper. X is held at VDD/2 in both, and Y is at VDD/2, next to the logic threshold, or at 0.
+
+| PDN (um) | Form | Transconductance to Y, split over twin, Y at VDD/2 | The same, Y at 0 |
 |---|---|---|---|
-| 0.8 | general | 0.62 | 1.56 |
-| 1.0 | general | 0.69 | 1.45 |
-| 1.05 | general | 0.69 | 1.42 |
-| 1.5 | special | 0.49 | 1.99 |
-| 2.0 | departure | 0.47 | 2.20 |
+| 0.8 | general | 1.56 | 0.62 |
+| 1.0 (DOM_OR4) | general | 1.45 | 0.69 |
+| 1.05 | general | 1.42 | 0.69 |
+| 1.5 | special | 1.99 | 0.49 |
+| 2.0 | departure | 2.20 | 0.47 |
 
-So in SG13G2 the paper's lower loop gain holds with Y low, but not where the inverter switches. There the split keeper has 1.4 to 1.6 times the twin's transconductance in the general form and about twice in the special case. The reason is that a device at Lmin near threshold conducts far more than one long device of the same saturation current. The Monte Carlo study will measure what this does to the delay sigma. In a review run the special case also put the noise margin 4.6% above its twin's at hot (design review D4), close to the specification's 5%, so the library's Kkeeper 0.1 cells stay in the general form. That holds the PDN to at most about 1.05 um, the widest for which the Wmin/Lmin pair still reaches Kkeeper 0.1.
+The rows are DOM_OR4's. DOM_AND2's table gives 1.53 at Y = VDD/2 and 0.63 at Y = 0 for its 1.2 um stack. A review run at the logic threshold itself (X = Y = 0.636 V, typ, schematic) gave 15.72 uS for DOM_OR4's split keeper against 10.55 uS for the twin, 1.49 times.
+
+So the paper's lower loop gain holds in SG13G2 only with Y low, which is not where the paper takes it. At the switching point the split keeper has 1.4 to 1.6 times the twin's transconductance in the general form and about twice in the special case. The reason is that a device at Lmin near threshold conducts far more than one long device of the same saturation current. With Y at VDD/2 the keeper current is small (about 2 uA against 20 uA with Y at 0), so MKP2 drops little voltage and degenerates MKP1 little, and MKP1 then behaves much like a lone device at Lmin.
+
+The library still follows the brief's topology (MKP1 at Lmin, driven by Y, over MKP2). Whether the delay sigma falls, as the paper reports, or rises with the larger transconductance is the question of the Monte Carlo study (`make mc`), and design review item D4 stays open until it is answered. In a review run the special case also put the noise margin 4.6% above its twin's at hot (design review D4), close to the specification's 5%, so the library's Kkeeper 0.1 cells stay in the general form. That holds the PDN to at most about 1.05 um, the widest for which the Wmin/Lmin pair still reaches Kkeeper 0.1.
 
 ## Noise margin of the split keeper
 

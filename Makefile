@@ -57,8 +57,13 @@ signoff:
 	signoff run signoff/blade.toml
 
 # copy the rebuilt views over the committed ones, for a commit
+# Only the kinds that signoff's rebuilt check compares are copied, because the GDS lies beside them and is never
+# committed.
 update:
-	for cell in $(CELLS); do cp $(VIEWS)/$$cell/* cells/$$cell/; done
+	set -e; for cell in $(CELLS); do \
+	  cp $(VIEWS)/$$cell/$$cell.cdl $(VIEWS)/$$cell/$$cell.lef cells/$$cell/; \
+	  if [ -f $(VIEWS)/$$cell/keeper.yaml ]; then cp $(VIEWS)/$$cell/keeper.yaml cells/$$cell/; fi; \
+	done
 
 clean:
 	rm -rf build

@@ -127,7 +127,7 @@ def parser():
     build.add_argument("cells", nargs="+")
     build.add_argument("--kkeeper", type=float, default=0.1, help="keeper over pull-down saturation current (default 0.1)")
     build.add_argument("--views", default=library.VIEWS,
-                       help=f"folder inside the project for the CDL, LEF and keeper.yaml (default {library.VIEWS})")
+                       help=f"folder inside the project for the GDS, CDL, LEF and keeper.yaml (default {library.VIEWS})")
     build.set_defaults(run=build_command)
 
     check = commands.add_parser("check", help="extract a cell and run signoff's drawn checks on it")

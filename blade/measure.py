@@ -27,7 +27,7 @@ def extracted_netlist(name, root=None):
     rerun = f"run `signoff extract signoff/blade.toml {name}` (make does)"
     if not path.exists():
         raise BladeError(f"{path.relative_to(root)} is missing: {rerun} first")
-    gds = root / "build" / "gds" / f"{name}.gds"
+    gds = root / library.VIEWS / name / f"{name}.gds"
     if gds.exists() and gds.stat().st_mtime > path.stat().st_mtime:
         raise BladeError(f"{path.relative_to(root)} is older than {gds.relative_to(root)}: {rerun} again")
     schematic = next((candidate for candidate in (root / "build" / "views" / name / f"{name}.cdl", root / "cells" / name / f"{name}.cdl")

@@ -6,8 +6,9 @@ TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 LAYER_MAP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.map
 ROW_CELLS := INV_X1 TAP FILL1 FILL2 FILL4 DOM_OR4 DOM_OR4_STD DOM_AND2
 LOGIC_CELLS := DOM_OR4 DOM_OR4_STD DOM_AND2 INV_X1
-GDS_FOLDER := build/gds
-CELL_LEFS := $(foreach cell,$(ROW_CELLS),build/views/$(cell)/$(cell).lef)
+# each cell's GDS, CDL and LEF, as make built them
+VIEWS := build/views
+CELL_LEFS := $(foreach cell,$(ROW_CELLS),$(VIEWS)/$(cell)/$(cell).lef)
 LEFS := $(TECH_LEF) lef/blade_site.lef $(CELL_LEFS)
 MODELS := $(foreach cell,$(LOGIC_CELLS),cells/$(cell)/$(cell).v)
 # Three rows of 36 sites hold the seven logic cells at 52% of the core, and leave gaps that take every filler.
@@ -44,7 +45,7 @@ route: netlist
 # MERGED GDS
 merge: route
 	cd $(ROOT) && $(SYSTEM_PYTHON) block/merge.py --def $(OUT)/$(TOP).def $(foreach lef,$(LEFS),--lef $(lef)) \
-	  --map $(LAYER_MAP) --gds-folder $(GDS_FOLDER) --top $(TOP) --output $(OUT)/$(TOP).gds
+	  --map $(LAYER_MAP) --views $(VIEWS) --top $(TOP) --output $(OUT)/$(TOP).gds
 
 # FUNCTION
 # NETLIST, MODELS and SIM_OUT may name other paths, relative to the project's root.

@@ -23,7 +23,7 @@ def def_options(lefs, layer_map):
     return options
 
 
-def merge(def_path, lefs, layer_map, gds_folder, top, output):
+def merge(def_path, lefs, layer_map, views, top, output):
     for path in [def_path, layer_map, *lefs]:
         if not Path(path).is_file():
             raise MergeError(f"missing input {path}")
@@ -40,14 +40,14 @@ def merge(def_path, lefs, layer_map, gds_folder, top, output):
 
     # CELL GDS
     # The DEF reader leaves a placeholder for every placed macro. Each is emptied and filled from the cell's
-    # own GDS, so that no LEF geometry reaches the merged layout.
+    # own GDS (VIEWS/CELL/CELL.gds, beside the LEF of the same build), so that no LEF geometry reaches the merged layout.
     top_cell = layout.cell(top)
     placed = sorted(layout.cell(index).name for index in top_cell.each_child_cell()
                     if not layout.cell(index).name.startswith("VIA_"))
     for name in placed:
         if name not in macros:
             raise MergeError(f"no LEF holds cell {name}")
-        path = Path(gds_folder) / f"{name}.gds"
+        path = Path(views) / name / f"{name}.gds"
         if not path.is_file():
             raise MergeError(f"missing cell GDS {path} for {name}")
         layout.cell(name).clear()
@@ -78,12 +78,12 @@ def main(argv=None):
     parser.add_argument("--def", dest="def_path", required=True)
     parser.add_argument("--lef", action="append", required=True, help="the technology LEF first, then site and cells")
     parser.add_argument("--map", dest="layer_map", required=True)
-    parser.add_argument("--gds-folder", required=True)
+    parser.add_argument("--views", required=True, help="the folder that holds CELL/CELL.gds of every cell")
     parser.add_argument("--top", required=True)
     parser.add_argument("--output", required=True)
     args = parser.parse_args(argv)
     try:
-        placed = merge(args.def_path, args.lef, args.layer_map, args.gds_folder, args.top, args.output)
+        placed = merge(args.def_path, args.lef, args.layer_map, args.views, args.top, args.output)
     except (MergeError, RuntimeError) as error:
         print(f"merge: {error}", file=sys.stderr)
         return 1

@@ -74,8 +74,6 @@ def cell_items(items, cell):
 def copy_built(root, cells):
     """The GDS and views that make built for cells that a case leaves alone, which signoff reads beside it."""
     for cell in cells:
-        gds = ROOT / "build" / "gds" / f"{cell}.gds"
+        gds = ROOT / "build" / "views" / cell / f"{cell}.gds"
         assert gds.is_file(), f"{gds} is missing: run make first"
-        (root / "build" / "gds").mkdir(parents=True, exist_ok=True)
-        shutil.copy(gds, root / "build" / "gds")
-        shutil.copytree(ROOT / "build" / "views" / cell, root / "build" / "views" / cell)
+        shutil.copytree(gds.parent, root / "build" / "views" / cell)

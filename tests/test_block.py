@@ -53,11 +53,9 @@ def simulate(tmp_path, netlist, models=None):
 def block_tree(project):
     """A copy of the sources with the block's scripts and the cell views and GDS that make built."""
     shutil.copytree(ROOT / "block", project / "block")
-    for folder in ("views", "gds"):
-        source = ROOT / "build" / folder
-        if not source.is_dir():
-            pytest.fail(f"build/{folder} is missing; run make first")
-        shutil.copytree(source, project / "build" / folder)
+    if not (ROOT / "build" / "views").is_dir():
+        pytest.fail("build/views is missing; run make first")
+    shutil.copytree(ROOT / "build" / "views", project / "build" / "views")
     return project
 
 
@@ -185,10 +183,10 @@ def test_missing_cell_lef_stops_the_flow(block_tree):
 
 
 def test_missing_cell_gds_stops_the_merge(block_tree):
-    (block_tree / "build" / "gds" / "DOM_OR4.gds").unlink()
+    (block_tree / "build" / "views" / "DOM_OR4" / "DOM_OR4.gds").unlink()
     code, output = make(block_tree)
     assert code != 0
-    assert "merge: missing cell GDS build/gds/DOM_OR4.gds for DOM_OR4" in output
+    assert "merge: missing cell GDS build/views/DOM_OR4/DOM_OR4.gds for DOM_OR4" in output
     assert (block_tree / "build" / "block" / "zero_detect16.def").is_file()
     assert list((block_tree / "build" / "block").glob("*.gds")) == []
 
@@ -207,14 +205,14 @@ def test_failed_flow_leaves_no_block_of_an_earlier_run(block_tree):
 def merge_inputs(tmp_path):
     if not (BUILT / "zero_detect16.def").is_file():
         pytest.fail("build/block/zero_detect16.def is missing; run make block first")
-    gds = tmp_path / "gds"
-    shutil.copytree(ROOT / "build" / "gds", gds)
+    views = tmp_path / "views"
+    shutil.copytree(ROOT / "build" / "views", views)
     if "PDK_ROOT" not in os.environ:
         pytest.fail("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
     lefs = [Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef",
             ROOT / "lef" / "blade_site.lef", *sorted((ROOT / "build" / "views").glob("*/*.lef"))]
     layer_map = lefs[0].parents[3] / "libs.tech" / "klayout" / "tech" / "sg13g2.map"
-    return {"def_path": BUILT / "zero_detect16.def", "lefs": lefs, "layer_map": layer_map, "gds_folder": gds,
+    return {"def_path": BUILT / "zero_detect16.def", "lefs": lefs, "layer_map": layer_map, "views": views,
             "top": "zero_detect16", "output": tmp_path / "out" / "zero_detect16.gds"}
 
 
@@ -229,7 +227,7 @@ def test_merge_writes_every_placed_cell(tmp_path):
 def test_merge_stops_on_a_gds_of_another_cell(tmp_path):
     inputs = merge_inputs(tmp_path)
     inputs["output"].parent.mkdir()
-    shutil.copy(inputs["gds_folder"] / "FILL2.gds", inputs["gds_folder"] / "FILL1.gds")
+    shutil.copy(inputs["views"] / "FILL2" / "FILL2.gds", inputs["views"] / "FILL1" / "FILL1.gds")
     merge = merge_module()
     with pytest.raises(merge.MergeError, match="FILL1.gds holds no shapes of cell FILL1"):
         merge.merge(**inputs)
@@ -239,9 +237,9 @@ def test_merge_stops_on_a_gds_of_another_cell(tmp_path):
 def test_merge_stops_on_a_garbled_gds(tmp_path):
     inputs = merge_inputs(tmp_path)
     inputs["output"].parent.mkdir()
-    (inputs["gds_folder"] / "TAP.gds").write_text("not a stream file")
+    (inputs["views"] / "TAP" / "TAP.gds").write_text("not a stream file")
     code = merge_module().main(["--def", str(inputs["def_path"]), *[item for lef in inputs["lefs"] for item in ("--lef", str(lef))],
-                                "--map", str(inputs["layer_map"]), "--gds-folder", str(inputs["gds_folder"]),
+                                "--map", str(inputs["layer_map"]), "--views", str(inputs["views"]),
                                 "--top", "zero_detect16", "--output", str(inputs["output"])])
     assert code == 1
     assert list(inputs["output"].parent.iterdir()) == []

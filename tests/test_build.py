@@ -13,8 +13,8 @@ def views(root):
 def test_static_cell_builds(project):
     code, output = blade(project, "build", "INV_X1", "--views", "build/views")
     assert code == 0, output
-    assert views(project) == [Path("INV_X1/INV_X1.cdl"), Path("INV_X1/INV_X1.lef"), Path("TAP/TAP.cdl"), Path("TAP/TAP.lef")]
-    assert (project / "build" / "gds" / "INV_X1.gds").exists()
+    assert views(project) == [Path("INV_X1/INV_X1.cdl"), Path("INV_X1/INV_X1.gds"), Path("INV_X1/INV_X1.lef"),
+                              Path("TAP/TAP.cdl"), Path("TAP/TAP.gds"), Path("TAP/TAP.lef")]
 
 
 def test_unknown_cell_stops(project):
@@ -55,7 +55,6 @@ def test_missing_ngspice_stops_without_views(project, tmp_path_factory):
     assert code != 0
     assert "ngspice is not on PATH" in output
     assert views(project) == []
-    assert not (project / "build" / "gds" / "DOM_OR4.gds").exists()
 
 
 def test_missing_klayout_stops_without_views(project, tmp_path_factory):

@@ -49,7 +49,7 @@ def test_sizes_just_past_the_row_stop(project, case, devices, width, message):
     path = project / "cells" / cell / "sizes.yaml"
     path.write_text(yaml.safe_dump(sizes))
     with pytest.raises(BladeError, match=message):
-        build.draw(library.spec(cell), project, path, path, project / "build" / "gds" / f"{cell}.gds")
+        build.draw(library.spec(cell), project, path, path, project / "build" / "views" / cell / f"{cell}.gds")
 
 
 # KEEPER FORM
@@ -65,4 +65,4 @@ def test_keeper_of_the_other_form_stops(project, cell, case, keeper, message):
     path = project / "cells" / "DOM_OR4" / "sizes.yaml"
     path.write_text(yaml.safe_dump(sizes))
     with pytest.raises(BladeError, match=message):
-        build.draw(library.spec(cell), project, path, path, project / "build" / "gds" / f"{cell}.gds")
+        build.draw(library.spec(cell), project, path, path, project / "build" / "views" / cell / f"{cell}.gds")

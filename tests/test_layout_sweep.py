@@ -37,8 +37,9 @@ end
 
 def draw_cases(root, cases):
     """Draw sweep cases with their cells' own macro in one KLayout run. Returns {cell name: drawn file}."""
-    partials = {name: root / "build" / "gds" / f"{name}.partial.gds" for name in cases}
-    (root / "build" / "gds").mkdir(parents=True, exist_ok=True)
+    partials = {name: root / "build" / "views" / name / f"{name}.partial.gds" for name in cases}
+    for path in partials.values():
+        path.parent.mkdir(parents=True, exist_ok=True)
     listing = root / "build" / "sweep_cases.txt"
     listing.write_text("".join(f"{entry['case']['cell']}\t{entry['path']}\t{entry['path']}\t{partials[name]}\n"
                                for name, entry in cases.items()))
@@ -64,7 +65,8 @@ def finish_case(root, name, entry, partial):
     case = entry["case"]
     spec = library.spec(case["cell"])
     keeper = {device: case["keeper"][device] for device in KEEPERS[spec.keeper]}
-    gds = root / "build" / "gds" / f"{name}.gds"
+    folder = root / "build" / "views" / name
+    gds = folder / f"{name}.gds"
     layout = db.Layout()
     layout.read(str(partial))
     layout.top_cell().name = name
@@ -72,8 +74,6 @@ def finish_case(root, name, entry, partial):
     os.remove(partial)
     renamed = dataclasses.replace(spec, name=name)
     parts = netlist.devices(renamed, case, keeper)
-    folder = root / "build" / "views" / name
-    folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.cdl").write_text(netlist.cdl(renamed, parts, "sweep case"))
     (folder / f"{name}.lef").write_text(lef.abstract(renamed, gds, parts, "sweep case"))
     return layout.top_cell().bbox().width()

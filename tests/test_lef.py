@@ -97,7 +97,7 @@ def test_lef_refuses_a_garbled_gds(tmp_path):
 # ANTENNA DATA OF THE BUILT CELLS
 
 def test_inverter_antenna_data_match_a_hand_sum():
-    gds = ROOT / "build" / "gds" / "INV_X1.gds"
+    gds = ROOT / "build" / "views" / "INV_X1" / "INV_X1.gds"
     assert gds.is_file(), f"{gds} is missing: run make first"
     cell_sizes = sizes.read(ROOT / "cells" / "INV_X1" / "sizes.yaml", INV_X1)
     gate = sum(device["w"] * device["l"] for device in cell_sizes["devices"].values())

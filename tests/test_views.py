@@ -111,8 +111,8 @@ def extracted_copy(project, without=None, gds_later=False):
     lines = (ROOT / "tests" / "cases" / "dom_or4_extracted.spice").read_text().splitlines()
     kept = [line for line in lines if not (line.startswith("X") and line.split()[2] == without)]
     (folder / "DOM_OR4.spice").write_text("\n".join(kept) + "\n")
-    (project / "build" / "gds").mkdir(parents=True)
-    gds = project / "build" / "gds" / "DOM_OR4.gds"
+    (project / "build" / "views" / "DOM_OR4").mkdir(parents=True)
+    gds = project / "build" / "views" / "DOM_OR4" / "DOM_OR4.gds"
     gds.write_bytes(b"")
     stamp = (folder / "DOM_OR4.spice").stat().st_mtime
     os.utime(gds, (stamp + (1 if gds_later else -1),) * 2)
@@ -125,7 +125,7 @@ def test_extracted_netlist_of_the_same_devices_is_taken(project):
 
 def test_extracted_netlist_older_than_the_layout_stops(project):
     extracted_copy(project, gds_later=True)
-    with pytest.raises(BladeError, match="is older than build/gds/DOM_OR4.gds"):
+    with pytest.raises(BladeError, match="is older than build/views/DOM_OR4/DOM_OR4.gds"):
         measure.extracted_netlist("DOM_OR4", project)
 
 

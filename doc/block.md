@@ -25,7 +25,7 @@ NZ is low through every CLK-low phase and is valid only in an evaluate phase tha
 
 1. Yosys reads the cells' Verilog models as black boxes (`read_verilog -lib`), reads the RTL with its built-in read_slang, and runs `hierarchy -check`, `check -assert` and `flatten` before it writes the netlist.
 2. OpenROAD runs block/flow.tcl: floorplan on BladeSite, tracks (block/make_tracks.tcl), pins, taps (block/tapcell.tcl), power grid (block/pdn.tcl), global and detailed placement, `filler_placement` with FILL4, FILL2 and FILL1, `check_placement`, global and detailed routing, and `check_antennas`. It writes the ODB, the DEF and the routed Verilog netlist.
-3. block/merge.py, run in the kit tools' Python, reads the DEF with the kit's KLayout layer map, so that the routed wires, vias and pins come in, then fills every placed cell from build/gds/CELL.gds. It writes the GDS beside its target and renames it at the end.
+3. block/merge.py, run in the kit tools' Python, reads the DEF with the kit's KLayout layer map, so that the routed wires, vias and pins come in, then fills every placed cell from build/views/CELL/CELL.gds, the GDS that was built with the LEF the flow placed. It writes the GDS beside its target and renames it at the end.
 
 There is no clock tree, because the library has no buffer cell. CLK is routed as an ordinary signal net. The flow uses one thread and no random seed, and two runs give the same DEF, routed netlist and GDS to the byte (a pytest case holds this).
 

@@ -35,6 +35,10 @@ def checked_views(views, root):
         raise BladeError(f"--views {views} is not a folder inside the project {root}; the default is {library.VIEWS}")
     if ".git" in folder.relative_to(root).parts:
         raise BladeError(f"--views {views} points into .git, which is git's own; the default is {library.VIEWS}")
+    # A build writes its GDS beside the views, and no GDS is ever committed.
+    if folder.relative_to(root).parts[:1] == ("cells",):
+        raise BladeError(f"--views {views} points into cells/, which holds the committed views; build into "
+                         f"{library.VIEWS} and copy them with `make update`")
     existing = next(path for path in (folder, *folder.parents) if path.exists())
     if not existing.is_dir():
         raise BladeError(f"--views {views}: {existing} is a file, not a folder")

@@ -106,7 +106,8 @@ def test_build_adds_the_tap_only_where_it_is_missing(built):
     (["INV_X1", "DOM_OR4", "--kkeeper", "1"], "--kkeeper 1 is outside 0 to 1"),
     (["INV_X1", "DOM_OR4", "--kkeeper", "0"], "--kkeeper 0 is outside 0 to 1"),
     (["INV_X1", "DOM_OR4", "--kkeeper", "nan"], "--kkeeper nan is outside 0 to 1"),
-    (["INV_X1", "--views", "cells/INV_X1/sizes.yaml"], "sizes.yaml is a file, not a folder"),
+    (["INV_X1", "--views", "lef/blade_site.lef"], "blade_site.lef is a file, not a folder"),
+    (["INV_X1", "--views", "cells/INV_X1/sizes.yaml"], "points into cells/"),
 ])
 def test_build_checks_every_input_before_it_writes(project, args, message):
     before = files(project)
@@ -179,6 +180,14 @@ def test_views_inside_git_stop(project, views, link):
         (project / "link").symlink_to(link)
     before = {path: path.read_bytes() if path.is_file() else None for path in project.rglob("*")}
     with pytest.raises(BladeError, match=re.escape(f"--views {views} points into .git")):
+        build.build(["INV_X1"], views=views, root=project)
+    assert {path: path.read_bytes() if path.is_file() else None for path in project.rglob("*")} == before
+
+
+@pytest.mark.parametrize("views", ["cells", "cells/DOM_OR4", "build/../cells"])
+def test_views_inside_the_committed_cells_stop(project, views):
+    before = {path: path.read_bytes() if path.is_file() else None for path in project.rglob("*")}
+    with pytest.raises(BladeError, match=re.escape(f"--views {views} points into cells/")):
         build.build(["INV_X1"], views=views, root=project)
     assert {path: path.read_bytes() if path.is_file() else None for path in project.rglob("*")} == before
 

@@ -24,7 +24,7 @@ Two commands do all the set-up and run everything:
 
 `blade build` and `make` write the GDS, CDL, LEF and keeper.yaml of each cell into build/views/CELL/, the folder that signoff/blade.toml and `make block` read, so `blade check` always checks the last build. signoff's `rebuilt` check holds the committed views in cells/ equal to the rebuilt ones. `make update` is the way to refresh them. It copies the CDL, LEF and keeper.yaml of each cell from build/views/ into cells/ for a commit. The GDS is never copied or committed.
 
-`blade build` checks every cell name, the Kkeeper (between 0 and 1) and the views folder before it runs anything. `--views` may name another folder inside the project, outside .git. The GDS is then drawn into that folder beside the views (build/alt/CELL/CELL.gds for `--views build/alt`), and the default views and GDS are left as they were. `blade check` and `make block` read only build/views, so a build elsewhere is checked by neither. A build writes the views and GDS of every cell named, or none of them when any step fails. It adds TAP where its GDS or views are missing, because signoff checks every cell between taps. `blade check` needs the GDS, CDL and LEF of the cell and of TAP in build/views/, and gives each signoff call 900 s (`--time-limit`) before it stops that call as hung.
+`blade build` checks every cell name, the Kkeeper (between 0 and 1) and the views folder before it runs anything. `--views` may name another folder inside the project, outside .git and cells/. The GDS is then drawn into that folder beside the views (build/alt/CELL/CELL.gds for `--views build/alt`), and the default views and GDS are left as they were. `blade check` and `make block` read only build/views, so a build elsewhere is checked by neither. A build writes the views and GDS of every cell named, or none of them when any step fails. It adds TAP where its GDS or views are missing, because signoff checks every cell between taps. `blade check` needs the GDS, CDL and LEF of the cell and of TAP in build/views/, and gives each signoff call 900 s (`--time-limit`) before it stops that call as hung.
 
 ## Tools
 

@@ -1,3 +1,4 @@
+import os
 import re
 from pathlib import Path
 
@@ -6,35 +7,77 @@ from .errors import BladeError
 
 
 SECTION = re.compile(r"^\*\s+(\S+)\s*$")
+# signoff treats every name with the kit's prefix as a kit cell
+KIT_PREFIX = "sg13g2_"
 TRANSISTOR = re.compile(r"[MX]\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sg13_lv_[np]mos)\s.*\bl=(\S+)", re.I)
 
 
-def devices_in(path):
+def transistors(text):
     """The transistors of a netlist, with the fingers of one device (same model, gate, length and pair of
     source and drain nets) counted once. A line that names a transistor model but does not read so counts as none."""
     found = set()
-    for line in path.read_text().splitlines():
+    for line in text.splitlines():
         if match := TRANSISTOR.match(line):
             drain, gate, source, model, length = match.groups()
             found.add((model.lower(), gate.lower(), frozenset((drain.lower(), source.lower())), length.lower()))
     return len(found)
 
 
+def devices_in(path):
+    return transistors(path.read_text())
+
+
+def layout_path(name, root):
+    return root / "build" / "gds" / f"{name}.gds"
+
+
+def kit_cdl():
+    return Path(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl")
+
+
+def kit_schematic(name):
+    """The subcircuit of one kit cell in the kit's own CDL."""
+    path = kit_cdl()
+    if not path.is_file():
+        raise BladeError(f"the kit's CDL is not at {path}, so the extracted {name} has no schematic to be compared with")
+    found = re.findall(rf"(?msi)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b", path.read_text())
+    if len(found) != 1:
+        raise BladeError(f"the kit's CDL {path} holds {len(found)} subcircuits {name}, not one")
+    return found[0]
+
+
 def extracted_netlist(name, root=None):
-    """The netlist that signoff extract wrote, refused where it is older than the GDS or holds other devices."""
+    """The netlist that signoff extract wrote, refused where it is older than the GDS or holds other devices than
+    the schematic. A blade cell needs its GDS and its CDL, and a kit cell is compared with the kit's CDL."""
     root = Path(root) if root else library.root()
     path = root / "build" / "extracted" / f"{name}.spice"
     rerun = f"run `signoff extract signoff/blade.toml {name}` (make does)"
     if not path.exists():
         raise BladeError(f"{path.relative_to(root)} is missing: {rerun} first")
-    gds = root / "build" / "gds" / f"{name}.gds"
-    if gds.exists() and gds.stat().st_mtime > path.stat().st_mtime:
-        raise BladeError(f"{path.relative_to(root)} is older than {gds.relative_to(root)}: {rerun} again")
-    schematic = next((candidate for candidate in (root / "build" / "views" / name / f"{name}.cdl", root / "cells" / name / f"{name}.cdl")
-                      if candidate.exists()), None)
-    if schematic and devices_in(schematic) != devices_in(path):
-        raise BladeError(f"{path.relative_to(root)} holds {devices_in(path)} transistors and {schematic.relative_to(root)} "
-                         f"{devices_in(schematic)}: {rerun} again")
+
+    # kit cells
+    if name.startswith(KIT_PREFIX):
+        expected, schematic = transistors(kit_schematic(name)), f"{name} in the kit's CDL"
+
+    # blade cells
+    else:
+        library.spec(name)
+        gds = layout_path(name, root)
+        if not gds.exists():
+            raise BladeError(f"{gds.relative_to(root)} is missing, so {path.relative_to(root)} cannot be dated against it: "
+                             f"run make")
+        if gds.stat().st_mtime > path.stat().st_mtime:
+            raise BladeError(f"{path.relative_to(root)} is older than {gds.relative_to(root)}: {rerun} again")
+        candidates = (root / library.VIEWS / name / f"{name}.cdl", root / "cells" / name / f"{name}.cdl")
+        found = next((candidate for candidate in candidates if candidate.exists()), None)
+        if found is None:
+            raise BladeError(f"{name} has no schematic ({' or '.join(str(one.relative_to(root)) for one in candidates)}), "
+                             f"so {path.relative_to(root)} cannot be compared with one: run make")
+        expected, schematic = devices_in(found), found.relative_to(root)
+
+    extracted = devices_in(path)
+    if extracted != expected:
+        raise BladeError(f"{path.relative_to(root)} holds {extracted} transistors and {schematic} {expected}: {rerun} again")
     return path
 
 

@@ -102,7 +102,7 @@ def test_missing_extracted_netlist_stops(project):
         measure.kkeeper_extracted("DOM_OR4", project)
 
 
-def extracted_copy(project, without=None, gds_later=False):
+def extracted_copy(project, without=None, gds_later=False, gds=True):
     """The hand-written extracted DOM_OR4 of tests/cases, less the transistor whose gate is on net without."""
     import os
 
@@ -111,6 +111,8 @@ def extracted_copy(project, without=None, gds_later=False):
     lines = (ROOT / "tests" / "cases" / "dom_or4_extracted.spice").read_text().splitlines()
     kept = [line for line in lines if not (line.startswith("X") and line.split()[2] == without)]
     (folder / "DOM_OR4.spice").write_text("\n".join(kept) + "\n")
+    if not gds:
+        return
     (project / "build" / "gds").mkdir(parents=True)
     gds = project / "build" / "gds" / "DOM_OR4.gds"
     gds.write_bytes(b"")
@@ -133,6 +135,63 @@ def test_extracted_netlist_short_of_a_device_stops(project):
     extracted_copy(project, without="D")
     with pytest.raises(BladeError, match="holds 10 transistors and cells/DOM_OR4/DOM_OR4.cdl 11"):
         measure.extracted_netlist("DOM_OR4", project)
+
+
+def test_extracted_netlist_without_its_layout_stops(project):
+    extracted_copy(project, gds=False)
+    with pytest.raises(BladeError, match="DOM_OR4.gds is missing"):
+        measure.extracted_netlist("DOM_OR4", project)
+
+
+def test_extracted_netlist_without_a_schematic_stops(project):
+    extracted_copy(project)
+    (project / "cells" / "DOM_OR4" / "DOM_OR4.cdl").unlink()
+    with pytest.raises(BladeError, match="DOM_OR4 has no schematic .* cannot be compared with one"):
+        measure.extracted_netlist("DOM_OR4", project)
+
+
+def test_extracted_netlist_short_of_a_device_without_layout_or_schematic_stops(project):
+    extracted_copy(project, without="D", gds=False)
+    (project / "cells" / "DOM_OR4" / "DOM_OR4.cdl").unlink()
+    with pytest.raises(BladeError, match="DOM_OR4.gds is missing"):
+        measure.extracted_netlist("DOM_OR4", project)
+
+
+def kit_copy(project, name, drop=0):
+    """The kit cell's netlist as make extracted it, less its first drop transistors."""
+    source = ROOT / "build" / "extracted" / f"{name}.spice"
+    assert source.is_file(), f"{source} is missing: run make first"
+    lines = source.read_text().splitlines()
+    dropped = [number for number, line in enumerate(lines) if measure.TRANSISTOR.match(line)][:drop]
+    (project / "build" / "extracted").mkdir(parents=True, exist_ok=True)
+    (project / "build" / "extracted" / f"{name}.spice").write_text(
+        "\n".join(line for number, line in enumerate(lines) if number not in dropped) + "\n")
+
+
+def test_kit_netlist_short_of_a_device_stops(project):
+    kit_copy(project, "sg13g2_or4_1", drop=1)
+    with pytest.raises(BladeError, match="holds 9 transistors and sg13g2_or4_1 in the kit's CDL 10"):
+        measure.extracted_netlist("sg13g2_or4_1", project)
+
+
+def test_kit_netlist_without_the_kit_cdl_stops(project, monkeypatch):
+    kit_copy(project, "sg13g2_inv_1")
+    assert measure.extracted_netlist("sg13g2_inv_1", project).name == "sg13g2_inv_1.spice"
+    monkeypatch.setenv("PDK_ROOT", str(project / "nokit"))
+    with pytest.raises(BladeError, match="the kit's CDL is not at"):
+        measure.extracted_netlist("sg13g2_inv_1", project)
+
+
+def test_kit_netlist_of_a_cell_the_kit_lacks_stops(project):
+    (project / "build" / "extracted").mkdir(parents=True)
+    (project / "build" / "extracted" / "sg13g2_nocell_1.spice").write_text("")
+    with pytest.raises(BladeError, match="holds 0 subcircuits sg13g2_nocell_1, not one"):
+        measure.extracted_netlist("sg13g2_nocell_1", project)
+
+
+@pytest.mark.parametrize("name", [*library.CELLS, *(one for one in measure.KIT_COMPARE_CELLS if one not in library.CELLS)])
+def test_built_netlists_match_their_schematics(name):
+    assert measure.extracted_netlist(name, ROOT).name == f"{name}.spice"
 
 
 def split_inverter(project, length=None):

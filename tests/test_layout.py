@@ -3,7 +3,7 @@ import shutil
 import pytest
 import yaml
 
-from blade import build, library
+from blade import build, library, measure
 from blade.errors import BladeError
 from conftest import ROOT, blade, cell_items, copy_built, report_items, signoff
 
@@ -12,7 +12,7 @@ CASES = ROOT / "tests" / "cases"
 
 # SPECIAL CASE
 
-def test_special_case_keeper_passes_drc_and_lvs(project):
+def test_special_case_keeper_passes_drc_lvs_and_kkeeper(project):
     shutil.copy(CASES / "dom_or4_special.yaml", project / "cells" / "DOM_OR4" / "sizes.yaml")
     # DOM_OR4's items are read alone, and signoff checks it between taps, so the tap is the one other cell built
     copy_built(project, ["TAP"])
@@ -23,6 +23,8 @@ def test_special_case_keeper_passes_drc_and_lvs(project):
 
     code, output = signoff(project, "extract", "signoff/blade.toml", "DOM_OR4")
     assert code == 0, output
+    kkeeper = measure.kkeeper_extracted("DOM_OR4", project)
+    assert 0.09 <= kkeeper <= 0.11, kkeeper
     _, output = signoff(project, "run", "signoff/blade.toml", "-j", "2", "--only", "drc,lvs")
     for check in ("drc", "lvs"):
         found = cell_items(report_items(project, "blade", check, output), "DOM_OR4")

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 from pathlib import Path
@@ -122,6 +123,26 @@ def kkeeper_extracted(name, root=None, corner="typ"):
     figure = re.sub(r"\W", "_", name.lower())
     printed = run_bench(root / "benches" / "kkeeper.sp", netlist, spice.CORNERS[corner], root / "build" / "measure" / name, name)
     return spice.values(printed, figure)[figure]
+
+
+def twins_within_one_step(split, twin, shorter, at, longer):
+    """The grid step and the distance of the split cell's and the twin's Kkeeper, refused where they lie more than
+    one step apart. One step is the smaller change of the twin's Kkeeper (at, on the schematic) for its MKP one grid
+    point shorter or longer."""
+    figures = {"split": split, "twin": twin, "shorter": shorter, "at": at, "longer": longer}
+    for label, value in figures.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BladeError(f"the twins' step check has no Kkeeper for {label}: {value!r}")
+
+    step = min(shorter - at, at - longer)
+    if step <= 0:
+        raise BladeError(f"the twin's Kkeeper is {shorter:.5f}, {at:.5f} and {longer:.5f} with MKP one grid point shorter, "
+                         f"as sized and longer, so its grid step {step:.5f} is not positive")
+    apart = abs(split - twin)
+    if apart > step:
+        raise BladeError(f"the split cell's Kkeeper {split:.5f} and the twin's {twin:.5f} lie {apart:.5f} apart, "
+                         f"more than one grid step ({step:.5f})")
+    return step, apart
 
 
 # KIT COMPARISON

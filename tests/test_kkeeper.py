@@ -60,14 +60,53 @@ def test_twins_lie_within_one_grid_step_on_the_extracted_netlists(tmp_path):
     lengths = [sizes.snap(length + step) for step in (-sizes.GRID_UM, 0, sizes.GRID_UM)]
     pdn = bench.pdn()
     shorter, at, longer = (current / pdn for current in bench.keepers([sizing.standard_keeper(one) for one in lengths]))
-    step = min(shorter - at, at - longer)
-    assert step > 0, (shorter, at, longer)
 
     split = measure.kkeeper_extracted("DOM_OR4", ROOT)
     twin = measure.kkeeper_extracted("DOM_OR4_STD", ROOT)
-    print(f"Lkp {length} um: Kkeeper {shorter:.5f}, {at:.5f}, {longer:.5f} at -5, 0, +5 nm, grid step {step:.5f}; "
-          f"extracted DOM_OR4 {split:.5f}, DOM_OR4_STD {twin:.5f}, apart {abs(split - twin):.5f}")
-    assert abs(split - twin) <= step, (split, twin, step)
+    print(f"Lkp {length} um: Kkeeper {shorter:.5f}, {at:.5f}, {longer:.5f} at -5, 0, +5 nm; "
+          f"extracted DOM_OR4 {split:.5f}, DOM_OR4_STD {twin:.5f}")
+    step, apart = measure.twins_within_one_step(split, twin, shorter, at, longer)
+    print(f"grid step {step:.5f}, apart {apart:.5f}")
+
+
+# Hand values: the twin's Kkeeper falls by 0.0021 with MKP 5 nm longer and rises by 0.0022 with it 5 nm shorter.
+SHORTER, AT, LONGER = 0.1022, 0.1000, 0.0979
+
+
+@pytest.mark.parametrize("split, twin", [(0.10205, 0.1000), (0.09795, 0.1000), (0.1000, 0.10205), (0.1000, 0.09795)])
+def test_twins_just_inside_one_step_pass(split, twin):
+    step, apart = measure.twins_within_one_step(split, twin, SHORTER, AT, LONGER)
+    assert (step, apart) == (pytest.approx(0.0021), pytest.approx(0.00205))
+
+
+@pytest.mark.parametrize("split, twin", [(0.10215, 0.1000), (0.09785, 0.1000), (0.1000, 0.10215), (0.1000, 0.09785)])
+def test_twins_just_past_one_step_fail(split, twin):
+    with pytest.raises(BladeError, match=r"lie 0.00215 apart, more than one grid step \(0.00210\)"):
+        measure.twins_within_one_step(split, twin, SHORTER, AT, LONGER)
+
+
+@pytest.mark.parametrize("shorter, at, longer", [(0.1021, 0.1000, 0.0978), (0.1022, 0.1000, 0.0979)])
+def test_twins_step_is_the_smaller_side(shorter, at, longer):
+    # the twins lie between the two sides, so only the smaller one stops them
+    with pytest.raises(BladeError, match=r"more than one grid step \(0.00210\)"):
+        measure.twins_within_one_step(0.10215, 0.1000, shorter, at, longer)
+    assert measure.twins_within_one_step(0.10205, 0.1000, shorter, at, longer)[0] == pytest.approx(0.0021)
+
+
+@pytest.mark.parametrize("shorter, at, longer", [(0.1000, 0.1000, 0.0979), (0.1022, 0.1000, 0.1000),
+                                                 (0.0979, 0.1000, 0.1022), (0.1022, 0.0979, 0.1000)])
+def test_twins_step_that_is_not_positive_fails(shorter, at, longer):
+    with pytest.raises(BladeError, match="is not positive"):
+        measure.twins_within_one_step(0.1000, 0.1000, shorter, at, longer)
+
+
+@pytest.mark.parametrize("position", range(5))
+@pytest.mark.parametrize("missing", [None, float("nan"), float("inf"), "0.1", True])
+def test_twins_with_a_missing_figure_fail(position, missing):
+    figures = [0.1000, 0.1000, SHORTER, AT, LONGER]
+    figures[position] = missing
+    with pytest.raises(BladeError, match="has no Kkeeper for"):
+        measure.twins_within_one_step(*figures)
 
 
 def test_each_cell_section_leaves_the_others_out():

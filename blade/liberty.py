@@ -13,6 +13,7 @@ class Group:
     name: str
     attributes: dict = dataclasses.field(default_factory=dict)
     groups: list = dataclasses.field(default_factory=list)
+    line: int = 0               # of the group's opening in its file
 
     def find(self, kind, name=None):
         return [group for group in self.groups if group.kind == kind and (name is None or group.name == name)]
@@ -73,6 +74,8 @@ def parse(text, where="liberty"):
                 end += 1
             if end >= len(words) or end == index + 2:
                 fail(f"attribute {word} has no value", line)
+            if word in stack[-1].attributes:
+                fail(f"attribute {word} is given twice in {stack[-1].kind} ({stack[-1].name})", line)
             stack[-1].attributes[word] = " ".join(value.strip('"') for value, _ in words[index + 2:end])
             index = end + 1
             continue
@@ -90,7 +93,7 @@ def parse(text, where="liberty"):
         arguments = [value.strip('"') for value, _ in words[index + 2:end] if value != ","]
         after = words[end + 1][0] if end + 1 < len(words) else None
         if after == "{":
-            group = Group(word, ",".join(arguments))
+            group = Group(word, ",".join(arguments), line=line)
             stack[-1].groups.append(group)
             stack.append(group)
             index = end + 2
@@ -112,6 +115,11 @@ def read(path):
     libraries = parse(path.read_text(), str(path)).find("library")
     if len(libraries) != 1:
         raise BladeError(f"{path} holds {len(libraries)} library groups, not one")
+    first = {}
+    for cell in libraries[0].find("cell"):
+        if cell.name in first:
+            raise BladeError(f"{path}, line {cell.line}: cell {cell.name} is defined again (first at line {first[cell.name]})")
+        first[cell.name] = cell.line
     return libraries[0]
 
 
@@ -121,6 +129,13 @@ def numbers(values, where):
         return tuple(float(value) for value in text.replace(",", " ").split())
     except ValueError:
         raise BladeError(f"{where} holds a value that is not a number: {text}") from None
+
+
+def number(value, where):
+    found = numbers(value, where)
+    if len(found) != 1:
+        raise BladeError(f"{where} holds {len(found)} numbers where one is expected: {value}")
+    return found[0]
 
 
 def table(library, cell, pin, related_pin, kind):
@@ -154,11 +169,19 @@ def leakage(library, cell):
     cells = library.find("cell", cell)
     if not cells:
         raise BladeError(f"the Liberty library {library.name} has no cell {cell}")
-    found = {}
+    found, lines = {}, {}
     for group in cells[0].find("leakage_power"):
+        where = f"the leakage_power group of {cell} at line {group.line}"
         if "when" not in group.attributes or "value" not in group.attributes:
-            raise BladeError(f"a leakage_power group of {cell} has no when or no value")
-        found[group.attributes["when"]] = numbers(group.attributes["value"], f"leakage_power of {cell}")[0]
+            raise BladeError(f"{where} has no when or no value")
+        when = group.attributes["when"]
+
+        # "!A & B" and "!A&B" are one state
+        state = re.sub(r"\s+", "", when)
+        if state in lines:
+            raise BladeError(f"{where} repeats the state {when} of line {lines[state]}")
+        lines[state] = group.line
+        found[when] = number(group.attributes["value"], where)
     if not found:
         raise BladeError(f"cell {cell} has no leakage_power by state")
     return found

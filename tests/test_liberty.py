@@ -8,7 +8,8 @@ from blade import liberty
 from blade.errors import BladeError
 from conftest import ROOT
 
-CASE = ROOT / "tests" / "cases" / "liberty" / "one_cell.lib"
+CASES = ROOT / "tests" / "cases" / "liberty"
+CASE = CASES / "one_cell.lib"
 
 
 def test_reader_finds_a_table_and_leakage():
@@ -77,3 +78,31 @@ def test_reader_on_the_kit_library():
     assert liberty.leakage(library, "sg13g2_or4_1")["!A&!B&!C&!D"] == 221.973
     with pytest.raises(BladeError, match="has no cell nocell"):
         liberty.table(library, "nocell", "X", "A", "cell_rise")
+
+
+# REPEATS AND EXTRA NUMBERS
+
+def test_reader_stops_on_a_cell_given_twice():
+    with pytest.raises(BladeError, match=r"duplicate_cell.lib, line 17: cell buffer_cell is defined again \(first at line 3\)"):
+        liberty.read(CASES / "duplicate_cell.lib")
+
+
+def test_reader_stops_on_a_leakage_state_given_twice():
+    library = liberty.read(CASES / "duplicate_when.lib")
+    with pytest.raises(BladeError, match=r"leakage_power group of and_cell at line 13 repeats the state !A&B of line 5"):
+        liberty.leakage(library, "and_cell")
+
+
+@pytest.mark.parametrize("value", ['"20.25, 40.5"', "20.25 40.5"])
+def test_reader_stops_on_a_leakage_value_of_two_numbers(tmp_path, value):
+    path = tmp_path / "two_numbers.lib"
+    path.write_text((CASES / "two_numbers.lib").read_text().replace('"20.25, 40.5"', value))
+    with pytest.raises(BladeError, match="leakage_power group of buffer_cell at line 9 holds 2 numbers where one is expected"):
+        liberty.leakage(liberty.read(path), "buffer_cell")
+
+
+def test_reader_stops_on_an_attribute_given_twice(tmp_path):
+    path = tmp_path / "two_values.lib"
+    path.write_text(CASE.read_text().replace("      value : 20.25;\n", "      value : 20.25;\n      value : 40.5;\n", 1))
+    with pytest.raises(BladeError, match=r"line 18: attribute value is given twice in leakage_power \(\)"):
+        liberty.read(path)

@@ -62,7 +62,7 @@ def extracted_netlist(name, root=None):
 
     # blade cells
     else:
-        library.spec(name)
+        library.spec(name)      # an unknown name stops here
         gds = layout_path(name, root)
         if not gds.exists():
             raise BladeError(f"{gds.relative_to(root)} is missing, so {path.relative_to(root)} cannot be dated against it: "

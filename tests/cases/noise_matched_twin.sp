@@ -1,4 +1,4 @@
-* Second source of the matched twin's margin: DOM_OR4_STD with MKP's length set in its netlist, four inputs swept
+* Second source of the matched twin's margin at typ: DOM_OR4_STD with MKP's length set in its netlist, four inputs swept
 
 vdd vdd 0 {vdd}
 vclk clk 0 {vdd}

@@ -56,27 +56,94 @@ So in SG13G2 the paper's lower loop gain holds with Y low, but not where the inv
 
 ## Noise margin of the split keeper
 
-The noise margin is the DC level on the data inputs, with CLK high and X precharged, at which Y reaches VDD/2. benches/noise_margin.sp measures it on the extracted DOM_OR4 and its standard-keeper twin DOM_OR4_STD, with all four inputs together and with A alone, and prints each cell's Kkeeper at the same corner. The rows noise_margin_twins and noise_margin_twins_hot_low hold the two margins within 5% of the twin's. The paper reports a difference of a few percent between the split keeper and a standard keeper of the same Kkeeper, so a larger one would mean that the split has changed the cell's robustness and not only its loop gain. The single-input margin is printed and gates nothing.
+The noise margin is the DC level on the data inputs, with CLK high and X precharged, at which Y reaches VDD/2. benches/noise_margin.sp measures it on the extracted DOM_OR4, on its standard-keeper twin DOM_OR4_STD as built, and on a matched twin whose MKP length is set in the bench so that its Kkeeper equals DOM_OR4's at the corner. Each cell is swept with all four inputs together and with A alone. The single-input margins are printed and gate nothing.
 
-With the inputs low and CLK high, both X high (held by the keeper) and X low (held by MKN) are stable, so every sweep starts from a node set on the precharged state. As the inputs rise, X falls slowly until the keeper loses, and then Y steps from a few tens of millivolts to VDD between two sweep points. The margin is therefore where that step lies. The deck finds it on a 2 mV sweep and sweeps again at 0.05 mV from 3 mV below to 12 mV above, and blade/noise.py interpolates the crossing of VDD/2 in that second table. The 2 mV sweep can leave the precharged branch a millivolt or so before the keeper loses, which is why the second sweep runs on well past the first one's step. A table in which Y starts above VDD/2 or never reaches it is an error, not a margin at the end of the sweep. Each cell has its own source and its own sweep. In a first version both twins shared one sweep, and where one cell flipped, the solver's restart flipped the other at the same point, so their margins agreed to 0.01 mV at hot.
+| Row | Figure | Limit | Corners | Set by |
+|---|---|---|---|---|
+| noise_margin_twins | or4_split_vs_std_pct | at most 5% | all, and hot at 1.08 V | the specification (locked) |
+| noise_margin_twins_matched | or4_split_vs_matched_pct | at most 2% | all, and hot at 1.08 V | the project |
 
-| Corner | Kkeeper split | Kkeeper twin | All four inputs, split (mV) | Twin (mV) | Difference | A alone, split (mV) | Twin (mV) | Difference |
-|---|---|---|---|---|---|---|---|---|
-| typ (tt, 1.20 V, 25 C) | 0.1010 | 0.1003 | 496.9 | 493.5 | 0.69% | 604.7 | 600.2 | 0.76% |
-| slow (ss, 1.08 V, 125 C) | 0.0891 | 0.0933 | 447.9 | 448.8 | 0.19% | 545.1 | 546.5 | 0.25% |
-| hot (fs, 1.32 V, 125 C) | 0.0808 | 0.0783 | 390.7 | 383.9 | 1.78% | 511.6 | 502.1 | 1.88% |
-| hot at 1.08 V | 0.0778 | 0.0774 | 360.0 | 356.8 | 0.91% | 463.9 | 459.6 | 0.94% |
-| typ_low (tt, 0.90 V, 25 C) | 0.1112 | 0.1157 | 453.2 | 454.7 | 0.33% | 536.2 | 538.4 | 0.40% |
-| slow_low (ss, 0.81 V, 125 C) | 0.0909 | 0.1071 | 397.4 | 406.0 | 2.13% | 473.1 | 484.2 | 2.28% |
-| skew_hot (sf, 1.08 V, 125 C) | 0.1267 | 0.1156 | 437.0 | 426.0 | 2.60% | 545.7 | 530.3 | 2.90% |
+Both figures are the magnitude of the difference of the two margins over the twin's margin.
 
-The figures are from `signoff sim signoff/blade.toml noise_margin` on the tree of commit 5c7791f as `make` built it, and the signoff run of `.ci/run` on a fresh clone of commit b0eb263 gave the same rows (2.602% at skew_hot, 0.906% at hot with 1.08 V). The locked rows run at every corner of the configuration, skew_hot among them, and the least margin is at hot with 1.08 V, as the plan expected.
+### Sweeps
 
-The twins hold nearly the same Kkeeper only at typ, where they are sized, and at hot with 1.08 V. The split keeper is the stronger at skew_hot (slow NMOS, fast PMOS) and at hot, and the weaker at slow, typ_low and slow_low. At every corner the cell with the stronger keeper has the higher margin. The largest difference, 2.6% (2.9% with A alone), is at skew_hot. The keeper ratios part furthest at slow_low (0.091 against 0.107), where the margins differ by 2.1%.
+With the inputs low and CLK high, both X high (held by the keeper) and X low (held by MKN) are stable, so every sweep starts from a node set on the precharged state. As the inputs rise, X falls slowly until the keeper loses, and then Y steps from a few tens of millivolts to VDD between two sweep points. The margin is therefore where that step lies. The deck finds it on a 2 mV sweep and sweeps again at 0.05 mV from 3 mV below to 12 mV above, and blade/noise.py interpolates the first crossing of VDD/2 in that second table. The 2 mV sweep can leave the precharged branch a millivolt or so before the keeper loses, which is why the second sweep runs on well past the first one's step. A table in which Y starts at or above VDD/2 or never reaches it is an error, not a margin at the end of the sweep, and so is a table whose step is not 0.05 mV. Each cell has its own source and its own sweep. In a first version both twins shared one sweep, and where one cell flipped, the solver's restart flipped the other at the same point, so their margins agreed to 0.01 mV at hot.
 
-The fault twin_keeper_doubled sizes DOM_OR4_STD for twice DOM_OR4's keeper current (MKP 0.15/0.14 um, Kkeeper 0.198 on the schematic), and noise_margin_twins must fail. `signoff run signoff/blade.toml --only faults` on the tree of commit af70070 gave 8.7% to 12.7% over the six corners.
+### Matched twin
 
-As a second source, tests/test_noise_margin.py ramps the four inputs from 0 V to VDD in 1 us at typ. Y crosses VDD/2 at 499.3 mV on DOM_OR4 and 496.0 mV on DOM_OR4_STD, 0.48% and 0.51% above the DC margins, since the ramp still moves while X falls.
+The twins are sized to one Kkeeper at typ only, and the two keeper forms move apart over the corners (split over twin from -15.1% at slow_low to +9.6% at skew_hot). The as-built difference therefore holds a Kkeeper drift beside the effect of the topology. To see the topology alone, the deck matches the twin to the split at each corner:
+
+- After the as-built Kkeeper of both cells is measured, the length of MKP in the twin's ratio cell is changed with `alter` and the keeper current is measured again the same way. A first step makes MKP 10% longer, and the deck stops with an error unless the keeper current falls by at least 3%, which shows that the alter reached MKP. Secant steps on log Kkeeper against log length follow, at most eight. They reach 1e-5 of the split's Kkeeper in two or three steps (four from the short MKP of twin_keeper_doubled).
+- The matched twin's I_PDN and I_KP are then measured again as in the keeper bench, and the deck stops with an error if the ratio lies more than 1% from the split's. It writes the three Kkeeper values and both MKP lengths to a table, and blade/noise.py fails unless each Kkeeper lies between 0 and 1, each length is at least Lmin, and the matched one lies within 1% of the split's.
+- After the as-built sweeps, the twin's two sweep cells take the matched length and are swept again. Their 2 mV sweeps span 25% either side of the as-built twin's step.
+
+The matched twin is the extracted DOM_OR4_STD with one change, the channel length of MKP. It keeps the extracted wiring and capacitances, MKP's width, and the junction areas and perimeters of the drawn MKP. The PDN, the foot, MPRE, MKN and the inverter are the drawn devices.
+
+Magic numbers the devices in the order of the layout, so MKP's instance name changes when the layout does. At each run the deck calls `blade.noise keeper`, which reads the netlists that the run includes and names the one sg13_lv_pmos in DOM_OR4_STD with its gate on Y between VDD and X. No such device, or more than one, stops the run, and so does an instance name that the alter cannot reach.
+
+### Limits
+
+noise_margin_twins holds the library's cells as they are built, the split against the twin sized to the same Kkeeper at typ. It is the specification's row, whose words ask for the same measured Kkeeper, and away from typ the as-built twins do not have it. So its figure is the topology's difference plus the Kkeeper drift of the two keeper forms. Over the corners below, the margin moves by 0.13 to 0.20% for each 1% between the two Kkeeper values. With the topology's own difference near 1%, the 5% row alone would still pass a twin whose Kkeeper drifts by roughly 20 to 30% from the split's.
+
+noise_margin_twins_matched is the project's row for the topology alone. Its 2% was set before any figure of the matched twin was run, for these reasons:
+
+- The paper finds the nominal noise margin of the split and the standard keeper "consistently the same" at the same Kkeeper, "with a difference of just a few percentage points" (Section IV), and keeps Kkeeper equal to avoid a noise margin penalty (Section III).
+- In the design review's schematic runs, a twin resized to the split's Kkeeper at each corner gave a difference of about 1% or less (0.70% at typ, 0.97% at skew_hot, and -0.49% and +0.37% at slow_low for the two grid lengths around the match).
+- The 1% window on the matched Kkeeper adds at most about 0.2% through the margin's sensitivity to Kkeeper.
+- 2% therefore passes the topology's own difference with room, fails a twin whose Kkeeper drifts by about 10% or more, and lies well inside the specification's 5%.
+
+The review's runs were not repeated here, and the limit was not changed once the figures below had been run.
+
+### Figures
+
+| Corner | Kkeeper split | Kkeeper twin as built | Split over twin | Kkeeper matched twin | MKP of the matched twin (um) |
+|---|---|---|---|---|---|
+| typ (tt, 1.20 V, 25 C) | 0.1010 | 0.1003 | +0.65% | 0.1010 | 0.243 |
+| slow (ss, 1.08 V, 125 C) | 0.0891 | 0.0933 | -4.50% | 0.0891 | 0.256 |
+| hot (fs, 1.32 V, 125 C) | 0.0808 | 0.0783 | +3.19% | 0.0808 | 0.238 |
+| hot at 1.08 V | 0.0778 | 0.0774 | +0.48% | 0.0778 | 0.244 |
+| typ_low (tt, 0.90 V, 25 C) | 0.1112 | 0.1157 | -3.93% | 0.1112 | 0.256 |
+| slow_low (ss, 0.81 V, 125 C) | 0.0909 | 0.1071 | -15.11% | 0.0909 | 0.292 |
+| skew_hot (sf, 1.08 V, 125 C) | 0.1267 | 0.1156 | +9.63% | 0.1267 | 0.226 |
+
+The drawn MKP is 0.245 um long. The matched Kkeeper lies within 0.0005% of the split's at every corner.
+
+With all four inputs, the as-built difference splits into the topology's part, which is the matched difference, and the Kkeeper drift, which is the rest. Differences are signed here (split minus twin, over the twin), and the rows take their magnitudes.
+
+| Corner | Split (mV) | Twin as built (mV) | Matched twin (mV) | As built | Topology (matched) | Kkeeper drift (points) |
+|---|---|---|---|---|---|---|
+| typ (tt, 1.20 V, 25 C) | 496.9 | 493.5 | 494.0 | +0.69% | +0.59% | +0.10 |
+| slow (ss, 1.08 V, 125 C) | 447.9 | 448.8 | 445.8 | -0.19% | +0.47% | -0.66 |
+| hot (fs, 1.32 V, 125 C) | 390.7 | 383.8 | 386.3 | +1.78% | +1.13% | +0.65 |
+| hot at 1.08 V | 360.0 | 356.8 | 357.1 | +0.91% | +0.82% | +0.08 |
+| typ_low (tt, 0.90 V, 25 C) | 453.2 | 454.7 | 452.4 | -0.33% | +0.17% | -0.50 |
+| slow_low (ss, 0.81 V, 125 C) | 397.4 | 406.0 | 397.3 | -2.13% | +0.02% | -2.15 |
+| skew_hot (sf, 1.08 V, 125 C) | 437.0 | 425.9 | 432.5 | +2.60% | +1.04% | +1.56 |
+
+With A alone (printed only):
+
+| Corner | Split (mV) | Twin as built (mV) | Matched twin (mV) | As built | Topology (matched) | Kkeeper drift (points) |
+|---|---|---|---|---|---|---|
+| typ (tt, 1.20 V, 25 C) | 604.7 | 600.2 | 600.8 | +0.76% | +0.65% | +0.11 |
+| slow (ss, 1.08 V, 125 C) | 545.1 | 546.5 | 542.3 | -0.25% | +0.52% | -0.77 |
+| hot (fs, 1.32 V, 125 C) | 511.6 | 502.1 | 505.7 | +1.88% | +1.17% | +0.71 |
+| hot at 1.08 V | 463.9 | 459.6 | 460.0 | +0.94% | +0.84% | +0.10 |
+| typ_low (tt, 0.90 V, 25 C) | 536.2 | 538.4 | 535.3 | -0.40% | +0.18% | -0.58 |
+| slow_low (ss, 0.81 V, 125 C) | 473.1 | 484.2 | 473.1 | -2.28% | +0.01% | -2.29 |
+| skew_hot (sf, 1.08 V, 125 C) | 545.7 | 530.3 | 539.6 | +2.90% | +1.13% | +1.77 |
+
+The figures are from `signoff sim signoff/blade.toml noise_margin -j 2` at commit e8ceedf on the tree that `make` built, at all six corners of the configuration and at hot with 1.08 V, where the hot_low rows run. Its as-built rows equal those of the earlier run at commit 5c7791f (2.602% at skew_hot, 0.906% at hot with 1.08 V). The least margin is at hot with 1.08 V, as the plan expected.
+
+The split's margin lies above the matched twin's at every corner, by 0.02% (slow_low) to 1.13% (hot), so noise_margin_twins_matched passes with its largest figure at hot. The drift part follows the sign of the Kkeeper drift. Where the split's keeper is the stronger (skew_hot, hot) it adds to the topology's part, and where it is the weaker (slow, typ_low, slow_low) it takes away from it. At skew_hot 1.56 of the 2.60 points are drift, and at slow_low the drift is nearly the whole difference. The as-built difference is therefore no measure of the topology away from typ.
+
+### Fault and second sources
+
+The fault twin_keeper_doubled sizes DOM_OR4_STD for twice DOM_OR4's keeper current (MKP 0.15/0.14 um, Kkeeper 0.198 on the schematic), and noise_margin_twins must fail. `signoff run signoff/blade.toml --only faults` on the tree of commit af70070 gave 8.7% to 12.7% over the six corners. At commit e8ceedf the patch was applied to a copy, DOM_OR4_STD was rebuilt with `make views CELLS=DOM_OR4_STD`, and `signoff sim signoff/blade.toml noise_margin -j 2` gave the same 8.7% to 12.7% for noise_margin_twins (12.2% at hot with 1.08 V). noise_margin_twins_matched still passed, with figures within 0.002 points of those above (1.13% at hot), because the search starts from the shorter MKP and ends at the same length. The row is not a [[fault]] entry of its own.
+
+tests/test_noise_margin.py holds two second sources at typ:
+
+- The four inputs ramp from 0 V to VDD in 1 us. Y crosses VDD/2 at 499.3 mV on DOM_OR4 and 496.0 mV on DOM_OR4_STD, 0.48% and 0.51% above the DC margins, since the ramp still moves while X falls.
+- The extracted twin is copied with MKP's length written into its netlist as the bench matched it (0.243467 um), and swept once in a plain DC sweep of its four inputs. Its margin is 493.97 mV against the bench's 493.99 mV, and the test allows 0.1 mV (the as-built twin lies 0.48 mV away). The keeper bench on the same netlist gives Kkeeper 0.100950, equal to the bench's matched value and within 1e-3 of the split's.
 
 ## Standby states
 

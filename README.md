@@ -1,6 +1,6 @@
 # blade
 
-blade is a small domino cell library for IHP SG13G2 on its own 5.04 um row, built for low standby leakage. Every domino cell is footed and uses the split keeper of Alioto, Palumbo and Pennisi ("A Simple Keeper Topology to Reduce Delay Variations in Nanometer Domino Logic", ISCAS 2012, Section III): the keeper PMOS is two devices in series, MKP1 driven by Y at minimum length and MKP2 as its source degeneration with its gate on VSS. The keeper ratio Kkeeper stays that of a single keeper, while the loop gain of keeper and output inverter falls. DOM_OR4_STD is DOM_OR4 with a single keeper PMOS of the same measured Kkeeper, kept as the reference against which the split keeper's noise margin is measured (doc/domino.md).
+blade is a small domino cell library for IHP SG13G2 on its own 5.04 um row, built for low standby leakage. Every domino cell is footed and uses the split keeper of Alioto, Palumbo and Pennisi ("A Simple Keeper Topology to Reduce Delay Variations in Nanometer Domino Logic", ISCAS 2012, Section III): the keeper PMOS is two devices in series, MKP1 driven by Y at minimum length and MKP2 as its source degeneration with its gate on VSS. The paper splits the keeper to lower the loop gain of keeper and output inverter at the same keeper ratio Kkeeper. In SG13G2 the loop gain falls with Y low but rises at the inverter's switching point, where the paper takes it, and the Monte Carlo study is to show what that does to the delay sigma (doc/domino.md). DOM_OR4_STD is DOM_OR4 with a single keeper PMOS sized to the same measured Kkeeper at typ, kept as the reference against which the split keeper's noise margin is measured.
 
 The layout comes from KLayout Ruby macros, and Python drives ngspice, the CDL and LEF writers and the tests. The row template is described in doc/template.md.
 

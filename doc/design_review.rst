@@ -229,7 +229,7 @@ Review of the changed plan
      - The special case does not lower the loop gain where the inverter switches: 38.5 against 19.3 uS at Y = 0.6 V, delay sigma 1.243 against 1.164 ps in 200 samples, and the noise margin 4.6% above the twin's at hot.
      - high
      - The study reports the keeper's current and transconductance at Y = VDD/2 against its twin for both forms, and doc/domino.md states the result. The Kkeeper 0.1 cells stay in the general form.
-     - The keeper table of doc/reports/output_stage_DOM_OR4.md (general form 1.42 to 1.56 times the twin's transconductance at Y = VDD/2, special case 1.99 times at a 1.5 um PDN), and the Monte Carlo study for the delay sigma (``library:study:montecarlo``). Done for the sizing.
+     - The keeper table of doc/reports/output_stage_DOM_OR4.md (general form 1.42 to 1.56 times the twin's transconductance at Y = VDD/2, special case 1.99 times at a 1.5 um PDN), and the Monte Carlo study for the delay sigma (``library:study:montecarlo``). The sizing follows the brief's topology. Open: the paper takes the loop gain at the inverter's logic threshold, where the split keeper raises it (E4), so whether the delay sigma still falls is for the Monte Carlo study (``library:review:D4``).
    * - D5
      - The discharged state of a fast cell leaks 1.6 to 2.5 times more than the present cell's, and a block cannot reach it through its ports.
      - medium
@@ -274,3 +274,53 @@ These came up in the first runs of benches/noise_margin.sp, in reading the notes
 - The first run of the fault twin_keeper_doubled stopped noise_margin_twins_hot_low with "the output stays below 0.54 V up to the sweep's end at 0.41 V". The 2 mV sweep had left the precharged branch 1 mV before the keeper lost, and the 0.05 mV sweep, which then ran only 1 mV past that step, ended before Y rose. The margin search failed as it must, rather than report the end of the sweep. The second sweep now runs 12 mV past the first one's step, and the twin's margin there is 410.0 mV, 1.0 mV past the coarse step. The library's own figures did not move.
 - The locked noise rows carry no corner list, so they run at every corner of the configuration, skew_hot among them. A row of our own for the twins at skew_hot would repeat noise_margin_twins there, and none was added.
 - The domino generator drew DOM_OR4_STD at PDN and foot 1.785/0.13 um, MINVP 0.93/0.18 um, MPRE 1.0/0.18 um and MKP 0.15/0.5 um without stopping, and the cell failed Gat.d and Cnt.e. The Activ of MPRE's source reached below the single MINVP finger and came within 0.045 um of the X pad. DOM_OR4 and DOM_AND2 failed in the same place. Every MPRE wider than 0.975 um beside a single finger does this where the X lane lies on its upper track (PDN 0.925 to 1.035 um and 1.37 to 1.785 um). That Activ now steps down to MPRE's height only past the pad, and MPRE's source widens by 0.04 to 0.09 um to keep Act.c. The library's cells are drawn unchanged, and the point is a case of the layout sweep for DOM_OR4 and DOM_OR4_STD (doc/domino.md, DOM_OR4_STD).
+
+Review of the block and the twin
+--------------------------------
+
+After DOM_OR4 was resized, DOM_AND2, the zero-detect block and DOM_OR4_STD were built (main at 0d6251e), a review ran ``.ci/run`` on a clean clone, a comparison with the kit's gates on extracted netlists, a new user's path through the README, a random draw of single faults on the routed block, and a reading of the benches against the paper. The failing cases give that review's figures, and the covering runs are ours.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - CLK of first_or3 tied high, a cell that never precharges, passed the block testbench, which applied D = 0 only while the outputs were still unknown. Of 86 single faults on the routed netlist, CLK tied high survived on all five OR cells.
+     - high
+     - A zero word, with EN low and high, after every other word of the testbench (870 evaluations).
+     - The fault or_clock_tied_high of signoff/blade.toml (CLK of first_or3 on 1'b1 in the RTL, must stop ``make block-sim`` at ``evaluate D=0000 EN=1: NZ=1``), and the five CLK-high cases of tests/test_block.py. A probe at commit 87dfe8c tied every input pin of every logic cell in the routed netlist to each supply in turn: the earlier testbench missed the five CLK-high faults of 58, the present one none. The review's 11 other survivors are equivalent circuits (doc/block.md, Function). Done.
+   * - E2
+     - ``blade build DOM_OR4 --views build/alt`` wrote its views to build/alt and its GDS over build/gds/DOM_OR4.gds, so ``blade check`` paired the new GDS with the old views and failed LVS. ``--views .git/x`` was taken.
+     - medium
+     - Every cell's GDS is drawn beside its views (VIEWS/CELL/CELL.gds), so a build elsewhere leaves build/views and its GDS as they were. ``--views`` into .git or cells/ is refused. The README says where ``blade`` lies after ``make``.
+     - tests/test_cli.py: a build with ``--views build/alt`` leaves build/views byte-equal, and a following check pairs the default GDS, CDL and LEF; seven ways into .git and three into cells/ are refused with nothing written. Done.
+   * - E3
+     - speed_DOM_AND2 set DOM_AND2's faster input (A, next to X) against the slower input of sg13g2_and2_1. B to Y was 93.86 ps against and2_1's 90.64 ps, 1.036 at typ, while the row printed 0.969.
+     - high
+     - E3_FIX
+     - E3_COVER
+   * - E4
+     - doc/domino.md said that the paper's analysis looks at the keeper with Y low. The paper takes Gm,KEEPER at the inverter's logic threshold (Section III), where the split keeper of DOM_OR4 has 15.72 uS against the twin's 10.55 uS.
+     - high
+     - doc/domino.md (Keeper form and loop gain) and the README state that by the paper's own measure the split keeper raises the loop gain in SG13G2, with the study's keeper table and the reason. D4 is open again.
+     - The keeper tables of doc/reports/output_stage_DOM_OR4.md and output_stage_DOM_AND2.md; ``library:review:D4`` stays on signoff/pending until the Monte Carlo study answers whether the delay sigma falls. Done for the notes.
+   * - E5
+     - The twins share Kkeeper only at typ (split over twin +9.6% at skew_hot, -15.1% at slow_low), so most of the 2.6% at skew_hot was Kkeeper drift, and the 5% row would pass a twin about 20% off.
+     - high
+     - benches/noise_margin.sp matches a copy of the extracted twin to the split's Kkeeper at each corner by MKP's length and prints the difference against it. Row noise_margin_twins_matched of the project, at most 2%, at every corner and at hot with 1.08 V. doc/domino.md gives the topology and the drift part of every corner and the reasons for both limits.
+     - Rows noise_margin_twins_matched and noise_margin_twins_matched_hot_low: at commit e8ceedf the largest figure was 1.13% at hot, against 1.78% as built there and 2.60% as built at skew_hot (1.04% matched). tests/test_noise_margin.py holds a second source (the twin's netlist with MKP written at the matched length, 493.97 against 493.99 mV). Done.
+   * - E6
+     - The special-case DOM_OR4 of the layout test was held to DRC and LVS only, never to its Kkeeper.
+     - medium
+     - The test measures the extracted cell's Kkeeper at typ with blade's keeper bench.
+     - tests/test_layout.py holds it within 0.09 to 0.11, the kkeeper rows' limits (the review measured 0.1000). Done.
+   * - E7
+     - blade/measure.py took a netlist one transistor short when both the GDS and the schematic were missing; blade/noise.py had no case of two crossings, of a start at the level or of a wrong fine step, and did not read the Kkeeper values; blade/liberty.py resolved a duplicate cell, a duplicate ``when`` state and a two-number value silently; the twins' one-step check had no case just past one step.
+     - medium
+     - A blade cell's extracted netlist needs the GDS and the CDL of its own build, and a kit cell's is counted against the kit's CDL; blade/noise.py checks the fine step and reads and checks every Kkeeper; blade/liberty.py refuses the three cases; the one-step check is a function of blade.measure.
+     - tests/test_views.py, tests/test_noise_margin.py, tests/test_liberty.py (tests/cases/liberty/duplicate_cell.lib, duplicate_when.lib, two_numbers.lib) and tests/test_kkeeper.py, one case each, failing where they must. Done.

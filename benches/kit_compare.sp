@@ -1,47 +1,55 @@
-* DOM_OR4 beside sg13g2_or4_1 and DOM_AND2 beside sg13g2_and2_1: delays at a load of four sg13g2_inv_1, and standby leakage per state
+* DOM_OR4 beside sg13g2_or4_1 and DOM_AND2 beside sg13g2_and2_1: delays of every input at a load of four sg13g2_inv_1, and standby leakage per state
 
 * TIMING
 * Every edge is 31 ps from 0 to 100%, which is 18.6 ps from 20% to 80%, the least slew index of the kit's Liberty.
-* CLK rises with the data low, A rises, CLK falls with A still high and rises again with A high.
-* B of DOM_AND2 is high throughout, so A is its late input. Each input of sg13g2_and2_1 rises in turn with the other high.
+* CLK rises with the data low, the data rises, CLK falls with the data still high and rises again with it high.
+* Each data input has its own instance of each cell, named by that input. In DOM_OR4 and sg13g2_or4_1 the other inputs
+* are low. In DOM_AND2 and sg13g2_and2_1 the other input is high throughout, the precharge before included, as a real
+* cycle leaves it, so B of DOM_AND2 rises onto an inner node that A has charged.
 
 vdd vdd 0 {vdd}
 vclk clk 0 pwl(0 0 1n 0 1.031n {vdd} 3n {vdd} 3.031n 0 4n 0 4.031n {vdd})
-va a 0 pwl(0 0 2n 0 2.031n {vdd})
+vdata data 0 pwl(0 0 2n 0 2.031n {vdd})
 
-xdut a 0 0 0 clk y vdd 0 DOM_OR4
-xload_y1 y_out1 y vdd 0 sg13g2_inv_1
-xload_y2 y_out2 y vdd 0 sg13g2_inv_1
-xload_y3 y_out3 y vdd 0 sg13g2_inv_1
-xload_y4 y_out4 y vdd 0 sg13g2_inv_1
+.subckt fo4 in sup
+xload1 out1 in sup 0 sg13g2_inv_1
+xload2 out2 in sup 0 sg13g2_inv_1
+xload3 out3 in sup 0 sg13g2_inv_1
+xload4 out4 in sup 0 sg13g2_inv_1
+.ends
 
-xkit x a 0 0 0 vdd 0 sg13g2_or4_1
-xload_x1 x_out1 x vdd 0 sg13g2_inv_1
-xload_x2 x_out2 x vdd 0 sg13g2_inv_1
-xload_x3 x_out3 x vdd 0 sg13g2_inv_1
-xload_x4 x_out4 x vdd 0 sg13g2_inv_1
+xdut_a data 0 0 0 clk y_a vdd 0 DOM_OR4
+xdut_b 0 data 0 0 clk y_b vdd 0 DOM_OR4
+xdut_c 0 0 data 0 clk y_c vdd 0 DOM_OR4
+xdut_d 0 0 0 data clk y_d vdd 0 DOM_OR4
+xfo4_y_a y_a vdd fo4
+xfo4_y_b y_b vdd fo4
+xfo4_y_c y_c vdd fo4
+xfo4_y_d y_d vdd fo4
 
-xdut_and2 a vdd clk y_and2 vdd 0 DOM_AND2
-xload_y_and2_1 y_and2_out1 y_and2 vdd 0 sg13g2_inv_1
-xload_y_and2_2 y_and2_out2 y_and2 vdd 0 sg13g2_inv_1
-xload_y_and2_3 y_and2_out3 y_and2 vdd 0 sg13g2_inv_1
-xload_y_and2_4 y_and2_out4 y_and2 vdd 0 sg13g2_inv_1
+xkit_a x_a data 0 0 0 vdd 0 sg13g2_or4_1
+xkit_b x_b 0 data 0 0 vdd 0 sg13g2_or4_1
+xkit_c x_c 0 0 data 0 vdd 0 sg13g2_or4_1
+xkit_d x_d 0 0 0 data vdd 0 sg13g2_or4_1
+xfo4_x_a x_a vdd fo4
+xfo4_x_b x_b vdd fo4
+xfo4_x_c x_c vdd fo4
+xfo4_x_d x_d vdd fo4
 
-xkit_and2a x_and2a a vdd vdd 0 sg13g2_and2_1
-xload_x_and2a1 x_and2a_out1 x_and2a vdd 0 sg13g2_inv_1
-xload_x_and2a2 x_and2a_out2 x_and2a vdd 0 sg13g2_inv_1
-xload_x_and2a3 x_and2a_out3 x_and2a vdd 0 sg13g2_inv_1
-xload_x_and2a4 x_and2a_out4 x_and2a vdd 0 sg13g2_inv_1
+xdut_and2_a data vdd clk y_and2_a vdd 0 DOM_AND2
+xdut_and2_b vdd data clk y_and2_b vdd 0 DOM_AND2
+xfo4_y_and2_a y_and2_a vdd fo4
+xfo4_y_and2_b y_and2_b vdd fo4
 
-xkit_and2b x_and2b vdd a vdd 0 sg13g2_and2_1
-xload_x_and2b1 x_and2b_out1 x_and2b vdd 0 sg13g2_inv_1
-xload_x_and2b2 x_and2b_out2 x_and2b vdd 0 sg13g2_inv_1
-xload_x_and2b3 x_and2b_out3 x_and2b vdd 0 sg13g2_inv_1
-xload_x_and2b4 x_and2b_out4 x_and2b vdd 0 sg13g2_inv_1
+xkit_and2_a x_and2_a data vdd vdd 0 sg13g2_and2_1
+xkit_and2_b x_and2_b vdd data vdd 0 sg13g2_and2_1
+xfo4_x_and2_a x_and2_a vdd fo4
+xfo4_x_and2_b x_and2_b vdd fo4
 
 * The operating point that starts the transient also starts the leakage states. Without a start level here, DOM_AND2's X
 * sent the solver into gmin stepping, which drops every node set below and lost eval-idle in all four of its instances.
-.nodeset v(xdut.x)={vdd} v(y)=0 v(xdut_and2.x)={vdd} v(y_and2)=0
+.nodeset v(xdut_a.x)={vdd} v(y_a)=0 v(xdut_b.x)={vdd} v(y_b)=0 v(xdut_c.x)={vdd} v(y_c)=0 v(xdut_d.x)={vdd} v(y_d)=0
+.nodeset v(xdut_and2_a.x)={vdd} v(y_and2_a)=0 v(xdut_and2_b.x)={vdd} v(y_and2_b)=0
 
 * LEAKAGE STATES
 * Each instance has its own supply and input sources, so that its power can be summed source by source.
@@ -387,36 +395,41 @@ let dom_and2_discharged_x_most_mv = and2_discharged_x_most * v(vdd) * 1000
 let dom_and2_discharged_y_least_mv = and2_discharged_y_least * v(vdd) * 1000
 
 * DELAYS
+* Every input is printed. blade.speed, the bench's post script, picks the slowest of each cell and sets it against the
+* slowest of the kit gate.
 tran 10p 5n
 let half = v(vdd)[0] / 2
-meas tran a_to_y trig v(a) val=$&half rise=1 targ v(y) val=$&half rise=1 td=1.5n
-meas tran clk_to_y trig v(clk) val=$&half rise=2 targ v(y) val=$&half rise=1 td=3.5n
-meas tran precharge trig v(clk) val=$&half fall=1 targ v(y) val=$&half fall=1 td=2.5n
-meas tran a_to_x trig v(a) val=$&half rise=1 targ v(x) val=$&half rise=1 td=1.5n
-meas tran and2_a_to_y trig v(a) val=$&half rise=1 targ v(y_and2) val=$&half rise=1 td=1.5n
-meas tran and2_clk_to_y trig v(clk) val=$&half rise=2 targ v(y_and2) val=$&half rise=1 td=3.5n
-meas tran and2_precharge trig v(clk) val=$&half fall=1 targ v(y_and2) val=$&half fall=1 td=2.5n
-meas tran and2_a_to_x trig v(a) val=$&half rise=1 targ v(x_and2a) val=$&half rise=1 td=1.5n
-meas tran and2_b_to_x trig v(a) val=$&half rise=1 targ v(x_and2b) val=$&half rise=1 td=1.5n
+foreach input a b c d
+  meas tran or4_{$input}_to_y trig v(data) val=$&half rise=1 targ v(y_{$input}) val=$&half rise=1 td=1.5n
+  meas tran or4_clk_to_y_{$input} trig v(clk) val=$&half rise=2 targ v(y_{$input}) val=$&half rise=1 td=3.5n
+  meas tran or4_precharge_{$input} trig v(clk) val=$&half fall=1 targ v(y_{$input}) val=$&half fall=1 td=2.5n
+  meas tran or4_{$input}_to_x trig v(data) val=$&half rise=1 targ v(x_{$input}) val=$&half rise=1 td=1.5n
+end
+foreach input a b
+  meas tran and2_{$input}_to_y trig v(data) val=$&half rise=1 targ v(y_and2_{$input}) val=$&half rise=1 td=1.5n
+  meas tran and2_clk_to_y_{$input} trig v(clk) val=$&half rise=2 targ v(y_and2_{$input}) val=$&half rise=1 td=3.5n
+  meas tran and2_precharge_{$input} trig v(clk) val=$&half fall=1 targ v(y_and2_{$input}) val=$&half fall=1 td=2.5n
+  meas tran and2_{$input}_to_x trig v(data) val=$&half rise=1 targ v(x_and2_{$input}) val=$&half rise=1 td=1.5n
+end
 
 setplot op1
-let dom_or4_a_to_y_ps = tran1.a_to_y * 1e12
-let dom_or4_clk_to_y_ps = tran1.clk_to_y * 1e12
-let dom_or4_precharge_ps = tran1.precharge * 1e12
-let or4_a_to_x_ps = tran1.a_to_x * 1e12
-let dom_or4_delay_ratio = tran1.a_to_y / tran1.a_to_x
-let dom_or4_clk_delay_ratio = tran1.clk_to_y / tran1.a_to_x
-let dom_and2_a_to_y_ps = tran1.and2_a_to_y * 1e12
-let dom_and2_clk_to_y_ps = tran1.and2_clk_to_y * 1e12
-let dom_and2_precharge_ps = tran1.and2_precharge * 1e12
-let and2_a_to_x_ps = tran1.and2_a_to_x * 1e12
-let and2_b_to_x_ps = tran1.and2_b_to_x * 1e12
-let and2_to_x_ps = max(and2_a_to_x_ps, and2_b_to_x_ps)
-let dom_and2_delay_ratio = dom_and2_a_to_y_ps / and2_to_x_ps
-let dom_and2_clk_delay_ratio = dom_and2_clk_to_y_ps / and2_to_x_ps
+foreach input a b c d
+  let dom_or4_{$input}_to_y_ps = tran1.or4_{$input}_to_y * 1e12
+  let dom_or4_clk_to_y_{$input}_ps = tran1.or4_clk_to_y_{$input} * 1e12
+  let dom_or4_precharge_{$input}_ps = tran1.or4_precharge_{$input} * 1e12
+  let or4_{$input}_to_x_ps = tran1.or4_{$input}_to_x * 1e12
+end
+foreach input a b
+  let dom_and2_{$input}_to_y_ps = tran1.and2_{$input}_to_y * 1e12
+  let dom_and2_clk_to_y_{$input}_ps = tran1.and2_clk_to_y_{$input} * 1e12
+  let dom_and2_precharge_{$input}_ps = tran1.and2_precharge_{$input} * 1e12
+  let and2_{$input}_to_x_ps = tran1.and2_{$input}_to_x * 1e12
+end
 
 * FIGURES
-print dom_or4_a_to_y_ps dom_or4_clk_to_y_ps dom_or4_precharge_ps or4_a_to_x_ps dom_or4_delay_ratio dom_or4_clk_delay_ratio
+foreach input a b c d
+  print dom_or4_{$input}_to_y_ps dom_or4_clk_to_y_{$input}_ps dom_or4_precharge_{$input}_ps or4_{$input}_to_x_ps
+end
 print or4_leak_mean_pw or4_leak_worst_pw dom_or4_precharge_leak_pw dom_or4_precharge_leak_mean_pw dom_or4_precharge_leak_ratio
 print dom_or4_eval_idle_leak_pw dom_or4_evaluated_leak_pw dom_or4_discharged_leak_pw
 print dom_or4_precharge_x_least_mv dom_or4_precharge_y_most_mv dom_or4_evaluated_x_most_mv dom_or4_evaluated_y_least_mv
@@ -427,8 +440,9 @@ end
 foreach state 0001 0010 0011 0100 0101 0110 0111 1000 1001 1010 1011 1100 1101 1110 1111
   print dom_or4_evaluated_leak_{$state}_pw
 end
-print dom_and2_a_to_y_ps dom_and2_clk_to_y_ps dom_and2_precharge_ps and2_a_to_x_ps and2_b_to_x_ps and2_to_x_ps
-print dom_and2_delay_ratio dom_and2_clk_delay_ratio
+foreach input a b
+  print dom_and2_{$input}_to_y_ps dom_and2_clk_to_y_{$input}_ps dom_and2_precharge_{$input}_ps and2_{$input}_to_x_ps
+end
 print and2_leak_mean_pw and2_leak_worst_pw dom_and2_precharge_leak_pw dom_and2_precharge_leak_mean_pw dom_and2_precharge_leak_ratio
 print dom_and2_eval_idle_leak_pw dom_and2_evaluated_leak_pw dom_and2_discharged_leak_pw
 print dom_and2_precharge_x_least_mv dom_and2_precharge_y_most_mv dom_and2_evaluated_x_mv dom_and2_evaluated_y_mv

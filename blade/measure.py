@@ -1,7 +1,7 @@
 import re
 from pathlib import Path
 
-from . import library, spice
+from . import library, speed, spice
 from .errors import BladeError
 
 
@@ -86,8 +86,9 @@ def kkeeper_extracted(name, root=None, corner="typ"):
 KIT_COMPARE_CELLS = ("DOM_OR4", "DOM_AND2", "sg13g2_or4_1", "sg13g2_and2_1", "sg13g2_inv_1")
 VECTORS = tuple(f"{value:04b}" for value in range(16))   # A B C D
 AND2_VECTORS = ("00", "01", "10", "11")                   # A B
-KIT_COMPARE_FIGURES = ("dom_or4_a_to_y_ps", "dom_or4_clk_to_y_ps", "dom_or4_precharge_ps", "or4_a_to_x_ps",
-                       "dom_or4_delay_ratio", "dom_or4_clk_delay_ratio", "or4_leak_mean_pw", "or4_leak_worst_pw",
+# Each input's delays are printed by the deck, and the slowest of each cell with the ratios by blade.speed.
+KIT_COMPARE_FIGURES = (*speed.INPUT_FIGURES, *speed.FIGURES,
+                       "or4_leak_mean_pw", "or4_leak_worst_pw",
                        "dom_or4_precharge_leak_pw", "dom_or4_precharge_leak_mean_pw", "dom_or4_precharge_leak_ratio",
                        "dom_or4_eval_idle_leak_pw", "dom_or4_evaluated_leak_pw", "dom_or4_discharged_leak_pw",
                        "dom_or4_precharge_x_least_mv", "dom_or4_precharge_y_most_mv", "dom_or4_evaluated_x_most_mv",
@@ -96,8 +97,7 @@ KIT_COMPARE_FIGURES = ("dom_or4_a_to_y_ps", "dom_or4_clk_to_y_ps", "dom_or4_prec
                        *(f"or4_leak_{vector}_pw" for vector in VECTORS),
                        *(f"dom_or4_precharge_leak_{vector}_pw" for vector in VECTORS),
                        *(f"dom_or4_evaluated_leak_{vector}_pw" for vector in VECTORS[1:]),
-                       "dom_and2_a_to_y_ps", "dom_and2_clk_to_y_ps", "dom_and2_precharge_ps", "and2_a_to_x_ps", "and2_b_to_x_ps",
-                       "and2_to_x_ps", "dom_and2_delay_ratio", "dom_and2_clk_delay_ratio", "and2_leak_mean_pw", "and2_leak_worst_pw",
+                       "and2_leak_mean_pw", "and2_leak_worst_pw",
                        "dom_and2_precharge_leak_pw", "dom_and2_precharge_leak_mean_pw", "dom_and2_precharge_leak_ratio",
                        "dom_and2_eval_idle_leak_pw", "dom_and2_evaluated_leak_pw", "dom_and2_discharged_leak_pw",
                        "dom_and2_precharge_x_least_mv", "dom_and2_precharge_y_most_mv", "dom_and2_evaluated_x_mv",
@@ -108,11 +108,13 @@ KIT_COMPARE_FIGURES = ("dom_or4_a_to_y_ps", "dom_or4_clk_to_y_ps", "dom_or4_prec
                        *(f"dom_and2_eval_idle_leak_{vector}_pw" for vector in AND2_VECTORS[:3]),
                        *(f"dom_and2_discharged_leak_{vector}_pw" for vector in AND2_VECTORS[:3]),
                        "dom_and2_evaluated_leak_11_pw")
+PRINTED_FIGURES = tuple(name for name in KIT_COMPARE_FIGURES if name not in speed.FIGURES)
 
 
 def kit_compare_figures(text):
-    """Every figure that benches/kit_compare.sp prints. One that is missing or not a finite number stops."""
-    found = spice.values(text, *KIT_COMPARE_FIGURES)
+    """Every figure that benches/kit_compare.sp prints, and those that blade.speed adds to them as the bench's post
+    script does. One that is missing or not a finite number stops."""
+    found = spice.values(text, *PRINTED_FIGURES) | speed.figures(text)
     return {name: found[name] for name in KIT_COMPARE_FIGURES}
 
 

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import yaml
 
-from . import library, netlist, sizes, sizing, spice
+from . import library, netlist, sizes, sizing, speed, spice
 from .errors import BladeError
 
 # BENCH CONDITIONS
@@ -43,12 +43,11 @@ PROJECT_FOLDERS = ("layout", "cells", "benches", "lef", "signoff")
 
 @dataclasses.dataclass(frozen=True)
 class Subject:
-    """A domino cell, the kit's nearest gate, the input that the delay goal times, and the grid of the sweep."""
+    """A domino cell, the kit's nearest gate and the grid of the sweep. Every data input of both is timed, and the
+    delay goals set the cell's slowest input against the kit gate's slowest."""
     cell: str
     kit_gate: str
     prefix: str             # of the kit gate's figures in benches/kit_compare.sp
-    late: str               # the input that rises last in the data timing
-    kit_inputs: tuple       # the kit gate's inputs that are timed; the slower sets the goal
     sites: int              # width goal of the drawn cell
     pdn_um: tuple
     minvp_w_um: tuple
@@ -60,15 +59,20 @@ class Subject:
     def figure(self):
         return self.cell.lower()
 
+    @property
+    def inputs(self):
+        return library.spec(self.cell).inputs
+
 
 SUBJECTS = {
-    "DOM_OR4": Subject("DOM_OR4", "sg13g2_or4_1", "or4", "A", ("A",), 9, pdn_um=(0.8, 0.9, 1.0, 1.05, 1.5, 2.0),
+    "DOM_OR4": Subject("DOM_OR4", "sg13g2_or4_1", "or4", 9, pdn_um=(0.8, 0.9, 1.0, 1.05, 1.5, 2.0),
                        minvp_w_um=(0.93, 1.2, 1.35, 1.5, 1.8, 2.4, 3.0), minvp_l_um=(0.13, 0.15, 0.18), minvn_w_um=(0.5, 1.0),
                        mpre_l_um=(0.13, 0.18)),
     # MPRE's length moved neither delay nor leakage of DOM_OR4, so the series cell's sweep leaves it out.
     # A first sweep of 210 points put every front point at MINVP 0.13 um long and MINVN 0.5 um, with the extracted front
     # between MINVP 0.93 and 1.2 um, so this one leaves out the 0.18 um length and the 1.0 um MINVN and steps finer there.
-    "DOM_AND2": Subject("DOM_AND2", "sg13g2_and2_1", "and2", "A", ("A", "B"), 8, pdn_um=(0.8, 1.0, 1.2, 1.3, 1.4, 1.55),
+    # MINVN stops at 0.3 um, because the layout macro fits no contact on a narrower strip (0.15 um stopped the build).
+    "DOM_AND2": Subject("DOM_AND2", "sg13g2_and2_1", "and2", 8, pdn_um=(0.8, 1.0, 1.2, 1.3, 1.4, 1.55),
                         minvp_w_um=(0.6, 0.75, 0.85, 0.93, 1.05, 1.2, 1.35, 1.5, 1.8), minvp_l_um=(0.13, 0.15),
                         minvn_w_um=(0.3, 0.5), mpre_l_um=(0.13,)),
 }
@@ -166,45 +170,42 @@ def held(spec, pin):
 
 
 def timing_deck(spec, subject, cell_sizes, keeper, corner):
-    """CLK rise to Y rise and CLK fall to Y fall (xclk), the late input's rise to Y rise (xdata), and each timed input
-    of the kit gate rising to X."""
+    """For every data input P: CLK rise to Y rise and CLK fall to Y fall with P high (xclk_p), P's rise to Y rise with
+    CLK high (xdata_p), and P's rise to X of the kit gate (xk_p), each with the other inputs held. A held input is at
+    its level from the start, through the precharge before the edge."""
     vdd = corner.vdd
     circuit = netlist.spice(spec, netlist.devices(spec, cell_sizes, keeper))
-    late = subject.late.lower()
-    evaluate = ["vdd" if pin == subject.late else held(spec, pin) for pin in spec.inputs]
-    data = [f"{late}_d" if pin == subject.late else held(spec, pin) for pin in spec.inputs]
     lines = [
         f"* {spec.name} output stage, timing at {corner.name}", spice.header(corner), circuit, kit_gate(subject), kit_loads(),
         f"vdd vdd 0 {vdd}",
-        "",
-        f"* evaluate from CLK with {subject.late} high, then precharge",
         f"vclk_c clk_c 0 pwl(0 0 {ramp(0.5e-9, 0, vdd)} {ramp(2e-9, vdd, 0)})",
-        f"xclk {' '.join(evaluate)} clk_c y_c vdd 0 {spec.name}",
-        f"cx_c xclk.x 0 {X_WIRING_FARADS}",
-        *loads("y_c", "c"),
-        "",
-        f"* evaluate from {subject.late} with CLK high",
         f"vclk_d clk_d 0 pwl(0 0 {ramp(0.2e-9, 0, vdd)})",
-        f"v{late}_d {late}_d 0 pwl(0 0 {ramp(1e-9, 0, vdd)})",
-        f"xdata {' '.join(data)} clk_d y_d vdd 0 {spec.name}",
-        f"cx_d xdata.x 0 {X_WIRING_FARADS}",
-        *loads("y_d", "d"),
+        f"vdata data 0 pwl(0 0 {ramp(1e-9, 0, vdd)})",
     ]
-    for timed in subject.kit_inputs:
-        tag = f"k{timed.lower()}"
-        pins = [f"{timed.lower()}_{tag}" if pin == timed else held(spec, pin) for pin in spec.inputs]
-        lines += ["", f"* the kit's gate, {timed} rising",
-                  f"v{timed.lower()}_{tag} {timed.lower()}_{tag} 0 pwl(0 0 {ramp(1e-9, 0, vdd)})",
-                  f"x{tag} x_{tag} {' '.join(pins)} vdd 0 {subject.kit_gate}", *loads(f"x_{tag}", tag)]
-    lines += [
-        "",
-        ".tran 1p 3.5n",
-        f".meas tran clk_to_y trig v(clk_c) val={vdd / 2} rise=1 targ v(y_c) val={vdd / 2} rise=1",
-        f".meas tran precharge trig v(clk_c) val={vdd / 2} fall=1 targ v(y_c) val={vdd / 2} fall=1",
-        f".meas tran {late}_to_y trig v({late}_d) val={vdd / 2} rise=1 targ v(y_d) val={vdd / 2} rise=1",
-        *(f".meas tran kit_{pin.lower()}_to_x trig v({pin.lower()}_k{pin.lower()}) val={vdd / 2} rise=1 "
-          f"targ v(x_k{pin.lower()}) val={vdd / 2} rise=1" for pin in subject.kit_inputs),
-        ".end", ""]
+    measures = []
+    for timed in spec.inputs:
+        tag = timed.lower()
+        evaluate = ["vdd" if pin == timed else held(spec, pin) for pin in spec.inputs]
+        data = ["data" if pin == timed else held(spec, pin) for pin in spec.inputs]
+        lines += [
+            "",
+            f"* {timed}: evaluate from CLK with {timed} high, then precharge",
+            f"xclk_{tag} {' '.join(evaluate)} clk_c y_c{tag} vdd 0 {spec.name}",
+            f"cx_c{tag} xclk_{tag}.x 0 {X_WIRING_FARADS}",
+            *loads(f"y_c{tag}", f"c{tag}"),
+            f"* {timed}: evaluate from {timed} with CLK high",
+            f"xdata_{tag} {' '.join(data)} clk_d y_d{tag} vdd 0 {spec.name}",
+            f"cx_d{tag} xdata_{tag}.x 0 {X_WIRING_FARADS}",
+            *loads(f"y_d{tag}", f"d{tag}"),
+            f"* {timed}: the kit's gate",
+            f"xk_{tag} x_k{tag} {' '.join(data)} vdd 0 {subject.kit_gate}",
+            *loads(f"x_k{tag}", f"k{tag}")]
+        measures += [
+            f".meas tran clk_to_y_{tag} trig v(clk_c) val={vdd / 2} rise=1 targ v(y_c{tag}) val={vdd / 2} rise=1",
+            f".meas tran precharge_{tag} trig v(clk_c) val={vdd / 2} fall=1 targ v(y_c{tag}) val={vdd / 2} fall=1",
+            f".meas tran {tag}_to_y trig v(data) val={vdd / 2} rise=1 targ v(y_d{tag}) val={vdd / 2} rise=1",
+            f".meas tran kit_{tag}_to_x trig v(data) val={vdd / 2} rise=1 targ v(x_k{tag}) val={vdd / 2} rise=1"]
+    lines += ["", ".tran 1p 3.5n", *measures, ".end", ""]
     return "\n".join(lines)
 
 
@@ -332,16 +333,22 @@ def leakage_figures(spec, text, corner):
 
 
 def timing_figures(spec, subject, text, corner):
-    """The delays in ps. The kit gate's is its slower timed input's, and each input's is kept beside it."""
-    kit = [f"kit_{pin.lower()}_to_x" for pin in subject.kit_inputs]
-    late = f"{subject.late.lower()}_to_y"
-    names = ["clk_to_y", "precharge", late, *kit]
+    """The delays in ps: every input's of the cell and of the kit gate, and the slowest of each with the input that set it."""
+    pins = [pin.lower() for pin in spec.inputs]
+    names = [f"{kind}_{pin}" for pin in pins for kind in ("clk_to_y", "precharge")] + \
+            [f"{pin}_to_y" for pin in pins] + [f"kit_{pin}_to_x" for pin in pins]
     found = spice.values(text, *names)
     figures = {name: found[name] * 1e12 for name in names}
     if wrong := [name for name, value in figures.items() if not 0 < value < 3000]:
         raise BladeError(f"{spec.name} at {corner.name}: delays out of range: {', '.join(wrong)}")
-    return {"a_to_y_ps": figures[late], "clk_to_y_ps": figures["clk_to_y"], "precharge_ps": figures["precharge"],
-            **{f"{name}_ps": figures[name] for name in kit}, "kit_to_x_ps": max(figures[name] for name in kit)}
+    data_pin, data = speed.slowest({pin.upper(): figures[f"{pin}_to_y"] for pin in pins})
+    kit_pin, kit = speed.slowest({pin.upper(): figures[f"kit_{pin}_to_x"] for pin in pins})
+    _, clock = speed.slowest({pin.upper(): figures[f"clk_to_y_{pin}"] for pin in pins})
+    _, precharge = speed.slowest({pin.upper(): figures[f"precharge_{pin}"] for pin in pins})
+    return {"to_y_ps": data, "slowest_input": data_pin, "clk_to_y_ps": clock, "precharge_ps": precharge,
+            "kit_to_x_ps": kit, "kit_slowest_input": kit_pin,
+            **{f"{pin}_to_y_ps": figures[f"{pin}_to_y"] for pin in pins},
+            **{f"kit_{pin}_to_x_ps": figures[f"kit_{pin}_to_x"] for pin in pins}}
 
 
 def mean(values):
@@ -365,7 +372,7 @@ def measure(spec, subject, base, point, folder):
         leakage = leakage_figures(spec, spice.run(leakage_deck(spec, subject, trial, keeper, twin, corner), folder / name, "leakage"),
                                   corner)
         row |= {f"{key}_{name}": value for key, value in (timing | leakage).items()}
-        row[f"delay_ratio_{name}"] = timing["a_to_y_ps"] / timing["kit_to_x_ps"]
+        row[f"delay_ratio_{name}"] = timing["to_y_ps"] / timing["kit_to_x_ps"]
         row[f"clk_ratio_{name}"] = timing["clk_to_y_ps"] / timing["kit_to_x_ps"]
         row[f"leak_ratio_{name}"] = leakage["precharge_pw"] / leakage["kit_mean_pw"]
     return row
@@ -391,7 +398,7 @@ def run(subject, points, folder, workers=2, log=sys.stderr):
     spec = library.spec(subject.cell)
     base = sizes.read(library.root() / "cells" / subject.cell / "sizes.yaml", spec)
     return in_pool(points, lambda point: measure(spec, subject, base, point, Path(folder) / point.name), workers,
-                   lambda row: f"{subject.late} to Y {row['delay_ratio_typ']:.3f}, precharge leakage {row['leak_ratio_typ']:.3f} and "
+                   lambda row: f"slowest input to Y {row['delay_ratio_typ']:.3f}, precharge leakage {row['leak_ratio_typ']:.3f} and "
                                f"{row['leak_ratio_slow']:.3f} of {subject.kit_gate}", log)
 
 
@@ -399,7 +406,7 @@ def run(subject, points, folder, workers=2, log=sys.stderr):
 
 @dataclasses.dataclass(frozen=True)
 class Goals:
-    delay_ratio: float = 1.0        # the late input to Y over the kit gate's slower input to X, at typ
+    delay_ratio: float = 1.0        # the slowest input to Y over the kit gate's slowest input to X, at typ
     clk_ratio: float = 1.1          # CLK to Y over the same
     kkeeper: tuple = (0.09, 0.11)
     form: str = "general"
@@ -407,6 +414,10 @@ class Goals:
 
 
 EXTRACTED_GOALS = Goals(sites=9)
+
+# Limit of the rows standby_leak_CELL on the standby ratio at typ and slow. It is not a goal of the pick, which takes the
+# least standby leakage among the points that meet the goals, but the report says which points meet it as well.
+STANDBY_LIMIT = 1.0
 
 
 def extracted_goals(subject):
@@ -450,7 +461,7 @@ def pick(rows, goals=Goals()):
 
 
 def front(rows, form="general"):
-    """Indices of the rows of one keeper form that no other row of that form beats in both A to Y delay and standby leakage."""
+    """Indices of the rows of one keeper form that no other row of that form beats in both delay ratio and standby leakage."""
     rows = [checked_row(row) for row in rows]
     chosen = [index for index, row in enumerate(rows) if row["form"] == form]
     found = []
@@ -513,8 +524,14 @@ def confirm(subject, point, root, folder):
            "kkeeper": measure.kkeeper_extracted(cell, copy_root)}
     for corner in CORNERS:
         figures = measure.kit_compare(copy_root, corner, folder=Path(folder) / corner)
-        row |= {f"a_to_y_ps_{corner}": figures[f"{figure}_{subject.late.lower()}_to_y_ps"], f"clk_to_y_ps_{corner}": figures[f"{figure}_clk_to_y_ps"],
-                f"precharge_ps_{corner}": figures[f"{figure}_precharge_ps"], f"kit_to_x_ps_{corner}": max(figures[f"{kit}_{pin.lower()}_to_x_ps"] for pin in subject.kit_inputs),
+        pins = [pin.lower() for pin in subject.inputs]
+        data_pin, _ = speed.slowest({pin.upper(): figures[f"{figure}_{pin}_to_y_ps"] for pin in pins})
+        kit_pin, _ = speed.slowest({pin.upper(): figures[f"{kit}_{pin}_to_x_ps"] for pin in pins})
+        row |= {f"to_y_ps_{corner}": figures[f"{figure}_data_to_y_ps"], f"slowest_input_{corner}": data_pin,
+                f"clk_to_y_ps_{corner}": figures[f"{figure}_clk_to_y_ps"], f"precharge_ps_{corner}": figures[f"{figure}_precharge_ps"],
+                f"kit_to_x_ps_{corner}": figures[f"{kit}_to_x_ps"], f"kit_slowest_input_{corner}": kit_pin,
+                **{f"{pin}_to_y_ps_{corner}": figures[f"{figure}_{pin}_to_y_ps"] for pin in pins},
+                **{f"kit_{pin}_to_x_ps_{corner}": figures[f"{kit}_{pin}_to_x_ps"] for pin in pins},
                 f"delay_ratio_{corner}": figures[f"{figure}_delay_ratio"], f"clk_ratio_{corner}": figures[f"{figure}_clk_delay_ratio"],
                 f"leak_ratio_{corner}": figures[f"{figure}_precharge_leak_ratio"], f"precharge_pw_{corner}": figures[f"{figure}_precharge_leak_pw"],
                 f"eval_idle_pw_{corner}": figures[f"{figure}_eval_idle_leak_pw"], f"evaluated_pw_{corner}": figures[f"{figure}_evaluated_leak_pw"],
@@ -525,7 +542,7 @@ def confirm(subject, point, root, folder):
 def run_extracted(subject, rows, folder, workers=2, log=sys.stderr):
     root = library.root()
     return in_pool([point_of(row) for row in rows], lambda point: confirm(subject, point, root, Path(folder) / point.name), workers,
-                   lambda row: f"extracted, {row['sites']:g} sites, A to Y {row['delay_ratio_typ']:.3f}, CLK to Y "
+                   lambda row: f"extracted, {row['sites']:g} sites, slowest input to Y {row['delay_ratio_typ']:.3f}, CLK to Y "
                                f"{row['clk_ratio_typ']:.3f}, precharge leakage {row['leak_ratio_typ']:.3f} and {row['leak_ratio_slow']:.3f}", log)
 
 
@@ -550,12 +567,20 @@ def csv_text(rows, command):
 
 
 def with_kit_delay(row):
-    """A row with kit_to_x_ps at each corner, the slower of its kit_PIN_to_x_ps, which tables of one timed input lack."""
+    """A row with kit_to_x_ps at each corner, the slowest of its kit_PIN_to_x_ps, which tables of one timed input lack."""
     for corner in CORNERS:
-        timed = [value for key, value in row.items() if re.fullmatch(rf"kit_[a-z]_to_x_ps_{corner}", key)]
+        timed = {key: value for key, value in row.items() if re.fullmatch(rf"kit_[a-z]_to_x_ps_{corner}", key)}
         if f"kit_to_x_ps_{corner}" not in row and timed:
-            row[f"kit_to_x_ps_{corner}"] = max(timed)
+            _, row[f"kit_to_x_ps_{corner}"] = speed.slowest(timed)
     return row
+
+
+def timed_every_input(rows, path):
+    """Rows of a table that holds the slowest input of each corner. Tables made when one input was timed do not."""
+    needed = [f"{key}_{corner}" for key in ("to_y_ps", "slowest_input", "kit_slowest_input") for corner in CORNERS]
+    if missing := sorted({key for row in rows for key in needed if row.get(key) in (None, "")}):
+        raise BladeError(f"{path} lacks {', '.join(missing)}: it was made before every input was timed, so run the study again")
+    return rows
 
 
 def read_csv(path):
@@ -582,9 +607,10 @@ def markdown_row(cells):
 
 
 def figures_of(subject):
-    count = 2 ** len(library.spec(subject.cell).inputs)
-    return ((f"{subject.late} to Y rise", "a_to_y_ps", "ps"), ("CLK to Y rise", "clk_to_y_ps", "ps"),
-            ("CLK fall to Y fall", "precharge_ps", "ps"), (f"{subject.kit_gate}, slower input to X rise", "kit_to_x_ps", "ps"),
+    count = 2 ** len(subject.inputs)
+    return (*((f"{pin} to Y rise", f"{pin.lower()}_to_y_ps", "ps") for pin in subject.inputs),
+            ("CLK to Y rise, slowest", "clk_to_y_ps", "ps"), ("CLK fall to Y fall, slowest", "precharge_ps", "ps"),
+            *((f"{subject.kit_gate}, {pin} to X rise", f"kit_{pin.lower()}_to_x_ps", "ps") for pin in subject.inputs),
             ("Precharge leakage, worst vector", "precharge_pw", "pW"), ("Eval-idle leakage, worst vector", "eval_idle_pw", "pW"),
             ("Evaluated leakage, worst vector", "evaluated_pw", "pW"), ("Discharged leakage, worst vector", "discharged_pw", "pW"),
             (f"{subject.kit_gate} leakage, mean of {count}", "kit_mean_pw", "pW"))
@@ -599,28 +625,30 @@ def report(subject, rows, extracted, chosen, command):
     marks = front(rows)
     spec = library.spec(subject.cell)
     count = 2 ** len(spec.inputs)
-    held_level = "high" if spec.pdn == "series" else "low"
-    others = [pin for pin in spec.inputs if pin != subject.late]
-    timed = " and ".join(subject.kit_inputs)
+    if spec.pdn == "series":
+        timing = ("Each data input rises in turn with CLK high and the other inputs high, held so from the start and through "
+                  "the precharge before, as a real cycle leaves them. CLK rises with every input high.")
+    else:
+        timing = "Each data input rises in turn with CLK high and the other inputs low. CLK rises with one input high at a time."
     _, table, extracted_table = report_names(subject)
     lines = [f"<!-- Generated by {command}; the whole tables are {table} and {extracted_table} beside it. -->", "",
              f"# Output-stage study of {subject.cell}", "",
              f"The sweep runs the schematic of {subject.cell}, with the keeper sized by blade's sizer at Kkeeper {KKEEPER} at every "
              f"point, beside {subject.kit_gate} as `signoff extract` writes it. Both drive {FANOUT} {KIT_LOAD} from the kit's CDL and "
              f"{Y_WIRING_FARADS * 1e15:g} fF of wiring, X carries {X_WIRING_FARADS * 1e15:g} fF more, and every input edge has an "
-             f"{SLEW_SECONDS * 1e12:g} ps slew (20% to 80%). {subject.late} rises with {', '.join(others)} {held_level}, and the "
-             f"kit gate is timed from {timed} in the same way. Delay ratios are over the slower of the kit gate's timed inputs at "
-             f"typ. Leakage is the power drawn from VDD, CLK and the data inputs, and its ratios are over the kit gate's mean over "
+             f"{SLEW_SECONDS * 1e12:g} ps slew (20% to 80%). {timing} The kit gate's inputs are timed in the same way. The delay "
+             f"ratio sets the cell's slowest input to Y against the kit gate's slowest input to X, and the CLK ratio the slowest "
+             f"CLK to Y against the same, both at typ. Leakage is the power drawn from VDD, CLK and the data inputs, and its ratios are over the kit gate's mean over "
              f"its {count} input states at the same corner. Standby is the worse of the precharge ratios at typ and slow, each taken "
              f"at the worst of the {count} data vectors with CLK low.", "",
              f"Every point of the general-form front within {SCHEMATIC_SLACK:g} times the delay goals is then built, extracted by "
              "`signoff extract` and run through benches/kit_compare.sp, and the choice is made on those figures.", "",
-             f"## Front of {subject.late} to Y delay against standby leakage, schematic, general form", "",
-             markdown_row(["Point", f"{subject.late} to Y (ps)", "Delay ratio", "CLK ratio", "Standby ratio", "Precharge typ (pW)", "Precharge slow (pW)"]),
+             "## Front of delay against standby leakage, schematic, general form", "",
+             markdown_row(["Point", "Slowest input to Y (ps)", "Delay ratio", "CLK ratio", "Standby ratio", "Precharge typ (pW)", "Precharge slow (pW)"]),
              markdown_row(["---"] * 7)]
     for index in marks:
         row = rows[index]
-        lines.append(markdown_row([describe(row), f"{row['a_to_y_ps_typ']:.1f}", f"{row['delay_ratio_typ']:.3f}",
+        lines.append(markdown_row([describe(row), f"{row['to_y_ps_typ']:.1f} ({row['slowest_input_typ']})", f"{row['delay_ratio_typ']:.3f}",
                                    f"{row['clk_ratio_typ']:.3f}", f"{standby(row):.3f}", f"{row['precharge_pw_typ']:.1f}",
                                    f"{row['precharge_pw_slow']:.1f}"]))
 
@@ -632,7 +660,20 @@ def report(subject, rows, extracted, chosen, command):
                                    f"{row['clk_ratio_typ']:.3f}", f"{row['leak_ratio_typ']:.3f}", f"{row['leak_ratio_slow']:.3f}",
                                    "yes" if row is chosen else ""]))
 
-    lines += ["", "## Chosen point", "", f"{describe(chosen)}, extracted, {chosen['sites']:g} sites, Kkeeper {chosen['kkeeper']:.4f}.", "",
+    goals = extracted_goals(subject)
+    fit = [row for row in extracted if meets(row, goals)]
+    lean = [row for row in extracted if standby(row) <= STANDBY_LIMIT]
+    both = [row for row in fit if standby(row) <= STANDBY_LIMIT]
+    lines += ["", f"{len(fit)} of the {len(extracted)} extracted points meet the delay, Kkeeper and width goals, {len(lean)} have a "
+              f"standby ratio of at most {STANDBY_LIMIT:g} at typ and slow, and {len(both)} do both."]
+    if fit and lean and not both:
+        quickest = min(lean, key=lambda row: row["delay_ratio_typ"])
+        lines += ["", f"The least standby among the points that meet the goals is {standby(chosen):.3f}, and the best delay ratio "
+                  f"among those within the standby limit is {quickest['delay_ratio_typ']:.3f} ({describe(quickest)})."]
+
+    lines += ["", "## Chosen point", "", f"{describe(chosen)}, extracted, {chosen['sites']:g} sites, Kkeeper {chosen['kkeeper']:.4f}. "
+              f"The slowest input is {chosen['slowest_input_typ']} of {subject.cell} and {chosen['kit_slowest_input_typ']} of "
+              f"{subject.kit_gate} at typ, and {chosen['slowest_input_slow']} and {chosen['kit_slowest_input_slow']} at slow.", "",
               markdown_row(["Figure", "typ", "slow"]), markdown_row(["---"] * 3)]
     for label, key, unit in figures_of(subject):
         lines.append(markdown_row([f"{label} ({unit})", f"{chosen[key + '_typ']:.1f}", f"{chosen[key + '_slow']:.1f}"]))
@@ -672,13 +713,13 @@ def main(argv=None):
     folder = library.root() / "build" / "study" / "output_stage" / subject.cell
     try:
         if args.from_table:
-            rows = read_csv(args.from_table)
+            rows = timed_every_input(read_csv(args.from_table), args.from_table)
         else:
             folder.mkdir(parents=True, exist_ok=True)
             rows = run(subject, sweep(subject), folder / "schematic", args.workers)
             (folder / "schematic.csv").write_text(csv_text(rows, command))
         if args.extracted_table:
-            extracted = read_csv(args.extracted_table)
+            extracted = timed_every_input(read_csv(args.extracted_table), args.extracted_table)
         else:
             extracted = run_extracted(subject, candidates(rows), folder / "extracted", args.workers)
             (folder / "extracted.csv").write_text(csv_text(extracted, command))

@@ -1,11 +1,13 @@
 import os
 import re
 import statistics
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from blade import liberty, measure, spice
+from blade import liberty, measure, speed, spice
 from blade.errors import BladeError
 from conftest import ROOT, ramps
 
@@ -29,7 +31,8 @@ AND2_REFUSED = [("xi2_01.xcell.x", 0.89, "eval-idle 01"), ("xi2_10.y", 0.11, "ev
                 ("xe2_11.xcell.x", 0.11, "evaluated 11")]
 # figures of the operating point, which the deck has all computed before its transient starts
 OPERATING_POINT = [name for name in measure.KIT_COMPARE_FIGURES if "leak" in name or name.endswith("_mv")]
-DELAYS = [name for name in measure.KIT_COMPARE_FIGURES if name not in OPERATING_POINT]
+DELAYS = list(speed.INPUT_FIGURES)
+assert set(OPERATING_POINT) | set(DELAYS) | set(speed.FIGURES) == set(measure.KIT_COMPARE_FIGURES)
 
 
 def variant(tmp_path, text, name="kit_compare.sp"):
@@ -73,7 +76,8 @@ def run_operating_point(deck, folder):
 
 def run_transient(deck, folder):
     netlists = [measure.extracted_netlist(name, ROOT) for name in measure.KIT_COMPARE_CELLS]
-    return spice.values(measure.run_bench(deck, netlists, TYP, folder), *DELAYS)
+    text = measure.run_bench(deck, netlists, TYP, folder)
+    return spice.values(text, *DELAYS) | speed.figures(text)
 
 
 @pytest.fixture(scope="module")
@@ -85,14 +89,25 @@ def typ_run(tmp_path_factory):
 
 # RATIOS AND LEAKAGE BY HAND
 
+def by_input(figures, pattern, inputs):
+    return [figures[pattern.format(pin)] for pin in inputs]
+
+
 def test_ratios_against_the_printed_delays_and_leakages(typ_run):
     _, figures = typ_run
     kit = [figures[f"or4_leak_{vector}_pw"] for vector in measure.VECTORS]
     precharge = [figures[f"dom_or4_precharge_leak_{vector}_pw"] for vector in measure.VECTORS]
     evaluated = [figures[f"dom_or4_evaluated_leak_{vector}_pw"] for vector in measure.VECTORS[1:]]
+    data = max(by_input(figures, "dom_or4_{}_to_y_ps", "abcd"))
+    clock = max(by_input(figures, "dom_or4_clk_to_y_{}_ps", "abcd"))
+    gate = max(by_input(figures, "or4_{}_to_x_ps", "abcd"))
     expected = {
-        "dom_or4_delay_ratio": figures["dom_or4_a_to_y_ps"] / figures["or4_a_to_x_ps"],
-        "dom_or4_clk_delay_ratio": figures["dom_or4_clk_to_y_ps"] / figures["or4_a_to_x_ps"],
+        "dom_or4_data_to_y_ps": data,
+        "dom_or4_clk_to_y_ps": clock,
+        "dom_or4_precharge_ps": max(by_input(figures, "dom_or4_precharge_{}_ps", "abcd")),
+        "or4_to_x_ps": gate,
+        "dom_or4_delay_ratio": data / gate,
+        "dom_or4_clk_delay_ratio": clock / gate,
         "or4_leak_mean_pw": sum(kit) / 16,
         "or4_leak_worst_pw": max(kit),
         "dom_or4_precharge_leak_pw": max(precharge),
@@ -101,11 +116,13 @@ def test_ratios_against_the_printed_delays_and_leakages(typ_run):
         "dom_or4_evaluated_leak_pw": max(evaluated),
     }
     for name, value in expected.items():
-        assert figures[name] == pytest.approx(value, rel=1e-6), name
+        assert figures[name] == pytest.approx(value, rel=1e-5), name
 
     # the states differ, so that worst and mean are not the same figure
     assert max(kit) > 1.2 * statistics.mean(kit)
     assert max(evaluated) > 1.2 * min(evaluated)
+    # the kit gate's inputs differ by more than the print's rounding, so that its slowest is a choice
+    assert max(by_input(figures, "or4_{}_to_x_ps", "abcd")) > 1.1 * min(by_input(figures, "or4_{}_to_x_ps", "abcd"))
 
 
 def test_and2_ratios_against_the_printed_delays_and_leakages(typ_run):
@@ -114,11 +131,15 @@ def test_and2_ratios_against_the_printed_delays_and_leakages(typ_run):
     precharge = [figures[f"dom_and2_precharge_leak_{vector}_pw"] for vector in measure.AND2_VECTORS]
     idle = [figures[f"dom_and2_eval_idle_leak_{vector}_pw"] for vector in measure.AND2_VECTORS[:3]]
     discharged = [figures[f"dom_and2_discharged_leak_{vector}_pw"] for vector in measure.AND2_VECTORS[:3]]
+    data = max(figures["dom_and2_a_to_y_ps"], figures["dom_and2_b_to_y_ps"])
+    clock = max(figures["dom_and2_clk_to_y_a_ps"], figures["dom_and2_clk_to_y_b_ps"])
     slower = max(figures["and2_a_to_x_ps"], figures["and2_b_to_x_ps"])
     expected = {
+        "dom_and2_data_to_y_ps": data,
+        "dom_and2_clk_to_y_ps": clock,
         "and2_to_x_ps": slower,
-        "dom_and2_delay_ratio": figures["dom_and2_a_to_y_ps"] / slower,
-        "dom_and2_clk_delay_ratio": figures["dom_and2_clk_to_y_ps"] / slower,
+        "dom_and2_delay_ratio": data / slower,
+        "dom_and2_clk_delay_ratio": clock / slower,
         "and2_leak_mean_pw": sum(kit) / 4,
         "and2_leak_worst_pw": max(kit),
         "dom_and2_precharge_leak_pw": max(precharge),
@@ -129,29 +150,47 @@ def test_and2_ratios_against_the_printed_delays_and_leakages(typ_run):
         "dom_and2_evaluated_leak_pw": figures["dom_and2_evaluated_leak_11_pw"],
     }
     for name, value in expected.items():
-        assert figures[name] == pytest.approx(value, rel=1e-6), name
+        assert figures[name] == pytest.approx(value, rel=1e-5), name
     assert max(kit) > 1.2 * min(kit) and max(precharge) > 1.1 * min(precharge)
 
 
-def test_and2_slower_kit_input_in_either_order(typ_run, tmp_path):
-    # the two kit instances trade inputs, so that the slower edge is read from the other measure
+# Each pair of instances trades its wiring, so that the slowest input of each cell comes first in one run and last in the other.
+SWAPS = [("xdut_a data 0 0 0 clk", "xdut_a 0 0 0 data clk"), ("xdut_d 0 0 0 data clk", "xdut_d data 0 0 0 clk"),
+         ("xkit_a x_a data 0 0 0", "xkit_a x_a 0 0 0 data"), ("xkit_d x_d 0 0 0 data", "xkit_d x_d data 0 0 0"),
+         ("xdut_and2_a data vdd clk", "xdut_and2_a vdd data clk"), ("xdut_and2_b vdd data clk", "xdut_and2_b data vdd clk"),
+         ("xkit_and2_a x_and2_a data vdd", "xkit_and2_a x_and2_a vdd data"),
+         ("xkit_and2_b x_and2_b vdd data", "xkit_and2_b x_and2_b data vdd")]
+TRADED = {"a": "d", "d": "a", "b": "b", "c": "c"}
+
+
+def test_slowest_input_in_either_order(typ_run, tmp_path):
     _, forward = typ_run
     text = DECK.read_text()
-    swapped = text.replace("xkit_and2a x_and2a a vdd vdd 0", "xkit_and2a x_and2a vdd a vdd 0", 1) \
-                  .replace("xkit_and2b x_and2b vdd a vdd 0", "xkit_and2b x_and2b a vdd vdd 0", 1)
-    assert swapped.count("x_and2a vdd a vdd 0") == 1
+    for old, new in SWAPS:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
     # The leakage instances have sources of their own and leave the delays alone, so the transient runs without them.
-    backward = run_transient(variant(tmp_path, transient(swapped)), tmp_path / "run")
-    assert backward["and2_a_to_x_ps"] == pytest.approx(forward["and2_b_to_x_ps"], rel=1e-3)
-    assert backward["and2_b_to_x_ps"] == pytest.approx(forward["and2_a_to_x_ps"], rel=1e-3)
-    assert backward["and2_to_x_ps"] == pytest.approx(forward["and2_to_x_ps"], rel=1e-3)
-    assert forward["and2_a_to_x_ps"] != pytest.approx(forward["and2_b_to_x_ps"], rel=1e-2)
+    backward = run_transient(variant(tmp_path, transient(text)), tmp_path / "run")
+
+    for pin in "abcd":
+        for pattern in ("dom_or4_{}_to_y_ps", "or4_{}_to_x_ps"):
+            assert backward[pattern.format(pin)] == pytest.approx(forward[pattern.format(TRADED[pin])], rel=1e-6), pattern.format(pin)
+    for pin, other in (("a", "b"), ("b", "a")):
+        for pattern in ("dom_and2_{}_to_y_ps", "and2_{}_to_x_ps"):
+            assert backward[pattern.format(pin)] == pytest.approx(forward[pattern.format(other)], rel=1e-6), pattern.format(pin)
+    for name in speed.FIGURES:
+        assert backward[name] == pytest.approx(forward[name], rel=1e-6), name
+
+    # B of DOM_AND2 and of sg13g2_and2_1, D of DOM_OR4 and A of sg13g2_or4_1 are the slowest, each by far more than the tolerance
+    assert forward["dom_and2_b_to_y_ps"] > 1.05 * forward["dom_and2_a_to_y_ps"]
+    assert forward["and2_b_to_x_ps"] > 1.05 * forward["and2_a_to_x_ps"]
+    assert forward["or4_a_to_x_ps"] > 1.02 * forward["or4_b_to_x_ps"]
+    assert forward["dom_or4_d_to_y_ps"] > 1.0005 * forward["dom_or4_a_to_y_ps"]
 
 
 def test_delays_and_leakage_are_in_their_units(typ_run):
     _, figures = typ_run
-    for name in ("dom_or4_a_to_y_ps", "dom_or4_clk_to_y_ps", "dom_or4_precharge_ps", "or4_a_to_x_ps", "dom_and2_a_to_y_ps",
-                 "dom_and2_clk_to_y_ps", "dom_and2_precharge_ps", "and2_a_to_x_ps", "and2_b_to_x_ps"):
+    for name in (*speed.INPUT_FIGURES, *(name for name in speed.FIGURES if name.endswith("_ps"))):
         assert 20 < figures[name] < 1000, name
     for name in ("or4_leak_mean_pw", "dom_or4_precharge_leak_pw", "dom_or4_eval_idle_leak_pw",
                  "dom_or4_evaluated_leak_pw", "dom_or4_discharged_leak_pw", "and2_leak_mean_pw", "dom_and2_precharge_leak_pw",
@@ -171,6 +210,66 @@ def test_kit_leakage_against_its_liberty(typ_run):
     for vector in measure.AND2_VECTORS:
         when = "&".join(("" if bit == "1" else "!") + pin for pin, bit in zip("AB", vector))
         assert figures[f"and2_leak_{vector}_pw"] == pytest.approx(states[when], rel=0.2), vector
+
+
+# SLOWEST INPUT
+
+@pytest.mark.parametrize("first, second", [(90.46, 90.47), (90.47, 90.46)], ids=["second slower", "first slower"])
+def test_slowest_of_two_in_either_order(first, second):
+    name, value = speed.slowest({"and2_a_to_x_ps": first, "and2_b_to_x_ps": second})
+    assert value == 90.47
+    assert name == ("and2_b_to_x_ps" if second > first else "and2_a_to_x_ps")
+
+
+@pytest.mark.parametrize("bad", [None, float("nan"), float("inf"), 0.0, -93.9, "93.9", True])
+def test_slowest_refuses_a_delay_that_is_not_one(bad):
+    with pytest.raises(BladeError, match=r"the delay dom_and2_b_to_y_ps is .*, not a positive number"):
+        speed.slowest({"dom_and2_a_to_y_ps": 87.9, "dom_and2_b_to_y_ps": bad})
+    with pytest.raises(BladeError, match="no delays"):
+        speed.slowest({})
+
+
+def printed(changes=None):
+    """What the deck prints for its delays, 100 ps each but where changed."""
+    values = {name: 100.0 for name in speed.INPUT_FIGURES} | (changes or {})
+    return "".join(f"{name} = {value}\n" for name, value in values.items())
+
+
+@pytest.mark.parametrize("slow, fast", [("a", "b"), ("b", "a")])
+def test_ratios_take_the_slowest_input_of_cell_and_kit_in_either_order(slow, fast):
+    found = speed.figures(printed({f"dom_and2_{slow}_to_y_ps": 104.0, f"dom_and2_{fast}_to_y_ps": 96.0,
+                                   f"and2_{slow}_to_x_ps": 80.0, f"and2_{fast}_to_x_ps": 78.0,
+                                   f"dom_and2_clk_to_y_{slow}_ps": 90.0, f"dom_or4_{slow}_to_y_ps": 101.0}))
+    assert found["dom_and2_data_to_y_ps"] == 104.0 and found["and2_to_x_ps"] == 80.0
+    assert found["dom_and2_delay_ratio"] == pytest.approx(1.3)
+    assert found["dom_and2_clk_delay_ratio"] == pytest.approx(100.0 / 80.0)
+    assert found["dom_or4_delay_ratio"] == pytest.approx(1.01)
+
+
+def test_post_script_prints_what_the_bench_reads(typ_run, tmp_path):
+    text, figures = typ_run
+    (tmp_path / "run.log").write_text(text)
+    done = subprocess.run([sys.executable, "-m", "blade.speed"], cwd=ROOT, capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), PYTHONPATH=str(ROOT)))
+    assert done.returncode == 0, done.stderr
+    found = spice.values(done.stdout, *speed.FIGURES)
+    assert len(done.stdout.splitlines()) == len(speed.FIGURES)
+    for name in speed.FIGURES:
+        assert found[name] == pytest.approx(figures[name], rel=1e-5), name
+
+
+@pytest.mark.parametrize("log, message", [(None, "run.log is missing"), ("", "no value for dom_or4_a_to_y_ps"),
+                                          (printed({"dom_or4_c_to_y_ps": "8.6e+01x"}), "no value for dom_or4_c_to_y_ps"),
+                                          (printed({"and2_b_to_x_ps": -90.5}), "and2_b_to_x_ps is -90.5")])
+def test_post_script_fails_on_a_missing_or_garbled_log(tmp_path, monkeypatch, capsys, log, message):
+    if log is not None:
+        (tmp_path / "run.log").write_text(log)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert speed.main() == 1
+    output = capsys.readouterr()
+    assert message in output.err and output.out == ""
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert speed.main() == 1
 
 
 # WORST AND MEAN IN BOTH ORDERS
@@ -194,9 +293,9 @@ def test_worst_and_mean_do_not_depend_on_the_order_of_states(typ_run, tmp_path):
 
 # OUTPUT READER
 
-@pytest.mark.parametrize("name", ["dom_or4_delay_ratio", "dom_or4_precharge_leak_ratio", "or4_leak_1010_pw",
-                                  "dom_or4_evaluated_leak_1111_pw", "dom_and2_delay_ratio", "and2_to_x_ps",
-                                  "dom_and2_discharged_leak_10_pw"])
+@pytest.mark.parametrize("name", ["dom_or4_d_to_y_ps", "or4_a_to_x_ps", "dom_or4_clk_to_y_c_ps", "dom_or4_precharge_leak_ratio",
+                                  "or4_leak_1010_pw", "dom_or4_evaluated_leak_1111_pw", "dom_and2_b_to_y_ps", "and2_b_to_x_ps",
+                                  "dom_and2_precharge_a_ps", "dom_and2_discharged_leak_10_pw"])
 def test_missing_figure_fails(typ_run, name):
     text, _ = typ_run
     damaged = re.sub(rf"^{name} = .*\n", "", text, flags=re.M)
@@ -205,12 +304,22 @@ def test_missing_figure_fails(typ_run, name):
         measure.kit_compare_figures(damaged)
 
 
+@pytest.mark.parametrize("name", ["dom_and2_b_to_y_ps", "dom_or4_precharge_leak_ratio"])
 @pytest.mark.parametrize("garbled", ["1.21x", "nan", "-inf", "1.2.1", "", "\n1.31", "*"])
-def test_garbled_figure_fails(typ_run, garbled):
+def test_garbled_figure_fails(typ_run, name, garbled):
     text, _ = typ_run
-    damaged, count = re.subn(r"^dom_or4_clk_delay_ratio = .*$", f"dom_or4_clk_delay_ratio = {garbled}", text, flags=re.M)
+    damaged, count = re.subn(rf"^{name} = .*$", f"{name} = {garbled}", text, flags=re.M)
     assert count == 1
-    with pytest.raises(BladeError, match="dom_or4_clk_delay_ratio"):
+    with pytest.raises(BladeError, match=name):
+        measure.kit_compare_figures(damaged)
+
+
+@pytest.mark.parametrize("value", ["0", "-9.392e+01"])
+def test_delay_not_above_zero_fails(typ_run, value):
+    text, _ = typ_run
+    damaged, count = re.subn(r"^dom_and2_a_to_y_ps = .*$", f"dom_and2_a_to_y_ps = {value}", text, flags=re.M)
+    assert count == 1
+    with pytest.raises(BladeError, match="dom_and2_a_to_y_ps is .*, not a positive number"):
         measure.kit_compare_figures(damaged)
 
 

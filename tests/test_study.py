@@ -89,33 +89,59 @@ def chosen():
 def test_timing_deck_loads_fo4_with_the_kit_slew(chosen):
     cell_sizes, keeper, _ = chosen
     text = study.timing_deck(SPEC, SUBJECT, cell_sizes, keeper, TYP)
-    assert len(re.findall(r"(?m)^xload_d\d load_d\d y_d vdd 0 sg13g2_inv_1$", text)) == 4
-    assert len(re.findall(r"(?m)^xload_ka\d load_ka\d x_ka vdd 0 sg13g2_inv_1$", text)) == 4
+    assert len(re.findall(r"(?m)^xload_da\d load_da\d y_da vdd 0 sg13g2_inv_1$", text)) == 4
+    assert len(re.findall(r"(?m)^xload_kd\d load_kd\d x_kd vdd 0 sg13g2_inv_1$", text)) == 4
     # 0 to 100% over 31 ps is 18.6 ps from 20% to 80%
-    assert re.search(r"va_d a_d 0 pwl\(0 0 1e-09 0 1\.031e-09 1\.2\)", text)
-    assert "meas tran a_to_y trig v(a_d) val=0.6 rise=1 targ v(y_d) val=0.6 rise=1" in text
-    assert "meas tran precharge trig v(clk_c) val=0.6 fall=1 targ v(y_c) val=0.6 fall=1" in text
-    assert re.search(r"(?m)^xdata a_d 0 0 0 clk_d y_d vdd 0 DOM_OR4$", text)
-    assert re.search(r"(?m)^xka x_ka a_ka 0 0 0 vdd 0 sg13g2_or4_1$", text)
+    assert re.search(r"(?m)^vdata data 0 pwl\(0 0 1e-09 0 1\.031e-09 1\.2\)$", text)
+    assert "meas tran c_to_y trig v(data) val=0.6 rise=1 targ v(y_dc) val=0.6 rise=1" in text
+    assert "meas tran precharge_b trig v(clk_c) val=0.6 fall=1 targ v(y_cb) val=0.6 fall=1" in text
+    assert re.search(r"(?m)^xdata_a data 0 0 0 clk_d y_da vdd 0 DOM_OR4$", text)
+    assert re.search(r"(?m)^xdata_d 0 0 0 data clk_d y_dd vdd 0 DOM_OR4$", text)
+    assert re.search(r"(?m)^xclk_c 0 0 vdd 0 clk_c y_cc vdd 0 DOM_OR4$", text)
+    assert re.search(r"(?m)^xk_b x_kb 0 data 0 0 vdd 0 sg13g2_or4_1$", text)
+    assert len(re.findall(r"(?m)^\.meas tran ", text)) == 16
 
 
-def test_series_timing_holds_the_other_input_high_and_times_both_kit_inputs():
+def test_series_timing_holds_the_other_input_high_and_times_every_input():
     cell_sizes = sizes.read(ROOT / "cells" / "DOM_AND2" / "sizes.yaml", AND2)
     keeper = {"MKP1": {"w": 0.15, "l": 0.13}, "MKP2": {"w": 0.15, "l": 0.135}}
     text = study.timing_deck(AND2, AND2_SUBJECT, cell_sizes, keeper, TYP)
-    assert re.search(r"(?m)^xclk vdd vdd clk_c y_c vdd 0 DOM_AND2$", text)
-    assert re.search(r"(?m)^xdata a_d vdd clk_d y_d vdd 0 DOM_AND2$", text)
-    assert re.search(r"(?m)^xka x_ka a_ka vdd vdd 0 sg13g2_and2_1$", text)
-    assert re.search(r"(?m)^xkb x_kb vdd b_kb vdd 0 sg13g2_and2_1$", text)
-    assert "meas tran kit_b_to_x trig v(b_kb) val=0.6 rise=1 targ v(x_kb) val=0.6 rise=1" in text
+    assert re.search(r"(?m)^xclk_a vdd vdd clk_c y_ca vdd 0 DOM_AND2$", text)
+    assert re.search(r"(?m)^xdata_a data vdd clk_d y_da vdd 0 DOM_AND2$", text)
+    assert re.search(r"(?m)^xdata_b vdd data clk_d y_db vdd 0 DOM_AND2$", text)
+    assert re.search(r"(?m)^xk_a x_ka data vdd vdd 0 sg13g2_and2_1$", text)
+    assert re.search(r"(?m)^xk_b x_kb vdd data vdd 0 sg13g2_and2_1$", text)
+    assert "meas tran b_to_y trig v(data) val=0.6 rise=1 targ v(y_db) val=0.6 rise=1" in text
+    assert "meas tran kit_b_to_x trig v(data) val=0.6 rise=1 targ v(x_kb) val=0.6 rise=1" in text
+
+
+def timing_output(spec, changes=None):
+    """What a timing deck prints, 100 ps each but where changed."""
+    pins = [pin.lower() for pin in spec.inputs]
+    names = [f"{kind}_{pin}" for pin in pins for kind in ("clk_to_y", "precharge")] + [f"{pin}_to_y" for pin in pins] + \
+            [f"kit_{pin}_to_x" for pin in pins]
+    values = {name: 1.0e-10 for name in names} | (changes or {})
+    return "".join(f"{name} = {value}\n" for name, value in values.items())
 
 
 @pytest.mark.parametrize("first, second", [(1.0e-10, 1.1e-10), (1.1e-10, 1.0e-10)], ids=["b slower", "a slower"])
-def test_the_slower_kit_input_sets_the_goal_in_either_order(first, second):
-    text = f"clk_to_y = 1.3e-10\nprecharge = 1.8e-10\na_to_y = 1.2e-10\nkit_a_to_x = {first}\nkit_b_to_x = {second}\n"
+def test_the_slowest_inputs_set_the_goal_in_either_order(first, second):
+    text = timing_output(AND2, {"a_to_y": second, "b_to_y": first, "kit_a_to_x": first, "kit_b_to_x": second,
+                                "clk_to_y_a": first, "clk_to_y_b": second})
     figures = study.timing_figures(AND2, AND2_SUBJECT, text, TYP)
-    assert figures["kit_to_x_ps"] == pytest.approx(110)
+    assert figures["to_y_ps"] == figures["kit_to_x_ps"] == figures["clk_to_y_ps"] == pytest.approx(110)
+    assert figures["slowest_input"] == ("A" if second > first else "B")
+    assert figures["kit_slowest_input"] == ("B" if second > first else "A")
     assert figures["kit_a_to_x_ps"] == pytest.approx(first * 1e12)
+    assert figures["b_to_y_ps"] == pytest.approx(first * 1e12)
+
+
+def test_the_slowest_of_four_inputs_sets_the_goal():
+    figures = study.timing_figures(SPEC, SUBJECT, timing_output(SPEC, {"c_to_y": 1.05e-10, "kit_d_to_x": 0.9e-10,
+                                                                       "precharge_d": 1.2e-10}), TYP)
+    assert (figures["to_y_ps"], figures["slowest_input"]) == (pytest.approx(105), "C")
+    assert (figures["kit_to_x_ps"], figures["kit_slowest_input"]) == (pytest.approx(100), "A")
+    assert figures["precharge_ps"] == pytest.approx(120)
 
 
 def test_series_states_follow_the_and_function():
@@ -195,14 +221,18 @@ def test_a_garbled_leakage_figure_is_refused():
 
 
 def test_a_garbled_or_missing_delay_is_refused():
-    good = "clk_to_y = 1.3e-10\nprecharge = 1.8e-10\na_to_y = 1.2e-10\nkit_a_to_x = 1.0e-10\n"
-    assert study.timing_figures(SPEC, SUBJECT, good, TYP)["a_to_y_ps"] == pytest.approx(120)
-    with pytest.raises(BladeError, match="no value for a_to_y"):
-        study.timing_figures(SPEC, SUBJECT, good.replace("a_to_y = 1.2e-10", "a_to_y = failed"), TYP)
-    with pytest.raises(BladeError, match="out of range: precharge"):
-        study.timing_figures(SPEC, SUBJECT, good.replace("1.8e-10", "-1.8e-10"), TYP)
+    good = timing_output(SPEC)
+    assert study.timing_figures(SPEC, SUBJECT, good, TYP)["d_to_y_ps"] == pytest.approx(100)
+    with pytest.raises(BladeError, match="no value for d_to_y"):
+        study.timing_figures(SPEC, SUBJECT, timing_output(SPEC, {"d_to_y": "failed"}), TYP)
+    with pytest.raises(BladeError, match="no value for kit_c_to_x"):
+        study.timing_figures(SPEC, SUBJECT, good.replace("kit_c_to_x = 1e-10\n", ""), TYP)
+    with pytest.raises(BladeError, match="out of range: precharge_b"):
+        study.timing_figures(SPEC, SUBJECT, timing_output(SPEC, {"precharge_b": -1.8e-10}), TYP)
+    with pytest.raises(BladeError, match="out of range: b_to_y"):
+        study.timing_figures(AND2, AND2_SUBJECT, timing_output(AND2, {"b_to_y": 0.0}), TYP)
     with pytest.raises(BladeError, match="no value for kit_b_to_x"):
-        study.timing_figures(AND2, AND2_SUBJECT, good, TYP)
+        study.timing_figures(AND2, AND2_SUBJECT, timing_output(AND2).replace("kit_b_to_x = 1e-10\n", ""), TYP)
 
 
 def test_a_failed_run_fails_the_study(monkeypatch, tmp_path):
@@ -231,6 +261,52 @@ def test_a_table_without_the_kit_delay_takes_the_slower_input_in_either_order(tm
     path = tmp_path / "table.csv"
     path.write_text(study.csv_text([row(kit_a_to_x_ps_typ=first, kit_b_to_x_ps_typ=second)], "test"))
     assert study.read_csv(path)[0]["kit_to_x_ps_typ"] == 95.0
+
+
+def test_a_table_that_timed_one_input_is_refused(tmp_path):
+    timed = {f"{key}_{corner}": value for corner in study.CORNERS
+             for key, value in (("to_y_ps", 93.9), ("slowest_input", "B"), ("kit_slowest_input", "B"))}
+    path = tmp_path / "table.csv"
+    path.write_text(study.csv_text([row(**timed), row(a_to_y_ps_typ=87.9, a_to_y_ps_slow=133.4)], "test"))
+    with pytest.raises(BladeError, match="lacks kit_slowest_input_slow, .*to_y_ps_typ: it was made before every input was timed"):
+        study.timed_every_input(study.read_csv(path), path)
+    assert study.timed_every_input(study.read_csv(path)[:1], path)[0]["slowest_input_slow"] == "B"
+
+
+# REPORT
+
+def full_row(delay, slow, pdn=1.2, sites=8, **more):
+    """A row with every figure that the report prints."""
+    found = row(delay=delay, slow=slow, pdn=pdn, minvp_w=0.93, minvp_l=0.13, minvn_w=0.3, mpre_l=0.13, sites=sites, **more)
+    for corner in study.CORNERS:
+        found |= {f"{key}_{corner}": 100.0 for key in ("to_y_ps", "clk_to_y_ps", "precharge_ps", "kit_to_x_ps", "a_to_y_ps",
+                                                         "b_to_y_ps", "kit_a_to_x_ps", "kit_b_to_x_ps", "precharge_pw",
+                                                         "eval_idle_pw", "evaluated_pw", "discharged_pw", "kit_mean_pw")}
+        found |= {f"slowest_input_{corner}": "B", f"kit_slowest_input_{corner}": "B"}
+    for kind in ("split", "twin"):
+        for where in ("half", "zero"):
+            found |= {f"{kind}_{where}_ua_typ": 2.0, f"{kind}_{where}_gm_us_typ": 10.0}
+    return found
+
+
+def test_report_says_that_no_point_meets_the_goals_and_the_standby_limit_together():
+    fast, lean = full_row(0.96, 1.11, pdn=1.55), full_row(1.038, 0.97)
+    chosen = study.pick([fast, lean], study.extracted_goals(AND2_SUBJECT))
+    assert chosen is fast
+    text = study.report(AND2_SUBJECT, [fast, lean], [fast, lean], chosen, "test")
+    assert "1 of the 2 extracted points meet the delay, Kkeeper and width goals, 1 have a standby ratio of at most 1 " \
+           "at typ and slow, and 0 do both." in text
+    assert "The least standby among the points that meet the goals is 1.110, and the best delay ratio among those " \
+           "within the standby limit is 1.038 (PDN 1.2, MINVP 0.93/0.13, MINVN 0.3, MPRE L 0.13)." in text
+    assert "The slowest input is B of DOM_AND2 and B of sg13g2_and2_1 at typ" in text
+    assert "| B to Y rise (ps) | 100.0 | 100.0 |" in text and "| sg13g2_and2_1, A to X rise (ps) | 100.0 | 100.0 |" in text
+    assert "| 100.0 (B) |" in text
+
+    both = full_row(0.99, 0.99)
+    text = study.report(AND2_SUBJECT, [fast, both], [fast, both], both, "test")
+    assert "2 of the 2 extracted points meet the delay, Kkeeper and width goals, 1 have a standby ratio of at most 1 " \
+           "at typ and slow, and 1 do both." in text
+    assert "The least standby among" not in text
 
 
 # KEEPER TRANSCONDUCTANCE

@@ -666,10 +666,16 @@ def report(subject, rows, extracted, chosen, command):
     both = [row for row in fit if standby(row) <= STANDBY_LIMIT]
     lines += ["", f"{len(fit)} of the {len(extracted)} extracted points meet the delay, Kkeeper and width goals, {len(lean)} have a "
               f"standby ratio of at most {STANDBY_LIMIT:g} at typ and slow, and {len(both)} do both."]
-    if fit and lean and not both:
-        quickest = min(lean, key=lambda row: row["delay_ratio_typ"])
-        lines += ["", f"The least standby among the points that meet the goals is {standby(chosen):.3f}, and the best delay ratio "
-                  f"among those within the standby limit is {quickest['delay_ratio_typ']:.3f} ({describe(quickest)})."]
+    if not both:
+        if lean:
+            quickest = min(lean, key=lambda row: row["delay_ratio_typ"])
+            closest = (f"the best delay ratio among those within the standby limit is {quickest['delay_ratio_typ']:.3f} "
+                       f"({describe(quickest)})")
+        else:
+            leanest = min(extracted, key=standby)
+            closest = (f"the least of all extracted points is {standby(leanest):.3f}, with a delay ratio of "
+                       f"{leanest['delay_ratio_typ']:.3f} ({describe(leanest)})")
+        lines += ["", f"The least standby among the points that meet the goals is {standby(chosen):.3f}, and {closest}."]
 
     lines += ["", "## Chosen point", "", f"{describe(chosen)}, extracted, {chosen['sites']:g} sites, Kkeeper {chosen['kkeeper']:.4f}. "
               f"The slowest input is {chosen['slowest_input_typ']} of {subject.cell} and {chosen['kit_slowest_input_typ']} of "

@@ -302,6 +302,12 @@ def test_report_says_that_no_point_meets_the_goals_and_the_standby_limit_togethe
     assert "| B to Y rise (ps) | 100.0 | 100.0 |" in text and "| sg13g2_and2_1, A to X rise (ps) | 100.0 | 100.0 |" in text
     assert "| 100.0 (B) |" in text
 
+    text = study.report(AND2_SUBJECT, [fast, lean], [fast, full_row(1.011, 1.011, pdn=1.3)], chosen, "test")
+    assert "1 of the 2 extracted points meet the delay, Kkeeper and width goals, 0 have a standby ratio of at most 1 " \
+           "at typ and slow, and 0 do both." in text
+    assert "The least standby among the points that meet the goals is 1.110, and the least of all extracted points is " \
+           "1.011, with a delay ratio of 1.011 (PDN 1.3, MINVP 0.93/0.13, MINVN 0.3, MPRE L 0.13)." in text
+
     both = full_row(0.99, 0.99)
     text = study.report(AND2_SUBJECT, [fast, both], [fast, both], both, "test")
     assert "2 of the 2 extracted points meet the delay, Kkeeper and width goals, 1 have a standby ratio of at most 1 " \

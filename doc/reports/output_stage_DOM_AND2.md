@@ -2,82 +2,85 @@
 
 # Output-stage study of DOM_AND2
 
-The sweep runs the schematic of DOM_AND2, with the keeper sized by blade's sizer at Kkeeper 0.1 at every point, beside sg13g2_and2_1 as `signoff extract` writes it. Both drive 4 sg13g2_inv_1 from the kit's CDL and 1 fF of wiring, X carries 1.5 fF more, and every input edge has an 18.6 ps slew (20% to 80%). A rises with B high, and the kit gate is timed from A and B in the same way. Delay ratios are over the slower of the kit gate's timed inputs at typ. Leakage is the power drawn from VDD, CLK and the data inputs, and its ratios are over the kit gate's mean over its 4 input states at the same corner. Standby is the worse of the precharge ratios at typ and slow, each taken at the worst of the 4 data vectors with CLK low.
+The sweep runs the schematic of DOM_AND2, with the keeper sized by blade's sizer at Kkeeper 0.1 at every point, beside sg13g2_and2_1 as `signoff extract` writes it. Both drive 4 sg13g2_inv_1 from the kit's CDL and 1 fF of wiring, X carries 1.5 fF more, and every input edge has an 18.6 ps slew (20% to 80%). Each data input rises in turn with CLK high and the other inputs high, held so from the start and through the precharge before, as a real cycle leaves them. CLK rises with every input high. The kit gate's inputs are timed in the same way. The delay ratio sets the cell's slowest input to Y against the kit gate's slowest input to X, and the CLK ratio the slowest CLK to Y against the same, both at typ. Leakage is the power drawn from VDD, CLK and the data inputs, and its ratios are over the kit gate's mean over its 4 input states at the same corner. Standby is the worse of the precharge ratios at typ and slow, each taken at the worst of the 4 data vectors with CLK low.
 
 Every point of the general-form front within 1.1 times the delay goals is then built, extracted by `signoff extract` and run through benches/kit_compare.sp, and the choice is made on those figures.
 
-## Front of A to Y delay against standby leakage, schematic, general form
+## Front of delay against standby leakage, schematic, general form
 
-| Point | A to Y (ps) | Delay ratio | CLK ratio | Standby ratio | Precharge typ (pW) | Precharge slow (pW) |
+| Point | Slowest input to Y (ps) | Delay ratio | CLK ratio | Standby ratio | Precharge typ (pW) | Precharge slow (pW) |
 | --- | --- | --- | --- | --- | --- | --- |
-| PDN 1.55, MINVP 1.8/0.13, MINVN 0.3, MPRE L 0.13 | 76.3 | 0.767 | 0.924 | 1.673 | 132.8 | 1051.5 |
-| PDN 1.4, MINVP 1.8/0.13, MINVN 0.3, MPRE L 0.13 | 79.5 | 0.799 | 0.959 | 1.612 | 127.6 | 1013.2 |
-| PDN 1.55, MINVP 1.5/0.13, MINVN 0.3, MPRE L 0.13 | 79.7 | 0.801 | 0.958 | 1.481 | 121.3 | 931.0 |
-| PDN 1.55, MINVP 1.35/0.13, MINVN 0.3, MPRE L 0.13 | 82.1 | 0.825 | 0.983 | 1.385 | 115.6 | 870.2 |
-| PDN 1.4, MINVP 1.35/0.13, MINVN 0.3, MPRE L 0.13 | 85.0 | 0.854 | 1.015 | 1.324 | 110.4 | 831.9 |
-| PDN 1.55, MINVP 1.2/0.13, MINVN 0.3, MPRE L 0.13 | 85.4 | 0.858 | 1.016 | 1.287 | 109.7 | 808.9 |
-| PDN 1.3, MINVP 1.35/0.13, MINVN 0.3, MPRE L 0.13 | 87.3 | 0.878 | 1.042 | 1.284 | 107.2 | 807.1 |
-| PDN 1.4, MINVP 1.2/0.13, MINVN 0.3, MPRE L 0.13 | 88.2 | 0.886 | 1.048 | 1.226 | 104.6 | 770.6 |
-| PDN 1.55, MINVP 1.05/0.13, MINVN 0.3, MPRE L 0.13 | 89.8 | 0.903 | 1.061 | 1.189 | 103.8 | 746.9 |
-| PDN 1.3, MINVP 1.2/0.13, MINVN 0.3, MPRE L 0.13 | 90.5 | 0.909 | 1.073 | 1.187 | 101.3 | 745.8 |
-| PDN 1.4, MINVP 1.05/0.13, MINVN 0.3, MPRE L 0.13 | 92.5 | 0.930 | 1.092 | 1.128 | 98.6 | 708.6 |
-| PDN 1.55, MINVP 0.93/0.13, MINVN 0.3, MPRE L 0.13 | 94.6 | 0.951 | 1.109 | 1.109 | 98.9 | 696.8 |
-| PDN 1.3, MINVP 1.05/0.13, MINVN 0.3, MPRE L 0.13 | 94.7 | 0.952 | 1.117 | 1.088 | 95.4 | 683.9 |
-| PDN 1.4, MINVP 0.93/0.13, MINVN 0.3, MPRE L 0.13 | 97.2 | 0.978 | 1.139 | 1.048 | 93.8 | 658.5 |
-| PDN 1.3, MINVP 0.93/0.13, MINVN 0.3, MPRE L 0.13 | 99.4 | 0.999 | 1.164 | 1.008 | 90.5 | 633.7 |
-| PDN 1.4, MINVP 0.85/0.13, MINVN 0.3, MPRE L 0.13 | 101.3 | 1.018 | 1.180 | 0.994 | 90.5 | 624.7 |
-| PDN 1.2, MINVP 0.93/0.13, MINVN 0.3, MPRE L 0.13 | 101.9 | 1.025 | 1.192 | 0.970 | 87.3 | 609.6 |
-| PDN 1.3, MINVP 0.85/0.13, MINVN 0.3, MPRE L 0.13 | 103.4 | 1.039 | 1.204 | 0.955 | 87.2 | 599.9 |
-| PDN 1.2, MINVP 0.85/0.13, MINVN 0.3, MPRE L 0.13 | 105.9 | 1.064 | 1.232 | 0.916 | 84.0 | 575.8 |
-| PDN 1, MINVP 0.93/0.13, MINVN 0.3, MPRE L 0.13 | 108.5 | 1.091 | 1.266 | 0.896 | 81.5 | 563.3 |
-| PDN 1.3, MINVP 0.75/0.13, MINVN 0.3, MPRE L 0.13 | 109.7 | 1.103 | 1.268 | 0.887 | 82.9 | 557.1 |
-| PDN 1.2, MINVP 0.75/0.13, MINVN 0.3, MPRE L 0.13 | 112.2 | 1.128 | 1.296 | 0.848 | 79.8 | 532.9 |
-| PDN 1, MINVP 0.85/0.13, MINVN 0.3, MPRE L 0.13 | 112.4 | 1.130 | 1.305 | 0.843 | 78.2 | 529.5 |
-| PDN 1, MINVP 0.75/0.13, MINVN 0.3, MPRE L 0.13 | 118.5 | 1.191 | 1.367 | 0.774 | 74.0 | 486.7 |
-| PDN 0.8, MINVP 0.85/0.13, MINVN 0.3, MPRE L 0.13 | 122.2 | 1.229 | 1.416 | 0.774 | 73.2 | 486.2 |
-| PDN 1.2, MINVP 0.6/0.13, MINVN 0.3, MPRE L 0.13 | 126.2 | 1.269 | 1.437 | 0.743 | 73.1 | 467.1 |
-| PDN 0.8, MINVP 0.75/0.13, MINVN 0.3, MPRE L 0.13 | 128.2 | 1.288 | 1.476 | 0.706 | 69.0 | 443.4 |
-| PDN 1, MINVP 0.6/0.13, MINVN 0.3, MPRE L 0.13 | 132.3 | 1.330 | 1.506 | 0.670 | 67.2 | 420.8 |
-| PDN 0.8, MINVP 0.6/0.13, MINVN 0.3, MPRE L 0.13 | 141.6 | 1.424 | 1.612 | 0.601 | 62.3 | 377.5 |
-| PDN 0.8, MINVP 0.6/0.15, MINVN 0.3, MPRE L 0.13 | 159.4 | 1.602 | 1.791 | 0.578 | 49.1 | 363.0 |
+| PDN 1.55, MINVP 1.8/0.13, MINVN 0.3, MPRE L 0.13 | 86.0 (B) | 0.864 | 0.924 | 1.673 | 132.8 | 1051.5 |
+| PDN 1.4, MINVP 1.8/0.13, MINVN 0.3, MPRE L 0.13 | 89.2 (B) | 0.897 | 0.959 | 1.612 | 127.6 | 1013.2 |
+| PDN 1.55, MINVP 1.5/0.13, MINVN 0.3, MPRE L 0.13 | 89.3 (B) | 0.898 | 0.958 | 1.481 | 121.3 | 931.0 |
+| PDN 1.55, MINVP 1.35/0.13, MINVN 0.3, MPRE L 0.13 | 91.8 (B) | 0.923 | 0.983 | 1.385 | 115.6 | 870.2 |
+| PDN 1.4, MINVP 1.35/0.13, MINVN 0.3, MPRE L 0.13 | 94.8 (B) | 0.953 | 1.015 | 1.324 | 110.4 | 831.9 |
+| PDN 1.55, MINVP 1.2/0.13, MINVN 0.3, MPRE L 0.13 | 95.0 (B) | 0.955 | 1.016 | 1.287 | 109.7 | 808.9 |
+| PDN 1.3, MINVP 1.35/0.13, MINVN 0.3, MPRE L 0.13 | 97.2 (B) | 0.977 | 1.042 | 1.284 | 107.2 | 807.1 |
+| PDN 1.4, MINVP 1.2/0.13, MINVN 0.3, MPRE L 0.13 | 97.9 (B) | 0.985 | 1.048 | 1.226 | 104.6 | 770.6 |
+| PDN 1.55, MINVP 1.05/0.13, MINVN 0.3, MPRE L 0.13 | 99.5 (B) | 1.000 | 1.061 | 1.189 | 103.8 | 746.9 |
+| PDN 1.3, MINVP 1.2/0.13, MINVN 0.3, MPRE L 0.13 | 100.3 (B) | 1.008 | 1.073 | 1.187 | 101.3 | 745.8 |
+| PDN 1.4, MINVP 1.05/0.13, MINVN 0.3, MPRE L 0.13 | 102.3 (B) | 1.028 | 1.092 | 1.128 | 98.6 | 708.6 |
+| PDN 1.55, MINVP 0.93/0.13, MINVN 0.3, MPRE L 0.13 | 104.3 (B) | 1.048 | 1.109 | 1.109 | 98.9 | 696.8 |
+| PDN 1.3, MINVP 1.05/0.13, MINVN 0.3, MPRE L 0.13 | 104.6 (B) | 1.051 | 1.116 | 1.088 | 95.4 | 683.9 |
+| PDN 1.4, MINVP 0.93/0.13, MINVN 0.3, MPRE L 0.13 | 107.0 (B) | 1.076 | 1.139 | 1.048 | 93.8 | 658.5 |
+| PDN 1.3, MINVP 0.93/0.13, MINVN 0.3, MPRE L 0.13 | 109.2 (B) | 1.098 | 1.164 | 1.008 | 90.5 | 633.7 |
+| PDN 1.4, MINVP 0.85/0.13, MINVN 0.3, MPRE L 0.13 | 111.0 (B) | 1.116 | 1.180 | 0.994 | 90.5 | 624.7 |
+| PDN 1.2, MINVP 0.93/0.13, MINVN 0.3, MPRE L 0.13 | 111.9 (B) | 1.124 | 1.192 | 0.970 | 87.3 | 609.6 |
+| PDN 1.3, MINVP 0.85/0.13, MINVN 0.3, MPRE L 0.13 | 113.2 (B) | 1.138 | 1.204 | 0.955 | 87.2 | 599.9 |
+| PDN 1.2, MINVP 0.85/0.13, MINVN 0.3, MPRE L 0.13 | 115.8 (B) | 1.164 | 1.232 | 0.916 | 84.0 | 575.8 |
+| PDN 1, MINVP 0.93/0.13, MINVN 0.3, MPRE L 0.13 | 118.6 (B) | 1.193 | 1.266 | 0.896 | 81.5 | 563.3 |
+| PDN 1.3, MINVP 0.75/0.13, MINVN 0.3, MPRE L 0.13 | 119.6 (B) | 1.202 | 1.268 | 0.887 | 82.9 | 557.1 |
+| PDN 1.2, MINVP 0.75/0.13, MINVN 0.3, MPRE L 0.13 | 122.1 (B) | 1.227 | 1.296 | 0.848 | 79.8 | 532.9 |
+| PDN 1, MINVP 0.85/0.13, MINVN 0.3, MPRE L 0.13 | 122.5 (B) | 1.231 | 1.305 | 0.843 | 78.2 | 529.5 |
+| PDN 1, MINVP 0.75/0.13, MINVN 0.3, MPRE L 0.13 | 128.6 (B) | 1.293 | 1.367 | 0.774 | 74.0 | 486.7 |
+| PDN 0.8, MINVP 0.85/0.13, MINVN 0.3, MPRE L 0.13 | 132.6 (B) | 1.333 | 1.416 | 0.774 | 73.2 | 486.2 |
+| PDN 1.2, MINVP 0.6/0.13, MINVN 0.3, MPRE L 0.13 | 136.1 (B) | 1.368 | 1.437 | 0.743 | 73.1 | 467.1 |
+| PDN 0.8, MINVP 0.75/0.13, MINVN 0.3, MPRE L 0.13 | 138.5 (B) | 1.393 | 1.476 | 0.706 | 69.0 | 443.4 |
+| PDN 1, MINVP 0.6/0.13, MINVN 0.3, MPRE L 0.13 | 142.4 (B) | 1.431 | 1.506 | 0.670 | 67.2 | 420.8 |
+| PDN 0.8, MINVP 0.6/0.13, MINVN 0.3, MPRE L 0.13 | 152.0 (B) | 1.528 | 1.612 | 0.601 | 62.3 | 377.5 |
+| PDN 0.8, MINVP 0.6/0.15, MINVN 0.3, MPRE L 0.13 | 169.7 (B) | 1.706 | 1.791 | 0.578 | 49.1 | 363.0 |
 
 ## Candidates on extracted netlists
 
 | Point | Sites | Kkeeper | Delay ratio | CLK ratio | Leakage ratio typ | Leakage ratio slow | Chosen |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| PDN 1.55, MINVP 1.8/0.13, MINVN 0.3, MPRE L 0.13 | 8 | 0.1002 | 0.720 | 0.822 | 1.202 | 1.695 |  |
-| PDN 1.4, MINVP 1.8/0.13, MINVN 0.3, MPRE L 0.13 | 8 | 0.0992 | 0.750 | 0.856 | 1.161 | 1.634 |  |
-| PDN 1.55, MINVP 1.5/0.13, MINVN 0.3, MPRE L 0.13 | 8 | 0.1002 | 0.758 | 0.861 | 1.103 | 1.491 |  |
-| PDN 1.55, MINVP 1.35/0.13, MINVN 0.3, MPRE L 0.13 | 8 | 0.1002 | 0.785 | 0.888 | 1.051 | 1.387 |  |
-| PDN 1.4, MINVP 1.35/0.13, MINVN 0.3, MPRE L 0.13 | 8 | 0.0992 | 0.818 | 0.925 | 1.010 | 1.326 |  |
-| PDN 1.55, MINVP 1.2/0.13, MINVN 0.3, MPRE L 0.13 | 8 | 0.1002 | 0.822 | 0.927 | 0.997 | 1.281 |  |
-| PDN 1.3, MINVP 1.35/0.13, MINVN 0.3, MPRE L 0.13 | 8 | 0.0996 | 0.834 | 0.942 | 0.984 | 1.287 |  |
-| PDN 1.4, MINVP 1.2/0.13, MINVN 0.3, MPRE L 0.13 | 8 | 0.0992 | 0.852 | 0.960 | 0.956 | 1.221 |  |
-| PDN 1.55, MINVP 1.05/0.13, MINVN 0.3, MPRE L 0.13 | 8 | 0.1002 | 0.868 | 0.975 | 0.940 | 1.173 |  |
-| PDN 1.3, MINVP 1.2/0.13, MINVN 0.3, MPRE L 0.13 | 8 | 0.0996 | 0.853 | 0.962 | 0.865 | 1.189 |  |
-| PDN 1.4, MINVP 1.05/0.13, MINVN 0.3, MPRE L 0.13 | 8 | 0.0992 | 0.898 | 1.007 | 0.899 | 1.113 |  |
-| PDN 1.55, MINVP 0.93/0.13, MINVN 0.3, MPRE L 0.13 | 8 | 0.1002 | 0.900 | 1.008 | 0.848 | 1.111 |  |
-| PDN 1.3, MINVP 1.05/0.13, MINVN 0.3, MPRE L 0.13 | 8 | 0.0996 | 0.897 | 1.008 | 0.818 | 1.091 |  |
-| PDN 1.4, MINVP 0.93/0.13, MINVN 0.3, MPRE L 0.13 | 8 | 0.0992 | 0.931 | 1.042 | 0.807 | 1.050 |  |
-| PDN 1.3, MINVP 0.93/0.13, MINVN 0.3, MPRE L 0.13 | 8 | 0.0996 | 0.947 | 1.060 | 0.780 | 1.011 |  |
-| PDN 1.4, MINVP 0.85/0.13, MINVN 0.3, MPRE L 0.13 | 8 | 0.0992 | 0.972 | 1.084 | 0.781 | 0.996 |  |
-| PDN 1.2, MINVP 0.93/0.13, MINVN 0.3, MPRE L 0.13 | 8 | 0.1000 | 0.971 | 1.086 | 0.755 | 0.972 | yes |
-| PDN 1.3, MINVP 0.85/0.13, MINVN 0.3, MPRE L 0.13 | 8 | 0.0996 | 0.987 | 1.100 | 0.754 | 0.957 |  |
+| PDN 1.55, MINVP 1.8/0.13, MINVN 0.3, MPRE L 0.13 | 8 | 0.1002 | 0.781 | 0.822 | 1.202 | 1.695 |  |
+| PDN 1.4, MINVP 1.8/0.13, MINVN 0.3, MPRE L 0.13 | 8 | 0.0992 | 0.817 | 0.856 | 1.161 | 1.634 |  |
+| PDN 1.55, MINVP 1.5/0.13, MINVN 0.3, MPRE L 0.13 | 8 | 0.1002 | 0.825 | 0.861 | 1.103 | 1.491 |  |
+| PDN 1.55, MINVP 1.35/0.13, MINVN 0.3, MPRE L 0.13 | 8 | 0.1002 | 0.852 | 0.888 | 1.051 | 1.387 |  |
+| PDN 1.4, MINVP 1.35/0.13, MINVN 0.3, MPRE L 0.13 | 8 | 0.0992 | 0.881 | 0.925 | 1.010 | 1.326 |  |
+| PDN 1.55, MINVP 1.2/0.13, MINVN 0.3, MPRE L 0.13 | 8 | 0.1002 | 0.885 | 0.927 | 0.997 | 1.281 |  |
+| PDN 1.3, MINVP 1.35/0.13, MINVN 0.3, MPRE L 0.13 | 8 | 0.0996 | 0.896 | 0.942 | 0.984 | 1.287 |  |
+| PDN 1.4, MINVP 1.2/0.13, MINVN 0.3, MPRE L 0.13 | 8 | 0.0992 | 0.918 | 0.960 | 0.956 | 1.221 |  |
+| PDN 1.55, MINVP 1.05/0.13, MINVN 0.3, MPRE L 0.13 | 8 | 0.1002 | 0.936 | 0.975 | 0.940 | 1.173 |  |
+| PDN 1.3, MINVP 1.2/0.13, MINVN 0.3, MPRE L 0.13 | 8 | 0.0996 | 0.918 | 0.962 | 0.865 | 1.189 |  |
+| PDN 1.4, MINVP 1.05/0.13, MINVN 0.3, MPRE L 0.13 | 8 | 0.0992 | 0.966 | 1.007 | 0.899 | 1.113 |  |
+| PDN 1.55, MINVP 0.93/0.13, MINVN 0.3, MPRE L 0.13 | 8 | 0.1002 | 0.967 | 1.008 | 0.848 | 1.111 |  |
+| PDN 1.3, MINVP 1.05/0.13, MINVN 0.3, MPRE L 0.13 | 8 | 0.0996 | 0.964 | 1.008 | 0.818 | 1.091 |  |
+| PDN 1.4, MINVP 0.93/0.13, MINVN 0.3, MPRE L 0.13 | 8 | 0.0992 | 0.994 | 1.042 | 0.807 | 1.050 | yes |
+| PDN 1.3, MINVP 0.93/0.13, MINVN 0.3, MPRE L 0.13 | 8 | 0.0996 | 1.011 | 1.060 | 0.780 | 1.011 |  |
+
+14 of the 15 extracted points meet the delay, Kkeeper and width goals, 0 have a standby ratio of at most 1 at typ and slow, and 0 do both.
+
+The least standby among the points that meet the goals is 1.050, and the least of all extracted points is 1.011, with a delay ratio of 1.011 (PDN 1.3, MINVP 0.93/0.13, MINVN 0.3, MPRE L 0.13).
 
 ## Chosen point
 
-PDN 1.2, MINVP 0.93/0.13, MINVN 0.3, MPRE L 0.13, extracted, 8 sites, Kkeeper 0.1000.
+PDN 1.4, MINVP 0.93/0.13, MINVN 0.3, MPRE L 0.13, extracted, 8 sites, Kkeeper 0.0992. The slowest input is B of DOM_AND2 and B of sg13g2_and2_1 at typ, and B and B at slow.
 
 | Figure | typ | slow |
 | --- | --- | --- |
-| A to Y rise (ps) | 87.9 | 133.4 |
-| CLK to Y rise (ps) | 98.3 | 149.3 |
-| CLK fall to Y fall (ps) | 164.6 | 259.9 |
-| sg13g2_and2_1, slower input to X rise (ps) | 90.5 | 140.7 |
-| Precharge leakage, worst vector (pW) | 95.5 | 611.1 |
-| Eval-idle leakage, worst vector (pW) | 180.5 | 676.2 |
-| Evaluated leakage, worst vector (pW) | 187.3 | 343.7 |
-| Discharged leakage, worst vector (pW) | 144.5 | 336.4 |
+| A to Y rise (ps) | 84.2 | 127.1 |
+| B to Y rise (ps) | 90.0 | 136.3 |
+| CLK to Y rise, slowest (ps) | 94.2 | 142.4 |
+| CLK fall to Y fall, slowest (ps) | 170.6 | 269.8 |
+| sg13g2_and2_1, A to X rise (ps) | 85.5 | 132.8 |
+| sg13g2_and2_1, B to X rise (ps) | 90.5 | 140.7 |
+| Precharge leakage, worst vector (pW) | 102.0 | 660.0 |
+| Eval-idle leakage, worst vector (pW) | 204.8 | 734.7 |
+| Evaluated leakage, worst vector (pW) | 212.2 | 347.9 |
+| Discharged leakage, worst vector (pW) | 160.9 | 339.2 |
 | sg13g2_and2_1 leakage, mean of 4 (pW) | 126.5 | 628.4 |
 
 ## Keeper at the switching point
@@ -93,4 +96,4 @@ Current out of the keeper into X and its transconductance to Y, with X at VDD/2,
 | 1.4 | general | 2.08, 18.7 | 1.41, 12.8 | 1.46 | 19.07, 26.1 | 18.96, 38.6 | 0.68 |
 | 1.55 | general | 2.16, 19.9 | 1.52, 14.1 | 1.41 | 21.38, 31.3 | 21.01, 42.8 | 0.73 |
 
-216 points on the schematic, 30 on the general-form front, 18 built and extracted.
+216 points on the schematic, 30 on the general-form front, 15 built and extracted.

@@ -36,7 +36,18 @@ The fault also moves the Y wire in the layout, but the extracted wire capacitanc
 
 ## Input order of DOM_AND2
 
-DOM_AND2 stacks its inputs as X [MA] N1 [MB] F, so A sits next to X. In zero_detect16, A takes the output of the second-level DOM_OR4, which arrives last, and B takes EN, which is stable before CLK rises. By the time A rises, MB and the foot have already pulled N1 and F to VSS, and A discharges only X. With the order reversed, the late input would also have to discharge the inner node through the device above it. On the schematic at typ, with the sizes of cells/DOM_AND2/sizes.yaml and four sg13g2_inv_1, A to Y with B already high is 101.9 ps, and B to Y with A already high is 111.9 ps, 10% slower (the output-stage study's timing deck at typ, generated once with each input as the late one by a short script that was not kept). The first size file (PDN 1.5 um, MINVP 1.35 um) gave 85.9 against 95.5 ps.
+DOM_AND2 stacks its inputs as X [MA] N1 [MB] F, so A sits next to X. In zero_detect16, A takes the output of the second-level DOM_OR4, which arrives last, and B takes EN, which is stable before CLK rises.
+
+B is the slower input. With A high through the precharge, MA joins N1 to X, and N1 charges to a threshold below VDD (1.075 V at typ and 0.962 V at slow). When B rises last, MB must discharge N1 as well as X through the foot. When A rises last, MB and the foot have already pulled N1 and F to VSS at the CLK edge, and A discharges X alone. sg13g2_and2_1 is slower from B as well, the input whose device sits next to VSS.
+
+| Arc on the extracted cells, FO4 | typ | slow |
+|---|---|---|
+| A to Y of DOM_AND2, B high | 87.9 ps | 133.4 ps |
+| B to Y of DOM_AND2, A high | 93.9 ps | 142.6 ps |
+| A to X of sg13g2_and2_1, B high | 85.5 ps | 132.8 ps |
+| B to X of sg13g2_and2_1, A high | 90.5 ps | 140.7 ps |
+
+The delays are from `signoff sim signoff/blade.toml kit_compare --corner typ` and `--corner slow` at commit 92e0829. The levels of N1 are from the same deck with probes added just before B rises, in a run that was not kept. On the schematic of the output-stage study at the present sizes, B to Y is 111.9 ps and A to Y 101.9 ps at typ (doc/reports/output_stage_DOM_AND2.csv). A user of the library may wire either input last, so the speed rows take the slower input of each gate, although the late input of zero_detect16 is A.
 
 The same order sets the charge-sharing case. When EN is low and the OR tree rises, A turns on with B off, and X shares its charge with N1, which the previous evaluation may have left at VSS. The charge-sharing bench and its row hold Y low in that case.
 
@@ -150,11 +161,13 @@ The levels of N1 and X outside the table come from the bench at typ with probes 
 
 benches/kit_compare.sp runs DOM_OR4 beside the kit's sg13g2_or4_1 on the netlists that `signoff extract` writes for both. Each output drives four sg13g2_inv_1 (FO4) and no added wiring capacitance. Every input edge is a straight ramp of 31 ps from 0 to 100%, which is 18.6 ps from 20% to 80%, the least slew index of the kit's Liberty tables. Delays run from 50% to 50%.
 
-- A to Y: A rises with CLK already high and B, C and D low.
-- CLK to Y: CLK rises with A already high.
-- Precharge: CLK falls with A still high, after an evaluation on A.
-- A to X of sg13g2_or4_1: A rises with B, C and D low.
+- Data to Y: each of A, B, C and D rises with CLK already high and the other inputs low, in an instance of its own.
+- CLK to Y: CLK rises again in the same instance, with that input already high.
+- Precharge: CLK falls with that input still high, after an evaluation on it.
+- Input to X of sg13g2_or4_1: each input rises with the others low, in an instance of its own.
 - Leakage of a state: the power delivered by the cell's VDD source and by its own CLK and data sources, so every leakage instance has sources of its own.
+
+Each speed row sets the slowest input of the cell against the slowest input of the kit gate, and the CLK row the slowest CLK to Y against the same. The deck prints the delays of every input, and its post script (`python -m blade.speed`, which signoff runs after each run of the deck) prints the slowest of each group and the ratios. The pick is tested with unequal inputs in both orders, and a missing, garbled or non-positive delay stops it.
 
 The standby figure of DOM_OR4 is the worst of its 16 data vectors with CLK low, because the clock is stopped low in standby and the data is then free. It is set beside the mean of the kit gate's 16 states, which is how the kit's cell_leakage_power is defined. Eval-idle, evaluated (the worst of the 15 vectors with a path on) and discharged (the fallen state above) are printed only. Eval-idle and discharged have the same inputs, so the operating point of each starts from its own X and Y levels. The deck stops with an error, before it prints any leakage, if X or Y of any DOM_OR4 instance settles on the wrong side of 90% or 10% of VDD.
 
@@ -162,12 +175,12 @@ DOM_OR4 was resized from the output-stage study (doc/reports/output_stage_DOM_OR
 
 | Figure | First release, typ | First release, slow | Present, typ | Present, slow |
 |---|---|---|---|---|
-| A to Y of DOM_OR4 | 107.1 ps | 162.4 ps | 86.1 ps | 132.9 ps |
+| Slowest input to Y of DOM_OR4 | 107.1 ps | 162.4 ps | 86.2 ps | 133.1 ps |
 | CLK to Y of DOM_OR4 | 115.6 ps | 176.0 ps | 95.3 ps | 147.6 ps |
 | Precharge of DOM_OR4 | 154.7 ps | 241.8 ps | 160.8 ps | 252.3 ps |
-| A to X of sg13g2_or4_1 | 88.2 ps | 137.6 ps | 88.2 ps | 137.6 ps |
-| A to Y over A to X (speed_DOM_OR4, at most 1.0 at typ) | 1.213 | 1.180 | 0.976 | 0.966 |
-| CLK to Y over A to X (speed_clk_DOM_OR4, at most 1.1 at typ) | 1.310 | 1.279 | 1.080 | 1.072 |
+| Slowest input to X of sg13g2_or4_1 (A) | 88.2 ps | 137.6 ps | 88.2 ps | 137.6 ps |
+| Slowest over slowest (speed_DOM_OR4, at most 1.0 at typ) | 1.213 | 1.180 | 0.977 | 0.967 |
+| CLK to Y over the slowest input to X (speed_clk_DOM_OR4, at most 1.1 at typ) | 1.310 | 1.279 | 1.080 | 1.072 |
 | sg13g2_or4_1 leakage, mean and worst | 109.9 and 195.4 pW | 539.7 and 1012.5 pW | the same | the same |
 | DOM_OR4 precharge leakage, worst and mean | 81.7 and 79.5 pW | 550.1 and 540.7 pW | 126.9 and 124.6 pW | 750.8 and 741.4 pW |
 | Worst precharge over the kit's mean (standby_leak_DOM_OR4, at most 1.0) | 0.744 | 1.019 | 1.154 | 1.391 |
@@ -175,20 +188,31 @@ DOM_OR4 was resized from the output-stage study (doc/reports/output_stage_DOM_OR
 | DOM_OR4 evaluated leakage, worst | 238.1 pW | 388.2 pW | 242.2 pW | 389.4 pW |
 | DOM_OR4 discharged leakage | 100.1 pW | 364.8 pW | 104.1 pW | 366.1 pW |
 
-The figures are from `signoff sim signoff/blade.toml kit_compare --corner typ` and `--corner slow` on the tree that `make` built, for the first release at commit 888a020 and for the present sizes. The present cell meets speed_DOM_OR4 and speed_clk_DOM_OR4 and misses standby_leak_DOM_OR4 at typ and at slow, which stands on signoff/pending. MINVP is off with VDD across it in precharge. Each um of its width adds about 38 pW of precharge leakage at typ and 400 pW at slow (the study's schematic points at a 1.0 um PDN with MINVP 0.93 to 3.0 um wide and 0.13 um long), which is about half of the present cell's precharge leakage at typ and most of it at slow. The same width sets the evaluate delay, so no general-form point of the study meets the delay goals and the standby goal together. The simulated leakage of sg13g2_or4_1 lies below the kit's Liberty leakage_power in every state, by 8 to 15% at typ and by 1 to 2% at slow, so the miss is not an artefact of the kit gate's simulation.
+The first release was timed from A alone, in DOM_OR4 and in the kit gate. The present cell is timed from every input:
+
+| Input | DOM_OR4 to Y, typ | DOM_OR4 to Y, slow | sg13g2_or4_1 to X, typ | sg13g2_or4_1 to X, slow |
+|---|---|---|---|---|
+| A | 86.1 ps | 132.9 ps | 88.2 ps | 137.6 ps |
+| B | 86.1 ps | 132.9 ps | 86.0 ps | 133.5 ps |
+| C | 86.1 ps | 132.9 ps | 82.9 ps | 128.2 ps |
+| D | 86.2 ps | 133.1 ps | 78.3 ps | 120.5 ps |
+
+The four pull-down devices of DOM_OR4 are alike, and its inputs lie within 0.3 ps of each other, D the slowest. A is the slowest input of sg13g2_or4_1, 2.6% slower than B at typ. CLK to Y and the precharge come out the same with any one input high.
+
+The figures are from `signoff sim signoff/blade.toml kit_compare --corner typ` and `--corner slow` on the tree that `make` built, for the first release at commit 888a020 and for the present sizes at commit 92e0829. The present cell meets speed_DOM_OR4 and speed_clk_DOM_OR4 and misses standby_leak_DOM_OR4 at typ and at slow, which stands on signoff/pending. MINVP is off with VDD across it in precharge. Each um of its width adds about 38 pW of precharge leakage at typ and 400 pW at slow (the study's schematic points at a 1.0 um PDN with MINVP 0.93 to 3.0 um wide and 0.13 um long), which is about half of the present cell's precharge leakage at typ and most of it at slow. The same width sets the evaluate delay, so no general-form point of the study meets the delay goals and the standby goal together. The simulated leakage of sg13g2_or4_1 lies below the kit's Liberty leakage_power in every state, by 8 to 15% at typ and by 1 to 2% at slow, so the miss is not an artefact of the kit gate's simulation.
 
 ## Comparison with sg13g2_and2_1
 
-The same bench runs DOM_AND2 beside sg13g2_and2_1, loaded and driven the same way. A is the late input of DOM_AND2 and rises with B already high. Each input of sg13g2_and2_1 rises in turn with the other high, and the slower of the two (B, whose device sits next to VSS) sets the ratios. The kit gate's figures are the mean and the worst of its 4 states, and DOM_AND2's precharge figure is the worst of its 4 data vectors. Eval-idle and discharged are each run on the three vectors with the function false and give their worst.
+The same bench runs DOM_AND2 beside sg13g2_and2_1, loaded and driven the same way. Each input of each gate rises in an instance of its own with the other input high, held so through the precharge before, as a real cycle leaves it, and CLK rises again with both high. B is the slower input of both gates (Input order of DOM_AND2), so the rows set B to Y against B to X. The kit gate's figures are the mean and the worst of its 4 states, and DOM_AND2's precharge figure is the worst of its 4 data vectors. Eval-idle and discharged are each run on the three vectors with the function false and give their worst.
 
 | Figure | typ | slow |
 |---|---|---|
-| A to Y of DOM_AND2 | 87.9 ps | 133.4 ps |
+| A to Y and B to Y of DOM_AND2 | 87.9 and 93.9 ps | 133.4 and 142.6 ps |
 | CLK to Y of DOM_AND2 | 98.3 ps | 149.3 ps |
 | Precharge of DOM_AND2 | 164.6 ps | 259.9 ps |
 | A to X and B to X of sg13g2_and2_1 | 85.5 and 90.5 ps | 132.8 and 140.7 ps |
-| A to Y over the slower (speed_DOM_AND2, at most 1.0 at typ) | 0.971 | 0.948 |
-| CLK to Y over the slower (speed_clk_DOM_AND2, at most 1.1 at typ) | 1.086 | 1.061 |
+| Slower over slower (speed_DOM_AND2, at most 1.0 at typ) | 1.038 | 1.013 |
+| CLK to Y over the slower input to X (speed_clk_DOM_AND2, at most 1.1 at typ) | 1.086 | 1.061 |
 | sg13g2_and2_1 leakage, mean and worst | 126.5 and 163.8 pW | 628.4 and 846.3 pW |
 | DOM_AND2 precharge leakage, worst and mean | 95.5 and 78.7 pW | 611.1 and 490.1 pW |
 | Worst precharge over the kit's mean (standby_leak_DOM_AND2, at most 1.0) | 0.755 | 0.972 |
@@ -197,7 +221,9 @@ The same bench runs DOM_AND2 beside sg13g2_and2_1, loaded and driven the same wa
 | DOM_AND2 discharged leakage, worst | 144.5 pW | 336.4 pW |
 | Area | 19.35 um2 (8 sites) | sg13g2_and2_1: 9.07 um2 |
 
-The figures are from `signoff sim signoff/blade.toml kit_compare --corner typ` and `--corner slow` on the tree that `make` built at commit 9c6cb85, with the sizes that the output-stage study chose (doc/reports/output_stage_DOM_AND2.md). DOM_AND2 meets all three rows, with 1.3% to spare on CLK to Y and 2.8% on the standby leakage at slow.
+The figures are from `signoff sim signoff/blade.toml kit_compare --corner typ` and `--corner slow` on the tree that `make` built at commit 92e0829. The sizes are those that the output-stage study chose when it timed A alone (cells/DOM_AND2/sizes.yaml). DOM_AND2 meets speed_clk_DOM_AND2 with 1.3% to spare and standby_leak_DOM_AND2 with 2.8% to spare at slow, and misses speed_DOM_AND2 by 3.8% at typ.
+
+The study was run again with every input timed (doc/reports/output_stage_DOM_AND2.md, from `python -m blade.study output_stage DOM_AND2 --workers 4` at commit ca77937, with the report's text rendered again from the same tables with `--from-table` and `--extracted-table` at commit 0280921). No general-form point meets the delay goals with a standby ratio of at most 1.0 at typ and slow. PDN 1.4 um with MINVP 0.93 um meets the delay goals at 0.994 but leaks 1.050 times the kit gate's mean at slow, and the leanest point built, PDN 1.3 um with MINVP 0.93 um, is at 1.011 for both ratios. As in DOM_OR4, MINVP sets the evaluate delay and most of the precharge leakage at slow. The present sizes are kept, so speed_DOM_AND2 stands on signoff/pending.
 
 The worst precharge vector is A and B both high, where the off foot alone stands between X and VSS. In zero_detect16, A is the output of a DOM_OR4, which is low while CLK is low, so in the block's standby state DOM_AND2 sits in vector 00 or 01 and leaks at most 77.2 pW at typ and 457.1 pW at slow, 0.61 and 0.73 times the kit gate's mean.
 

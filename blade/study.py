@@ -5,7 +5,6 @@ import dataclasses
 import io
 import itertools
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -16,7 +15,7 @@ from pathlib import Path
 
 import yaml
 
-from . import library, netlist, sizes, sizing, speed, spice
+from . import library, measure, netlist, sizes, sizing, speed, spice
 from .errors import BladeError
 
 # BENCH CONDITIONS
@@ -114,10 +113,6 @@ def point_sizes(base, point):
 
 # KIT CELLS
 
-def kit_cdl():
-    return Path(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "cdl", "sg13g2_stdcell.cdl")
-
-
 def kit_subckt(text, name):
     """One cell of the kit's CDL as ngspice reads it: the kit's transistors are subcircuits."""
     found = re.search(rf"(?ms)^\.SUBCKT {name} (.*?)^\.ENDS", text)
@@ -134,7 +129,7 @@ def kit_subckt(text, name):
 
 
 def kit_loads():
-    path = kit_cdl()
+    path = measure.kit_cdl()
     if not path.exists():
         raise BladeError(f"the kit's cell CDL is not at {path}")
     return kit_subckt(path.read_text(), KIT_LOAD)
@@ -501,7 +496,7 @@ def lef_sites(text):
 
 def confirm(subject, point, root, folder):
     """Build one point in a scratch copy of the project, extract it with signoff and run the comparison bench at typ and slow."""
-    from . import build, measure
+    from . import build
 
     figure, kit, cell = subject.figure, subject.prefix, subject.cell
     spec = library.spec(cell)

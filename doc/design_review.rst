@@ -302,8 +302,8 @@ After DOM_OR4 was resized, DOM_AND2, the zero-detect block and DOM_OR4_STD were 
    * - E3
      - speed_DOM_AND2 set DOM_AND2's faster input (A, next to X) against the slower input of sg13g2_and2_1. B to Y was 93.86 ps against and2_1's 90.64 ps, 1.036 at typ, while the row printed 0.969.
      - high
-     - E3_FIX
-     - E3_COVER
+     - benches/kit_compare.sp times every data input of each cell and of its kit gate, and its post script (``python -m blade.speed``) sets the slowest of the cell against the slowest of the kit gate in every speed row. The output-stage study uses the same pick, and DOM_AND2's study was run again with it.
+     - Rows speed_DOM_OR4 (0.977, its four inputs within 0.1 ps) and speed_DOM_AND2 (B to Y 93.9 ps against B to X 90.5 ps, 1.038) at typ, from ``signoff sim signoff/blade.toml kit_compare`` at commit 92e0829, and tests/test_kit_compare.py (the pick in both orders of two unequal inputs, on the deck with its wiring swapped and on hand values). The study found no general-form point that meets the slowest-input goal with standby_leak_DOM_AND2 (doc/domino.md, Comparison with sg13g2_and2_1), so DOM_AND2 keeps its sizes and speed_DOM_AND2 stands on signoff/pending. Done, with the row open.
    * - E4
      - doc/domino.md said that the paper's analysis looks at the keeper with Y low. The paper takes Gm,KEEPER at the inverter's logic threshold (Section III), where the split keeper of DOM_OR4 has 15.72 uS against the twin's 10.55 uS.
      - high

@@ -328,7 +328,7 @@ MKP1 is drawn as one finger, up to the 1.29 um that the PMOS band holds, and so 
 
 ## Layout of DOM_AND2
 
-DOM_AND2 is eight sites wide (3.84 um), as `make` draws it from cells/DOM_AND2/sizes.yaml (PDN and foot 1.5/0.13 um, MINVP 1.35/0.13 um). It comes from the same generator as DOM_OR4, so the PMOS strip, the jogs, the X lane and the pin rows are drawn the same way. Only the NMOS strip and its wiring differ.
+DOM_AND2 is eight sites wide (3.84 um), as `make` draws it from cells/DOM_AND2/sizes.yaml (PDN and foot 1.2/0.13 um, MINVP 0.93/0.13 um). It comes from the same generator as DOM_OR4, so the PMOS strip, the jogs, the X lane and the pin rows are drawn the same way. Only the NMOS strip and its wiring differ.
 
 - The NMOS strip is Y [MINVN] VSS [CLK] F [B] N1 [A] X [MKN] F. N1 takes no contact, and MB and MA sit at poly spacing. Every channel starts on the lower edge of the NMOS band, MKN's as well.
 - F sits at both ends of the stack, after the foot and after MKN. The F wire is the bottom contact row, which runs from the foot's F contacts under B, N1, A, X and MKN to the single contact after MKN, so no F wiring leaves the strip.

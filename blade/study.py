@@ -15,7 +15,7 @@ from pathlib import Path
 
 import yaml
 
-from . import library, measure, netlist, sizes, sizing, speed, spice
+from . import library, netlist, sizes, sizing, speed, spice
 from .errors import BladeError
 
 # BENCH CONDITIONS
@@ -129,7 +129,9 @@ def kit_subckt(text, name):
 
 
 def kit_loads():
-    path = measure.kit_cdl()
+    from .measure import kit_cdl
+
+    path = kit_cdl()
     if not path.exists():
         raise BladeError(f"the kit's cell CDL is not at {path}")
     return kit_subckt(path.read_text(), KIT_LOAD)
@@ -496,7 +498,7 @@ def lef_sites(text):
 
 def confirm(subject, point, root, folder):
     """Build one point in a scratch copy of the project, extract it with signoff and run the comparison bench at typ and slow."""
-    from . import build
+    from . import build, measure
 
     figure, kit, cell = subject.figure, subject.prefix, subject.cell
     spec = library.spec(cell)

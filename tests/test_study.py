@@ -4,7 +4,7 @@ import re
 import pytest
 import yaml
 
-from blade import library, netlist, sizes, spice, study
+from blade import library, measure, netlist, sizes, spice, study
 from blade.errors import BladeError
 from conftest import ROOT
 
@@ -164,7 +164,7 @@ def test_kit_subckt_from_the_cdl():
     assert text.splitlines()[0] == ".SUBCKT sg13g2_inv_1 Y A VDD VSS"
     assert all(line.startswith("X") for line in text.splitlines()[1:-1])
     with pytest.raises(BladeError, match="no cell sg13g2_nokit_1"):
-        study.kit_subckt(study.kit_cdl().read_text(), "sg13g2_nokit_1")
+        study.kit_subckt(measure.kit_cdl().read_text(), "sg13g2_nokit_1")
 
 
 def test_kit_gate_missing_or_with_other_ports_stops(tmp_path):

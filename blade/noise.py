@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from .errors import BladeError
+from .sizes import LMIN_UM
 
 # Y reaches this fraction of VDD at the noise margin
 LEVEL = 0.5
@@ -34,8 +35,6 @@ KKEEPERS = ("dom_or4_kkeeper", "dom_or4_std_kkeeper", "dom_or4_matched_kkeeper")
 LENGTHS = ("mkp_drawn_um", "mkp_matched_um")
 # the matched twin's Kkeeper must lie this close to the split's, as a fraction of the split's
 MATCH_WINDOW = 0.01
-# Lmin (Gat.a). A matched MKP shorter than this is no twin that the kit can draw.
-LMIN_UM = 0.13
 
 
 def read_table(path):

@@ -1,14 +1,15 @@
 import dataclasses
 import os
 import shutil
-import subprocess
 import tomllib
+from types import SimpleNamespace
 
 import klayout.db as db
+import pytest
 import yaml
 
-from blade import build, lef, library, netlist
-from conftest import ROOT, cell_items, copy_built, copy_sources, report_items, signoff
+from blade import lef, library, measure, netlist
+from conftest import ROOT, blade, cell_items, copy_built, copy_sources, draw_in_one_run, report_items, signoff
 
 CASES = ROOT / "tests" / "cases"
 SWEEP = CASES / "domino_sweep.toml"
@@ -23,34 +24,6 @@ def sweep_cases():
         if "sites" in case:
             found[path.stem.upper()] = {"path": path, "sites": case["sites"], "case": case}
     return found
-
-
-# One KLayout run draws every case, because KLayout takes about 3.5 s to start and a case a fraction of a second. It
-# loads the project's layout/build.rb once for each case, with the -rd values that blade's draw passes.
-DRAW_EVERY_CASE = """
-File.readlines($cases, chomp: true).each do |line|
-  $cell, $sizes, $keeper, $out = line.split("\\t")
-  load File.join($root, 'layout', 'build.rb')
-end
-"""
-
-
-def draw_cases(root, cases):
-    """Draw sweep cases with their cells' own macro in one KLayout run. Returns {cell name: drawn file}."""
-    partials = {name: root / "build" / "views" / name / f"{name}.partial.gds" for name in cases}
-    for path in partials.values():
-        path.parent.mkdir(parents=True, exist_ok=True)
-    listing = root / "build" / "sweep_cases.txt"
-    listing.write_text("".join(f"{entry['case']['cell']}\t{entry['path']}\t{entry['path']}\t{partials[name]}\n"
-                               for name, entry in cases.items()))
-    script = root / "build" / "draw_every_case.rb"
-    script.write_text(DRAW_EVERY_CASE)
-    done = subprocess.run([build.klayout(), "-b", "-r", str(script), "-rd", f"root={root}", "-rd", f"cases={listing}"],
-                          cwd=root, capture_output=True, text=True, timeout=build.KLAYOUT_LIMIT_SECONDS)
-    assert done.returncode == 0, done.stdout + done.stderr
-    for path in partials.values():
-        assert path.is_file(), f"{path} was not drawn:\n{done.stdout + done.stderr}"
-    return partials
 
 
 def same_layout(first, second):
@@ -79,30 +52,78 @@ def finish_case(root, name, entry, partial):
     return layout.top_cell().bbox().width()
 
 
+# SHARED TREE
+# The special-case DOM_OR4 that blade builds and every sweep case are checked in one signoff run, because a run of
+# the kit's DRC spends most of its time starting up, whatever it holds.
+
+@pytest.fixture(scope="module")
+def checked(tmp_path_factory):
+    root = copy_sources(tmp_path_factory.mktemp("drawn"))
+    shutil.copy(CASES / "dom_or4_special.yaml", root / "cells" / "DOM_OR4" / "sizes.yaml")
+    copy_built(root, ["TAP"])
+    found = SimpleNamespace(root=root)
+
+    # special case, through blade
+    found.build = blade(root, "build", "DOM_OR4", "--kkeeper", "0.1", "--views", "build/views")
+    found.extract = signoff(root, "extract", "signoff/blade.toml", "DOM_OR4") if found.build[0] == 0 else None
+
+    # Every sweep case is drawn in one run, and DOM_OR4 last with the keeper that blade sized, so that blade's own
+    # draw of it shows what the shared run gives.
+    found.cases = sweep_cases()
+    jobs = {name: (entry["case"]["cell"], entry["path"], entry["path"], root / "build" / "views" / name / f"{name}.partial.gds")
+            for name, entry in found.cases.items()}
+    if found.build[0] == 0:
+        keeper = root / "build" / "sizing" / "DOM_OR4" / "keeper.yaml"
+        jobs["DOM_OR4"] = ("DOM_OR4", root / "cells" / "DOM_OR4" / "sizes.yaml", keeper, root / "build" / "shared" / "DOM_OR4.gds")
+    drawn = draw_in_one_run(root, jobs, root / "build" / "shared")
+    assert drawn == dict.fromkeys(jobs), drawn
+    found.shared = jobs.get("DOM_OR4", (None,) * 4)[3]
+    found.widths = {name: finish_case(root, name, entry, jobs[name][3]) for name, entry in found.cases.items()}
+
+    # one signoff run for both
+    config = SWEEP.read_text()
+    assert config.count('cells = ["TAP", ') == 1
+    (root / "signoff" / SWEEP.name).write_text(config.replace('cells = ["TAP", ', 'cells = ["TAP", "DOM_OR4", '))
+    _, found.output = signoff(root, "run", f"signoff/{SWEEP.name}", "-j", "2", "--only", "drc,lvs")
+    return found
+
+
+def items(checked, check, name):
+    return cell_items(report_items(checked.root, SWEEP.stem, check, checked.output), name)
+
+
+# SPECIAL CASE
+
+def test_special_case_keeper_passes_drc_lvs_and_kkeeper(checked):
+    code, output = checked.build
+    assert code == 0, output
+    keeper = yaml.safe_load((checked.root / "build" / "views" / "DOM_OR4" / "keeper.yaml").read_text())["keeper"]
+    assert keeper["form"] == "special", keeper
+
+    code, output = checked.extract
+    assert code == 0, output
+    kkeeper = measure.kkeeper_extracted("DOM_OR4", checked.root)
+    assert 0.09 <= kkeeper <= 0.11, kkeeper
+    for check in ("drc", "lvs"):
+        found = items(checked, check, "DOM_OR4")
+        assert found and all(item["status"] == "pass" for item in found), (check, found)
+
+
+# SIZE CORNERS
+
 def test_sweep_lists_every_case_with_a_width():
     cells = tomllib.loads(SWEEP.read_text())["library"]["cells"]
     assert sorted(cells) == sorted(["TAP", *sweep_cases()])
 
 
-def test_size_corners_draw_and_pass_drc_and_lvs(tmp_path):
-    root = copy_sources(tmp_path)
-    shutil.copy(SWEEP, root / "signoff" / SWEEP.name)
-    copy_built(root, ["TAP"])
-    cases = sweep_cases()
-    partials = draw_cases(root, cases)
+def test_size_corners_draw_and_pass_drc_and_lvs(checked):
+    # the shared run's DOM_OR4 against blade's own draw of the same sizes and keeper
+    assert checked.shared, checked.build[1]
+    assert same_layout(checked.root / "build" / "views" / "DOM_OR4" / "DOM_OR4.gds", checked.shared)
 
-    # the last case of the shared run, drawn again by blade's own draw, gives the same layout
-    last = list(cases)[-1]
-    spec = library.spec(cases[last]["case"]["cell"])
-    alone = build.draw(spec, root, cases[last]["path"], cases[last]["path"], tmp_path / "alone" / f"{last}.gds")
-    assert same_layout(alone, partials[last]), last
-
-    widths = {name: finish_case(root, name, entry, partials[name]) for name, entry in cases.items()}
-    assert {name: width / 480 for name, width in widths.items()} == {name: entry["sites"] for name, entry in cases.items()}
-
-    _, output = signoff(root, "run", f"signoff/{SWEEP.name}", "-j", "2", "--only", "drc,lvs")
+    assert {name: width / 480 for name, width in checked.widths.items()} == \
+        {name: entry["sites"] for name, entry in checked.cases.items()}
     for check in ("drc", "lvs"):
-        items = report_items(root, SWEEP.stem, check, output)
-        for name in widths:
-            found = cell_items(items, name)
+        for name in checked.widths:
+            found = items(checked, check, name)
             assert found and all(item["status"] == "pass" for item in found), (check, name, found)

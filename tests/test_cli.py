@@ -42,18 +42,12 @@ def fake_signoff(tmp_path_factory):
     return f"{tools}{os.pathsep}{os.environ['PATH']}"
 
 
-@pytest.fixture(scope="module")
-def inverter_built(tmp_path_factory):
-    root = copy_sources(tmp_path_factory.mktemp("inverter"))
-    code, output = blade(root, "build", "INV_X1")
-    assert code == 0, output
-    return root
-
-
 @pytest.fixture
-def built(inverter_built, tmp_path):
-    """A copy of the sources with INV_X1 built into the default views, the quickest cell to check."""
-    return Path(shutil.copytree(inverter_built, tmp_path / "built", symlinks=True))
+def built(tmp_path):
+    """A copy of the sources with INV_X1 and TAP as make built them, the quickest cells to check."""
+    root = copy_sources(tmp_path / "built")
+    copy_built(root, ["INV_X1", "TAP"])
+    return root
 
 
 # DEFAULT VIEWS

@@ -1,7 +1,7 @@
 import copy
 import json
 import re
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -205,21 +205,35 @@ def by_width(base, width, folder):
     return result, picks, remeasure(sizes, picks, folder / "check")
 
 
-def by_length(base, length, folder):
-    target = sizing.measure_keeper(SPEC, base, sizing.standard_keeper(length), folder / "standard")
-    result = sizing.size_for_current(SPEC, base, target, folder / "size")
+def by_length(bench, length, folder):
+    target = bench.keepers([sizing.standard_keeper(length)])[0]
+    result = sizing.sizing(bench, sizing.checked_target(SPEC, target))
     picks = [(keeper_of(result), result["form"], result["i_kp_ua"])]
-    return result, picks, remeasure(base, picks, folder / "check")
+    return result, picks, remeasure(bench.sizes, picks, folder / "check")
+
+
+def by_lengths(bench, folder):
+    """The sizings by length one after another, as they share the bench of the committed sizes, each kept as a test's
+    own outcome. Each search still starts from the whole grid, and takes from the bench only the points that an
+    earlier search measured."""
+    found = {}
+    for length in LENGTHS:
+        found[length] = Future()
+        try:
+            found[length].set_result(by_length(bench, length, folder / f"length{length}"))
+        except Exception as error:
+            found[length].set_exception(error)
+    return found
 
 
 @pytest.fixture(scope="module")
-def sized(base, tmp_path_factory):
+def sized(base, bench, tmp_path_factory):
     """The full sizings below, two at a time, as every ngspice run keeps to one core."""
     folder = tmp_path_factory.mktemp("sized")
     with ThreadPoolExecutor(2) as pool:
+        lengths = pool.submit(by_lengths, bench, folder)
         jobs = {("width", width): pool.submit(by_width, base, width, folder / f"width{width}") for width in WIDTHS}
-        jobs |= {("length", length): pool.submit(by_length, base, length, folder / f"length{length}") for length in LENGTHS}
-    return jobs
+    return jobs | {("length", length): outcome for length, outcome in lengths.result().items()}
 
 
 def check_grid(result):

@@ -8,8 +8,6 @@ from pathlib import Path
 
 import pytest
 
-from blade import build
-
 ROOT = Path(__file__).resolve().parent.parent
 SIGNOFF_LIMIT_SECONDS = 600     # hang guard; a healthy run takes well under a minute
 
@@ -79,38 +77,3 @@ def copy_built(root, cells):
         gds = ROOT / "build" / "views" / cell / f"{cell}.gds"
         assert gds.is_file(), f"{gds} is missing: run make first"
         shutil.copytree(gds.parent, root / "build" / "views" / cell)
-
-
-# One KLayout run draws every job, because KLayout takes about 3.5 s to start and a cell a fraction of a second. It
-# loads the project's layout/build.rb once for each job, with the -rd values that blade's draw passes, and writes the
-# error that a job stops with where blade's draw would stop the run.
-DRAW_EVERY_JOB = """
-File.open($results, 'w') do |results|
-  File.readlines($jobs, chomp: true).each do |line|
-    $cell, $sizes, $keeper, $out = line.split("\\t")
-    begin
-      load File.join($root, 'layout', 'build.rb')
-      results.puts 'drawn'
-    rescue StandardError => error
-      results.puts error.message.gsub(/\\s+/, ' ')
-    end
-  end
-end
-"""
-
-
-def draw_in_one_run(root, jobs, folder):
-    """Draw jobs {name: (cell, sizes, keeper, out)} with the macros of root in one KLayout run, which keeps its files
-    in folder. Returns {name: None where the job was drawn, else its error}."""
-    for *_, out in jobs.values():
-        out.parent.mkdir(parents=True, exist_ok=True)
-    folder.mkdir(parents=True, exist_ok=True)
-    listing, results, script = folder / "jobs.txt", folder / "results.txt", folder / "draw_every_job.rb"
-    listing.write_text("".join("\t".join(map(str, job)) + "\n" for job in jobs.values()))
-    script.write_text(DRAW_EVERY_JOB)
-    done = subprocess.run([build.klayout(), "-b", "-r", str(script), "-rd", f"root={root}", "-rd", f"jobs={listing}",
-                           "-rd", f"results={results}"], cwd=root, capture_output=True, text=True,
-                          timeout=build.KLAYOUT_LIMIT_SECONDS)
-    lines = results.read_text().splitlines() if results.is_file() else []
-    assert done.returncode == 0 and len(lines) == len(jobs), done.stdout + done.stderr
-    return {name: None if line == "drawn" else line for name, line in zip(jobs, lines)}

@@ -1,7 +1,12 @@
 import os
 import shutil
+import sys
 from pathlib import Path
 
+import pytest
+
+from blade import build
+from blade.errors import BladeError
 from conftest import ROOT, blade
 
 
@@ -10,11 +15,45 @@ def views(root):
     return sorted(path.relative_to(folder) for path in folder.rglob("*") if path.is_file()) if folder.exists() else []
 
 
-def test_static_cell_builds(project):
-    code, output = blade(project, "build", "INV_X1", "--views", "build/views")
+def fake_klayout(folder, body):
+    """A PATH on which klayout is a Python script with the body given, ahead of every real tool."""
+    script = folder / "klayout"
+    script.write_text(f"#!{sys.executable}\nimport os, subprocess, sys, yaml\n{body}")
+    script.chmod(0o755)
+    return f"{folder}{os.pathsep}{os.environ['PATH']}"
+
+
+def test_static_cell_builds(project, tmp_path_factory):
+    # every start of KLayout is logged, so that a build shows it draws all its cells in one run
+    log = project / "starts"
+    path = fake_klayout(tmp_path_factory.mktemp("tools"),
+                        f"open({str(log)!r}, 'a').write('start\\n')\n"
+                        f"sys.exit(subprocess.run([{shutil.which('klayout')!r}, *sys.argv[1:]]).returncode)\n")
+    code, output = blade(project, "build", "INV_X1", "--views", "build/views", path=path)
     assert code == 0, output
     assert views(project) == [Path("INV_X1/INV_X1.cdl"), Path("INV_X1/INV_X1.gds"), Path("INV_X1/INV_X1.lef"),
                               Path("TAP/TAP.cdl"), Path("TAP/TAP.gds"), Path("TAP/TAP.lef")]
+    assert log.read_text() == "start\n"
+
+
+def test_klayout_that_fails_after_drawing_leaves_no_view(project, tmp_path_factory):
+    # the fake writes every file that the list asks for and then fails, so that no cell is to blame
+    path = fake_klayout(tmp_path_factory.mktemp("tools"),
+                        "jobs = yaml.safe_load(open(sys.argv[sys.argv.index('-rd') + 1].split('=', 1)[1]))\n"
+                        "for job in jobs:\n    open(job['out'], 'w').write('drawn')\n"
+                        "sys.exit(3)\n")
+    code, output = blade(project, "build", "INV_X1", "--views", "build/views", path=path)
+    assert code != 0
+    assert "KLayout, after it drew INV_X1, TAP, failed: exit code 3" in output
+    assert views(project) == []
+
+
+def test_hung_klayout_is_stopped(project, tmp_path_factory, monkeypatch):
+    monkeypatch.setenv("PATH", fake_klayout(tmp_path_factory.mktemp("tools"), "os.execvp('sleep', ['sleep', '60'])\n"))
+    monkeypatch.setattr(build, "KLAYOUT_LIMIT_SECONDS", 1)
+    with pytest.raises(BladeError, match="the layout macros of INV_X1, TAP ran past 1 s"):
+        build.build(["INV_X1"], root=project)
+    assert views(project) == []
 
 
 def test_unknown_cell_stops(project):

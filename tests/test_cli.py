@@ -116,7 +116,7 @@ def test_build_writes_no_cell_when_a_later_one_fails(project):
     macro.write_text(macro.read_text().replace("canvas.frame", "canvas.frame\n        raise 'broken on purpose'"))
     code, output = blade(project, "build", "TAP", "INV_X1")
     assert code != 0
-    assert "broken on purpose" in output
+    assert "the layout macro of INV_X1 failed" in output and "broken on purpose" in output
     assert files(project / library.VIEWS) == {}
 
 

@@ -8,8 +8,8 @@ import klayout.db as db
 import pytest
 import yaml
 
-from blade import lef, library, measure, netlist
-from conftest import ROOT, blade, cell_items, copy_built, copy_sources, draw_in_one_run, report_items, signoff
+from blade import build, lef, library, measure, netlist
+from conftest import ROOT, blade, cell_items, copy_built, copy_sources, report_items, signoff
 
 CASES = ROOT / "tests" / "cases"
 SWEEP = CASES / "domino_sweep.toml"
@@ -67,18 +67,18 @@ def checked(tmp_path_factory):
     found.build = blade(root, "build", "DOM_OR4", "--kkeeper", "0.1", "--views", "build/views")
     found.extract = signoff(root, "extract", "signoff/blade.toml", "DOM_OR4") if found.build[0] == 0 else None
 
-    # Every sweep case is drawn in one run, and DOM_OR4 last with the keeper that blade sized, so that blade's own
-    # draw of it shows what the shared run gives.
+    # Every sweep case is drawn in one run by blade's own draw, and DOM_OR4 last with the keeper that blade sized, so
+    # that it can be set against the DOM_OR4 that blade build drew alone.
     found.cases = sweep_cases()
-    jobs = {name: (entry["case"]["cell"], entry["path"], entry["path"], root / "build" / "views" / name / f"{name}.partial.gds")
+    views = root / "build" / "views"
+    jobs = {name: (library.spec(entry["case"]["cell"]), entry["path"], entry["path"], views / name / f"{name}.gds")
             for name, entry in found.cases.items()}
     if found.build[0] == 0:
-        keeper = root / "build" / "sizing" / "DOM_OR4" / "keeper.yaml"
-        jobs["DOM_OR4"] = ("DOM_OR4", root / "cells" / "DOM_OR4" / "sizes.yaml", keeper, root / "build" / "shared" / "DOM_OR4.gds")
-    drawn = draw_in_one_run(root, jobs, root / "build" / "shared")
-    assert drawn == dict.fromkeys(jobs), drawn
-    found.shared = jobs.get("DOM_OR4", (None,) * 4)[3]
-    found.widths = {name: finish_case(root, name, entry, jobs[name][3]) for name, entry in found.cases.items()}
+        jobs["DOM_OR4"] = (library.spec("DOM_OR4"), root / "cells" / "DOM_OR4" / "sizes.yaml",
+                           root / "build" / "sizing" / "DOM_OR4" / "keeper.yaml", root / "build" / "shared" / "DOM_OR4.gds")
+    partials = dict(zip(jobs, build.draw(list(jobs.values()), root)))
+    found.shared = partials.get("DOM_OR4")
+    found.widths = {name: finish_case(root, name, entry, partials[name]) for name, entry in found.cases.items()}
 
     # one signoff run for both
     config = SWEEP.read_text()

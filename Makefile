@@ -49,9 +49,10 @@ test:
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; status=$$?; echo "=== stage signoff: $$(($$(date +%s) - start)) s"; exit $$status
 
 # Each test file runs whole on one worker, so that a file's module fixtures run once and no two workers share a
-# folder under build/. Every ngspice run inside keeps to one thread.
+# folder under build/. Every ngspice run inside keeps to one thread. Files go out in the order that tests/conftest.py
+# sets, longest first, in place of xdist's order by the number of tests.
 pytest: setup
-	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q -n $(PYTEST_WORKERS) --dist loadfile
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q -n $(PYTEST_WORKERS) --dist loadfile --no-loadscope-reorder --durations=10
 
 signoff:
 	signoff run signoff/blade.toml

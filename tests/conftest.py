@@ -11,6 +11,14 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SIGNOFF_LIMIT_SECONDS = 600     # hang guard; a healthy run takes well under a minute
 
+# The files with the longest module set-up go first, and the rest keep their order. `make pytest` hands out whole
+# files in this order (--no-loadscope-reorder), so that no worker starts a long file when the other is nearly done.
+FIRST = ["test_layout_sweep.py", "test_kit_compare.py", "test_sizing.py", "test_cli.py"]
+
+
+def pytest_collection_modifyitems(items):
+    items.sort(key=lambda item: FIRST.index(item.path.name) if item.path.name in FIRST else len(FIRST))
+
 
 def copy_sources(target):
     for folder in ("layout", "cells", "benches", "lef", "signoff"):

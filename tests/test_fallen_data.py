@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from blade import measure, spice
@@ -9,10 +11,20 @@ TYP = spice.CORNERS["typ"]
 FALLING = ("a", "b")
 
 
-def run(deck, folder):
-    text = measure.run_bench(deck, measure.extracted_netlist("DOM_AND2", ROOT), TYP, folder, "DOM_AND2")
+def figures(text):
     names = [f"and2_{falling}_{what}" for falling in FALLING for what in ("x_peak", "y_least")]
     return spice.values(text, "dom_and2_x_rise_pct", "dom_and2_y_drop_pct", *names)
+
+
+def run(deck, folder):
+    return figures(measure.run_bench(deck, measure.extracted_netlist("DOM_AND2", ROOT), TYP, folder, "DOM_AND2"))
+
+
+def without(text, name):
+    """The printed output less the lines of one figure, which is what a bench that no longer prints it gives."""
+    damaged = re.sub(rf"^\s*{name}\s*=.*\n", "", text, flags=re.M)
+    assert damaged != text
+    return damaged
 
 
 def worse(figures):
@@ -22,8 +34,14 @@ def worse(figures):
 
 
 @pytest.fixture(scope="module")
-def plain(tmp_path_factory):
-    return run(DECK, tmp_path_factory.mktemp("fallen_data"))
+def printed(tmp_path_factory):
+    return measure.run_bench(DECK, measure.extracted_netlist("DOM_AND2", ROOT), TYP, tmp_path_factory.mktemp("fallen_data"),
+                             "DOM_AND2")
+
+
+@pytest.fixture(scope="module")
+def plain(printed):
+    return figures(printed)
 
 
 def test_figures_are_percent_of_vdd_from_the_worse_input(plain):
@@ -53,22 +71,25 @@ def test_worse_input_is_taken_in_either_order(plain, tmp_path):
     assert swapped["dom_and2_y_drop_pct"] == pytest.approx(worse(swapped)[1], rel=1e-4, abs=1e-4)
 
 
-def test_missing_rise_stops(tmp_path):
-    deck = tmp_path / "fallen_data.sp"
-    deck.write_text("\n".join(line for line in DECK.read_text().splitlines() if "dom_and2_x_rise_pct" not in line))
+def test_missing_rise_stops(printed):
     with pytest.raises(BladeError, match="no value for dom_and2_x_rise_pct"):
-        run(deck, tmp_path / "run")
+        figures(without(printed, "dom_and2_x_rise_pct"))
 
 
 # DOM_OR4_STD
 
-def run_twin(deck, folder):
-    text = measure.run_bench(deck, measure.extracted_netlist("DOM_OR4_STD", ROOT), TYP, folder, "DOM_OR4_STD")
+def twin_figures(text):
     return spice.values(text, "dom_or4_std_x_rise_pct", "dom_or4_std_y_drop_pct", "std_x_peak", "std_y_least")
 
 
-def test_twin_figures_are_percent_of_vdd(tmp_path):
-    figures = run_twin(DECK, tmp_path)
+@pytest.fixture(scope="module")
+def twin_printed(tmp_path_factory):
+    return measure.run_bench(DECK, measure.extracted_netlist("DOM_OR4_STD", ROOT), TYP, tmp_path_factory.mktemp("twin"),
+                             "DOM_OR4_STD")
+
+
+def test_twin_figures_are_percent_of_vdd(twin_printed):
+    figures = twin_figures(twin_printed)
     assert figures["dom_or4_std_x_rise_pct"] == pytest.approx(figures["std_x_peak"] / TYP.vdd * 100, rel=1e-4, abs=1e-4)
     assert figures["dom_or4_std_y_drop_pct"] == pytest.approx((TYP.vdd - figures["std_y_least"]) / TYP.vdd * 100, rel=1e-4, abs=1e-4)
     assert 0 <= figures["dom_or4_std_x_rise_pct"] < 10
@@ -81,8 +102,6 @@ def test_twin_section_holds_the_twin_alone():
     assert "xdut" not in part and "xand2" not in part
 
 
-def test_missing_twin_rise_stops(tmp_path):
-    deck = tmp_path / "fallen_data.sp"
-    deck.write_text("\n".join(line for line in DECK.read_text().splitlines() if "dom_or4_std_x_rise_pct" not in line))
+def test_missing_twin_rise_stops(twin_printed):
     with pytest.raises(BladeError, match="no value for dom_or4_std_x_rise_pct"):
-        run_twin(deck, tmp_path / "run")
+        twin_figures(without(twin_printed, "dom_or4_std_x_rise_pct"))

@@ -42,18 +42,12 @@ def fake_signoff(tmp_path_factory):
     return f"{tools}{os.pathsep}{os.environ['PATH']}"
 
 
-@pytest.fixture(scope="module")
-def inverter_built(tmp_path_factory):
-    root = copy_sources(tmp_path_factory.mktemp("inverter"))
-    code, output = blade(root, "build", "INV_X1")
-    assert code == 0, output
-    return root
-
-
 @pytest.fixture
-def built(inverter_built, tmp_path):
-    """A copy of the sources with INV_X1 built into the default views, the quickest cell to check."""
-    return Path(shutil.copytree(inverter_built, tmp_path / "built", symlinks=True))
+def built(tmp_path):
+    """A copy of the sources with INV_X1 and TAP as make built them, the quickest cells to check."""
+    root = copy_sources(tmp_path / "built")
+    copy_built(root, ["INV_X1", "TAP"])
+    return root
 
 
 # DEFAULT VIEWS
@@ -122,7 +116,7 @@ def test_build_writes_no_cell_when_a_later_one_fails(project):
     macro.write_text(macro.read_text().replace("canvas.frame", "canvas.frame\n        raise 'broken on purpose'"))
     code, output = blade(project, "build", "TAP", "INV_X1")
     assert code != 0
-    assert "broken on purpose" in output
+    assert "the layout macro of INV_X1 failed" in output and "broken on purpose" in output
     assert files(project / library.VIEWS) == {}
 
 

@@ -365,9 +365,9 @@ def measure(spec, subject, base, point, folder):
            "kkeeper": result["kkeeper"], "twin_kkeeper": result["standard"]["kkeeper"]}
     for name in CORNERS:
         corner = spice.CORNERS[name]
-        timing = timing_figures(spec, subject, spice.run(timing_deck(spec, subject, trial, keeper, corner), folder / name, "timing"), corner)
         leakage = leakage_figures(spec, spice.run(leakage_deck(spec, subject, trial, keeper, twin, corner), folder / name, "leakage"),
                                   corner)
+        timing = timing_figures(spec, subject, spice.run(timing_deck(spec, subject, trial, keeper, corner), folder / name, "timing"), corner)
         row |= {f"{key}_{name}": value for key, value in (timing | leakage).items()}
         row[f"delay_ratio_{name}"] = timing["to_y_ps"] / timing["kit_to_x_ps"]
         row[f"clk_ratio_{name}"] = timing["clk_to_y_ps"] / timing["kit_to_x_ps"]

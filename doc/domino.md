@@ -159,7 +159,7 @@ The fault twin_keeper_doubled sizes DOM_OR4_STD for twice DOM_OR4's keeper curre
 
 tests/test_noise_margin.py holds two second sources at typ:
 
-- The four inputs ramp from 0 V to VDD in 1 us. Y crosses VDD/2 at 499.3 mV on DOM_OR4 and 496.0 mV on DOM_OR4_STD, 0.48% and 0.51% above the DC margins, since the ramp still moves while X falls.
+- The four inputs ramp from 0 V to VDD in 1 us (tests/cases/noise_ramp.sp, largest step 1 ns). Y crosses VDD/2 at 499.2 mV on DOM_OR4 and 495.7 mV on DOM_OR4_STD, 0.47% and 0.45% above the DC margins, since the ramp still moves while X falls. These are from the ramp deck run alone on the tree of commit 8d30a74, against the DC margins of `signoff run signoff/blade.toml -j 2` on the same cells (496.9 and 493.5 mV). The test allows 2%.
 - The extracted twin is copied with MKP's length written into its netlist as the bench matched it (0.243467 um), and swept once in a plain DC sweep of its four inputs. Its margin is 493.97 mV against the bench's 493.99 mV, and the test allows 0.1 mV (the as-built twin lies 0.48 mV away). The keeper bench on the same netlist gives Kkeeper 0.100950, equal to the bench's matched value and within 1e-3 of the split's.
 
 ## Standby states

@@ -99,7 +99,7 @@ Detailed routing ended with no violation after its first iteration, with 342 um 
 
 block/zero_detect16_tb.v runs the routed netlist that OpenROAD writes against the cells' Verilog models in Icarus Verilog (`make block-sim`). Each cycle holds CLK low, checks that NZ is low and Z high, sets EN and D, raises CLK and compares NZ with `EN & (D != 0)` and Z with its inverse. It covers D = 0, the 16 one-hot words, all ones and 200 words from the fixed seed 7919, each with EN low and high, and a zero word after every one of them, so 870 evaluations. A wrong value stops the run through `$fatal` with the word, EN and both outputs.
 
-The zero word after each non-zero word is there for a cell that never precharges. With its CLK stuck high, an OR cell keeps Y high from the last word that set it, and only a later zero word with EN high shows NZ high where it must be low. An earlier testbench applied D = 0 only in its first cycles, while the outputs were still unknown, and the next level's model took the unknown as low. A review's draw of single faults on the routed netlist found that CLK tied high survived that testbench on all five OR cells. We tied every input pin of every logic cell in the routed netlist to VSS and to VDD in turn (58 faults, a script run at the commit of this note that was not kept). The earlier testbench missed exactly the five CLK-high faults, and the present one catches all 58. tests/test_block.py holds the five CLK-high cases, and the fault or_clock_tied_high of signoff/blade.toml plants one in the RTL (CLK of first_or3 on 1'b1), rebuilds the block and must stop `make block-sim` at `evaluate D=0000 EN=1: NZ=1`.
+The zero word after each non-zero word is there for a cell that never precharges. With its CLK stuck high, an OR cell keeps Y high from the last word that set it, and only a later zero word with EN high shows NZ high where it must be low. An earlier testbench applied D = 0 only in its first cycles, while the outputs were still unknown, and the next level's model took the unknown as low. A review's draw of single faults on the routed netlist found that CLK tied high survived that testbench on all five OR cells. We tied every input pin of every logic cell in the routed netlist to VSS and to VDD in turn (58 faults, on the routed netlist of the tree of commit 87dfe8c, with the testbench of commit 0d6251e and the present one, by a script that was not kept). The earlier testbench missed exactly the five CLK-high faults, and the present one catches all 58. tests/test_block.py holds the five CLK-high cases, and the fault or_clock_tied_high of signoff/blade.toml plants one in the RTL (CLK of first_or3 on 1'b1), rebuilds the block and must stop `make block-sim` at `evaluate D=0000 EN=1: NZ=1`.
 
 Some faults cannot be seen at the block's ports at all. The review counted 11 such survivors among 86 faults, all swaps of first-level OR outputs at the inputs of the second-level OR and swaps of DOM_OR4 against its twin of the same function. These are equivalent circuits, and no functional testbench can catch them.
 

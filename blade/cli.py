@@ -113,6 +113,24 @@ def check_command(args):
         print(f"Kkeeper on the extracted netlist at typ: {kkeeper_extracted(args.cell, root):.4f}")
 
 
+def char_command(args):
+    from . import char
+
+    corners = char.corners(args.corner, args.vdd)
+    root = library.root()
+    names = args.cells or list(library.CELLS)
+    for name in names:
+        library.spec(name)
+    if args.jobs < 1:
+        raise BladeError(f"--jobs {args.jobs} must be at least 1")
+    out = root / args.out
+    if out.resolve() == (root / "lib").resolve() or (root / ".git") in out.resolve().parents:
+        raise BladeError(f"--out {args.out}: blade char writes into build/, and make update copies the files into lib/")
+    timings = char.run(names, corners, root, out, args.jobs)
+    for corner, seconds, runs in timings:
+        print(f"=== corner {corner}: {seconds:.0f} s, {runs} runs on {args.jobs} workers")
+
+
 def not_written(what):
     def stop(_args):
         raise BladeError(f"{what} is not written yet; it stands on signoff/pending")
@@ -137,9 +155,13 @@ def parser():
     check.set_defaults(run=check_command)
 
     char = commands.add_parser("char", help="characterise the library into Liberty and Verilog")
-    char.add_argument("--corner", action="append")
-    char.add_argument("--vdd")
-    char.set_defaults(run=not_written("blade char"))
+    char.add_argument("--corner", action="append", help="typ, slow, typ_low or slow_low (default: those of --vdd)")
+    char.add_argument("--vdd", help="1.2 for typ and slow (the default), low for typ_low and slow_low")
+    char.add_argument("--cells", nargs="+", help="a part of the library, for a trial (default: every built cell)")
+    char.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                      help="ngspice processes at once (default: the cores this process may use)")
+    char.add_argument("--out", default="build/lib", help="folder for the Liberty files (default build/lib)")
+    char.set_defaults(run=char_command)
 
     leak = commands.add_parser("leak", help="standby leakage of each cell in each state")
     leak.add_argument("--state", action="append")

@@ -1,22 +1,21 @@
+import bisect
 import dataclasses
 import re
 from pathlib import Path
 
+from liberty.parser import ExceptionWithLineNum, LibertyParserError, parse_liberty
+from liberty.tokenized import UnexpectedEndOfFile, UnexpectedToken
+from liberty.types import EscapedString
+
 from .errors import BladeError
 
-TOKEN = re.compile(r'(?P<space>[ \t\r\f]+|\\[ \t]*\r?\n|/\*.*?\*/)|(?P<newline>\n)|(?P<word>"(?:[^"\\\n]|\\.)*"|[{}();:,]|[^\s{}();:,"\\]+)|(?P<other>.)', re.S)
-
-
-@dataclasses.dataclass
-class Group:
-    kind: str
-    name: str
-    attributes: dict = dataclasses.field(default_factory=dict)
-    groups: list = dataclasses.field(default_factory=list)
-    line: int = 0               # of the group's opening in its file
-
-    def find(self, kind, name=None):
-        return [group for group in self.groups if group.kind == kind and (name is None or group.name == name)]
+# Strings and comments are blanked, down to their line ends, before the structure checks, so that a ':' or a brace
+# in them is not taken for a statement's own.
+QUOTED = re.compile(r'"(?:[^"\\\n]|\\.)*"|/\*.*?\*/|//[^\n]*|\\\r?\n|(?P<open>")', re.S)
+START = r"(?:\A|[;{}])\s*([A-Za-z_][\w.]*)\s*"
+OPENING = re.compile(r"([A-Za-z_][\w.]*)\s*\([^(){};]*\)\s*\{")
+NO_SEMICOLON = re.compile(START + r":[^;{}:]*(?=[{}:]|\Z)")
+NO_END = re.compile(START + r"\([^()]*\)\s*(?=[^\s;{]|\Z)")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -31,134 +30,175 @@ class Table:
         return self.values[row][column]
 
 
-def tokens(text, where):
-    found = []
-    line = 1
-    for match in TOKEN.finditer(text):
-        if match["other"]:
-            raise BladeError(f"{where}, line {line}: unreadable text {match['other']!r}")
-        if match["word"]:
-            found.append((match["word"], line))
-        line += match[0].count("\n")
-    return found
+def blank(match):
+    if match["open"]:
+        raise ValueError(match.start())
+    return " " + "\n" * match[0].count("\n")
 
 
-def parse(text, where="liberty"):
-    """The group tree of a Liberty file. Unbalanced groups and statements without an end stop with BladeError."""
-    words = tokens(text, where)
-    root = Group("file", "")
-    stack = [root]
-    index = 0
+def structure(text, where):
+    """The kind and line of every group opening, in file order.
 
-    def fail(message, line):
-        raise BladeError(f"{where}, line {line}: {message}")
+    liberty-parser takes the ';' after an attribute as optional and reads a string on past its line end, so these
+    checks stay here: every attribute ends with ';', every complex attribute or group head is followed by ';' or
+    '{', every string closes on its line and the braces balance."""
+    try:
+        body = QUOTED.sub(blank, text)
+    except ValueError as error:
+        raise BladeError(f"{where}, line {text.count(chr(10), 0, error.args[0]) + 1}: "
+                         "unreadable text: a string is not closed on its line") from None
+    ends = [match.start() for match in re.finditer("\n", body)]
 
-    while index < len(words):
-        word, line = words[index]
-        if word == "}":
-            if len(stack) == 1:
-                fail("a '}' closes no group", line)
-            stack.pop()
-            index += 1
-            continue
-        if word in "{}();:," or word.startswith('"'):
-            fail(f"'{word}' where a name was expected", line)
-        following = words[index + 1][0] if index + 1 < len(words) else None
+    def line(position):
+        return bisect.bisect_left(ends, position) + 1
 
-        # simple attribute
-        if following == ":":
-            end = index + 2
-            while end < len(words) and words[end][0] != ";":
-                if words[end][0] in "{}":
-                    fail(f"attribute {word} has no ';'", line)
-                end += 1
-            if end >= len(words) or end == index + 2:
-                fail(f"attribute {word} has no value", line)
-            if word in stack[-1].attributes:
-                fail(f"attribute {word} is given twice in {stack[-1].kind} ({stack[-1].name})", line)
-            stack[-1].attributes[word] = " ".join(value.strip('"') for value, _ in words[index + 2:end])
-            index = end + 1
-            continue
+    def fail(message, position):
+        raise BladeError(f"{where}, line {line(position)}: {message}")
 
-        # group or complex attribute
-        if following != "(":
-            fail(f"'{word}' is followed by neither ':' nor '('", line)
-        end = index + 2
-        while end < len(words) and words[end][0] != ")":
-            if words[end][0] in "{};":
-                fail(f"'{word} (' is not closed", line)
-            end += 1
-        if end >= len(words):
-            fail(f"'{word} (' is not closed", line)
-        arguments = [value.strip('"') for value, _ in words[index + 2:end] if value != ","]
-        after = words[end + 1][0] if end + 1 < len(words) else None
-        if after == "{":
-            group = Group(word, ",".join(arguments), line=line)
-            stack[-1].groups.append(group)
-            stack.append(group)
-            index = end + 2
-        elif after == ";":
-            stack[-1].attributes[word] = arguments
-            index = end + 2
+    # braces
+    opened = []
+    for match in re.finditer(r"[{}]", body):
+        if match[0] == "{":
+            opened.append(match.start())
+        elif not opened:
+            fail("a '}' closes no group", match.start())
         else:
-            fail(f"'{word} (...)' is followed by neither '{{' nor ';'", line)
+            opened.pop()
+    if opened:
+        fail("the group opened here is not closed", opened[-1])
 
-    if len(stack) > 1:
-        fail(f"group {stack[-1].kind} ({stack[-1].name}) is not closed", words[-1][1] if words else 0)
-    return root
+    # statement ends
+    for match in NO_SEMICOLON.finditer(body):
+        fail(f"attribute {match[1]} has no ';'", match.start(1))
+    for match in NO_END.finditer(body):
+        fail(f"'{match[1]} (...)' is followed by neither '{{' nor ';'", match.start(1))
+    return [(match[1], line(match.start())) for match in OPENING.finditer(body)]
+
+
+def syntax(error):
+    inner = error.e
+    if isinstance(inner, UnexpectedToken):
+        actual = "".join(inner.actual) if isinstance(inner.actual, list) else inner.actual
+        expected = "'" + "".join(inner.expected) + "'" if isinstance(inner.expected, list) else inner.expected
+        if actual is None:
+            return f"the file ends where {expected} was expected"
+        return f"'{actual}' where {expected} was expected"
+    if isinstance(inner, UnexpectedEndOfFile):
+        return "the file ends inside a statement"
+    return f"unreadable text ({type(inner).__name__}: {inner})"
+
+
+def groups(group):
+    yield group
+    for child in group.groups:
+        yield from groups(child)
+
+
+def text(value):
+    return value.value if isinstance(value, EscapedString) else str(value)
+
+
+def name(group):
+    return ",".join(text(argument) for argument in group.args)
 
 
 def read(path):
+    """The library group of a Liberty file, each group carrying the line of its opening as `line`."""
     path = Path(path)
     if not path.exists():
         raise BladeError(f"{path} is missing")
-    libraries = parse(path.read_text(), str(path)).find("library")
-    if len(libraries) != 1:
-        raise BladeError(f"{path} holds {len(libraries)} library groups, not one")
+    source = path.read_text()
+    openings = structure(source, str(path))
+    try:
+        library = parse_liberty(source)
+    except ExceptionWithLineNum as error:
+        raise BladeError(f"{path}, line {error.line_num + 1}: {syntax(error)}") from None
+    except LibertyParserError:
+        raise BladeError(f"{path} holds more than one top group") from None
+    if library.group_name != "library":
+        raise BladeError(f"{path} holds a {library.group_name} group where a library group is expected")
+
+    # lines of the groups, which liberty-parser does not keep
+    found = list(groups(library))
+    if [group.group_name for group in found] != [kind for kind, _ in openings]:
+        raise BladeError(f"{path}: the groups that liberty-parser read are not the ones opened in the file")
+    for group, (_, line) in zip(found, openings):
+        group.line = line
+
+    # liberty-parser keeps every copy of a cell or a simple attribute
     first = {}
-    for cell in libraries[0].find("cell"):
-        if cell.name in first:
-            raise BladeError(f"{path}, line {cell.line}: cell {cell.name} is defined again (first at line {first[cell.name]})")
-        first[cell.name] = cell.line
-    return libraries[0]
+    for cell in library.get_groups("cell"):
+        if name(cell) in first:
+            raise BladeError(f"{path}, line {cell.line}: cell {name(cell)} is defined again (first at line {first[name(cell)]})")
+        first[name(cell)] = cell.line
+    for group in found:
+        seen = set()
+        for attribute in group.attributes:
+            if isinstance(attribute.value, list):
+                continue
+            if attribute.name in seen:
+                raise BladeError(f"{path}: the {group.group_name} ({name(group)}) group at line {group.line} gives "
+                                 f"attribute {attribute.name} twice")
+            seen.add(attribute.name)
+    return library
 
 
 def numbers(values, where):
-    text = ",".join(values) if isinstance(values, list) else values
-    try:
-        return tuple(float(value) for value in text.replace(",", " ").split())
-    except ValueError:
-        raise BladeError(f"{where} holds a value that is not a number: {text}") from None
+    found = []
+    for value in values if isinstance(values, list) else [values]:
+        if isinstance(value, (int, float)) and not isinstance(value, bool):
+            found.append(float(value))
+            continue
+        try:
+            found += [float(word) for word in text(value).replace(",", " ").split()]
+        except ValueError:
+            raise BladeError(f"{where} holds a value that is not a number: {text(value)}") from None
+    return tuple(found)
 
 
 def number(value, where):
     found = numbers(value, where)
     if len(found) != 1:
-        raise BladeError(f"{where} holds {len(found)} numbers where one is expected: {value}")
+        raise BladeError(f"{where} holds {len(found)} numbers where one is expected: {text(value)}")
     return found[0]
+
+
+def only(group, key, where):
+    found = group.get_attributes(key)
+    if not found:
+        raise BladeError(f"{where} has no {key}")
+    if len(found) > 1:
+        raise BladeError(f"{where} gives {key} {len(found)} times")
+    return found[0]
+
+
+def find_cell(library, cell):
+    cells = library.get_groups("cell", cell)
+    if not cells:
+        raise BladeError(f"the Liberty library {name(library)} has no cell {cell}")
+    return cells[0]
 
 
 def table(library, cell, pin, related_pin, kind):
     """One timing table of a cell, such as cell_rise of pin X against pin A. A missing cell, pin, arc or table stops."""
-    cells = library.find("cell", cell)
-    if not cells:
-        raise BladeError(f"the Liberty library {library.name} has no cell {cell}")
-    pins = cells[0].find("pin", pin)
+    pins = find_cell(library, cell).get_groups("pin", pin)
     if not pins:
         raise BladeError(f"cell {cell} has no pin {pin}")
-    arcs = [timing for timing in pins[0].find("timing") if timing.attributes.get("related_pin") == related_pin]
+    arcs = [timing for timing in pins[0].get_groups("timing")
+            if text(timing.get("related_pin", "")) == related_pin]
     if len(arcs) != 1:
         raise BladeError(f"pin {pin} of {cell} has {len(arcs)} timing groups related to {related_pin}, not one")
-    tables = arcs[0].find(kind)
+    tables = arcs[0].get_groups(kind)
     if len(tables) != 1:
         raise BladeError(f"the arc {related_pin} to {pin} of {cell} has {len(tables)} {kind} tables, not one")
-    where = f"{kind} of {cell} {related_pin} to {pin}"
-    found = tables[0].attributes
-    for key in ("index_1", "index_2", "values"):
-        if key not in found:
-            raise BladeError(f"{where} has no {key}")
-    index_1, index_2 = numbers(found["index_1"], where), numbers(found["index_2"], where)
-    rows = [numbers(row, where) for row in found["values"]]
+    return values(tables[0], f"{kind} of {cell} {related_pin} to {pin}")
+
+
+def values(group, where):
+    """The Table of a table group that carries its own index_1, index_2 and values."""
+    index_1 = numbers(only(group, "index_1", where), where)
+    index_2 = numbers(only(group, "index_2", where), where)
+    rows = [numbers(row, where) for row in only(group, "values", where)]
     if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
         raise BladeError(f"{where} is not {len(index_1)} by {len(index_2)}")
     return Table(index_1, index_2, tuple(rows))
@@ -166,22 +206,19 @@ def table(library, cell, pin, related_pin, kind):
 
 def leakage(library, cell):
     """The leakage_power values of a cell by their when condition, in the library's unit."""
-    cells = library.find("cell", cell)
-    if not cells:
-        raise BladeError(f"the Liberty library {library.name} has no cell {cell}")
     found, lines = {}, {}
-    for group in cells[0].find("leakage_power"):
+    for group in find_cell(library, cell).get_groups("leakage_power"):
         where = f"the leakage_power group of {cell} at line {group.line}"
-        if "when" not in group.attributes or "value" not in group.attributes:
+        if "when" not in group or "value" not in group:
             raise BladeError(f"{where} has no when or no value")
-        when = group.attributes["when"]
+        when = text(group["when"])
 
         # "!A & B" and "!A&B" are one state
         state = re.sub(r"\s+", "", when)
         if state in lines:
             raise BladeError(f"{where} repeats the state {when} of line {lines[state]}")
         lines[state] = group.line
-        found[when] = number(group.attributes["value"], where)
+        found[when] = number(group["value"], where)
     if not found:
         raise BladeError(f"cell {cell} has no leakage_power by state")
     return found

@@ -35,6 +35,11 @@ DELAYS = list(speed.INPUT_FIGURES)
 assert set(OPERATING_POINT) | set(DELAYS) | set(speed.FIGURES) == set(measure.KIT_COMPARE_FIGURES)
 
 
+@pytest.fixture(scope="module")
+def kit_library():
+    return liberty.read(KIT_LIBERTY)
+
+
 def variant(tmp_path, text, name="kit_compare.sp"):
     path = tmp_path / name
     path.write_text(text)
@@ -198,15 +203,15 @@ def test_delays_and_leakage_are_in_their_units(typ_run):
         assert 1 < figures[name] < 10000, name
 
 
-def test_kit_leakage_against_its_liberty(typ_run):
+def test_kit_leakage_against_its_liberty(typ_run, kit_library):
     # The deck's sum of source powers lies 8 to 15% below the kit's own leakage_power at typ. A factor of 2,
     # or a state read with its inputs reversed, falls outside 20%.
     _, figures = typ_run
-    states = liberty.leakage(liberty.read(KIT_LIBERTY), "sg13g2_or4_1")
+    states = liberty.leakage(kit_library, "sg13g2_or4_1")
     for vector in measure.VECTORS:
         when = "&".join(("" if bit == "1" else "!") + pin for pin, bit in zip("ABCD", vector))
         assert figures[f"or4_leak_{vector}_pw"] == pytest.approx(states[when], rel=0.2), vector
-    states = liberty.leakage(liberty.read(KIT_LIBERTY), "sg13g2_and2_1")
+    states = liberty.leakage(kit_library, "sg13g2_and2_1")
     for vector in measure.AND2_VECTORS:
         when = "&".join(("" if bit == "1" else "!") + pin for pin, bit in zip("AB", vector))
         assert figures[f"and2_leak_{vector}_pw"] == pytest.approx(states[when], rel=0.2), vector
@@ -376,8 +381,8 @@ def test_states_just_inside_the_bars_pass(tmp_path):
 
 # KIT GATE AGAINST ITS LIBERTY
 
-def test_bench_edges_are_the_least_slew_of_the_kit():
-    table = liberty.table(liberty.read(KIT_LIBERTY), "sg13g2_or4_1", "X", "A", "cell_rise")
+def test_bench_edges_are_the_least_slew_of_the_kit(kit_library):
+    table = liberty.table(kit_library, "sg13g2_or4_1", "X", "A", "cell_rise")
     edge = table.index_1[0] * 1e-9 / 0.6   # 20% to 80% of a straight ramp
     for deck in (DECK, CASES / "or4_liberty_point.sp"):
         found = ramps(deck)
@@ -385,9 +390,9 @@ def test_bench_edges_are_the_least_slew_of_the_kit():
         assert all(duration == pytest.approx(edge, rel=1e-3) for duration in found), (deck, found)
 
 
-def test_kit_delay_against_its_liberty(tmp_path):
+def test_kit_delay_against_its_liberty(tmp_path, kit_library):
     # the least slew, which the bench's edges share, at the table's second load
-    table = liberty.table(liberty.read(KIT_LIBERTY), "sg13g2_or4_1", "X", "A", "cell_rise")
+    table = liberty.table(kit_library, "sg13g2_or4_1", "X", "A", "cell_rise")
     load_pf, expected_ps = table.index_2[1], table.at(0, 1) * 1000
     lines = (CASES / "or4_liberty_point.sp").read_text().splitlines()
     deck = variant(tmp_path, "\n".join([lines[0], f".param load={load_pf}p", *lines[1:]]) + "\n", "or4_liberty_point.sp")

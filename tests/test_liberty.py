@@ -49,6 +49,11 @@ def test_reader_stops_on_a_point_outside_the_table():
     ('"0.021, 0.022, 0.023"', '"0.021, fast, 0.023"', "not a number"),
     ('when : "A";', 'when : "A;', "unreadable"),
     ("  cell (buffer_cell) {", "  cell (buffer_cell) {\n  }\n  }", "closes no group"),
+    ("    area : 2.5;", "    area : 2.5\n    cell_footprint : buffer;", "line 11: attribute area has no ';'"),
+    ('    index_1 ("0.01, 0.1");\n    index_2', '    index_1 ("0.01, 0.1")\n    index_2', "line 7: 'index_1 \\(...\\)' is followed"),
+    ("library (one_cell) {", "library (one_cell) {\n  cell (", "line 3: ':' where ',' was expected"),
+    ("library (one_cell) {", "cell (stray) {\n}\nlibrary (one_cell) {", "more than one top group"),
+    ("library (one_cell) {", "cell (one_cell) {", "a cell group where a library group is expected"),
 ])
 def test_reader_stops_on_a_garbled_file(tmp_path, old, new, message):
     text = (CASE).read_text()
@@ -93,16 +98,20 @@ def test_reader_stops_on_a_leakage_state_given_twice():
         liberty.leakage(library, "and_cell")
 
 
-@pytest.mark.parametrize("value", ['"20.25, 40.5"', "20.25 40.5"])
-def test_reader_stops_on_a_leakage_value_of_two_numbers(tmp_path, value):
+# liberty-parser reads the unquoted pair as a value and the start of a statement, and stops at the ';'
+@pytest.mark.parametrize("value, message", [
+    ('"20.25, 40.5"', "leakage_power group of buffer_cell at line 9 holds 2 numbers where one is expected"),
+    ("20.25 40.5", "two_numbers.lib, line 10: ';' where '\\(' \\| ':' was expected"),
+])
+def test_reader_stops_on_a_leakage_value_of_two_numbers(tmp_path, value, message):
     path = tmp_path / "two_numbers.lib"
     path.write_text((CASES / "two_numbers.lib").read_text().replace('"20.25, 40.5"', value))
-    with pytest.raises(BladeError, match="leakage_power group of buffer_cell at line 9 holds 2 numbers where one is expected"):
+    with pytest.raises(BladeError, match=message):
         liberty.leakage(liberty.read(path), "buffer_cell")
 
 
 def test_reader_stops_on_an_attribute_given_twice(tmp_path):
     path = tmp_path / "two_values.lib"
     path.write_text(CASE.read_text().replace("      value : 20.25;\n", "      value : 20.25;\n      value : 40.5;\n", 1))
-    with pytest.raises(BladeError, match=r"line 18: attribute value is given twice in leakage_power \(\)"):
+    with pytest.raises(BladeError, match=r"the leakage_power \(\) group at line 16 gives attribute value twice"):
         liberty.read(path)

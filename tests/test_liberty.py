@@ -54,6 +54,7 @@ def test_reader_stops_on_a_point_outside_the_table():
     ("library (one_cell) {", "library (one_cell) {\n  cell (", "line 3: ':' where ',' was expected"),
     ("library (one_cell) {", "cell (stray) {\n}\nlibrary (one_cell) {", "more than one top group"),
     ("library (one_cell) {", "cell (one_cell) {", "a cell group where a library group is expected"),
+    ('  time_unit : "1ns";', '  time_unit : "1ns";\n  # cell (hidden) { }', "are not the ones opened in the file"),
 ])
 def test_reader_stops_on_a_garbled_file(tmp_path, old, new, message):
     text = (CASE).read_text()

@@ -179,18 +179,22 @@ def find_cell(library, cell):
     return cells[0]
 
 
-def table(library, cell, pin, related_pin, kind):
-    """One timing table of a cell, such as cell_rise of pin X against pin A. A missing cell, pin, arc or table stops."""
+def table(library, cell, pin, related_pin, kind, timing_type=None):
+    """One timing table of a cell, such as cell_rise of pin X against pin A, or fall_constraint of pin A against
+    CLK with timing_type setup_rising. A missing cell, pin, arc or table stops."""
     pins = find_cell(library, cell).get_groups("pin", pin)
     if not pins:
         raise BladeError(f"cell {cell} has no pin {pin}")
     arcs = [timing for timing in pins[0].get_groups("timing")
-            if text(timing.get("related_pin", "")) == related_pin]
+            if text(timing.get("related_pin", "")) == related_pin
+            and (timing_type is None or text(timing.get("timing_type", "combinational")) == timing_type)]
+    arc = f"{timing_type} arc" if timing_type else "arc"
     if len(arcs) != 1:
-        raise BladeError(f"pin {pin} of {cell} has {len(arcs)} timing groups related to {related_pin}, not one")
+        found = f"{timing_type} timing groups" if timing_type else "timing groups"
+        raise BladeError(f"pin {pin} of {cell} has {len(arcs)} {found} related to {related_pin}, not one")
     tables = arcs[0].get_groups(kind)
     if len(tables) != 1:
-        raise BladeError(f"the arc {related_pin} to {pin} of {cell} has {len(tables)} {kind} tables, not one")
+        raise BladeError(f"the {arc} {related_pin} to {pin} of {cell} has {len(tables)} {kind} tables, not one")
     return values(tables[0], f"{kind} of {cell} {related_pin} to {pin}")
 
 

@@ -39,9 +39,10 @@ def blank(match):
 def structure(text, where):
     """The kind and line of every group opening, in file order.
 
-    liberty-parser takes the ';' after an attribute as optional and reads a string on past its line end, so these
-    checks stay here: every attribute ends with ';', every complex attribute or group head is followed by ';' or
-    '{', every string closes on its line and the braces balance."""
+    liberty-parser takes the ';' after an attribute as optional and reads a string on past its line end, so two
+    checks stay here: every attribute or group head is followed by ';' or '{', and every string closes on its line.
+    liberty-parser refuses unbalanced braces as well, but without the line of the open group, so they are counted
+    here first."""
     try:
         body = QUOTED.sub(blank, text)
     except ValueError as error:

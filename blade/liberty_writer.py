@@ -337,10 +337,13 @@ class Library:
                 raise BladeError(f"{where} has {', '.join(extra)}, which the arc does not time")
             timing = Group("timing", [])
             quoted(timing, "related_pin", related)
+            sense = arc.get("timing_sense")
             if timing_type == "combinational":
-                simple(timing, "timing_sense", need(arc, "timing_sense", where))
-            elif "timing_sense" in arc:
-                simple(timing, "timing_sense", arc["timing_sense"])
+                allowed = ["positive_unate"] if clock else ["positive_unate", "negative_unate", "non_unate"]
+                if need(arc, "timing_sense", where) not in allowed:
+                    raise BladeError(f"{where} has timing_sense {sense}, not {' or '.join(allowed)}")
+            if sense is not None:
+                simple(timing, "timing_sense", sense)
             simple(timing, "timing_type", timing_type)
             for kind in TIMING:
                 if kind in expected:

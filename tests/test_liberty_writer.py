@@ -191,6 +191,10 @@ REFUSED = [
     ("fall table on a data arc", lambda data: arc(data, "DOM_OR4", "A").__setitem__(
          "cell_fall", arc(data, "DOM_OR4", "A")["cell_rise"]),
      r"DOM_OR4: arc combinational from A has cell_fall, which the arc does not time"),
+    ("negative data arc", lambda data: arc(data, "DOM_AND2", "B").__setitem__("timing_sense", "negative_unate"),
+     r"DOM_AND2: arc combinational from B has timing_sense negative_unate, not positive_unate"),
+    ("unknown sense", lambda data: arc(data, "INV_X1", "A").__setitem__("timing_sense", "negative"),
+     r"INV_X1: arc combinational from A has timing_sense negative, not positive_unate or negative_unate or non_unate"),
     ("missing input power", lambda data: cell(data, "DOM_AND2")["input_power"].pop("B"),
      r"DOM_AND2: input_power of B is missing"),
     ("worst state just above", lambda data: worst_state(data, 410.000001),

@@ -42,7 +42,7 @@ Where the brief names tools that the library does not run, these stand in:
 
 | Path | Holds |
 |---|---|
-| blade/ | the Python package: command line, sizing, ngspice runs, CDL and LEF writers, the output-stage study, a Liberty reader |
+| blade/ | the Python package: command line, sizing, ngspice runs, CDL and LEF writers, the output-stage study, the Liberty reader and writer (on liberty-parser) and the Verilog model writer |
 | layout/ | the Ruby macros: template.rb (rules and row), devices.rb (strips, contacts, pins), domino.rb, one macro per cell in layout/cells/ |
 | cells/CELL/ | size file, committed CDL, LEF, keeper.yaml and Verilog model of each cell (DOM_OR4_STD reads the size file of DOM_OR4) |
 | lef/ | the site LEF |

@@ -156,8 +156,9 @@ def write_model(library_path, cell, out_path, point, constraint_point=(0, 0)):
     """Write the Verilog model of one logic cell from a Liberty file that blade wrote. Path delays are read at
     `point` (slew index, load index) of the delay tables, and setup and hold at `constraint_point` of the
     constraint tables."""
+    library = liberty.read(library_path)
     made_by = generated_by(library_path)
-    model = Cell(liberty.read(library_path), cell)
+    model = Cell(library, cell)
     clock = model.clocks[0] if model.clocks else None
     ports = [*model.inputs, *model.clocks]
     width = "input     " if clock else "input "

@@ -127,6 +127,18 @@ def test_model_refuses_a_cell_or_point(written, tmp_path, cell, point, message):
         verilog.write_model(written, cell, tmp_path / "model.v", point)
 
 
+def test_model_refuses_a_missing_liberty(tmp_path):
+    with pytest.raises(BladeError, match="none.lib is missing"):
+        verilog.write_model(tmp_path / "none.lib", "INV_X1", tmp_path / "INV_X1.v", POINT)
+
+
+def test_model_refuses_a_garbled_function(written, tmp_path):
+    path = tmp_path / "garbled.lib"
+    path.write_text(written.read_text().replace('function : "!A";', 'function : "!(A";', 1))
+    with pytest.raises(BladeError, match=r"pin Y of INV_X1: the function '!\(A' cannot be read"):
+        verilog.write_model(path, "INV_X1", tmp_path / "INV_X1.v", POINT)
+
+
 @pytest.mark.parametrize("old, new, message", [
     ('data_in : "(A | B | C | D) | IQ";', 'data_in : "A | B | C | D";', "is not the domino form"),
     ('clear : "!CLK";', 'clear : "CLK";', "is not enabled by its clock pin and cleared while it is low"),

@@ -232,6 +232,7 @@ class Library:
             groups.append(group)
             values.append(value)
         worst = need(cell, "cell_leakage_power", name)
+        number(worst, f"{name}: cell_leakage_power")
         if worst != max(values):
             raise BladeError(f"{name}: cell_leakage_power {worst} is not the worst leakage state ({max(values)})")
         return groups

@@ -201,6 +201,7 @@ REFUSED = [
      r"DOM_OR4: cell_leakage_power 410.000001 is not the worst leakage state \(410.0\)"),
     ("worst state just below", lambda data: worst_state(data, 409.999999),
      r"DOM_OR4: cell_leakage_power 409.999999 is not the worst leakage state \(410.0\)"),
+    ("worst state not a number", lambda data: worst_state(data, math.nan), r"DOM_OR4: cell_leakage_power: nan is not finite"),
     ("least state", lambda data: worst_state(data, 118.0),
      r"DOM_OR4: cell_leakage_power 118.0 is not the worst leakage state \(410.0\)"),
     ("leakage state twice", lambda data: cell(data, "INV_X1")["leakage"].append({"when": " A ", "value": 1.0}),

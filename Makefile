@@ -13,7 +13,7 @@ KKEEPER := 0.1
 PYTEST_WORKERS ?= 2
 export PDK := ihp-sg13g2
 
-.PHONY: all setup views extract block block-sim test pytest signoff update clean
+.PHONY: all setup views extract block block-sim block-sta test pytest signoff update clean
 
 all: extract
 
@@ -40,6 +40,10 @@ block:
 # the testbench on the routed netlist of the block
 block-sim:
 	$(MAKE) --no-print-directory -C block sim
+
+# static timing of the routed block at typ and slow
+block-sta:
+	$(MAKE) --no-print-directory -C block sta
 
 # each stage prints its time, so the CI budget is measured at every landing, and a failed stage stops the run
 test:

@@ -16,8 +16,14 @@ ROWS := 3
 SITES := 36
 NETLIST := $(OUT)/$(TOP)_routed.v
 SIM_OUT := $(OUT)/sim
+# one Liberty file a corner, and the block's clock in ns
+LIBERTY_TYP := lib/blade_typ_1p20V_25C.lib
+LIBERTY_SLOW := lib/blade_slow_1p08V_125C.lib
+CLOCK_PERIOD := 2.0
+CLOCK_HIGH := 1.0
+STA_EXTRA :=
 
-.PHONY: all clean netlist route merge sim
+.PHONY: all clean netlist route merge sim sta
 
 # Every step runs again on each call, and the folder is emptied first, so that a failed step leaves
 # no output of an earlier run behind.
@@ -55,3 +61,10 @@ sim:
 	done
 	cd $(ROOT) && mkdir -p $(SIM_OUT) && iverilog -g2012 -o $(SIM_OUT)/$(TOP)_tb.vvp \
 	  block/$(TOP)_tb.v $(NETLIST) $(MODELS) && vvp -n $(SIM_OUT)/$(TOP)_tb.vvp
+
+# TIMING
+# NETLIST, LIBERTY_TYP, LIBERTY_SLOW and STA_EXTRA may name other paths, relative to the project's root.
+sta:
+	cd $(ROOT) && STA_NETLIST=$(NETLIST) STA_LIBERTY_TYP=$(LIBERTY_TYP) STA_LIBERTY_SLOW=$(LIBERTY_SLOW) \
+	  STA_PERIOD=$(CLOCK_PERIOD) STA_HIGH=$(CLOCK_HIGH) STA_EXTRA="$(STA_EXTRA)" \
+	  sta -no_init -no_splash -exit block/sta.tcl

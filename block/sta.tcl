@@ -110,7 +110,8 @@ foreach cell [get_cells *] {
     }
     set enable [$edge latch_d_to_q_en]
     if {[lindex $enable end] ne "^"} {
-      problem "[get_full_name [$edge from_pin]] -> [get_full_name [$edge to_pin]] is a latch arc enabled on $enable, not on the rise of CLK"
+      set arc "[get_full_name [$edge from_pin]] -> [get_full_name [$edge to_pin]]"
+      problem "$arc is a latch arc enabled on $enable, not on the rise of CLK"
     }
   }
   foreach pin [get_pins -of_objects $cell] {

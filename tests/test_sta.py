@@ -15,6 +15,7 @@ LIBERTY = {"typ": CASES / "blade_typ_1p20V_25C.lib", "slow": CASES / "blade_slow
 CORNERS = ("typ", "slow")
 HIGH = 1.0                      # CLK high phase of block/Makefile, ns
 SLEW = 0.05                     # input and clock transition of block/sta.tcl, ns
+EN_DELAY = 0.5                  # latest change of EN after CLK falls, of block/sta.tcl, ns
 STA_LIMIT_SECONDS = 60
 SECOND_LEVEL = ["second_or/A", "second_or/B", "second_or/C", "second_or/D", "enable_and/A"]
 PORTS = {f"D[{bit}]" for bit in range(16)} | {"EN", "NZ", "Z"}
@@ -66,13 +67,16 @@ def read_output(code, output):
     return timing
 
 
+def built_block():
+    if not ROUTED.is_file():
+        pytest.fail(f"{ROUTED.relative_to(ROOT)} is missing; run make and make block first")
+    return ROUTED
+
+
 def run_sta(tmp_path, *settings, typ=None, slow=None, netlist=None, extra=None):
-    """Run make's sta target of the block on the built netlist and return what it printed, read."""
-    if netlist is None:
-        if not ROUTED.is_file():
-            pytest.fail(f"{ROUTED.relative_to(ROOT)} is missing; run make and make block first")
-        netlist = ROUTED
-    arguments = [f"NETLIST={netlist}", f"LIBERTY_TYP={typ or LIBERTY['typ']}", f"LIBERTY_SLOW={slow or LIBERTY['slow']}"]
+    """Run make's sta target of the block, on the built netlist unless told, and return what it printed, read."""
+    arguments = [f"NETLIST={netlist or built_block()}", f"LIBERTY_TYP={typ or LIBERTY['typ']}",
+                 f"LIBERTY_SLOW={slow or LIBERTY['slow']}"]
     if extra is not None:
         path = tmp_path / "extra.tcl"
         path.write_text(extra)
@@ -226,8 +230,10 @@ def test_setup_falling_and_hold_rising_just_inside_and_past_their_limits(tmp_pat
     # fall, must not fall before CLK's rise plus the hold_rising constraint.
     setup = constraint(LIBERTY["typ"], "DOM_OR4", "A", "setup_falling", "rise_constraint", SLEW, SLEW)
     hold = constraint(LIBERTY["typ"], "DOM_OR4", "B", "hold_rising", "fall_constraint", SLEW, SLEW)
+    enable = constraint(LIBERTY["typ"], "DOM_AND2", "B", "setup_rising", "fall_constraint", SLEW, SLEW)
     # a low phase longer than the high phase, so that the closing edge of each check is its own
-    timing = run_sta(tmp_path, f"CLOCK_PERIOD={2 * HIGH + 0.5}", extra=late_inputs(HIGH - setup + past, hold - HIGH - past))
+    period = 2 * HIGH + 0.5
+    timing = run_sta(tmp_path, f"CLOCK_PERIOD={period}", extra=late_inputs(HIGH - setup + past, hold - HIGH - past))
     assert timing.unread == [] and timing.errors == []
     rise = timing.violations.get(("typ", "setup", "first_or0/A rise before CLK fall"))
     fall = timing.violations.get(("typ", "hold", "first_or0/B fall after CLK rise"))
@@ -238,6 +244,9 @@ def test_setup_falling_and_hold_rising_just_inside_and_past_their_limits(tmp_pat
         assert rise is None and fall is None
     assert timing.ports["typ", "D[0]"][0] == pytest.approx(-past, abs=0.0011)
     assert timing.ports["typ", "D[1]"][1] == pytest.approx(-past, abs=0.0011)
+
+    # EN falls in the low phase and must be low before CLK rises again
+    assert timing.ports["typ", "EN"][0] == pytest.approx(period - HIGH - EN_DELAY - enable, abs=0.0011)
 
 
 def test_rise_just_before_clock_fall_fails_setup_falling(tmp_path):
@@ -310,7 +319,7 @@ def test_garbled_liberty_stops_the_timing(tmp_path):
     copies = liberty_copies(tmp_path, lambda text: text[:len(text) // 2], ["typ"])
     timing = run_sta(tmp_path, **copies)
     assert timing.status == 2
-    assert any(error.startswith(f"read: Error") and str(copies["typ"]) in error for error in timing.errors)
+    assert any(error.startswith("read: Error") and str(copies["typ"]) in error for error in timing.errors)
 
 
 def test_garbled_netlist_stops_the_timing(tmp_path):
@@ -328,7 +337,7 @@ def test_constraint_on_a_missing_port_stops_the_timing(tmp_path):
 
 
 def test_output_without_a_constraint_stops_the_timing(tmp_path):
-    text = ROUTED.read_text() if ROUTED.is_file() else pytest.fail("run make block first")
+    text = built_block().read_text()
     assert text.count(" output Z;\n") == 1 and text.count("endmodule") == 1
     netlist = tmp_path / "spare.v"
     netlist.write_text(text.replace(" output Z;\n", " output Z;\n output SPARE;\n").replace("    Z,\n", "    Z,\n    SPARE,\n")

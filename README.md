@@ -20,6 +20,7 @@ Two commands do all the set-up and run everything:
 | `blade char`, `blade leak` | not written yet; they stand on signoff/pending |
 | `make block` | synthesises block/zero_detect16.v in Yosys, places and routes it in OpenROAD and merges the cell GDS into build/block/zero_detect16.gds (doc/block.md) |
 | `make block-sim` | runs the block's testbench in Icarus Verilog on the routed netlist |
+| `make block-sta` | times the routed block in OpenSTA at typ and slow, from lib/blade_typ_1p20V_25C.lib and lib/blade_slow_1p08V_125C.lib (doc/block.md, section "Timing") |
 | `python -m blade.study output_stage DOM_OR4` | the output-stage study that a domino cell is sized from (DOM_OR4 or DOM_AND2): a schematic sweep, then its front built and extracted; writes doc/reports/output_stage_CELL.md and its tables (about an hour for DOM_OR4 and half an hour for DOM_AND2 on 4 workers, not run in CI) |
 
 `blade build` and `make` write the GDS, CDL, LEF and keeper.yaml of each cell into build/views/CELL/, the folder that signoff/blade.toml and `make block` read, so `blade check` always checks the last build. signoff's `rebuilt` check holds the committed views in cells/ equal to the rebuilt ones. `make update` is the way to refresh them. It copies the CDL, LEF and keeper.yaml of each cell from build/views/ into cells/ for a commit. The GDS is never copied or committed.
@@ -28,7 +29,7 @@ Two commands do all the set-up and run everything:
 
 ## Tools
 
-The project needs these tools on the machine: `signoff`, KLayout 0.30, ngspice 45, Magic, netgen, Icarus Verilog, Yosys with its built-in read_slang, OpenROAD, GNU make and patch, and the IHP SG13G2 kit under `$PDK_ROOT`. Set `PDK=ihp-sg13g2` for any hand run of ngspice with the kit's .spiceinit.
+The project needs these tools on the machine: `signoff`, KLayout 0.30, ngspice 45, Magic, netgen, Icarus Verilog, Yosys with its built-in read_slang, OpenROAD, OpenSTA (`sta`), GNU make and patch, and the IHP SG13G2 kit under `$PDK_ROOT`. Set `PDK=ihp-sg13g2` for any hand run of ngspice with the kit's .spiceinit.
 
 `signoff` is the project's sign-off. Only a last line of `SIGNOFF PASS` from `signoff run signoff/blade.toml` is signed off; `SIGNOFF OPEN` means that every open item stands on signoff/pending, which CI prints.
 

@@ -107,6 +107,77 @@ TAP and FILL cells are left out of the routed netlist (`write_verilog -remove_ce
 
 The tied-input fault (tests/faults/or_input_tied_low.patch) ties input A of the first DOM_OR4 to 1'b0 in the RTL. The block is built again with `make block`, and `make block-sim` then stops at D = 0001 with EN high, where NZ stays low.
 
+## Timing
+
+`make block-sta` times the routed netlist in OpenSTA (block/sta.tcl) at typ and slow, with one Liberty file for each corner. We chose a clock of 2 ns with a 50% duty cycle. At the delays measured so far (B to Y of DOM_AND2 is 94 ps at typ and 143 ps at slow at FO4, doc/domino.md), the evaluate path of three domino levels and the inverter should take well under the 1 ns high phase at both corners.
+
+| Item | Value |
+|---|---|
+| CLK | period 2.0 ns, rises at 0 and falls at 1.0 ns, ideal, 50 ps transition |
+| D rise | up to 0.2 ns after CLK rises, as from an earlier domino stage on the same clock |
+| D fall | up to 0.5 ns after CLK falls |
+| EN, either edge | up to 0.5 ns after CLK falls |
+| NZ, Z | captured at CLK's fall, 0.1 ns setup and no hold, 10 fF load |
+| Input transition | 50 ps on D and EN |
+| Wires | no parasitics, because the flow writes no SPEF |
+
+The minimum input delays are zero. The table follows the port table above, in which D is monotonic while CLK is high and EN is stable from before CLK rises until CLK falls.
+
+### How OpenSTA reads a domino cell
+
+OpenSTA reads each domino cell as a latch on CLK, from the latch group of its Liberty form. Each data pin has three checks against CLK:
+
+- A rise must arrive before CLK falls, less the setup_falling constraint. A rise after CLK has risen borrows time, and the data-to-Y arc passes it on to the next level, so a late rise is timed through every level to NZ and Z.
+- A fall, whether from the port or from the precharge of the level before, must arrive before CLK rises, less the setup_rising constraint. OpenSTA times this as a latch that is open while CLK is low, so a fall after CLK falls also borrows time.
+- A fall must not come before CLK rises plus the hold_rising constraint.
+
+A check that borrows reads a slack of zero in OpenSTA. The script therefore takes the setup slack of a latch check against its closing edge, which is what is left of the borrow limit. Where OpenSTA's slack is negative, the two are the same.
+
+OpenSTA takes the enable of a latch's data-to-Y arcs from the clock arcs on Y. With the precharge arc (falling_edge) written after the evaluate arc (rising_edge), OpenSTA 3.1 enables the data arcs on CLK's fall. No evaluate-phase arrival then passes through a level, and a rise that is late for the second level is checked at the first level only. The script stops when any data-to-Y arc is not enabled on CLK's rise, so the precharge arc must come first on Y.
+
+The script also sets `sta_preset_clear_arcs_enabled`, so that a precharge arc written as `clear` would be timed as well. The domino form writes it as falling_edge.
+
+### Running the script
+
+| Makefile variable | Environment variable | Default |
+|---|---|---|
+| NETLIST | STA_NETLIST | build/block/zero_detect16_routed.v |
+| LIBERTY_TYP | STA_LIBERTY_TYP | lib/blade_typ_1p20V_25C.lib |
+| LIBERTY_SLOW | STA_LIBERTY_SLOW | lib/blade_slow_1p08V_125C.lib |
+| CLOCK_PERIOD | STA_PERIOD | 2.0 (ns) |
+| CLOCK_HIGH | STA_HIGH | 1.0 (ns) |
+| STA_EXTRA | STA_EXTRA | none (Tcl files of further constraints, read after the block's own) |
+
+Paths are relative to the project's root. For each corner the script prints the worst setup and hold slack of each port, the worst setup and hold slack of the corner with its check (for example `Z fall before CLK fall`), and every check with a negative slack. It ends with `sta: PASS` or a line that starts with `sta: FAIL`.
+
+| Exit | Meaning |
+|---|---|
+| 0 | every check is met |
+| 1 | at least one check is violated |
+| 2 | the block could not be timed in full |
+
+The script exits with 2, and names the cause on a line that starts with `sta: error:`, on any of these:
+
+- a missing input file, or a clock without 0 < high < period,
+- any message of OpenSTA while it reads the Liberty files, the netlist and the constraints (a link error, a cell missing from a corner's library, a constraint on a missing port),
+- a data-to-Y arc of a domino cell that is not enabled on CLK's rise,
+- an item of OpenSTA's `check_timing` other than the supply ports VDD and VSS,
+- a signal port without a setup path on each edge or without a hold path,
+- a data pin of a domino cell without a setup check on each edge or without a hold check.
+
+After a reading message the script still times what it can and prints it, so that the cause can be seen.
+
+### Results
+
+The library's own Liberty files are not written yet. The figures below are from stand-in files (tests/cases/sta/), whose tables are made up, and they show only that the script runs. They must be replaced by a run on the library's files.
+
+| Corner | Worst setup slack | Worst hold slack |
+|---|---|---|
+| typ (stand-in) | 0.385 ns, Z fall before CLK fall | 0.094 ns, NZ fall after CLK fall |
+| slow (stand-in) | 0.169 ns, Z fall before CLK fall | 0.155 ns, NZ fall after CLK fall |
+
+With the CLK low phase cut to 50 ps (`CLOCK_PERIOD=1.05`), the precharge fall of the first level reaches the fall checks of second_or and of input A of enable_and after CLK has risen again, at -0.052 ns at typ and -0.116 ns at slow on the stand-ins. tests/test_sta.py holds this case, and the same case on a copy without the precharge arc, which shows no violation there and stops on the untimed fall checks. It also holds a rise of one D bit just before CLK falls, which fails setup_falling at the first level and has no check at all on a copy without the setup_falling arcs.
+
 ## Standby
 
 The block's standby state is CLK stopped low, as the kit's clock gates stop a clock. Every domino cell is then in precharge: MPRE holds X high, the foot is off, and Y is low. So NZ is low and Z is high, and EN and D may take any value, because the off foot cuts every pull-down path. The standby leakage of the block has not been measured, because `blade leak` is not written yet.
@@ -121,5 +192,6 @@ The block's standby state is CLK stopped low, as the kit's clock gates stop a cl
 | function | `make block-sim` on that build: 870 evaluations passed |
 | tied-input LVS | the fault patch applied to a copy of this build, `make block` there, and signoff's routed check on the result: lvs failed with an open gate on VSS, drc and every uses item passed |
 | run time | three runs of `taskset -c 0,1 make block` took 3.2 to 3.6 s, against a budget of 5 minutes; the block stage of `taskset -c 0,1 make test` took 3 s on an earlier build, before DOM_AND2 was resized and DOM_OR4_STD joined the block |
+| timing on stand-ins | `make block-sta LIBERTY_TYP=tests/cases/sta/blade_typ_1p20V_25C.lib LIBERTY_SLOW=tests/cases/sta/blade_slow_1p08V_125C.lib`, and the same with `CLOCK_PERIOD=1.05`, on the tree of commit dc1cf66 |
 
-Not run: static timing (the cells have no Liberty yet), a leakage run of the block, and the same function in kit cells through this flow.
+Not run: static timing on the library's own Liberty files (not written yet), a leakage run of the block, and the same function in kit cells through this flow.

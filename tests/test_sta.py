@@ -121,8 +121,8 @@ def without_cell(text, cell):
     return text[:spans[0][0]] + text[spans[0][1]:]
 
 
-def evaluate_arc_last(text):
-    """Each domino cell with its evaluate (rising_edge) arc written after its precharge (falling_edge) arc."""
+def precharge_arc_last(text):
+    """Each domino cell with its precharge (falling_edge) arc written after its evaluate (rising_edge) arc."""
     swapped = 0
     for cell_start, cell_end in reversed(groups(text, r"\bcell\s*\([^)]*\)\s*\{")):
         arcs = {timing_type(text, span): span for span in groups(text[:cell_end], r"\btiming\s*\(\s*\)\s*\{")
@@ -290,10 +290,22 @@ def test_worst_slack_is_the_least_in_either_order(tmp_path, late, early, setup_p
 
 # LIBRARY FORM
 
-def test_precharge_arc_written_last_stops_the_timing(tmp_path):
-    timing = run_sta(tmp_path, **liberty_copies(tmp_path, evaluate_arc_last))
-    assert timing.status == 2
-    assert "second_or/A -> second_or/Y is a latch arc enabled on CLK v, not on the rise of CLK" in timing.errors
+@pytest.mark.parametrize("precharge_last", [False, True])
+def test_precharge_arc_written_last_stops_the_timing(tmp_path, precharge_last):
+    # A rise of D[0] late in evaluation reaches the second level too late. With the precharge arc written last,
+    # OpenSTA checks it at the first level only and shows no violation after it, so the script stops.
+    copies = liberty_copies(tmp_path, precharge_arc_last) if precharge_last else {}
+    timing = run_sta(tmp_path, extra=late_inputs(HIGH - 0.05, 0.0), **copies)
+    late = ("typ", "setup", "second_or/A rise before CLK fall")
+    message = "second_or/A -> second_or/Y is a latch arc enabled on CLK v, not on the rise of CLK"
+    if precharge_last:
+        assert timing.status == 2
+        assert message in timing.errors
+        assert late not in timing.violations
+    else:
+        assert timing.status == 1
+        assert timing.errors == []
+        assert timing.violations[late] < 0
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -133,7 +133,7 @@ OpenSTA reads each domino cell as a latch on CLK, from the latch group of its Li
 
 A check that borrows reads a slack of zero in OpenSTA. The script therefore takes the setup slack of a latch check against its closing edge, which is what is left of the borrow limit. Where OpenSTA's slack is negative, the two are the same.
 
-OpenSTA takes the enable of a latch's data-to-Y arcs from the clock arcs on Y. With the precharge arc (falling_edge) written after the evaluate arc (rising_edge), OpenSTA 3.1 enables the data arcs on CLK's fall. No evaluate-phase arrival then passes through a level, and a rise that is late for the second level is checked at the first level only. The script stops when any data-to-Y arc is not enabled on CLK's rise, so the precharge arc must come first on Y.
+OpenSTA takes the enable of a latch's data-to-Y arcs from the clock arcs on Y. With the precharge arc (falling_edge) written after the evaluate arc (rising_edge), OpenSTA 3.1 enables the data arcs on CLK's fall. No evaluate-phase arrival then passes through a level, and a rise that is late for the second level is checked at the first level only. On the stand-ins with their arcs in that order, a rise of D[0] at 0.9 ns passed every check, although it reaches second_or 11 ps and Z 211 ps too late at typ (a copy of the script without its enable check, run by hand and not kept). The script stops when any data-to-Y arc is not enabled on CLK's rise, so the precharge arc must come first on Y.
 
 The script also sets `sta_preset_clear_arcs_enabled`, so that a precharge arc written as `clear` would be timed as well. The domino form writes it as falling_edge.
 
@@ -176,7 +176,7 @@ The library's own Liberty files are not written yet. The figures below are from 
 | typ (stand-in) | 0.385 ns, Z fall before CLK fall | 0.094 ns, NZ fall after CLK fall |
 | slow (stand-in) | 0.169 ns, Z fall before CLK fall | 0.155 ns, NZ fall after CLK fall |
 
-With the CLK low phase cut to 50 ps (`CLOCK_PERIOD=1.05`), the precharge fall of the first level reaches the fall checks of second_or and of input A of enable_and after CLK has risen again, at -0.052 ns at typ and -0.116 ns at slow on the stand-ins. tests/test_sta.py holds this case, and the same case on a copy without the precharge arc, which shows no violation there and stops on the untimed fall checks. It also holds a rise of one D bit just before CLK falls, which fails setup_falling at the first level and has no check at all on a copy without the setup_falling arcs.
+With the CLK low phase cut to 50 ps (`CLOCK_PERIOD=1.05`), the precharge fall of the first level reaches the fall checks of second_or and of input A of enable_and after CLK has risen again, at -0.052 ns at typ and -0.116 ns at slow on the stand-ins. tests/test_sta.py holds this case, and the same case on a copy without the precharge arc, which shows no violation there and stops on the untimed fall checks. It also holds a rise of one D bit just before CLK falls, which fails setup_falling at the first level and has no check at all on a copy without the setup_falling arcs, and a rise of D[0] 50 ps before CLK falls, which fails at the second level and shows no violation there on a copy with the precharge arc written last.
 
 ## Standby
 

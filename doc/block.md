@@ -133,7 +133,7 @@ OpenSTA reads each domino cell as a latch on CLK, from the latch group of its Li
 
 A check that borrows reads a slack of zero in OpenSTA. The script therefore takes the setup slack of a latch check against its closing edge, which is what is left of the borrow limit. Where OpenSTA's slack is negative, the two are the same.
 
-OpenSTA takes the enable of a latch's data-to-Y arcs from the clock arcs on Y. With the precharge arc (falling_edge) written after the evaluate arc (rising_edge), OpenSTA 3.1 enables the data arcs on CLK's fall. No evaluate-phase arrival then passes through a level, and a rise that is late for the second level is checked at the first level only. On the stand-ins with their arcs in that order, a rise of D[0] at 0.9 ns passed every check, although it reaches second_or 11 ps and Z 211 ps too late at typ (a copy of the script without its enable check, run by hand and not kept). The script stops when any data-to-Y arc is not enabled on CLK's rise, so the precharge arc must come first on Y.
+OpenSTA takes the enable of a latch's data-to-Y arcs from the clock arcs on Y. With the precharge arc (falling_edge) written after the evaluate arc (rising_edge), OpenSTA 3.1 enables the data arcs on CLK's fall. No evaluate-phase arrival then passes through a level, and a rise that is late for the second level is checked at the first level only. With the stand-ins' arcs put in that order, a rise of D[0] at 0.9 ns passed every check at typ, while the stand-ins as committed show it 11 ps late at second_or and 211 ps late at Z (both runs on a copy of the script without its enable check, by hand and not kept). The script stops when any data-to-Y arc is not enabled on CLK's rise, so the precharge arc must come first on Y.
 
 The script also sets `sta_preset_clear_arcs_enabled`, so that a precharge arc written as `clear` would be timed as well. The domino form writes it as falling_edge.
 

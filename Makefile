@@ -13,9 +13,9 @@ KKEEPER := 0.1
 PYTEST_WORKERS ?= 2
 export PDK := ihp-sg13g2
 
-.PHONY: all setup views extract block block-sim block-sta test pytest signoff update clean
+.PHONY: all setup views extract char block block-sim block-sta test pytest signoff update clean
 
-all: extract
+all: char
 
 # the project's own Python, beside the kit's klayout module
 setup: $(VENV)/.ready
@@ -33,6 +33,10 @@ extract: views
 	signoff extract signoff/blade.toml
 	signoff extract signoff/blade.toml $(KIT_CELLS)
 
+# Liberty at typ and slow into build/lib/, and the Verilog models beside the views
+char: extract
+	$(BLADE) char --corner typ --corner slow --vdd 1.2
+
 # the zero-detect block, placed, routed and merged into build/block/, from the views that make built
 block:
 	$(MAKE) --no-print-directory -C block
@@ -47,7 +51,8 @@ block-sta:
 
 # each stage prints its time, so the CI budget is measured at every landing, and a failed stage stops the run
 test:
-	@start=$$(date +%s); $(MAKE) --no-print-directory all; status=$$?; echo "=== stage build and extract: $$(($$(date +%s) - start)) s"; exit $$status
+	@start=$$(date +%s); $(MAKE) --no-print-directory extract; status=$$?; echo "=== stage build and extract: $$(($$(date +%s) - start)) s"; exit $$status
+	@start=$$(date +%s); $(MAKE) --no-print-directory char; status=$$?; echo "=== stage characterise: $$(($$(date +%s) - start)) s"; exit $$status
 	@start=$$(date +%s); $(MAKE) --no-print-directory block; status=$$?; echo "=== stage block: $$(($$(date +%s) - start)) s"; exit $$status
 	@start=$$(date +%s); $(MAKE) --no-print-directory pytest; status=$$?; echo "=== stage pytest: $$(($$(date +%s) - start)) s"; exit $$status
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; status=$$?; echo "=== stage signoff: $$(($$(date +%s) - start)) s"; exit $$status
@@ -61,14 +66,17 @@ pytest: setup
 signoff:
 	signoff run signoff/blade.toml
 
-# copy the rebuilt views over the committed ones, for a commit
+# copy the rebuilt views and Liberty over the committed ones, for a commit
 # Only the kinds that signoff's rebuilt check compares are copied, because the GDS lies beside them and is never
 # committed.
 update:
 	set -e; for cell in $(CELLS); do \
 	  cp $(VIEWS)/$$cell/$$cell.cdl $(VIEWS)/$$cell/$$cell.lef cells/$$cell/; \
-	  if [ -f $(VIEWS)/$$cell/keeper.yaml ]; then cp $(VIEWS)/$$cell/keeper.yaml cells/$$cell/; fi; \
+	  for file in keeper.yaml $$cell.v; do \
+	    if [ -f $(VIEWS)/$$cell/$$file ]; then cp $(VIEWS)/$$cell/$$file cells/$$cell/; fi; \
+	  done; \
 	done
+	mkdir -p lib && cp build/lib/*.lib lib/
 
 clean:
 	rm -rf build

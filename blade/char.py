@@ -33,9 +33,15 @@ LEVEL_BAND = 0.1                # a node is at a rail within this share of VDD
 # Time for Y to settle after the input edge, in ns for each pF of load and at no load, scaled by corner.
 SETTLE_NS = 0.3
 SETTLE_NS_PER_PF = 12.0
+OUTPUT_EDGE_NS = 0.02            # a rough slew of Y at no load, and for each pF
+OUTPUT_EDGE_NS_PER_PF = 3.0
 MOST_STEP_NS = 0.025             # largest time step of a constraint run
 LONGER_RUNS = 2                 # a run whose Y has not settled is run again, three times as long
 SETTLE_SCALE = {"typ": 1.0, "slow": 1.6, "typ_low": 2.5, "slow_low": 4.0}
+
+# The Verilog models' specify figures: slew 96.6 ps and load 23.4 fF, and the fastest data and clock edges.
+MODEL_POINT = (1, 1)
+MODEL_CONSTRAINT_POINT = (0, 0)
 
 # CONSTRAINT SEARCH
 RESOLUTION_NS = 0.002           # bracket width at which a point is done
@@ -206,6 +212,12 @@ def pwl(points):
     return "[ " + " ".join(f"{ns(t)} {v:.6g}" for t, v in points) + " ]"
 
 
+def time_step(ramp, load):
+    """The largest step of a run: a tenth of the input ramp, and finer where a light load makes Y's edge fast, since
+    ngspice's measures interpolate between the points it keeps."""
+    return min(ramp / 10, max(MOST_STEP_NS / 10, (OUTPUT_EDGE_NS + OUTPUT_EDGE_NS_PER_PF * load) / 8))
+
+
 def settle(corner, load):
     return SETTLE_SCALE[corner.name] * (SETTLE_NS + SETTLE_NS_PER_PF * load)
 
@@ -364,7 +376,7 @@ class Edge:
                 checks.append(check)
             measures["final"] = f"find v(y) at={ns(stop - 0.001)}"
             found = runner.run({self.pin: [(EDGE_START, ramp, int(self.rising))]}, self.levels, load, stop,
-                               min(ramp / 10, stop / 50), measures, point, complete=False)
+                               time_step(ramp, load), measures, point, complete=False)
             for node, volts, _ in checks:
                 if f"lvl_{node.replace('.', '_')}" in found:
                     check_level(found, node, volts, vdd, f"{runner.where} at {point}", "before the edge")
@@ -713,7 +725,7 @@ def static_arc(cell, corner, pin, folder):
             measures["mid"] = f"find v(y) at={ns(middle - 0.001)}"
             measures["end"] = f"find v(y) at={ns(stop - 0.001)}"
             found = runner.run({pin: [(EDGE_START, ramp, 1), (middle, ramp, 0)]}, levels, load, stop,
-                               min(ramp / 10, stop / 50), measures, point)
+                               time_step(ramp, load), measures, point)
             if found["mid"] > LEVEL_BAND * vdd or found["end"] < (1 - LEVEL_BAND) * vdd:
                 raise BladeError(f"{where} at {point}: Y had not settled before each edge's end "
                                  f"({found['mid']:.3f} V, {found['end']:.3f} V)")
@@ -798,19 +810,20 @@ class Job:
 
 
 def jobs(cell, corner, folder):
-    """The first round: every table, but the constraints of all data inputs after the first."""
+    """The first round: every table, but the constraints of a parallel network's data inputs after the first."""
     here = folder / cell.name
     if cell.spec.kind in ("tap", "fill"):
         return []
     if cell.spec.kind == "static":
         found = [Job(cell.name, f"{pin} arc", static_arc, (cell, corner, pin, here / f"arc_{pin}")) for pin in cell.pins]
     else:
-        first = cell.spec.inputs[0]
+        # Only the inputs of a parallel network can be alike, so a series network's are all searched at once.
+        searched = cell.spec.inputs[:1] if cell.spec.pdn == "parallel" else cell.spec.inputs
         found = [Job(cell.name, f"{pin} arc", data_arc, (cell, corner, pin, here / f"arc_{pin}")) for pin in cell.spec.inputs]
         found += [Job(cell.name, f"CLK {edge}", clock_arc, (cell, corner, edge == "rise", here / f"clk_{edge}"))
                   for edge in ("rise", "fall")]
-        found += [Job(cell.name, f"{kind} {first}", constraint, (cell, corner, first, kind, here / f"{kind}_{first}"))
-                  for kind in CONSTRAINTS]
+        found += [Job(cell.name, f"{kind} {pin}", constraint, (cell, corner, pin, kind, here / f"{kind}_{pin}"))
+                  for pin in searched for kind in CONSTRAINTS]
         found += [Job(cell.name, f"{pin} quiet", quiet_power, (cell, corner, pin, here / f"quiet_{pin}")) for pin in cell.pins]
     found.append(Job(cell.name, "leakage", leakage, (cell, corner, here / "leakage")))
     return found
@@ -818,7 +831,7 @@ def jobs(cell, corner, folder):
 
 def later_jobs(cell, corner, folder, parts):
     """The second round: the constraints of the other data inputs, shared with the first where their arcs are alike."""
-    if cell.spec.kind != "domino":
+    if cell.spec.kind != "domino" or cell.spec.pdn != "parallel":
         return []
     first, here = cell.spec.inputs[0], folder / cell.name
     found = []
@@ -910,7 +923,7 @@ def characterise(names, corner, folder, workers, show=print):
 def run(names, chosen, root, out, workers, show=print):
     """Characterise every corner, then write each corner's Liberty and the Verilog models. Nothing is written into out
     unless every corner is done."""
-    from . import libwrite, verilog
+    from . import liberty_writer, verilog
 
     folder = root / "build" / "char"
     timings, made = [], []
@@ -919,7 +932,7 @@ def run(names, chosen, root, out, workers, show=print):
         results["made_by"] = "blade char " + " ".join(f"--corner {corner.name}" for corner in chosen)
         (folder / f"{corner.name}.json").write_text(json.dumps(results, indent=1))
         staged = folder / f"{results['library']}.lib"
-        libwrite.write(results, staged)
+        liberty_writer.write(results, staged)
         made.append((corner, staged))
         timings.append((corner.name, results["seconds"], results["runs"]))
         show(f"=== corner {corner.name}: {results['seconds']:.0f} s, {results['runs']} runs")
@@ -932,6 +945,6 @@ def run(names, chosen, root, out, workers, show=print):
         for name in names:
             if library.spec(name).kind in ("static", "domino"):
                 path = root / library.VIEWS / name / f"{name}.v"
-                verilog.write_model(out / typical.name, name, path)
+                verilog.write_model((out / typical.name).relative_to(root), name, path, MODEL_POINT, MODEL_CONSTRAINT_POINT)
                 show(f"wrote {path.relative_to(root)}")
     return timings

@@ -48,6 +48,12 @@ def number(value):
     return "0" if text == "-0" else text
 
 
+def delay(value):
+    """A specify figure to the picosecond, so that a rebuild that moves a table by a rounding error leaves it alone."""
+    text = f"{value:.3f}"
+    return "0.000" if text == "-0.000" else text
+
+
 class Cell:
     """A logic cell of a Liberty library, as its Verilog model needs it."""
 
@@ -131,12 +137,12 @@ def specify(cell, point, constraint_point):
     for pin in cell.inputs:
         rise = cell.table("cell_rise", pin, timing_type="combinational").at(row, column)
         fall = rise if clock else cell.table("cell_fall", pin, timing_type="combinational").at(row, column)
-        lines.append(f"    ({pin} => {cell.output}) = ({number(rise)}, {number(fall)});")
+        lines.append(f"    ({pin} => {cell.output}) = ({delay(rise)}, {delay(fall)});")
     if clock is None:
         return lines
     evaluate = cell.table("cell_rise", clock, timing_type="rising_edge").at(row, column)
     precharge = cell.table("cell_fall", clock, timing_type="falling_edge").at(row, column)
-    lines.append(f"    ({clock} => {cell.output}) = ({number(evaluate)}, {number(precharge)});")
+    lines.append(f"    ({clock} => {cell.output}) = ({delay(evaluate)}, {delay(precharge)});")
 
     row, column = constraint_point
     setup = cell.table("fall_constraint", clock, cell.inputs[0], "setup_rising")
@@ -147,8 +153,8 @@ def specify(cell, point, constraint_point):
         setup = cell.table("fall_constraint", clock, pin, "setup_rising").at(row, column)
         hold = cell.table("fall_constraint", clock, pin, "hold_rising").at(row, column)
         late = cell.table("rise_constraint", clock, pin, "setup_falling").at(row, column)
-        lines.append(f"    $setuphold(posedge {clock}, negedge {pin}, {number(setup)}, {number(hold)});")
-        lines.append(f"    $setup(posedge {pin}, negedge {clock}, {number(late)});")
+        lines.append(f"    $setuphold(posedge {clock}, negedge {pin}, {delay(setup)}, {delay(hold)});")
+        lines.append(f"    $setup(posedge {pin}, negedge {clock}, {delay(late)});")
     return lines
 
 

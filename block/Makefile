@@ -17,8 +17,8 @@ SITES := 36
 NETLIST := $(OUT)/$(TOP)_routed.v
 SIM_OUT := $(OUT)/sim
 # one Liberty file a corner, and the block's clock in ns
-LIBERTY_TYP := lib/blade_typ_1p20V_25C.lib
-LIBERTY_SLOW := lib/blade_slow_1p08V_125C.lib
+LIBERTY_TYP := build/lib/blade_typ_1p20V_25C.lib
+LIBERTY_SLOW := build/lib/blade_slow_1p08V_125C.lib
 CLOCK_PERIOD := 2.0
 CLOCK_HIGH := 1.0
 STA_EXTRA :=

@@ -82,7 +82,7 @@ def test_model_delays_and_limits_are_the_liberty_entries(written):
     text = model(written, "DOM_OR4").read_text()
 
     def entry(pin, related, kind, timing_type, point):
-        return verilog.number(liberty.table(library, "DOM_OR4", pin, related, kind, timing_type).at(*point))
+        return verilog.delay(liberty.table(library, "DOM_OR4", pin, related, kind, timing_type).at(*point))
 
     rise = entry("Y", "C", "cell_rise", "combinational", POINT)
     assert specify_line(text, "(C => Y)") == f"(C => Y) = ({rise}, {rise});"
@@ -95,7 +95,7 @@ def test_model_delays_and_limits_are_the_liberty_entries(written):
     assert specify_line(text, "$setuphold(posedge CLK, negedge B") == f"$setuphold(posedge CLK, negedge B, {setup}, {hold});"
     assert specify_line(text, "$setup(posedge B") == f"$setup(posedge B, negedge CLK, {late});"
     inverter = model(written, "INV_X1").read_text()
-    rise, fall = (verilog.number(liberty.table(library, "INV_X1", "Y", "A", kind).at(*POINT))
+    rise, fall = (verilog.delay(liberty.table(library, "INV_X1", "Y", "A", kind).at(*POINT))
                   for kind in ("cell_rise", "cell_fall"))
     assert specify_line(inverter, "(A => Y)") == f"(A => Y) = ({rise}, {fall});"
 
@@ -105,13 +105,13 @@ def test_model_reads_the_stated_point_not_its_transpose(written, tmp_path):
     path = verilog.write_model(written, "INV_X1", tmp_path / "INV_X1.v", (1, 4), constraint_point=(3, 0))
     table = liberty.table(liberty.read(written), "INV_X1", "Y", "A", "cell_rise")
     assert table.at(1, 4) != table.at(4, 1)
-    assert specify_line(path.read_text(), "(A => Y)").startswith(f"(A => Y) = ({verilog.number(table.at(1, 4))}, ")
+    assert specify_line(path.read_text(), "(A => Y)").startswith(f"(A => Y) = ({verilog.delay(table.at(1, 4))}, ")
     assert "input slew 0.0966 ns and load 0.108 pF" in path.read_text()
 
     path = verilog.write_model(written, "DOM_OR4", tmp_path / "DOM_OR4.v", POINT, constraint_point=(3, 0))
     setup = liberty.table(liberty.read(written), "DOM_OR4", "A", "CLK", "fall_constraint", "setup_rising")
     assert setup.at(3, 0) != setup.at(0, 3)
-    assert f"negedge A, {verilog.number(setup.at(3, 0))}, " in path.read_text()
+    assert f"negedge A, {verilog.delay(setup.at(3, 0))}, " in path.read_text()
 
 
 # REFUSALS

@@ -8,7 +8,7 @@ The layout comes from KLayout Ruby macros, and Python drives ngspice, the CDL an
 
 Two commands do all the set-up and run everything:
 
-    make          # builds every cell from source: sizing, CDL, GDS, LEF, extraction (the main job)
+    make          # builds every cell from source: sizing, CDL, GDS, LEF, extraction, Liberty (the main job)
     make test     # what make does, then the zero-detect block, pytest and signoff run signoff/blade.toml
 
 `make` creates a Python environment in build/venv from `$PYTHON_EXE` (/opt/eda/bin/python3 where that is unset), which carries the klayout module, and installs the package with its `blade` command there. `blade` is therefore found only as build/venv/bin/blade, and the commands in the table below are typed as shown after `. build/venv/bin/activate` (or with build/venv/bin/ in front). CI runs `.ci/run`, which checks the tools, calls `make test` and prints the time of each stage and then signoff/pending.
@@ -17,13 +17,14 @@ Two commands do all the set-up and run everything:
 |---|---|
 | `blade build DOM_OR4 --kkeeper 0.1` | measures the pull-down and keeper currents in ngspice, sizes the keeper, writes the CDL and keeper.yaml, draws the GDS and writes the LEF from it, all into build/views/CELL/ |
 | `blade check DOM_OR4` | runs `signoff extract` and signoff's drawn checks on the cell as last built, and prints the items of that cell (half a minute to a minute; it rewrites build/signoff/blade/report.json) |
-| `blade char`, `blade leak` | not written yet; they stand on signoff/pending |
+| `blade char --corner typ --corner slow --vdd 1.2` | characterises every built cell on its extracted netlist in ngspice and writes build/lib/blade_typ_1p20V_25C.lib, build/lib/blade_slow_1p08V_125C.lib and the Verilog models beside the views (doc/characterisation.md; about a minute on 8 cores, `--jobs` sets the ngspice processes) |
+| `blade leak` | not written yet; it stands on signoff/pending |
 | `make block` | synthesises block/zero_detect16.v in Yosys, places and routes it in OpenROAD and merges the cell GDS into build/block/zero_detect16.gds (doc/block.md) |
 | `make block-sim` | runs the block's testbench in Icarus Verilog on the routed netlist |
 | `make block-sta` | times the routed block in OpenSTA at typ and slow, from lib/blade_typ_1p20V_25C.lib and lib/blade_slow_1p08V_125C.lib (doc/block.md, section "Timing") |
 | `python -m blade.study output_stage DOM_OR4` | the output-stage study that a domino cell is sized from (DOM_OR4 or DOM_AND2): a schematic sweep, then its front built and extracted; writes doc/reports/output_stage_CELL.md and its tables (about an hour for DOM_OR4 and half an hour for DOM_AND2 on 4 workers, not run in CI) |
 
-`blade build` and `make` write the GDS, CDL, LEF and keeper.yaml of each cell into build/views/CELL/, the folder that signoff/blade.toml and `make block` read, so `blade check` always checks the last build. signoff's `rebuilt` check holds the committed views in cells/ equal to the rebuilt ones. `make update` is the way to refresh them. It copies the CDL, LEF and keeper.yaml of each cell from build/views/ into cells/ for a commit. The GDS is never copied or committed.
+`blade build` and `make` write the GDS, CDL, LEF and keeper.yaml of each cell into build/views/CELL/, the folder that signoff/blade.toml and `make block` read, so `blade check` always checks the last build. signoff's `rebuilt` check holds the committed views in cells/ equal to the rebuilt ones. `make update` is the way to refresh them. It copies the CDL, LEF, keeper.yaml and Verilog model of each cell from build/views/ into cells/, and the Liberty files from build/lib/ into lib/, for a commit. The GDS is never copied or committed.
 
 `blade build` checks every cell name, the Kkeeper (between 0 and 1) and the views folder before it runs anything. `--views` may name another folder inside the project, outside .git and cells/. The GDS is then drawn into that folder beside the views (build/alt/CELL/CELL.gds for `--views build/alt`), and the default views and GDS are left as they were. `blade check` and `make block` read only build/views, so a build elsewhere is checked by neither. A build writes the views and GDS of every cell named, or none of them when any step fails. It adds TAP where its GDS or views are missing, because signoff checks every cell between taps. `blade check` needs the GDS, CDL and LEF of the cell and of TAP in build/views/, and gives each signoff call 900 s (`--time-limit`) before it stops that call as hung.
 
@@ -46,6 +47,7 @@ Where the brief names tools that the library does not run, these stand in:
 | blade/ | the Python package: command line, sizing, ngspice runs, CDL and LEF writers, the output-stage study, the Liberty reader and writer (on liberty-parser) and the Verilog model writer |
 | layout/ | the Ruby macros: template.rb (rules and row), devices.rb (strips, contacts, pins), domino.rb, one macro per cell in layout/cells/ |
 | cells/CELL/ | size file, committed CDL, LEF, keeper.yaml and Verilog model of each cell (DOM_OR4_STD reads the size file of DOM_OR4) |
+| lib/ | the committed Liberty files, one a corner (doc/characterisation.md) |
 | lef/ | the site LEF |
 | benches/ | SPICE benches for the specification rows, and the comparison with sg13g2_or4_1 and sg13g2_and2_1 |
 | block/ | the zero-detect block: RTL, testbench, Makefile, OpenROAD flow with its track, tap and power-grid steps, and the GDS merge |

@@ -1,0 +1,76 @@
+# Characterisation
+
+`blade char` simulates every built cell in ngspice on the netlist that `signoff extract` wrote (build/extracted/CELL.spice, Magic's C-only extraction with every device at `pre_layout=0`), because signoff's arcs check simulates that netlist again and allows 5% or 2 ps. It writes one Liberty file a corner, in the kit's units and thresholds, and the Verilog models from the typical one.
+
+    blade char --corner typ --corner slow --vdd 1.2      # what make runs
+    make update                                          # copies build/lib/*.lib into lib/ and the models into cells/
+
+| Corner | Process | VDD | Temperature | Liberty file |
+|---|---|---|---|---|
+| typ | tt | 1.20 V | 25 C | lib/blade_typ_1p20V_25C.lib |
+| slow | ss | 1.08 V | 125 C | lib/blade_slow_1p08V_125C.lib |
+| typ_low | tt | 0.90 V | 25 C | not written yet |
+| slow_low | ss | 0.81 V | 125 C | not written yet |
+
+The files follow the kit's Liberty: time in ns, capacitance in pF, leakage in pW, internal energy in pJ (capacitive_load_unit times voltage_unit squared), delays from 50% to 50%, slews from 20% to 80%, and the kit's template names. Every input edge is a straight ramp from rail to rail, 1 / 0.6 times the slew index, as signoff drives its own runs. TAP and FILL1/2/4 carry their area, power pins, `dont_touch` and `dont_use` only, as the kit writes its fill cells.
+
+A run first refuses what it cannot characterise: a corner that is not a Liberty corner, or one that does not belong to `--vdd`, a cell that is not built (no LEF in build/views/), an extracted netlist that is missing, older than its GDS or holding other devices than the schematic. It then runs every table, and it writes the Liberty files into build/lib/ only once every corner is done. A failed ngspice run, a state that settled wrong, a Y that never settles and a search with no bracket stop the run with the cell, the arc and the table point, and leave lib/ and build/lib/ as they were. The results of each corner are kept in build/char/CORNER.json.
+
+## The Liberty form of a domino cell
+
+Once Y has risen, a domino cell holds it until CLK falls, even if the data falls meanwhile: X is then held low by MKN and the foot. A Liberty latch with enable CLK and the bare function as data_in is transparent, so its Y falls with the data, and a model read from it (Yosys `read_liberty`, run in Icarus Verilog) goes 0, 1, 0 where the cell stays high. We write the latch with its own state in data_in:
+
+    latch (IQ, IQN) {
+      enable : "CLK";
+      data_in : "A | B | C | D | IQ";
+      clear : "!CLK";
+    }
+    pin (Y) { function : "IQ"; ... }
+
+While CLK is high, Y becomes f | Y, so the function sets it and a falling input leaves it set. While CLK is low, the clear holds it low. A statetable can say the same, but Yosys 0.69 stops on a statetable cell when it reads one into a model ("Can't resolve wire name IQ", tried on a one-input cell), so the latch form is the one that every tool of the flow reads. tests/test_verilog_model.py reads the written Liberty into Yosys, simulates CLK high with the data 0, 1, 0 (DOM_AND2 with B high) in Icarus, and Y must stay high until CLK falls. The same sequence runs on the generated Verilog models, and a transparent latch (tests/cases/domino/transparent_latch.lib) fails it.
+
+signoff's logic, liberty and arcs checks read the form as we mean it. Its state machine takes a data input that falls while CLK is high as a move that a precharged cell cannot follow, so it does not ask for it. signoff's liberty check asks every pin of data_in that is not in the enable for a setup and a hold arc, and the arcs below give both.
+
+| Arc | Liberty | Tables | Side state |
+|---|---|---|---|
+| CLK fall to Y fall (precharge) | `falling_edge`, on Y | cell_fall, fall_transition, fall_power | the slowest of the data vectors that hold Y high |
+| CLK rise to Y rise (evaluate) | `rising_edge`, on Y | cell_rise, rise_transition, rise_power | the slowest of the true vectors with the fewest inputs high |
+| data rise to Y rise | `combinational`, positive_unate, on Y | cell_rise, rise_transition, rise_power | the other inputs at the levels that let this one decide Y |
+| data low before CLK rise | `setup_rising`, on the data pin | fall_constraint | as the data arc |
+| data high after CLK rise | `hold_rising`, on the data pin | fall_constraint | as the data arc |
+| data rise before CLK fall | `setup_falling`, on the data pin | rise_constraint | as the data arc |
+
+The precharge arc is `falling_edge` rather than `clear`. OpenSTA disables preset and clear arcs unless `sta_preset_clear_arcs_enabled` is set, and a precharge arc that it ignores leaves the next level's fall constraints unchecked. OpenSTA 3.1 also takes the edge that opens a latch's data arcs from the first clock arc on Y, so the writer puts the precharge arc before the evaluate arc. With the evaluate arc first, the data arcs opened on CLK's fall and a late data rise passed every check (doc/block.md, section "Timing").
+
+The side states are picked at the middle of the table (slew 0.3294 ns, load 0.0648 pF), the slowest of them is kept, and its table is run whole. For DOM_OR4 at typ, the precharge arc took 497 ps with all four inputs high against 484 ps with one, and the evaluate arc is slowest with one input high. signoff's arcs check holds each delay table to the slowest side state that its `when` allows, so the pick decides whether a table passes. INV_X1 has one combinational arc, negative_unate, with both edges from one run a point.
+
+## Constraints
+
+The constraint tables are 4 by 4 over the kit's constraint index (0.0186, 0.51636, 1.263 and 2.5074 ns for the data pin and for CLK), at the first load index (1 fF), where signoff checks them too. Each entry is the least separation of the two 50% points at which the cell still does what its function says:
+
+| Arc | The cell works when |
+|---|---|
+| setup_rising | Y stays below 10% of VDD while CLK rises after the data fell |
+| hold_rising | Y crosses half VDD within 1.1 times the delay it has with the data held high, and ends above 90% of VDD |
+| setup_falling | Y reaches 90% of VDD before CLK's fall pulls it back |
+
+A domino output either holds or flips once the keeper lets go of X, so each of these is close to a step in the separation, and a secant step gains nothing over halving. Each point therefore starts from a prediction drawn through the answers already in the table (the neighbour's answer moved along the line through it and the one before), doubles its step until the two ends of a bracket are found, and halves the bracket to 2 ps or 1% of the slower ramp, whichever is wider. The answer is the end on the working side. A point that finds no bracket within 8 doublings, or no answer within 20 runs, stops the run. The coarser end at slow edges is well inside the margins of signoff's own check of the constraints, which allows 5% or 3% of a delay above the table and asks for a failure 30% of the table, 10% of a delay or 5% of the ramp below it.
+
+Inputs of a parallel network that are alike share their constraint tables. Where every entry of two inputs' delay and slew tables agrees within 1% or 1 ps, the later input's three searches run at one point only (table point 1, 1), and the first input's tables serve for it when that answer lies within two resolutions of the first input's. Otherwise its tables are searched whole. The inputs of a series network are all searched.
+
+signoff simulates setup_rising and hold_rising at one table point each. It does not simulate setup_falling (its state machine finds no sequence in which the order of a data rise and a CLK fall changes Y), so tests/test_char.py compares one setup_falling entry of DOM_OR4 at typ with a plain sweep of many instances in one transient.
+
+## Capacitance, energy and leakage
+
+- Pin capacitance is the charge that the pin's own source delivers over the fastest edge, over VDD, with Y still: a data input while CLK is low, CLK with the data low. A static input's comes from its arc at the first point.
+- The internal energy of Y is the supply's energy over the run, less the standing power over the same time and, for a rising Y, the load's C VDD squared. It is written for each arc, so Y has a group for each data input (rise_power) and one for CLK (rise_power from evaluation and fall_power from precharge, the data high).
+- The energy of an input edge that moves no output is written on the input pin, 7 values over slew: a data input with `when : "!CLK"` and CLK with every data input low.
+- Leakage is the static power from all sources (VDD and every input source) in one operating point a state, with X and Y set by `.nodeset`. A state that settles with X or Y more than 10% of VDD from its level stops the run. The states are those of the plan's section "Standby states and leakage": CLK low with every data vector (precharge), and CLK high with every data vector, split by Y where the function is false, since Y then holds either level (eval-idle with Y low, discharged with Y high). DOM_OR4 has 33 states, DOM_AND2 11 and INV_X1 2. cell_leakage_power is the worst of them, where the kit gives the mean of its states.
+
+## Verilog models
+
+`blade char` writes cells/CELL/CELL.v (through build/views/CELL/CELL.v and `make update`) from the typical Liberty. Each model lies inside `celldefine`, clears Y while CLK is low and sets it while CLK is high and the function is true, and its first line names the Liberty file and the command. The specify block takes the delays at table point (1, 1), a slew of 96.6 ps and a load of 23.4 fF, and the setup, hold and setup_falling limits at the fastest data and clock edges (table point 0, 0), all to the picosecond, so that a rebuild that moves a table by a rounding error leaves the model alone. signoff's liberty check holds each specify figure within its tables' range.
+
+## Runs
+
+Every table runs in one ngspice process in pipe mode, in its own folder under build/char/CORNER/CELL/, and the runs of a table change the sources and the load with `alter` (the models are read once, where `reset` would read them again for each point). Each process keeps to one thread, and a pool of `--jobs` processes (by default the cores that the command may use) shares the cores. A run states its largest time step (a tenth of the input ramp, and finer where a light load makes Y's edge fast, since ngspice's measures interpolate between the points it keeps), and a run whose Y has not settled is run again three times as long, twice at most.

@@ -53,7 +53,7 @@ block-sta:
 test:
 	@start=$$(date +%s); $(MAKE) --no-print-directory extract; status=$$?; echo "=== stage build and extract: $$(($$(date +%s) - start)) s"; exit $$status
 	@start=$$(date +%s); $(MAKE) --no-print-directory char; status=$$?; echo "=== stage characterise: $$(($$(date +%s) - start)) s"; exit $$status
-	@start=$$(date +%s); $(MAKE) --no-print-directory block; status=$$?; echo "=== stage block: $$(($$(date +%s) - start)) s"; exit $$status
+	@start=$$(date +%s); $(MAKE) --no-print-directory block && $(MAKE) --no-print-directory block-sta; status=$$?; echo "=== stage block: $$(($$(date +%s) - start)) s"; exit $$status
 	@start=$$(date +%s); $(MAKE) --no-print-directory pytest; status=$$?; echo "=== stage pytest: $$(($$(date +%s) - start)) s"; exit $$status
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; status=$$?; echo "=== stage signoff: $$(($$(date +%s) - start)) s"; exit $$status
 

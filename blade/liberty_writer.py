@@ -366,6 +366,10 @@ class Library:
         for related, timing_type in needed:
             if (related, timing_type) not in seen:
                 raise BladeError(f"{name}: arc {timing_type} from {related} is missing")
+
+        # OpenSTA 3.1 enables a latch's data arcs on the edge of the first clock arc on Y, so the precharge arc is
+        # written ahead of the evaluate arc, whatever order the results give, or no evaluate arrival passes a level.
+        timings.sort(key=lambda timing: timing["timing_type"] == "rising_edge")
         return timings + list(powers.values())
 
 

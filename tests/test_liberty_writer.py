@@ -1,6 +1,7 @@
 import importlib.util
 import json
 import math
+import os
 import shutil
 import subprocess
 
@@ -238,3 +239,45 @@ def test_cell_leakage_is_the_worst_state_in_either_order(tmp_path, order):
     worst_state(data, 118.0)
     with pytest.raises(BladeError, match="is not the worst leakage state"):
         liberty_writer.write(data, tmp_path / "least.lib")
+
+
+# ARC ORDER
+
+def clock_arcs(library, name):
+    pin = liberty.find_cell(library, name).get_groups("pin", "Y")[0]
+    return [liberty.text(timing["timing_type"]) for timing in pin.get_groups("timing")
+            if liberty.text(timing["related_pin"]) == "CLK"]
+
+
+@pytest.mark.parametrize("first", ["rising_edge", "falling_edge"])
+def test_precharge_arc_is_written_first_whatever_the_order_of_the_results(tmp_path, first):
+    data = results()
+    domino = [found for found in data["cells"] if found["kind"] == "domino"]
+    for found in domino:
+        found["arcs"].sort(key=lambda arc: arc["timing_type"] != first)
+        assert [arc["timing_type"] for arc in found["arcs"] if arc["related"] == "CLK"][0] == first
+    library = liberty.read(liberty_writer.write(data, tmp_path / "typ.lib"))
+    for found in domino:
+        assert clock_arcs(library, found["name"]) == ["falling_edge", "rising_edge"], found["name"]
+
+
+def test_block_timing_takes_the_written_arc_order(written, tmp_path):
+    # The results give the evaluate arc first. block/sta.tcl stops when a domino cell's data arcs are enabled on
+    # CLK's fall, which is what OpenSTA makes of that order.
+    assert [found["timing_type"] for found in cell(results(), "DOM_OR4")["arcs"] if found["related"] == "CLK"] == \
+        ["rising_edge", "falling_edge"]
+    netlist = ROOT / "build" / "block" / "zero_detect16_routed.v"
+    assert netlist.is_file(), f"{netlist} is missing: run make and make block first"
+
+    # OpenSTA takes one library of a name, so the slow corner gets its own
+    data = results()
+    data["library"] = "blade_slow_1p08V_125C"
+    slow = liberty_writer.write(data, tmp_path / "slow.lib")
+    assert shutil.which("sta"), "sta is not on PATH"
+    env = dict(os.environ, STA_NETLIST=str(netlist), STA_LIBERTY_TYP=str(written), STA_LIBERTY_SLOW=str(slow),
+               STA_PERIOD="2.0", STA_HIGH="1.0", STA_EXTRA="")
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "block/sta.tcl"], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=TOOL_LIMIT_SECONDS)
+    output = done.stdout + done.stderr
+    assert "latch arc enabled" not in output, output
+    assert done.returncode == 0 and output.splitlines()[-1] == "sta: PASS", output

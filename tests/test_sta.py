@@ -1,3 +1,4 @@
+import copy
 import dataclasses
 import os
 import re
@@ -8,16 +9,16 @@ import pytest
 from blade import liberty
 from conftest import ROOT
 
-CASES = ROOT / "tests" / "cases" / "sta"
 ROUTED = ROOT / "build" / "block" / "zero_detect16_routed.v"
-# stand-ins with made-up numbers, until blade char writes the library's own files
-LIBERTY = {"typ": CASES / "blade_typ_1p20V_25C.lib", "slow": CASES / "blade_slow_1p08V_125C.lib"}
+LIBERTY = {"typ": ROOT / "build" / "lib" / "blade_typ_1p20V_25C.lib",
+           "slow": ROOT / "build" / "lib" / "blade_slow_1p08V_125C.lib"}
 CORNERS = ("typ", "slow")
 HIGH = 1.0                      # CLK high phase of block/Makefile, ns
 SLEW = 0.05                     # input and clock transition of block/sta.tcl, ns
 EN_DELAY = 0.5                  # latest change of EN after CLK falls, of block/sta.tcl, ns
 STA_LIMIT_SECONDS = 60
 SECOND_LEVEL = ["second_or/A", "second_or/B", "second_or/C", "second_or/D", "enable_and/A"]
+DOMINO_CELLS = {"DOM_OR4", "DOM_OR4_STD", "DOM_AND2"}
 PORTS = {f"D[{bit}]" for bit in range(16)} | {"EN", "NZ", "Z"}
 
 LINE = re.compile(r"sta: (?:"
@@ -67,16 +68,18 @@ def read_output(code, output):
     return timing
 
 
-def built_block():
-    if not ROUTED.is_file():
-        pytest.fail(f"{ROUTED.relative_to(ROOT)} is missing; run make and make block first")
-    return ROUTED
+def built(path, command):
+    if not path.is_file():
+        pytest.fail(f"{path.relative_to(ROOT)} is missing; run {command} first")
+    return path
 
 
 def run_sta(tmp_path, *settings, typ=None, slow=None, netlist=None, extra=None):
-    """Run make's sta target of the block, on the built netlist unless told, and return what it printed, read."""
-    arguments = [f"NETLIST={netlist or built_block()}", f"LIBERTY_TYP={typ or LIBERTY['typ']}",
-                 f"LIBERTY_SLOW={slow or LIBERTY['slow']}"]
+    """Run make's sta target of the block, on the built netlist and Liberty files unless told, and return what it
+    printed, read."""
+    arguments = [f"NETLIST={netlist or built(ROUTED, 'make and make block')}",
+                 f"LIBERTY_TYP={typ or built(LIBERTY['typ'], 'make')}",
+                 f"LIBERTY_SLOW={slow or built(LIBERTY['slow'], 'make')}"]
     if extra is not None:
         path = tmp_path / "extra.tcl"
         path.write_text(extra)
@@ -89,89 +92,79 @@ def run_sta(tmp_path, *settings, typ=None, slow=None, netlist=None, extra=None):
 
 # LIBERTY COPIES
 
-def groups(text, opening):
-    """The spans of every group that starts with the pattern opening, each to its closing brace."""
-    spans = []
-    for found in re.finditer(opening, text):
-        depth = 0
-        for index in range(found.end() - 1, len(text)):
-            depth += {"{": 1, "}": -1}.get(text[index], 0)
-            if depth == 0:
-                spans.append((found.start(), index + 1))
-                break
-    return spans
+@pytest.fixture(scope="module")
+def libraries():
+    """The Liberty files that make built, read once through liberty-parser. Cases edit deep copies."""
+    return {corner: liberty.read(built(LIBERTY[corner], "make")) for corner in CORNERS}
 
 
-def timing_type(text, span):
-    found = re.search(r"timing_type\s*:\s*\"?(\w+)", text[span[0]:span[1]])
-    return found[1] if found else None
-
-
-def without_arcs(text, kind):
-    spans = [span for span in groups(text, r"\btiming\s*\(\s*\)\s*\{") if timing_type(text, span) == kind]
-    assert spans, f"no {kind} arc to drop"
-    for start, end in reversed(spans):
-        text = text[:start] + text[end:]
-    return text
-
-
-def without_cell(text, cell):
-    spans = groups(text, rf"\bcell\s*\(\s*\"?{cell}\"?\s*\)\s*\{{")
-    assert len(spans) == 1
-    return text[:spans[0][0]] + text[spans[0][1]:]
-
-
-def precharge_arc_last(text):
-    """Each domino cell with its precharge (falling_edge) arc written after its evaluate (rising_edge) arc."""
-    swapped = 0
-    for cell_start, cell_end in reversed(groups(text, r"\bcell\s*\([^)]*\)\s*\{")):
-        arcs = {timing_type(text, span): span for span in groups(text[:cell_end], r"\btiming\s*\(\s*\)\s*\{")
-                if span[0] > cell_start}
-        if "rising_edge" not in arcs or "falling_edge" not in arcs:
-            continue
-        (first_start, first_end), (second_start, second_end) = sorted([arcs["rising_edge"], arcs["falling_edge"]])
-        first, second = text[first_start:first_end], text[second_start:second_end]
-        if timing_type(text, (first_start, first_end)) == "falling_edge":
-            text = text[:first_start] + second + text[first_end:second_start] + first + text[second_end:]
-            swapped += 1
-    assert swapped, "no cell has its precharge arc first"
-    return text
-
-
-def liberty_copies(tmp_path, edit, corners=CORNERS):
-    """Edited copies of the Liberty files of some corners, as keyword arguments of run_sta."""
+def liberty_copies(tmp_path, libraries, edit, corners=CORNERS):
+    """Edited copies of the built Liberty files of some corners, as keyword arguments of run_sta."""
     paths = {}
     for corner in corners:
+        library = copy.deepcopy(libraries[corner])
+        edit(library)
         paths[corner] = tmp_path / f"{corner}.lib"
-        paths[corner].write_text(edit(LIBERTY[corner].read_text()))
+        paths[corner].write_text(f"{library}\n")
     return paths
+
+
+def timing_type(group):
+    return liberty.text(group.get("timing_type", "combinational"))
+
+
+def without_arcs(kind):
+    def edit(library):
+        dropped = 0
+        for cell in library.get_groups("cell"):
+            for pin in cell.get_groups("pin"):
+                kept = [group for group in pin.groups if group.group_name != "timing" or timing_type(group) != kind]
+                dropped += len(pin.groups) - len(kept)
+                pin.groups = kept
+        assert dropped, f"no {kind} arc to drop"
+    return edit
+
+
+def without_cell(name):
+    def edit(library):
+        library.groups.remove(liberty.find_cell(library, name))
+    return edit
+
+
+def precharge_arc_last(library):
+    """Each domino cell with its evaluate (rising_edge) arc on Y moved ahead of its precharge (falling_edge) arc."""
+    swapped = set()
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            positions = [position for position, group in enumerate(pin.groups)
+                         if group.group_name == "timing" and timing_type(group) in ("falling_edge", "rising_edge")]
+            if not positions:
+                continue
+            first, second = positions
+            assert timing_type(pin.groups[first]) == "falling_edge", liberty.name(cell)
+            pin.groups[first], pin.groups[second] = pin.groups[second], pin.groups[first]
+            swapped.add(liberty.name(cell))
+    assert swapped == DOMINO_CELLS
 
 
 # HAND CALCULATION
 
-def constraint(path, cell, pin, kind, table_kind, constrained, related):
-    """A constraint of a Liberty table, interpolated by hand between its four nearest points."""
-    library = liberty.read(path)
-    arcs = [arc for arc in library.find("cell", cell)[0].find("pin", pin)[0].find("timing")
-            if arc.attributes.get("timing_type") == kind]
-    assert len(arcs) == 1
-    table = arcs[0].find(table_kind)[0]
-    template = library.find("lu_table_template", table.name)
-    indices = []
-    for key in ("index_1", "index_2"):
-        source = table.attributes if key in table.attributes else template[0].attributes
-        indices.append(liberty.numbers(source[key], key))
-    rows = [liberty.numbers(row, "values") for row in table.attributes["values"]]
-
+def interpolated(table, constrained, related):
+    """A constraint between the four nearest points of its table, by hand."""
     def bracket(index, value):
         low = max([position for position in range(len(index) - 1) if index[position] <= value] or [0])
         return low, (value - index[low]) / (index[low + 1] - index[low])
 
-    row, row_part = bracket(indices[0], constrained)
-    column, column_part = bracket(indices[1], related)
-    top = rows[row][column] + (rows[row][column + 1] - rows[row][column]) * column_part
-    bottom = rows[row + 1][column] + (rows[row + 1][column + 1] - rows[row + 1][column]) * column_part
+    row, row_part = bracket(table.index_1, constrained)
+    column, column_part = bracket(table.index_2, related)
+    top = table.at(row, column) + (table.at(row, column + 1) - table.at(row, column)) * column_part
+    bottom = table.at(row + 1, column) + (table.at(row + 1, column + 1) - table.at(row + 1, column)) * column_part
     return top + (bottom - top) * row_part
+
+
+def limit(library, cell, pin, kind, table_kind):
+    """The constraint of a data pin against CLK at the block's input and clock transitions."""
+    return interpolated(liberty.table(library, cell, pin, "CLK", table_kind, kind), SLEW, SLEW)
 
 
 # STATED CLOCK
@@ -203,11 +196,12 @@ def test_short_low_phase_fails_the_fall_constraint_of_the_second_level(tmp_path)
             assert timing.violations.get((corner, "setup", f"{pin} fall before CLK rise"), 0) < 0, (corner, pin)
 
 
-def test_short_low_phase_without_the_precharge_arc_shows_no_violation(tmp_path):
+def test_short_low_phase_without_the_precharge_arc_shows_no_violation(tmp_path, libraries):
     # The failure that the case above exists to catch: without a precharge arc, no fall reaches the second
     # level. The script then stops on the fall checks that have no path.
-    copies = liberty_copies(tmp_path, lambda text: without_arcs(text, "falling_edge"))
+    copies = liberty_copies(tmp_path, libraries, without_arcs("falling_edge"))
     timing = run_sta(tmp_path, f"CLOCK_PERIOD={HIGH + 0.05}", **copies)
+    assert not [error for error in timing.errors if error.startswith("read:")]
     for corner in CORNERS:
         for pin in SECOND_LEVEL:
             assert (corner, "setup", f"{pin} fall before CLK rise") not in timing.violations
@@ -225,15 +219,18 @@ def late_inputs(rise, fall_minimum):
 
 
 @pytest.mark.parametrize("past", [-0.003, 0.003])
-def test_setup_falling_and_hold_rising_just_inside_and_past_their_limits(tmp_path, past):
+def test_setup_falling_and_hold_rising_just_inside_and_past_their_limits(tmp_path, libraries, past):
     # By hand: D[0] must rise by CLK's fall less the setup_falling constraint, and D[1], launched at CLK's
-    # fall, must not fall before CLK's rise plus the hold_rising constraint.
-    setup = constraint(LIBERTY["typ"], "DOM_OR4", "A", "setup_falling", "rise_constraint", SLEW, SLEW)
-    hold = constraint(LIBERTY["typ"], "DOM_OR4", "B", "hold_rising", "fall_constraint", SLEW, SLEW)
-    enable = constraint(LIBERTY["typ"], "DOM_AND2", "B", "setup_rising", "fall_constraint", SLEW, SLEW)
+    # fall, must not fall before CLK's rise plus the hold_rising constraint. The arrivals are set from the typ
+    # tables, and the slow slacks follow from the same arrivals.
+    setup = {corner: limit(libraries[corner], "DOM_OR4", "A", "setup_falling", "rise_constraint") for corner in CORNERS}
+    hold = {corner: limit(libraries[corner], "DOM_OR4", "B", "hold_rising", "fall_constraint") for corner in CORNERS}
+    enable = {corner: limit(libraries[corner], "DOM_AND2", "B", "setup_rising", "fall_constraint") for corner in CORNERS}
+
     # a low phase longer than the high phase, so that the closing edge of each check is its own
     period = 2 * HIGH + 0.5
-    timing = run_sta(tmp_path, f"CLOCK_PERIOD={period}", extra=late_inputs(HIGH - setup + past, hold - HIGH - past))
+    timing = run_sta(tmp_path, f"CLOCK_PERIOD={period}",
+                     extra=late_inputs(HIGH - setup["typ"] + past, hold["typ"] - HIGH - past))
     assert timing.unread == [] and timing.errors == []
     rise = timing.violations.get(("typ", "setup", "first_or0/A rise before CLK fall"))
     fall = timing.violations.get(("typ", "hold", "first_or0/B fall after CLK rise"))
@@ -242,11 +239,12 @@ def test_setup_falling_and_hold_rising_just_inside_and_past_their_limits(tmp_pat
         assert fall == pytest.approx(-past, abs=0.0011)
     else:
         assert rise is None and fall is None
-    assert timing.ports["typ", "D[0]"][0] == pytest.approx(-past, abs=0.0011)
-    assert timing.ports["typ", "D[1]"][1] == pytest.approx(-past, abs=0.0011)
+    for corner in CORNERS:
+        assert timing.ports[corner, "D[0]"][0] == pytest.approx(setup["typ"] - setup[corner] - past, abs=0.0011)
+        assert timing.ports[corner, "D[1]"][1] == pytest.approx(hold["typ"] - hold[corner] - past, abs=0.0011)
 
-    # EN falls in the low phase and must be low before CLK rises again
-    assert timing.ports["typ", "EN"][0] == pytest.approx(period - HIGH - EN_DELAY - enable, abs=0.0011)
+        # EN falls in the low phase and must be low before CLK rises again
+        assert timing.ports[corner, "EN"][0] == pytest.approx(period - HIGH - EN_DELAY - enable[corner], abs=0.0011)
 
 
 def test_rise_just_before_clock_fall_fails_setup_falling(tmp_path):
@@ -256,10 +254,10 @@ def test_rise_just_before_clock_fall_fails_setup_falling(tmp_path):
         assert timing.violations[corner, "setup", "first_or0/A rise before CLK fall"] < 0
 
 
-def test_without_setup_falling_arcs_a_late_rise_has_no_check(tmp_path):
+def test_without_setup_falling_arcs_a_late_rise_has_no_check(tmp_path, libraries):
     # Without the arc, the late rise is never checked at the first level, which would let the block report
     # zero for a non-zero word at any period. The script stops on the rise that has no check.
-    copies = liberty_copies(tmp_path, lambda text: without_arcs(text, "setup_falling"))
+    copies = liberty_copies(tmp_path, libraries, without_arcs("setup_falling"))
     timing = run_sta(tmp_path, extra=late_inputs(HIGH - 0.005, 0.0), **copies)
     assert timing.status == 2
     for corner in CORNERS:
@@ -291,15 +289,16 @@ def test_worst_slack_is_the_least_in_either_order(tmp_path, late, early, setup_p
 # LIBRARY FORM
 
 @pytest.mark.parametrize("precharge_last", [False, True])
-def test_precharge_arc_written_last_stops_the_timing(tmp_path, precharge_last):
+def test_precharge_arc_written_last_stops_the_timing(tmp_path, libraries, precharge_last):
     # A rise of D[0] late in evaluation reaches the second level too late. With the precharge arc written last,
     # OpenSTA checks it at the first level only and shows no violation after it, so the script stops.
-    copies = liberty_copies(tmp_path, precharge_arc_last) if precharge_last else {}
+    copies = liberty_copies(tmp_path, libraries, precharge_arc_last) if precharge_last else {}
     timing = run_sta(tmp_path, extra=late_inputs(HIGH - 0.05, 0.0), **copies)
     late = ("typ", "setup", "second_or/A rise before CLK fall")
     message = "second_or/A -> second_or/Y is a latch arc enabled on CLK v, not on the rise of CLK"
     if precharge_last:
         assert timing.status == 2
+        assert not [error for error in timing.errors if error.startswith("read:")]
         assert message in timing.errors
         assert late not in timing.violations
     else:
@@ -309,8 +308,8 @@ def test_precharge_arc_written_last_stops_the_timing(tmp_path, precharge_last):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_liberty_without_a_cell_of_the_block_stops_the_timing(tmp_path, corner):
-    timing = run_sta(tmp_path, **liberty_copies(tmp_path, lambda text: without_cell(text, "INV_X1"), [corner]))
+def test_liberty_without_a_cell_of_the_block_stops_the_timing(tmp_path, libraries, corner):
+    timing = run_sta(tmp_path, **liberty_copies(tmp_path, libraries, without_cell("INV_X1"), [corner]))
     assert timing.status == 2
     assert any("INV_X1" in error and "not found" in error for error in timing.errors), timing.output
     assert timing.result == "FAIL, the block could not be timed"
@@ -328,10 +327,12 @@ def test_missing_input_stops_the_timing(tmp_path, name):
 
 
 def test_garbled_liberty_stops_the_timing(tmp_path):
-    copies = liberty_copies(tmp_path, lambda text: text[:len(text) // 2], ["typ"])
-    timing = run_sta(tmp_path, **copies)
+    text = built(LIBERTY["typ"], "make").read_text()
+    garbled = tmp_path / "typ.lib"
+    garbled.write_text(text[:len(text) // 2])
+    timing = run_sta(tmp_path, typ=garbled)
     assert timing.status == 2
-    assert any(error.startswith("read: Error") and str(copies["typ"]) in error for error in timing.errors)
+    assert any(error.startswith("read: Error") and str(garbled) in error for error in timing.errors)
 
 
 def test_garbled_netlist_stops_the_timing(tmp_path):
@@ -349,7 +350,7 @@ def test_constraint_on_a_missing_port_stops_the_timing(tmp_path):
 
 
 def test_output_without_a_constraint_stops_the_timing(tmp_path):
-    text = built_block().read_text()
+    text = built(ROUTED, "make and make block").read_text()
     assert text.count(" output Z;\n") == 1 and text.count("endmodule") == 1
     netlist = tmp_path / "spare.v"
     netlist.write_text(text.replace(" output Z;\n", " output Z;\n output SPARE;\n").replace("    Z,\n", "    Z,\n    SPARE,\n")

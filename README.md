@@ -9,7 +9,7 @@ The layout comes from KLayout Ruby macros, and Python drives ngspice, the CDL an
 Two commands do all the set-up and run everything:
 
     make          # builds every cell from source: sizing, CDL, GDS, LEF, extraction (the main job)
-    make test     # what make does, then the zero-detect block, pytest and signoff run signoff/blade.toml
+    make test     # what make does, then the zero-detect block and its timing, pytest and signoff run signoff/blade.toml
 
 `make` creates a Python environment in build/venv from `$PYTHON_EXE` (/opt/eda/bin/python3 where that is unset), which carries the klayout module, and installs the package with its `blade` command there. `blade` is therefore found only as build/venv/bin/blade, and the commands in the table below are typed as shown after `. build/venv/bin/activate` (or with build/venv/bin/ in front). CI runs `.ci/run`, which checks the tools, calls `make test` and prints the time of each stage and then signoff/pending.
 
@@ -20,7 +20,7 @@ Two commands do all the set-up and run everything:
 | `blade char`, `blade leak` | not written yet; they stand on signoff/pending |
 | `make block` | synthesises block/zero_detect16.v in Yosys, places and routes it in OpenROAD and merges the cell GDS into build/block/zero_detect16.gds (doc/block.md) |
 | `make block-sim` | runs the block's testbench in Icarus Verilog on the routed netlist |
-| `make block-sta` | times the routed block in OpenSTA at typ and slow, from lib/blade_typ_1p20V_25C.lib and lib/blade_slow_1p08V_125C.lib (doc/block.md, section "Timing") |
+| `make block-sta` | times the routed block in OpenSTA at typ and slow, from build/lib/blade_typ_1p20V_25C.lib and build/lib/blade_slow_1p08V_125C.lib as `make` writes them (doc/block.md, section "Timing"); `make test` runs it after `make block` |
 | `python -m blade.study output_stage DOM_OR4` | the output-stage study that a domino cell is sized from (DOM_OR4 or DOM_AND2): a schematic sweep, then its front built and extracted; writes doc/reports/output_stage_CELL.md and its tables (about an hour for DOM_OR4 and half an hour for DOM_AND2 on 4 workers, not run in CI) |
 
 `blade build` and `make` write the GDS, CDL, LEF and keeper.yaml of each cell into build/views/CELL/, the folder that signoff/blade.toml and `make block` read, so `blade check` always checks the last build. signoff's `rebuilt` check holds the committed views in cells/ equal to the rebuilt ones. `make update` is the way to refresh them. It copies the CDL, LEF and keeper.yaml of each cell from build/views/ into cells/ for a commit. The GDS is never copied or committed.

@@ -109,7 +109,7 @@ The tied-input fault (tests/faults/or_input_tied_low.patch) ties input A of the 
 
 ## Timing
 
-`make block-sta` times the routed netlist in OpenSTA (block/sta.tcl) at typ and slow, with one Liberty file for each corner. We chose a clock of 2 ns with a 50% duty cycle. At the delays measured so far (B to Y of DOM_AND2 is 94 ps at typ and 143 ps at slow at FO4, doc/domino.md), the evaluate path of three domino levels and the inverter should take well under the 1 ns high phase at both corners.
+`make block-sta` times the routed netlist in OpenSTA (block/sta.tcl) at typ and slow, with the Liberty files that `make` writes into build/lib/. We chose a clock of 2 ns with a 50% duty cycle. The evaluate path of three domino levels and the inverter fits in the 1 ns high phase with 0.39 ns to spare at typ and 0.21 ns at slow (see Results below).
 
 | Item | Value |
 |---|---|
@@ -133,7 +133,9 @@ OpenSTA reads each domino cell as a latch on CLK, from the latch group of its Li
 
 A check that borrows reads a slack of zero in OpenSTA. The script therefore takes the setup slack of a latch check against its closing edge, which is what is left of the borrow limit. Where OpenSTA's slack is negative, the two are the same.
 
-OpenSTA takes the enable of a latch's data-to-Y arcs from the clock arcs on Y. With the precharge arc (falling_edge) written after the evaluate arc (rising_edge), OpenSTA 3.1 enables the data arcs on CLK's fall. No evaluate-phase arrival then passes through a level, and a rise that is late for the second level is checked at the first level only. With the stand-ins' arcs put in that order, a rise of D[0] at 0.9 ns passed every check at typ, while the stand-ins as committed show it 11 ps late at second_or and 211 ps late at Z (both runs on a copy of the script without its enable check, by hand and not kept). The script stops when any data-to-Y arc is not enabled on CLK's rise, so the precharge arc must come first on Y.
+OpenSTA takes the enable of a latch's data-to-Y arcs from the first clock arc on Y. With the precharge arc (falling_edge) written after the evaluate arc (rising_edge), OpenSTA 3.1 enables the data arcs on CLK's fall. No evaluate-phase arrival then passes through a level, and a rise that is late for the second level is checked at the first level only. We ran a rise of D[0] at 0.95 ns on a copy of the script without its enable check. On the library's files it fails at first_or0/A by 22 ps, at second_or/A by 70 ps and at Z by 209 ps at typ. On a copy of the files with the evaluate arc moved first on Y, only first_or0/A fails, and Z shows 0.713 ns of slack. These two runs were made by hand and not kept.
+
+The Liberty writer therefore puts the falling_edge arc ahead of the rising_edge arc on every domino output, whatever order the characterisation results give, and block/sta.tcl stops when any data-to-Y arc is not enabled on CLK's rise.
 
 The script also sets `sta_preset_clear_arcs_enabled`, so that a precharge arc written as `clear` would be timed as well. The domino form writes it as falling_edge.
 
@@ -142,8 +144,8 @@ The script also sets `sta_preset_clear_arcs_enabled`, so that a precharge arc wr
 | Makefile variable | Environment variable | Default |
 |---|---|---|
 | NETLIST | STA_NETLIST | build/block/zero_detect16_routed.v |
-| LIBERTY_TYP | STA_LIBERTY_TYP | lib/blade_typ_1p20V_25C.lib |
-| LIBERTY_SLOW | STA_LIBERTY_SLOW | lib/blade_slow_1p08V_125C.lib |
+| LIBERTY_TYP | STA_LIBERTY_TYP | build/lib/blade_typ_1p20V_25C.lib |
+| LIBERTY_SLOW | STA_LIBERTY_SLOW | build/lib/blade_slow_1p08V_125C.lib |
 | CLOCK_PERIOD | STA_PERIOD | 2.0 (ns) |
 | CLOCK_HIGH | STA_HIGH | 1.0 (ns) |
 | STA_EXTRA | STA_EXTRA | none (Tcl files of further constraints, read after the block's own) |
@@ -169,14 +171,41 @@ After a reading message the script still times what it can and prints it, so tha
 
 ### Results
 
-The library's own Liberty files are not written yet. The figures below are from stand-in files (tests/cases/sta/), whose tables are made up, and they show only that the script runs. They must be replaced by a run on the library's files.
+At the stated clock every check is met at both corners.
 
 | Corner | Worst setup slack | Worst hold slack |
 |---|---|---|
-| typ (stand-in) | 0.385 ns, Z fall before CLK fall | 0.094 ns, NZ fall after CLK fall |
-| slow (stand-in) | 0.169 ns, Z fall before CLK fall | 0.155 ns, NZ fall after CLK fall |
+| typ | 0.392 ns, Z fall before CLK fall | 0.199 ns, NZ fall after CLK fall |
+| slow | 0.212 ns, Z fall before CLK fall | 0.313 ns, NZ fall after CLK fall |
 
-With the CLK low phase cut to 50 ps (`CLOCK_PERIOD=1.05`), the precharge fall of the first level reaches the fall checks of second_or and of input A of enable_and after CLK has risen again, at -0.052 ns at typ and -0.116 ns at slow on the stand-ins. tests/test_sta.py holds this case, and the same case on a copy without the precharge arc, which shows no violation there and stops on the untimed fall checks. It also holds a rise of one D bit just before CLK falls, which fails setup_falling at the first level and has no check at all on a copy without the setup_falling arcs, and a rise of D[0] 50 ps before CLK falls, which fails at the second level and shows no violation there on a copy with the precharge arc written last.
+| Port | Setup slack, typ | Hold slack, typ | Setup slack, slow | Hold slack, slow |
+|---|---|---|---|---|
+| D[15:0] | 0.565 ns | 0.906 ns | 0.592 to 0.593 ns | 0.873 ns |
+| EN | 0.549 ns | 0.922 ns | 0.571 ns | 0.897 ns |
+| NZ | 0.452 ns | 0.199 ns | 0.312 ns | 0.313 ns |
+| Z | 0.392 ns | 0.278 ns | 0.212 ns | 0.447 ns |
+
+With the CLK low phase cut to 50 ps (`CLOCK_PERIOD=1.05`), the precharge fall of the first level reaches the fall checks (setup_rising) of second_or and of input A of enable_and after CLK has risen again. The inputs of second_or fail by 40 ps at typ and 84 ps at slow, and enable_and/A by 50 ps and 100 ps. The first-level pins and enable_and/B fail as well, by 0.36 to 0.40 ns, because D and EN may fall up to 0.5 ns after CLK falls.
+
+The constraints that these checks use, read from the tables at the block's 50 ps transitions, are:
+
+| Constraint | typ | slow |
+|---|---|---|
+| setup_falling, DOM_OR4 A | 0.072 ns | 0.107 ns |
+| hold_rising, DOM_OR4 B | 0.094 ns | 0.127 ns |
+| setup_rising, DOM_AND2 B | -0.049 ns | -0.071 ns |
+
+tests/test_sta.py runs the script on the files that `make` and `make block` build, and edits copies of the Liberty files through liberty-parser where a case needs them changed. It holds these cases:
+
+- the stated clock, with every port timed and no violation,
+- the 50 ps low phase, which fails at second_or and enable_and/A, and the same on a copy without the precharge arcs, which shows no violation there and stops on the untimed fall checks,
+- a rise of D[0] 5 ps before CLK falls, which fails setup_falling at first_or0/A, and the same on a copy without the setup_falling arcs, which has no such check and stops (OpenSTA also warns there that the latch enable of each domino cell is inconsistent with its setup_rising checks),
+- a rise of D[0] 3 ps inside and 3 ps past the setup_falling limit and a fall of D[1] 3 ps inside and past the hold_rising limit, both interpolated by hand from the typ tables, with the slow slacks and EN's setup slack at both corners computed the same way (OpenSTA agrees within the 1 ps that the script prints),
+- a rise of D[0] at 0.95 ns, which fails at second_or/A, and the same on a copy with the evaluate arc first, which stops on the enable check,
+- the worst slack taken as the least with unequal late and early inputs in both orders,
+- a missing Liberty file or netlist, a truncated Liberty file, a garbled netlist, a library without INV_X1, a constraint on a missing port, an output without a constraint and a clock outside its range, each of which stops the script with exit 2.
+
+tests/test_liberty_writer.py checks the arc order of the writer with results in both orders, and runs the script on a file written from results that give the evaluate arc first.
 
 ## Standby
 
@@ -192,6 +221,6 @@ The block's standby state is CLK stopped low, as the kit's clock gates stop a cl
 | function | `make block-sim` on that build: 870 evaluations passed |
 | tied-input LVS | the fault patch applied to a copy of this build, `make block` there, and signoff's routed check on the result: lvs failed with an open gate on VSS, drc and every uses item passed |
 | run time | three runs of `taskset -c 0,1 make block` took 3.2 to 3.6 s, against a budget of 5 minutes; the block stage of `taskset -c 0,1 make test` took 3 s on an earlier build, before DOM_AND2 was resized and DOM_OR4_STD joined the block |
-| timing on stand-ins | `make block-sta LIBERTY_TYP=tests/cases/sta/blade_typ_1p20V_25C.lib LIBERTY_SLOW=tests/cases/sta/blade_slow_1p08V_125C.lib`, and the same with `CLOCK_PERIOD=1.05`, on the tree of commit dc1cf66 |
+| timing | `taskset -c 0,1 make` and `taskset -c 0,1 make block`, then `make block-sta` and `make block-sta CLOCK_PERIOD=1.05`, on the tree of commit b745463; the constraints are from the interpolation of tests/test_sta.py on the Liberty files of that run |
 
-Not run: static timing on the library's own Liberty files (not written yet), a leakage run of the block, and the same function in kit cells through this flow.
+Not run: timing with wire parasitics, a leakage run of the block, and the same function in kit cells through this flow.

@@ -24,7 +24,7 @@ First review of the plan
      - signoff's liberty check asks every data input of a latch-form cell for a hold arc, and the plan gave setup only.
      - high
      - hold_rising with a fall_constraint on every data pin, simulated by signoff through the late-fall race; a matching $hold in the Verilog model.
-     - signoff liberty and arcs on DOM_OR4 and DOM_AND2 at every Liberty corner, in the characterisation issue. Open.
+     - Every data pin of DOM_OR4, DOM_OR4_STD and DOM_AND2 carries setup_rising, hold_rising and setup_falling (doc/characterisation.md, Constraints), and the models carry ``$setuphold``. signoff's liberty check found no arc missing, and its arcs check passed every item with the hold arcs among them, at typ and slow in ``.ci/run`` (CI_RUN). The low-supply corners come with their Liberty (``library:liberty:typ_low_slow_low``). Done for typ and slow.
    * - R3
      - The twin noise margin row needs DOM_OR4_STD, and a row cell that the block does not use fails the routed check.
      - high
@@ -219,12 +219,12 @@ Review of the changed plan
      - A Liberty latch with enable CLK drops Y when the data falls with CLK high (0, 1, 0 in Icarus Verilog), while the cell holds Y.
      - high
      - The model sets Y on CLK and the function and clears it on !CLK; the characterisation picks a Liberty form that says so and reads it back into Yosys.
-     - That run as a test, with the characterisation. Open.
+     - The latch holds its own state in data_in (``data_in : "A | B | C | D | IQ"``, clear on !CLK; doc/characterisation.md, The Liberty form of a domino cell). tests/test_verilog_model.py reads the written Liberty into Yosys and runs CLK high with the data 0, 1, 0 in Icarus for DOM_OR4 and DOM_AND2 (B high): Y holds until CLK falls. The generated models pass the same sequence, and a transparent latch (tests/cases/domino/transparent_latch.lib) fails it. signoff's logic check passed on both Liberty files. Done.
    * - D3
      - OpenSTA disables a precharge arc written as clear unless ``sta_preset_clear_arcs_enabled`` is set, so a two-stage chain with a 50 ps low phase showed no violation.
      - high
      - Every STA script sets the variable, or the arc takes a form that OpenSTA times by default; a test with a short low phase must fail.
-     - That test, with the characterisation. Open.
+     - The precharge arc is ``falling_edge``, which OpenSTA times by default, and block/sta.tcl also sets the variable. tests/test_sta.py on the Liberty that ``make`` builds: at a 50 ps CLK low phase the second level's fall constraints fail (second_or -0.040 ns at typ, -0.084 ns at slow; enable_and/A -0.050 and -0.100 ns), and a copy without the precharge arc shows none. OpenSTA 3.1 also opened the data arcs on CLK's fall when the evaluate arc came first, so the writer puts the precharge arc first and sta.tcl stops on the other order (F1 below). Done.
    * - D4
      - The special case does not lower the loop gain where the inverter switches: 38.5 against 19.3 uS at Y = 0.6 V, delay sigma 1.243 against 1.164 ps in 200 samples, and the noise margin 4.6% above the twin's at hot.
      - high
@@ -324,3 +324,38 @@ After DOM_OR4 was resized, DOM_AND2, the zero-detect block and DOM_OR4_STD were 
      - medium
      - A blade cell's extracted netlist needs the GDS and the CDL of its own build, and a kit cell's is counted against the kit's CDL; blade/noise.py checks the fine step and reads and checks every Kkeeper; blade/liberty.py refuses the three cases; the one-step check is a function of blade.measure.
      - tests/test_views.py, tests/test_noise_margin.py, tests/test_liberty.py (tests/cases/liberty/duplicate_cell.lib, duplicate_when.lib, two_numbers.lib) and tests/test_kkeeper.py, one case each, failing where they must. Done.
+
+Findings while characterising
+-----------------------------
+
+These came up while ``blade char`` was written and its Liberty was read by OpenSTA and re-simulated by signoff. The figures are from our own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With the evaluate arc (``rising_edge``) written before the precharge arc on Y, OpenSTA 3.1 opened the latch's data arcs on CLK's fall. A data rise at 0.9 ns into the 1 ns high phase of zero_detect16 passed every check at typ, where with the precharge arc first it fails at first_or0/A, second_or/A and Z.
+     - high
+     - The Liberty writer puts the precharge arc first on every domino output, and block/sta.tcl stops when a data arc of the linked cells is not opened on CLK's rise.
+     - tests/test_liberty_writer.py (results in either order give the precharge arc first, and sta.tcl passes the written file) and tests/test_sta.py (the order check, both orders). Done. The rule rests on OpenSTA 3.1's behaviour.
+   * - F2
+     - With each run's largest step at a tenth of the input ramp, Y's slew at 1 fF was 17.9% above signoff's ngspice figure (DOM_AND2, CLK to Y at a 640.8 ps slew, typ) and 14.7% (DOM_OR4_STD, D to Y at 1263 ps, slow), because ngspice's measures interpolate between the points it keeps and Y's fast edge had few of them.
+     - high
+     - The largest step also follows Y's expected edge at the run's load (doc/characterisation.md, Runs).
+     - signoff's arcs check at typ and slow on the rebuilt files, in ``.ci/run`` (CI_RUN). Done.
+   * - F3
+     - The hold_rising search at slow data edges moved by up to 90 ps between a largest step of 3 ps and one of a twentieth of the ramp, because it read Y at a fixed time and the reading was interpolated.
+     - medium
+     - The criterion reads the time at which Y crosses half VDD against the allowed push-out, which varies smoothly with the separation, and constraint runs cap their step at 25 ps. The two steps then agreed within the resolution (42 ps at the slowest edges).
+     - doc/characterisation.md, Constraints. Done.
+   * - F4
+     - A secant search needed 8 to 14 runs a point, because Y either holds or flips once the keeper lets go of X, so each criterion is close to a step in the separation.
+     - medium
+     - A prediction from the neighbouring answers, a bracket by doubling, halving to a resolution that grows with the ramp, and shared tables for alike inputs of a parallel network (checked at one point).
+     - tests/test_char.py (the search on steps on either side, one step past its bracket, a search that does not settle, a garbled run, and an RC case with a known answer); 71 to 88 runs a table in the first-release run. Done.

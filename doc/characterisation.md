@@ -74,3 +74,31 @@ signoff simulates setup_rising and hold_rising at one table point each. It does 
 ## Runs
 
 Every table runs in one ngspice process in pipe mode, in its own folder under build/char/CORNER/CELL/, and the runs of a table change the sources and the load with `alter` (the models are read once, where `reset` would read them again for each point). Each process keeps to one thread, and a pool of `--jobs` processes (by default the cores that the command may use) shares the cores. A run states its largest time step (a tenth of the input ramp, and finer where a light load makes Y's edge fast, since ngspice's measures interpolate between the points it keeps), and a run whose Y has not settled is run again three times as long, twice at most.
+
+## Cost and budget
+
+The plan's budget is the whole cell list (six domino cells with 23 data pins, and the static cells) at all four Liberty corners in 20 minutes on 2 cores. We measured the cost of a run on the extracted DOM_OR4 first, whole cell at each corner on one worker, with `taskset -c N blade char --cells DOM_OR4 --corner CORNER --jobs 1 --out build/probe/CORNER` at commit 39d680d (every session's start-up included):
+
+| Corner | Runs | Seconds | Seconds a run |
+|---|---|---|---|
+| typ | 604 | 54 | 0.089 |
+| slow | 617 | 68 | 0.110 |
+| typ_low | 616 | 84 | 0.136 |
+| slow_low | 625 | 111 | 0.178 |
+
+At the plan's first sizes (7 by 7 delay tables, 4 by 4 constraint tables, and a search of about 14 runs a point from a cold start) the constraint searches alone would take most of the budget. Three things bring them down: the prediction from the neighbouring answers, the resolution that grows with the ramp, and the sharing between alike inputs. A full constraint table took 71 to 88 runs in the first-release run below (78 on average, about 5 a point), and a shared input 3 to 4 runs a table. The delay and slew tables stay at the kit's 7 by 7 at typ and slow, and the constraint tables at 4 by 4. The low-supply corners will use 5 by 5 delay tables, as the plan states.
+
+The whole list, with the later cells counted as the first release ran (DOM_OR8's inputs alike as DOM_OR4's are, DOM_AND4's all searched, INV_X4 and BUF_X4 with one arc each):
+
+| Part | Runs at typ, slow | Runs at typ_low, slow_low |
+|---|---|---|
+| data arcs, 23 inputs | 1,127 | 575 |
+| CLK arcs of 6 cells, with 35 side-state picks | 623 | 335 |
+| static arcs of INV_X1, INV_X4 and BUF_X4 | 147 | 75 |
+| constraint tables of the 10 searched inputs, 3 each | 2,340 | 2,340 |
+| shared constraint checks of the other 13 inputs | 143 | 143 |
+| quiet input edges of 29 pins | 203 | 203 |
+| leakage, 10 cells | 10 | 10 |
+| total | 4,593 | 3,681 |
+
+At the measured cost this is 409 s at typ, 505 s at slow, 501 s at typ_low and 655 s at slow_low, 2,070 core-seconds, or 17.3 minutes on 2 cores with both kept busy. The constraint tables are four fifths of it, so a cut, if one is needed, starts there.

@@ -13,7 +13,7 @@ KKEEPER := 0.1
 PYTEST_WORKERS ?= 2
 export PDK := ihp-sg13g2
 
-.PHONY: all setup views extract char block block-sim block-sta test pytest signoff update clean
+.PHONY: all setup views extract char liberty block block-sim block-sta test pytest signoff update clean
 
 all: char
 
@@ -36,6 +36,10 @@ extract: views
 # Liberty at typ and slow into build/lib/, and the Verilog models beside the views
 char: extract
 	$(BLADE) char --corner typ --corner slow --vdd 1.2
+
+# the same Liberty and Verilog models again from the results in build/char/, with no simulation
+liberty: setup
+	$(BLADE) char --rewrite --corner typ --corner slow --vdd 1.2
 
 # the zero-detect block, placed, routed and merged into build/block/, from the views that make built
 block:

@@ -923,28 +923,88 @@ def characterise(names, corner, folder, workers, show=print):
 def run(names, chosen, root, out, workers, show=print):
     """Characterise every corner, then write each corner's Liberty and the Verilog models. Nothing is written into out
     unless every corner is done."""
+    folder = root / "build" / "char"
+    timings = []
+
+    def characterised():
+        for corner in chosen:
+            results = characterise(names, corner, folder / corner.name, workers, show)
+            results["made_by"] = "blade char " + " ".join(f"--corner {corner.name}" for corner in chosen)
+            path = folder / f"{corner.name}.json"
+            path.write_text(json.dumps(results, indent=1))
+            yield path, results
+            timings.append((corner.name, results["seconds"], results["runs"]))
+            show(f"=== corner {corner.name}: {results['seconds']:.0f} s, {results['runs']} runs")
+
+    write_views(characterised(), root, out, show)
+    return timings
+
+
+def rewrite(chosen, root, out, show=print):
+    """The Liberty files and the Verilog models from the results that a full run stored, with no simulation. Every
+    results file is read before anything is written."""
+    folder = root / "build" / "char"
+    stored = []
+    for corner in chosen:
+        path = folder / f"{corner.name}.json"
+        stored.append((path, stored_results(path, corner, root)))
+    first_path, first = stored[0]
+    for path, results in stored[1:]:
+        if cell_names(results) != cell_names(first):
+            raise BladeError(f"{path.relative_to(root)} holds the cells {', '.join(cell_names(results))}, and "
+                             f"{first_path.relative_to(root)} holds {', '.join(cell_names(first))}")
+    write_views(stored, root, out, show)
+
+
+def stored_results(path, corner, root):
+    shown = path.relative_to(root)
+    if not path.is_file():
+        raise BladeError(f"{shown} is missing: blade char without --rewrite characterises corner {corner.name} first")
+    try:
+        results = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise BladeError(f"{shown} can't be read ({type(error).__name__}: {error})") from None
+    if not isinstance(results, dict):
+        raise BladeError(f"{shown} holds no characterisation results")
+    if results.get("corner") != dataclasses.asdict(corner):
+        raise BladeError(f"{shown} holds results of corner {results.get('corner')!r}, not of {corner.name} "
+                         f"({dataclasses.asdict(corner)})")
+    if results.get("library") != library_name(corner):
+        raise BladeError(f"{shown} names the library {results.get('library')!r}, not {library_name(corner)}")
+    cell_names(results, shown)
+    return results
+
+
+def cell_names(results, where="results"):
+    cells = results.get("cells")
+    if not isinstance(cells, list) or not all(isinstance(cell, dict) and isinstance(cell.get("name"), str) for cell in cells):
+        raise BladeError(f"{where}: the cells are missing or have no names")
+    return [cell["name"] for cell in cells]
+
+
+def write_views(stored, root, out, show=print):
+    """Write each corner's Liberty into build/char as its results come, then copy them all into out and write the
+    Verilog models of the logic cells from the typical one. stored gives (results file, results) for each corner."""
     from . import liberty_writer, verilog
 
-    folder = root / "build" / "char"
-    timings, made = [], []
-    for corner in chosen:
-        results = characterise(names, corner, folder / corner.name, workers, show)
-        results["made_by"] = "blade char " + " ".join(f"--corner {corner.name}" for corner in chosen)
-        (folder / f"{corner.name}.json").write_text(json.dumps(results, indent=1))
-        staged = folder / f"{results['library']}.lib"
-        liberty_writer.write(results, staged)
-        made.append((corner, staged))
-        timings.append((corner.name, results["seconds"], results["runs"]))
-        show(f"=== corner {corner.name}: {results['seconds']:.0f} s, {results['runs']} runs")
+    made = []
+    for path, results in stored:
+        staged = root / "build" / "char" / f"{results.get('library')}.lib"
+        try:
+            liberty_writer.write(results, staged)
+        except BladeError as error:
+            raise BladeError(f"{path.relative_to(root)}: {error}") from None
+        made.append((results["corner"]["name"], staged, results))
     out.mkdir(parents=True, exist_ok=True)
-    for corner, staged in made:
+    for _, staged, _ in made:
         shutil.copyfile(staged, out / staged.name)
         show(f"wrote {(out / staged.name).relative_to(root)}")
-    typical = next((staged for corner, staged in made if corner.name == "typ"), None)
+    typical = next(((staged, results) for corner, staged, results in made if corner == "typ"), None)
     if typical:
-        for name in names:
-            if library.spec(name).kind in ("static", "domino"):
+        staged, results = typical
+        for cell in results["cells"]:
+            if cell.get("kind") in ("static", "domino"):
+                name = cell["name"]
                 path = root / library.VIEWS / name / f"{name}.v"
-                verilog.write_model((out / typical.name).relative_to(root), name, path, MODEL_POINT, MODEL_CONSTRAINT_POINT)
+                verilog.write_model((out / staged.name).relative_to(root), name, path, MODEL_POINT, MODEL_CONSTRAINT_POINT)
                 show(f"wrote {path.relative_to(root)}")
-    return timings

@@ -126,6 +126,11 @@ def char_command(args):
     out = root / args.out
     if out.resolve() == (root / "lib").resolve() or (root / ".git") in out.resolve().parents:
         raise BladeError(f"--out {args.out}: blade char writes into build/, and make update copies the files into lib/")
+    if args.rewrite:
+        if args.cells:
+            raise BladeError("--rewrite writes every cell of the stored results, so it takes no --cells")
+        char.rewrite(corners, root, out)
+        return
     timings = char.run(names, corners, root, out, args.jobs)
     for corner, seconds, runs in timings:
         print(f"=== corner {corner}: {seconds:.0f} s, {runs} runs on {args.jobs} workers")
@@ -161,6 +166,8 @@ def parser():
     char.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
                       help="ngspice processes at once (default: the cores this process may use)")
     char.add_argument("--out", default="build/lib", help="folder for the Liberty files (default build/lib)")
+    char.add_argument("--rewrite", action="store_true",
+                      help="no simulation: write the Liberty and Verilog from the results in build/char/CORNER.json")
     char.set_defaults(run=char_command)
 
     leak = commands.add_parser("leak", help="standby leakage of each cell in each state")

@@ -1,5 +1,7 @@
+import json
 import math
 import re
+import shutil
 from pathlib import Path
 
 import pytest
@@ -277,6 +279,7 @@ def test_missing_extracted_netlist_stops(tmp_path):
     (["--cells", "DOM_OR9"], "unknown cell 'DOM_OR9'"),
     (["--out", "lib"], "blade char writes into build/"),
     (["--jobs", "0"], "--jobs 0 must be at least 1"),
+    (["--rewrite", "--cells", "DOM_OR4"], "--rewrite writes every cell of the stored results, so it takes no --cells"),
 ])
 def test_command_refuses_its_arguments_and_writes_nothing(tmp_path, args, message):
     code, output = blade(tmp_path_project(tmp_path), "char", *args)
@@ -290,3 +293,73 @@ def tmp_path_project(tmp_path):
     (root / "layout" / "build.rb").write_text("")
     (root / "cells").mkdir()
     return root
+
+
+# REWRITE FROM STORED RESULTS
+
+BUILT = ROOT / "build"
+FULL_SUPPLY = char.corners(None, "1.2")
+
+
+def stored_project(tmp_path):
+    """A project with the results that make stored for typ and slow, and nothing else built."""
+    root = tmp_path_project(tmp_path)
+    (root / "build" / "char").mkdir(parents=True)
+    for corner in FULL_SUPPLY:
+        source = BUILT / "char" / f"{corner.name}.json"
+        assert source.is_file(), f"{source} is missing: run make first"
+        shutil.copyfile(source, root / "build" / "char" / source.name)
+    return root
+
+
+def test_rewrite_gives_the_files_of_the_full_run(tmp_path):
+    # make characterised the library with a full run, which wrote build/lib and the models beside the views
+    root = stored_project(tmp_path)
+    code, output = blade(root, "char", "--rewrite", "--corner", "typ", "--corner", "slow", "--vdd", "1.2")
+    assert code == 0, output
+    written = sorted(path.relative_to(root / "build") for path in (root / "build").glob("*/**/*.*")
+                     if path.parent.name != "char")
+    expected = sorted([*(Path("lib") / f"{char.library_name(corner)}.lib" for corner in FULL_SUPPLY),
+                       *(Path("views") / name / f"{name}.v" for name in ("INV_X1", "DOM_AND2", "DOM_OR4", "DOM_OR4_STD"))])
+    assert written == expected
+    for path in written:
+        assert (root / "build" / path).read_bytes() == (BUILT / path).read_bytes(), path
+
+
+def edited(change):
+    """A change to the stored results as data."""
+    def apply(text):
+        results = json.loads(text)
+        change(results)
+        return json.dumps(results)
+    return apply
+
+
+def or4(results):
+    return next(cell for cell in results["cells"] if cell["name"] == "DOM_OR4")
+
+
+@pytest.mark.parametrize("corner, change, message", [
+    ("slow", None, "build/char/slow.json is missing"),
+    ("typ", lambda text: text[:len(text) // 2], "build/char/typ.json can't be read (JSONDecodeError"),
+    ("slow", lambda text: "", "build/char/slow.json can't be read (JSONDecodeError"),
+    ("typ", lambda text: "[]", "build/char/typ.json holds no characterisation results"),
+    ("slow", edited(lambda results: results["corner"].update(temp=25)), "build/char/slow.json holds results of corner"),
+    ("typ", edited(lambda results: results.update(library="blade_slow_1p08V_125C")),
+     "build/char/typ.json names the library 'blade_slow_1p08V_125C', not blade_typ_1p20V_25C"),
+    ("typ", edited(lambda results: results["cells"][0].pop("name")), "build/char/typ.json: the cells are missing"),
+    ("typ", edited(lambda results: results["cells"].pop()), "build/char/slow.json holds the cells"),
+    ("slow", edited(lambda results: or4(results)["arcs"][0]["cell_rise"][3].pop()),
+     "build/char/slow.json: DOM_OR4: arc combinational from A cell_rise is not 7 by 7"),
+    ("typ", edited(lambda results: results.pop("made_by")), "build/char/typ.json: results: made_by is missing"),
+])
+def test_rewrite_stops_on_a_missing_or_garbled_results_file(tmp_path, corner, change, message):
+    root = stored_project(tmp_path)
+    path = root / "build" / "char" / f"{corner}.json"
+    if change is None:
+        path.unlink()
+    else:
+        path.write_text(change(path.read_text()))
+    with pytest.raises(BladeError, match=re.escape(message)):
+        char.rewrite(FULL_SUPPLY, root, root / "build" / "lib", show=lambda line: None)
+    assert not (root / "build" / "lib").exists() and not (root / "build" / "views").exists()

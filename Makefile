@@ -9,6 +9,8 @@ CELLS := INV_X1 TAP FILL1 FILL2 FILL4 DOM_AND2 DOM_OR4 DOM_OR4_STD
 # kit cells that the comparison bench and its tests run
 KIT_CELLS := sg13g2_or4_1 sg13g2_and2_1 sg13g2_inv_1
 KKEEPER := 0.1
+# ngspice processes of blade char; by default one for each core that make may use
+JOBS ?=
 # pytest workers, one for each of CI's two cores
 PYTEST_WORKERS ?= 2
 export PDK := ihp-sg13g2
@@ -35,7 +37,7 @@ extract: views
 
 # Liberty at typ and slow into build/lib/, and the Verilog models beside the views
 char: extract
-	$(BLADE) char --corner typ --corner slow --vdd 1.2
+	$(BLADE) char --corner typ --corner slow --vdd 1.2 $(if $(JOBS),--jobs $(JOBS))
 
 # the same Liberty and Verilog models again from the results in build/char/, with no simulation
 liberty: setup

@@ -168,8 +168,13 @@ class Session:
         self.process = subprocess.Popen([spice.ngspice(), "-p", "deck.sp"], cwd=self.folder, env=env, text=True,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         self.watchdog = threading.Timer(SESSION_LIMIT_SECONDS, self.process.kill)
+        self.watchdog.daemon = True
         self.watchdog.start()
-        self.ask([])
+        try:
+            self.ask([])
+        except BladeError:
+            self.close()
+            raise
 
     def ask(self, commands):
         """Send commands and return every figure printed as 'name = value' in reply. An ngspice error stops."""
@@ -195,7 +200,7 @@ class Session:
         self.watchdog.cancel()
         if self.process.poll() is None:
             try:
-                self.process.stdin.write("quit\n")
+                self.process.stdin.write("set noaskquit\nquit\n")
                 self.process.stdin.flush()
                 self.process.wait(timeout=30)
             except (BrokenPipeError, OSError, subprocess.TimeoutExpired):
@@ -920,10 +925,22 @@ def characterise(names, corner, folder, workers, show=print):
 
 # LIBERTY FILES
 
+LIBRARY_FOLDER = "build/lib"
+
+
+def workspace(root, out):
+    """The folder of the results and run folders, and that of the Verilog models. A run into build/lib keeps them
+    in build/char and beside the views, where make update and signoff find them; a trial elsewhere keeps them
+    inside its own folder, so that it never overwrites the library's."""
+    if Path(out).resolve() == (root / LIBRARY_FOLDER).resolve():
+        return root / "build" / "char", root / library.VIEWS
+    return Path(out) / "char", Path(out)
+
+
 def run(names, chosen, root, out, workers, show=print):
     """Characterise every corner, then write each corner's Liberty and the Verilog models. Nothing is written into out
     unless every corner is done."""
-    folder = root / "build" / "char"
+    folder, _ = workspace(root, out)
     timings = []
 
     def characterised():
@@ -934,7 +951,7 @@ def run(names, chosen, root, out, workers, show=print):
             path.write_text(json.dumps(results, indent=1))
             yield path, results
             timings.append((corner.name, results["seconds"], results["runs"]))
-            show(f"=== corner {corner.name}: {results['seconds']:.0f} s, {results['runs']} runs")
+            show(f"corner {corner.name} done in {results['seconds']:.0f} s, {results['runs']} runs")
 
     write_views(characterised(), root, out, show)
     return timings
@@ -943,7 +960,7 @@ def run(names, chosen, root, out, workers, show=print):
 def rewrite(chosen, root, out, show=print):
     """The Liberty files and the Verilog models from the results that a full run stored, with no simulation. Every
     results file is read before anything is written."""
-    folder = root / "build" / "char"
+    folder, _ = workspace(root, out)
     stored = []
     for corner in chosen:
         path = folder / f"{corner.name}.json"
@@ -987,9 +1004,10 @@ def write_views(stored, root, out, show=print):
     Verilog models of the logic cells from the typical one. stored gives (results file, results) for each corner."""
     from . import liberty_writer, verilog
 
+    folder, models = workspace(root, out)
     made = []
     for path, results in stored:
-        staged = root / "build" / "char" / f"{results.get('library')}.lib"
+        staged = folder / f"{results.get('library')}.lib"
         try:
             liberty_writer.write(results, staged)
         except BladeError as error:
@@ -1005,6 +1023,6 @@ def write_views(stored, root, out, show=print):
         for cell in results["cells"]:
             if cell.get("kind") in ("static", "domino"):
                 name = cell["name"]
-                path = root / library.VIEWS / name / f"{name}.v"
+                path = models / name / f"{name}.v"
                 verilog.write_model((out / staged.name).relative_to(root), name, path, MODEL_POINT, MODEL_CONSTRAINT_POINT)
                 show(f"wrote {path.relative_to(root)}")

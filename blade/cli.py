@@ -124,11 +124,15 @@ def char_command(args):
     if args.jobs < 1:
         raise BladeError(f"--jobs {args.jobs} must be at least 1")
     out = root / args.out
+    if root.resolve() not in out.resolve().parents:
+        raise BladeError(f"--out {args.out} is not a folder inside the project")
     if out.resolve() == (root / "lib").resolve() or (root / ".git") in out.resolve().parents:
         raise BladeError(f"--out {args.out}: blade char writes into build/, and make update copies the files into lib/")
+    if args.rewrite and args.cells:
+        raise BladeError("--rewrite writes every cell of the stored results, so it takes no --cells")
+    if args.cells and out.resolve() == (root / char.LIBRARY_FOLDER).resolve():
+        raise BladeError(f"--cells characterises a part of the library, so it needs an --out other than {char.LIBRARY_FOLDER}")
     if args.rewrite:
-        if args.cells:
-            raise BladeError("--rewrite writes every cell of the stored results, so it takes no --cells")
         char.rewrite(corners, root, out)
         return
     timings = char.run(names, corners, root, out, args.jobs)
@@ -165,7 +169,9 @@ def parser():
     char.add_argument("--cells", nargs="+", help="a part of the library, for a trial (default: every built cell)")
     char.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
                       help="ngspice processes at once (default: the cores this process may use)")
-    char.add_argument("--out", default="build/lib", help="folder for the Liberty files (default build/lib)")
+    char.add_argument("--out", default="build/lib",
+                      help="folder for the Liberty files (default build/lib); elsewhere, a trial keeps its results and "
+                           "models there too")
     char.add_argument("--rewrite", action="store_true",
                       help="no simulation: write the Liberty and Verilog from the results in build/char/CORNER.json")
     char.set_defaults(run=char_command)

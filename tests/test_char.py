@@ -363,3 +363,27 @@ def test_rewrite_stops_on_a_missing_or_garbled_results_file(tmp_path, corner, ch
     with pytest.raises(BladeError, match=re.escape(message)):
         char.rewrite(FULL_SUPPLY, root, root / "build" / "lib", show=lambda line: None)
     assert not (root / "build" / "lib").exists() and not (root / "build" / "views").exists()
+
+
+# LEVEL CHECKS
+
+@pytest.mark.parametrize("volts, fails", [(0.119, False), (0.121, True), (1.081, False), (1.079, True)])
+def test_state_level_just_inside_and_past_its_band(volts, fails):
+    # 10% of 1.2 V from the rail
+    rail = 0.0 if volts < 0.6 else 1.2
+    found = {"lvl_xdut_x": volts}
+    if fails:
+        with pytest.raises(BladeError, match="not near"):
+            char.check_level(found, "xdut.x", rail, 1.2, "case", "before the edge")
+    else:
+        char.check_level(found, "xdut.x", rail, 1.2, "case", "before the edge")
+
+
+def test_partial_run_keeps_out_of_the_library_folders(tmp_path):
+    root = tmp_path_project(tmp_path)
+    assert char.workspace(root, root / "build" / "lib") == (root / "build" / "char", root / library.VIEWS)
+    assert char.workspace(root, root / "build" / "probe") == (root / "build" / "probe" / "char", root / "build" / "probe")
+    code, output = blade(root, "char", "--cells", "DOM_OR4")
+    assert code == 1 and "--cells characterises a part of the library, so it needs an --out other than build/lib" in output
+    code, output = blade(root, "char", "--out", "/tmp")
+    assert code == 1 and "is not a folder inside the project" in output

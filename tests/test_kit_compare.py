@@ -407,20 +407,36 @@ def test_kit_delay_against_its_liberty(tmp_path, kit_library):
 # Y's 50% point the four extracted sg13g2_inv_1 draw the charge of 8.8 fF, because their gate capacitance is low while
 # Y is still below their threshold, and the kit's pin capacitance is a mean over the whole swing. An ideal 11.47 fF
 # load gave 92.9 ps, 2.1% above the Liberty's figure, which interpolates a table that bends between 1 and 23.4 fF.
-@pytest.mark.xfail(strict=True, reason="the FO4 of extracted sg13g2_inv_1 draws less charge up to Y's 50% point than "
-                                       "their Liberty capacitance, so the bench lies 5.3% below the Liberty")
-def test_evaluate_delay_against_the_liberty(typ_run, kit_library):
-    # The bench's A to Y of DOM_OR4 at FO4 and the least slew, against the typical Liberty's cell_rise at the load of
-    # four sg13g2_inv_1 inputs as the kit's Liberty gives them, interpolated along the load axis.
-    _, figures = typ_run
+def liberty_at_fo4(kit_library, related, kind, timing_type):
+    """A table of DOM_OR4 in the typical Liberty at the least slew and the load of four sg13g2_inv_1 inputs, as the
+    kit's Liberty gives them, interpolated along the load axis, in ps."""
     pin = liberty.find_cell(kit_library, "sg13g2_inv_1").get_groups("pin", "A")[0]
     load = 4 * liberty.number(pin["capacitance"], "capacitance of sg13g2_inv_1 A")
-    table = liberty.table(liberty.read(ROOT / "build" / "lib" / "blade_typ_1p20V_25C.lib"), "DOM_OR4", "Y", "A",
-                          "cell_rise", "combinational")
+    table = liberty.table(liberty.read(ROOT / "build" / "lib" / "blade_typ_1p20V_25C.lib"), "DOM_OR4", "Y", related,
+                          kind, timing_type)
     assert table.index_1[0] == pytest.approx(0.0186, abs=1e-9)
     column = next(column for column in range(len(table.index_2) - 1) if table.index_2[column + 1] >= load)
     low, high = table.index_2[column], table.index_2[column + 1]
     assert low <= load <= high
     share = (load - low) / (high - low)
-    expected = 1e3 * (table.at(0, column) + share * (table.at(0, column + 1) - table.at(0, column)))
-    assert figures["dom_or4_a_to_y_ps"] == pytest.approx(expected, rel=0.05), (figures["dom_or4_a_to_y_ps"], expected, load)
+    return 1e3 * (table.at(0, column) + share * (table.at(0, column + 1) - table.at(0, column)))
+
+
+@pytest.mark.xfail(strict=True, reason="the FO4 of extracted sg13g2_inv_1 draws less charge up to Y's 50% point than "
+                                       "their Liberty capacitance, so the bench lies 5.3% below the Liberty")
+def test_evaluate_delay_against_the_liberty(typ_run, kit_library):
+    # The bench's A to Y of DOM_OR4 at FO4 and the least slew, against the typical Liberty's cell_rise
+    _, figures = typ_run
+    expected = liberty_at_fo4(kit_library, "A", "cell_rise", "combinational")
+    assert figures["dom_or4_a_to_y_ps"] == pytest.approx(expected, rel=0.05), (figures["dom_or4_a_to_y_ps"], expected)
+
+
+def test_evaluate_delay_against_the_liberty_within_the_inverters_charge(typ_run, kit_library):
+    # The same comparison with room for the 5.3% that the inverters' low gate charge below threshold takes (above).
+    # A table off by a factor of 2, or the precharge arc in its place (about twice as slow), falls outside.
+    _, figures = typ_run
+    expected = liberty_at_fo4(kit_library, "A", "cell_rise", "combinational")
+    precharge = liberty_at_fo4(kit_library, "CLK", "cell_fall", "falling_edge")
+    assert figures["dom_or4_a_to_y_ps"] == pytest.approx(expected, rel=0.10), (figures["dom_or4_a_to_y_ps"], expected)
+    for wrong in (2 * expected, expected / 2, precharge):
+        assert figures["dom_or4_a_to_y_ps"] != pytest.approx(wrong, rel=0.10), wrong

@@ -47,7 +47,6 @@ MODEL_CONSTRAINT_POINT = (0, 0)
 RESOLUTION_NS = 0.002           # bracket width at which a point is done
 RESOLUTION_SHARE = 0.01         # or this share of the slower ramp, where that is wider
 FIRST_STEP_NS = 0.02            # the first point of a table, from a separation of zero
-WARM_STEP_NS = 0.002            # later points, from their neighbour's answer
 CONSTRAINTS = ("setup_rising", "hold_rising", "setup_falling")
 MOST_WIDENINGS = 8              # doublings of the step before a search has no bracket
 MOST_RUNS = 20                  # runs of one point before it is taken as unsettled
@@ -190,7 +189,7 @@ class Session:
         self.log.write(text)
         self.log.flush()
         if not line:
-            ended = "was stopped after {SESSION_LIMIT_SECONDS} s" if not self.watchdog.is_alive() else "ended"
+            ended = f"was stopped after {SESSION_LIMIT_SECONDS} s" if not self.watchdog.is_alive() else "ended"
             raise BladeError(f"{self.where}: ngspice {ended}; see {self.folder / 'session.log'}")
         if found := FATAL.search(text):
             raise BladeError(f"{self.where}: ngspice failed ({found[0].strip()}); see {self.folder / 'session.log'}")

@@ -14,7 +14,7 @@
 
 The files follow the kit's Liberty: time in ns, capacitance in pF, leakage in pW, internal energy in pJ (capacitive_load_unit times voltage_unit squared), delays from 50% to 50%, slews from 20% to 80%, and the kit's template names. Every input edge is a straight ramp from rail to rail, 1 / 0.6 times the slew index, as signoff drives its own runs. TAP and FILL1/2/4 carry their area, power pins, `dont_touch` and `dont_use` only, as the kit writes its fill cells.
 
-A run first refuses what it cannot characterise: a corner that is not a Liberty corner, or one that does not belong to `--vdd`, a cell that is not built (no LEF in build/views/), an extracted netlist that is missing, older than its GDS or holding other devices than the schematic. It then runs every table, and it writes the Liberty files into build/lib/ only once every corner is done. A failed ngspice run, a state that settled wrong, a Y that never settles and a search with no bracket stop the run with the cell, the arc and the table point, and leave lib/ and build/lib/ as they were. The results of each corner are kept in build/char/CORNER.json.
+A run first refuses what it cannot characterise: a corner that is not a Liberty corner, or one that does not belong to `--vdd`, a cell that is not built (no LEF in build/views/), an extracted netlist that is missing, older than its GDS or holding other devices than the schematic. It then runs every table, and it writes the Liberty files into build/lib/ only once every corner is done. A trial of a part of the library (`--cells`) must write elsewhere (`--out build/probe`, say), and it then keeps its results and models in that folder too. A failed ngspice run, a state that settled wrong, a Y that never settles and a search with no bracket stop the run with the cell, the arc and the table point, and leave lib/ and build/lib/ as they were. The results of each corner are kept in build/char/CORNER.json, and `blade char --rewrite` (`make liberty`) writes the same Liberty and Verilog files from them with no simulation.
 
 ## The Liberty form of a domino cell
 
@@ -54,7 +54,7 @@ The constraint tables are 4 by 4 over the kit's constraint index (0.0186, 0.5163
 | hold_rising | Y crosses half VDD within 1.1 times the delay it has with the data held high, and ends above 90% of VDD |
 | setup_falling | Y reaches 90% of VDD before CLK's fall pulls it back |
 
-A domino output either holds or flips once the keeper lets go of X, so each of these is close to a step in the separation, and a secant step gains nothing over halving. Each point therefore starts from a prediction drawn through the answers already in the table (the neighbour's answer moved along the line through it and the one before), doubles its step until the two ends of a bracket are found, and halves the bracket to 2 ps or 1% of the slower ramp, whichever is wider. The answer is the end on the working side. A point that finds no bracket within 8 doublings, or no answer within 20 runs, stops the run. The coarser end at slow edges is well inside the margins of signoff's own check of the constraints, which allows 5% or 3% of a delay above the table and asks for a failure 30% of the table, 10% of a delay or 5% of the ramp below it.
+A domino output either holds or flips once the keeper lets go of X, so each of these is close to a step in the separation, and a secant step gains nothing over halving. Each point therefore starts from a prediction drawn through the answers already in the table (the neighbour's answer moved along the line through it and the one before), doubles its step from half the last point's miss until the two ends of a bracket are found, and halves the bracket to 2 ps or 1% of the slower ramp, whichever is wider. The first point of a table starts from zero with a 20 ps step. The answer is the end on the working side. A point that finds no bracket within 8 doublings, or no answer within 20 runs, stops the run. The coarser end at slow edges is well inside the margins of signoff's own check of the constraints, which allows 5% or 3% of a delay above the table and asks for a failure 30% of the table, 10% of a delay or 5% of the ramp below it.
 
 Inputs of a parallel network that are alike share their constraint tables. Where every entry of two inputs' delay and slew tables agrees within 1% or 1 ps, the later input's three searches run at one point only (table point 1, 1), and the first input's tables serve for it when that answer lies within two resolutions of the first input's. Otherwise its tables are searched whole. The inputs of a series network are all searched.
 

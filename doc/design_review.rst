@@ -24,7 +24,7 @@ First review of the plan
      - signoff's liberty check asks every data input of a latch-form cell for a hold arc, and the plan gave setup only.
      - high
      - hold_rising with a fall_constraint on every data pin, simulated by signoff through the late-fall race; a matching $hold in the Verilog model.
-     - Every data pin of DOM_OR4, DOM_OR4_STD and DOM_AND2 carries setup_rising, hold_rising and setup_falling (doc/characterisation.md, Constraints), and the models carry ``$setuphold``. signoff's liberty check found no arc missing, and its arcs check passed every item with the hold arcs among them, at typ and slow in ``.ci/run`` (CI_RUN). The low-supply corners come with their Liberty (``library:liberty:typ_low_slow_low``). Done for typ and slow.
+     - Every data pin of DOM_OR4, DOM_OR4_STD and DOM_AND2 carries setup_rising, hold_rising and setup_falling (doc/characterisation.md, Constraints), and the models carry ``$setuphold``. signoff's liberty check found no arc missing, and its arcs check passed every item with the hold arcs among them, at typ and slow in ``.ci/run`` on a clean clone of commit aa66a93 on two cores. The low-supply corners come with their Liberty (``library:liberty:typ_low_slow_low``). Done for typ and slow.
    * - R3
      - The twin noise margin row needs DOM_OR4_STD, and a row cell that the block does not use fails the routed check.
      - high
@@ -39,7 +39,7 @@ First review of the plan
      - Four Liberty corners at about 1,500 runs each and two OpenMP threads per ngspice run break the 60-minute CI budget.
      - high
      - One thread in every ngspice run, one process per table, a warm-started constraint search, 5 by 5 tables at the low corners.
-     - The thread count is set in blade's own start-up file and in signoff's ``[spice] init``, and tests/test_views.py checks both. The characterisation time is measured with the characteriser. Open.
+     - The thread count is set in blade's own start-up file and in signoff's ``[spice] init``, and tests/test_views.py checks both. Each table runs in one ngspice process with a pool of ``--jobs`` processes, the constraint search is warm-started (doc/characterisation.md, Constraints), and CI prints each corner's time: in ``.ci/run`` on a clean clone of commit aa66a93 on two cores, 89 s at typ and 102 s at slow for the first release, and the whole run 686 s. The low corners and their 5 by 5 tables come with their Liberty. Done for typ and slow.
    * - R6
      - The 1 ms hold transient at fs, 125 C without a largest step takes 142 s a run.
      - medium
@@ -196,7 +196,7 @@ The first cells were run against sg13g2_or4_1 on extracted netlists and swept at
      - Cases 2 (no check that data rises before CLK falls) and 3 (the CI budget of the whole list at four corners) of the second review had no answer.
      - medium
      - A setup_falling arc with a rise_constraint on every data pin, and a 20-minute characterisation budget for the whole list.
-     - The characterisation. Open.
+     - Case 2: every data pin carries setup_rising, hold_rising and setup_falling; tests/test_sta.py shows a data rise just before CLK falls failing setup_falling in the block, and no such check without the arc; tests/test_setup_falling.py compares one setup_falling entry of DOM_OR4 with a plain sweep (56.25 ps against 57 ps). Case 3: the run cost was measured on the extracted DOM_OR4 at each corner, and the projection of the whole list is 2,070 core-seconds, 17.3 minutes on 2 cores (doc/characterisation.md, Cost and budget). Done; the projection is checked again when the low corners and the later cells are characterised.
 
 Review of the changed plan
 --------------------------
@@ -214,7 +214,7 @@ Review of the changed plan
      - At the plan's table sizes the whole list is 19,000 to 24,000 characterisation runs, 63 to 178 minutes on two cores, and a point changed with ``alterparam`` and ``reset`` costs 0.97 s because the models are read again.
      - high
      - Sources changed with ``alter``, never ``reset``; the run cost measured on the extracted DOM_OR4 at slow_low first; constraint tables cut to about 0.1 s a run.
-     - CI's printed time of each corner, with the characterisation. Open.
+     - Sources are changed with ``alter`` in one pipe-mode session a table, never ``reset``. The cost of a run on the extracted DOM_OR4 was measured first at every corner (0.089 s at typ to 0.178 s at slow_low, commit 39d680d), and the constraint tables were brought to about 5 runs a point by prediction, a resolution that grows with the ramp and sharing between alike inputs (doc/characterisation.md, Cost and budget). CI prints each corner's time. Done.
    * - D2
      - A Liberty latch with enable CLK drops Y when the data falls with CLK high (0, 1, 0 in Icarus Verilog), while the cell holds Y.
      - high
@@ -348,7 +348,7 @@ These came up while ``blade char`` was written and its Liberty was read by OpenS
      - With each run's largest step at a tenth of the input ramp, Y's slew at 1 fF was 17.9% above signoff's ngspice figure (DOM_AND2, CLK to Y at a 640.8 ps slew, typ) and 14.7% (DOM_OR4_STD, D to Y at 1263 ps, slow), because ngspice's measures interpolate between the points it keeps and Y's fast edge had few of them.
      - high
      - The largest step also follows Y's expected edge at the run's load (doc/characterisation.md, Runs).
-     - signoff's arcs check at typ and slow on the rebuilt files, in ``.ci/run`` (CI_RUN). Done.
+     - signoff's arcs check at typ and slow on the rebuilt files, 204 items passed in ``.ci/run`` on a clean clone of commit aa66a93. Done.
    * - F3
      - The hold_rising search at slow data edges moved by up to 90 ps between a largest step of 3 ps and one of a twentieth of the ramp, because it read Y at a fixed time and the reading was interpolated.
      - medium

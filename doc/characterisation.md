@@ -58,7 +58,11 @@ A domino output either holds or flips once the keeper lets go of X, so each of t
 
 Inputs of a parallel network that are alike share their constraint tables. Where every entry of two inputs' delay and slew tables agrees within 1% or 1 ps, the later input's three searches run at one point only (table point 1, 1), and the first input's tables serve for it when that answer lies within two resolutions of the first input's. Otherwise its tables are searched whole. The inputs of a series network are all searched.
 
-signoff simulates setup_rising and hold_rising at one table point each. It does not simulate setup_falling (its state machine finds no sequence in which the order of a data rise and a CLK fall changes Y), so tests/test_char.py compares one setup_falling entry of DOM_OR4 at typ with a plain sweep of many instances in one transient.
+signoff simulates setup_rising and hold_rising at one table point each. It does not simulate setup_falling (its state machine finds no sequence in which the order of a data rise and a CLK fall changes Y), so tests/test_setup_falling.py compares one setup_falling entry of DOM_OR4 at typ with a plain sweep: one transient of thirteen instances whose CLK falls 1 ps apart. The table gives 56.25 ps at the fastest edges and the sweep 57 ps. Twice or half the entry, or the entry of another arc in its place, would leave the sweep with no boundary or miss it by more than 3 ps.
+
+## Evaluate delay against the comparison bench
+
+benches/kit_compare.sp times A to Y of DOM_OR4 at typ with four sg13g2_inv_1 as the load and the least slew, and gave 86.1 ps, where the typical Liberty gives 90.9 ps at the kit's pin capacitance of four sg13g2_inv_1 inputs (11.47 fF), 5.3% more. The extracted inverters draw the charge of only 8.8 fF up to Y's 50% point, because their gate capacitance is low below threshold, and an ideal 11.47 fF load gave 92.9 ps in a hand run. tests/test_kit_compare.py keeps the 5% comparison as a listed miss (a strict xfail with that reason), and holds the two within 10%, which a table off by a factor of 2, or the precharge arc in the evaluate arc's place, would not meet.
 
 ## Capacitance, energy and leakage
 
@@ -102,3 +106,5 @@ The whole list, with the later cells counted as the first release ran (DOM_OR8's
 | total | 4,593 | 3,681 |
 
 At the measured cost this is 409 s at typ, 505 s at slow, 501 s at typ_low and 655 s at slow_low, 2,070 core-seconds, or 17.3 minutes on 2 cores with both kept busy. The constraint tables are four fifths of it, so a cut, if one is needed, starts there.
+
+The files in lib/ were written by `make char` and equal those that `.ci/run` rebuilt on a clean clone of commit aa66a93 on two cores, where signoff's rebuilt check compared them. In that run the first release (INV_X1, DOM_AND2, DOM_OR4, DOM_OR4_STD and the physical cells) took 89 s at typ (1,939 runs) and 102 s at slow (1,970 runs) on 2 workers, and the characterisation stage 216 s with its rebuild of the views. signoff's liberty check passed 76 items, arcs 204 and logic 33 at both corners in the same run. CI prints each corner's time at every landing.

@@ -35,13 +35,15 @@ extract: views
 	signoff extract signoff/blade.toml
 	signoff extract signoff/blade.toml $(KIT_CELLS)
 
-# Liberty at typ and slow into build/lib/, and the Verilog models beside the views
+# Liberty at the full and the reduced supply into build/lib/, and the Verilog models beside the views
 char: extract
 	$(BLADE) char --corner typ --corner slow --vdd 1.2 $(if $(JOBS),--jobs $(JOBS))
+	$(BLADE) char --vdd low $(if $(JOBS),--jobs $(JOBS))
 
 # the same Liberty and Verilog models again from the results in build/char/, with no simulation
 liberty: setup
 	$(BLADE) char --rewrite --corner typ --corner slow --vdd 1.2
+	$(BLADE) char --rewrite --vdd low
 
 # the zero-detect block, placed, routed and merged into build/block/, from the views that make built
 block:

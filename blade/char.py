@@ -23,6 +23,12 @@ PROCESS_WORDS = {"tt": "typ", "ss": "slow"}
 SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)        # ns, 20% to 80%
 LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)              # pF
 CONSTRAINT_SLEWS = (0.0186, 0.51636, 1.263, 2.5074)                   # ns
+
+# The low supplies take 5 by 5 tables. Their slews keep the kit's points up to 2.5074 ns and add 5 ns, because Y's
+# own slew at 0.3 pF reaches 5.1 ns (DOM_OR4's precharge at slow_low), and their loads are five of the kit's seven.
+LOW_SLEWS = (0.0186, 0.174, 0.6408, 2.5074, 5.0)
+LOW_LOADS = (0.001, 0.0234, 0.0648, 0.18, 0.3)
+LOW_CONSTRAINT_SLEWS = (0.0186, 0.6408, 2.5074, 5.0)
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 
 # Each edge is a straight ramp from rail to rail, as signoff drives its own runs.
@@ -67,6 +73,24 @@ FATAL = re.compile(r"Timestep too small|simulation\(s\) aborted|no such command|
                    r"^\s*Error on line|doAnalyses: TRAN:|fatal", re.I | re.M)
 PRINTED = re.compile(r"^([A-Za-z_]\w*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
 DONE = "@@blade-done"
+
+
+@dataclasses.dataclass(frozen=True)
+class Index:
+    slews: tuple
+    loads: tuple
+    constraint: tuple
+
+
+INDEXES = {"1.2": Index(SLEWS, LOADS, CONSTRAINT_SLEWS), "low": Index(LOW_SLEWS, LOW_LOADS, LOW_CONSTRAINT_SLEWS)}
+
+
+def index(corner):
+    """The index points of a Liberty corner's tables."""
+    for supply, names in SUPPLIES.items():
+        if corner.name in names:
+            return INDEXES[supply]
+    raise BladeError(f"corner {corner.name} has no Liberty, so it has no table index")
 
 
 def library_name(corner):
@@ -393,14 +417,14 @@ class Edge:
                          + f"; see {runner.session.folder / 'session.log'}")
 
 
-def grid(function, where):
-    """A 7 by 7 table of function(slew, load, point), with each figure checked finite."""
+def grid(function, where, axes):
+    """A table of function(slew, load, point) over the corner's index, with each figure checked finite."""
     tables = None
-    for row, slew in enumerate(SLEWS):
-        for column, load in enumerate(LOADS):
+    for row, slew in enumerate(axes.slews):
+        for column, load in enumerate(axes.loads):
             figures = function(slew, load, f"slew {slew} ns, load {load} pF")
             if tables is None:
-                tables = [[[None] * len(LOADS) for _ in SLEWS] for _ in figures]
+                tables = [[[None] * len(axes.loads) for _ in axes.slews] for _ in figures]
             for table, figure in zip(tables, figures):
                 if not math.isfinite(figure):
                     raise BladeError(f"{where} at slew {slew} ns, load {load} pF: a figure is {figure}")
@@ -429,8 +453,8 @@ def data_arc(cell, corner, pin, folder):
             data = {name: 0 for name in cell.spec.inputs} | sides | {pin: 0}
             return Edge(runner, pin, True, data | {"CLK": 1}, {"xdut.x": 1, "y": 0}, 1)
 
-        sides = pick(candidates, edge, where)
-        tables = grid(lambda slew, load, point: edge(sides).at(slew, load, point), where)
+        sides = pick(candidates, edge, where, index(corner))
+        tables = grid(lambda slew, load, point: edge(sides).at(slew, load, point), where, index(corner))
         return {"related": pin, "timing_type": "combinational", "timing_sense": "positive_unate",
                 "cell_rise": tables[0], "rise_transition": tables[1], "rise_power": tables[2],
                 "sides": sides, "runs": runner.runs}
@@ -438,13 +462,13 @@ def data_arc(cell, corner, pin, folder):
         runner.close()
 
 
-def pick(candidates, edge, where):
+def pick(candidates, edge, where, axes):
     """The slowest candidate at the middle of the table; the only one needs no run."""
     if not candidates:
         raise BladeError(f"{where}: no levels of the other inputs let this input decide Y")
     if len(candidates) == 1:
         return candidates[0]
-    middle = (SLEWS[len(SLEWS) // 2], LOADS[len(LOADS) // 2])
+    middle = (axes.slews[len(axes.slews) // 2], axes.loads[len(axes.loads) // 2])
     delays = [edge(candidate).at(*middle, f"side state {when(candidate)}")[0] for candidate in candidates]
     return slowest(candidates, delays)
 
@@ -464,8 +488,8 @@ def clock_arc(cell, corner, rising, folder):
             start = {"xdut.x": 1, "y": 0} if rising else {"xdut.x": 0, "y": 1}
             return Edge(runner, "CLK", rising, data | {"CLK": int(not rising)}, start, int(rising))
 
-        data = pick(candidates, edge, where)
-        tables = grid(lambda slew, load, point: edge(data).at(slew, load, point), where)
+        data = pick(candidates, edge, where, index(corner))
+        tables = grid(lambda slew, load, point: edge(data).at(slew, load, point), where, index(corner))
         edge_word = "rise" if rising else "fall"
         return {"related": "CLK", "timing_type": "rising_edge" if rising else "falling_edge",
                 f"cell_{edge_word}": tables[0], f"{edge_word}_transition": tables[1], f"{edge_word}_power": tables[2],
@@ -482,10 +506,11 @@ def quiet_power(cell, corner, pin, folder):
     runner = Runner(cell, corner, where, levels, {"xdut.x": corner.vdd, "y": 0.0}, folder)
     try:
         rise, fall, charges = [], [], []
-        for slew in SLEWS:
+        light = index(corner).loads[0]
+        for slew in index(corner).slews:
             ramp = slew * FULL_RAMP
-            middle = EDGE_START + ramp + settle(corner, LOADS[0])
-            stop = middle + ramp + settle(corner, LOADS[0])
+            middle = EDGE_START + ramp + settle(corner, light)
+            stop = middle + ramp + settle(corner, light)
             measures = {
                 "rise_charge": f"integ i(vdd) from={ns(EDGE_START)} to={ns(middle)}",
                 "fall_charge": f"integ i(vdd) from={ns(middle)} to={ns(stop)}",
@@ -493,14 +518,15 @@ def quiet_power(cell, corner, pin, folder):
                 "in_rise": f"integ i(v_{pin.lower()}) from={ns(EDGE_START)} to={ns(middle)}",
                 "in_fall": f"integ i(v_{pin.lower()}) from={ns(middle)} to={ns(stop)}",
                 "y_most": f"max v(y) from=0 to={ns(stop)}",
-                "x_least": f"min v(xdut.x) from=0 to={ns(stop)}",
+                "x_end": f"find v(xdut.x) at={ns(stop - 0.001)}",
             }
             point = f"slew {slew} ns"
-            found = runner.run({pin: [(EDGE_START, ramp, 1), (middle, ramp, 0)]}, levels, LOADS[0], stop,
+            found = runner.run({pin: [(EDGE_START, ramp, 1), (middle, ramp, 0)]}, levels, light, stop,
                                min(ramp / 10, stop / 50), measures, point)
-            if found["y_most"] > LEVEL_BAND * corner.vdd or found["x_least"] < (1 - LEVEL_BAND) * corner.vdd:
-                raise BladeError(f"{where} at {point}: Y rose to {found['y_most']:.3f} V or X fell to "
-                                 f"{found['x_least']:.3f} V, so the edge was not quiet")
+            # X may share its charge with an inner node for a while (DOM_AND2's N1 as A rises), but must end high
+            if found["y_most"] > LEVEL_BAND * corner.vdd or found["x_end"] < (1 - LEVEL_BAND) * corner.vdd:
+                raise BladeError(f"{where} at {point}: Y rose to {found['y_most']:.3f} V or X ended at "
+                                 f"{found['x_end']:.3f} V, so the edge was not quiet")
             standing = corner.vdd * found["standing"] * 1e-9
             rise.append((-corner.vdd * found["rise_charge"] + standing * (middle - EDGE_START)) * 1e12)
             fall.append((-corner.vdd * found["fall_charge"] + standing * (stop - middle)) * 1e12)
@@ -601,9 +627,9 @@ def alike(first, second):
     for key in ("cell_rise", "rise_transition"):
         if key not in first or key not in second:
             raise BladeError(f"an arc to compare has no {key}")
-        rows = list(zip(first[key], second[key]))
-        if len(rows) != len(SLEWS) or any(len(a) != len(LOADS) or len(b) != len(LOADS) for a, b in rows):
-            raise BladeError(f"the {key} tables to compare are not {len(SLEWS)} by {len(LOADS)}")
+        shapes = [(len(table), *{len(row) for row in table}) for table in (first[key], second[key])]
+        if shapes[0] != shapes[1] or len(shapes[0]) != 2:
+            raise BladeError(f"the {key} tables to compare are {' and '.join(' by '.join(map(str, shape)) for shape in shapes)}")
         for a, b in zip(sum(first[key], []), sum(second[key], [])):
             if not (math.isfinite(a) and math.isfinite(b)):
                 raise BladeError(f"a {key} table to compare holds {a} or {b}")
@@ -631,14 +657,16 @@ def constraint(cell, corner, pin, kind, folder, shared=None):
         levels = data | {pin: 1, "CLK": 0}
         start_state = {"xdut.x": 1, "y": 0}
     runner = Runner(cell, corner, where, levels, {node: level * vdd for node, level in start_state.items()}, folder)
-    settle_light = settle(corner, LOADS[0])
+    axes = index(corner)
+    light = axes.loads[0]
+    settle_light = settle(corner, light)
     references = {}
 
     def reference(related):
         """CLK to Y with the data held high, the delay that hold_rising allows to be pushed out."""
         if related not in references:
             edge = Edge(runner, "CLK", True, levels, start_state, 1)
-            references[related] = edge.at(related, LOADS[0], f"related slew {related} ns, data held")[0]
+            references[related] = edge.at(related, light, f"related slew {related} ns, data held")[0]
         return references[related]
 
     def trial(separation, constrained, related, point):
@@ -662,7 +690,7 @@ def constraint(cell, corner, pin, kind, folder, shared=None):
         measures["final"] = f"find v(y) at={ns(stop - 0.001)}"
         extra, check = level_checks("xdut.x", EDGE_START - 0.001, vdd, vdd)
         measures |= extra
-        found = runner.run(edges, levels, LOADS[0], stop, min(max(data_ramp, clock_ramp) / 20, MOST_STEP_NS), measures, point,
+        found = runner.run(edges, levels, light, stop, min(max(data_ramp, clock_ramp) / 20, MOST_STEP_NS), measures, point,
                            complete=False)
         if missing := [name for name in measures if name not in found and name != "crossed"]:
             raise BladeError(f"{where} at {point}: ngspice measured no {', '.join(missing)}; "
@@ -680,7 +708,7 @@ def constraint(cell, corner, pin, kind, folder, shared=None):
     try:
         if shared:
             row, column = CHECK_POINT
-            constrained, related = CONSTRAINT_SLEWS[row], CONSTRAINT_SLEWS[column]
+            constrained, related = axes.constraint[row], axes.constraint[column]
             point = f"constrained slew {constrained} ns, related slew {related} ns"
             resolution = max(RESOLUTION_NS, RESOLUTION_SHARE * max(constrained, related) * FULL_RAMP)
             answer, _ = search(lambda separation: trial(separation, constrained, related, point), shared[1][row][column],
@@ -688,12 +716,12 @@ def constraint(cell, corner, pin, kind, folder, shared=None):
             if abs(answer - shared[1][row][column]) <= SHARED_SLACK * resolution:
                 return {"pin": pin, "related": "CLK", "timing_type": kind, edge: shared[1], "runs": runner.runs,
                         "shared_from": shared[0], "check": answer}
-        table = [[None] * len(CONSTRAINT_SLEWS) for _ in CONSTRAINT_SLEWS]
+        table = [[None] * len(axes.constraint) for _ in axes.constraint]
         previous, counts, misses = None, [], []
-        for row, column in snake(len(CONSTRAINT_SLEWS), len(CONSTRAINT_SLEWS)):
-            constrained, related = CONSTRAINT_SLEWS[row], CONSTRAINT_SLEWS[column]
+        for row, column in snake(len(axes.constraint), len(axes.constraint)):
+            constrained, related = axes.constraint[row], axes.constraint[column]
             point = f"constrained slew {constrained} ns, related slew {related} ns"
-            start, _ = predict(table, row, column, previous, CONSTRAINT_SLEWS)
+            start, _ = predict(table, row, column, previous, axes.constraint)
             # Slow edges need no finer answer than a share of their ramp, which signoff's own margins also allow.
             resolution = max(RESOLUTION_NS, RESOLUTION_SHARE * max(constrained, related) * FULL_RAMP)
             step = FIRST_STEP_NS if previous is None else max(resolution, abs(miss) / 2)
@@ -739,7 +767,7 @@ def static_arc(cell, corner, pin, folder):
                                 True, vdd, load, middle, stop)
             return (*fall, *rise)
 
-        tables = grid(both, where)
+        tables = grid(both, where, index(corner))
         return {"related": pin, "timing_type": "combinational", "timing_sense": "negative_unate",
                 "cell_fall": tables[0], "fall_transition": tables[1], "fall_power": tables[2],
                 "cell_rise": tables[4], "rise_transition": tables[5], "rise_power": tables[6],
@@ -848,14 +876,14 @@ def later_jobs(cell, corner, folder, parts):
     return found
 
 
-def assemble(cell, parts):
+def assemble(cell, parts, axes):
     """The results of one cell, as the Liberty writer takes them."""
     spec = cell.spec
     if spec.kind in ("tap", "fill"):
         return {"name": cell.name, "kind": "physical", "area": cell.area}
     states = parts["leakage"]
     found = {"name": cell.name, "kind": spec.kind, "area": cell.area, "function": spec.function,
-             "inputs": {}, "output": {"name": "Y", "max_capacitance": LOADS[-1]}, "arcs": [], "constraints": [],
+             "inputs": {}, "output": {"name": "Y", "max_capacitance": axes.loads[-1]}, "arcs": [], "constraints": [],
              "input_power": {}, "leakage": states, "cell_leakage_power": worst_leakage(states)["value"]}
     strip = ("runs", "sides", "search_runs", "misses_ps", "shared_from", "check", "rise_capacitance", "fall_capacitance")
     if spec.kind == "static":
@@ -915,10 +943,11 @@ def characterise(names, corner, folder, workers, show=print):
     pool_run([job for cell in cells for job in jobs(cell, corner, folder)])
     pool_run([job for cell in cells for job in later_jobs(cell, corner, folder, parts.get(cell.name, {}))])
     runs = progress["runs"]
-    cells_done = [assemble(cell, parts.get(cell.name, {})) for cell in cells]
+    axes = index(corner)
+    cells_done = [assemble(cell, parts.get(cell.name, {}), axes) for cell in cells]
     return {"library": library_name(corner), "corner": dataclasses.asdict(corner), "cells": cells_done,
-            "index": {"slew": list(SLEWS), "load": list(LOADS), "constrained": list(CONSTRAINT_SLEWS),
-                      "related": list(CONSTRAINT_SLEWS)},
+            "index": {"slew": list(axes.slews), "load": list(axes.loads), "constrained": list(axes.constraint),
+                      "related": list(axes.constraint)},
             "runs": runs, "seconds": round(time.time() - started, 1), "workers": workers}
 
 

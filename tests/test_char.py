@@ -119,7 +119,7 @@ def test_alike_arcs_within_a_picosecond_where_small():
 
 @pytest.mark.parametrize("damage, message", [
     (lambda arc: arc.pop("rise_transition"), "no rise_transition"),
-    (lambda arc: arc["cell_rise"].pop(), "not 7 by 7"),
+    (lambda arc: arc["cell_rise"].pop(), "tables to compare are 7 by 7 and 6 by 7"),
     (lambda arc: arc["cell_rise"][2].__setitem__(3, math.nan), "holds"),
 ])
 def test_alike_refuses_a_missing_or_garbled_table(damage, message):

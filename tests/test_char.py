@@ -387,3 +387,20 @@ def test_partial_run_keeps_out_of_the_library_folders(tmp_path):
     assert code == 1 and "--cells characterises a part of the library, so it needs an --out other than build/lib" in output
     code, output = blade(root, "char", "--out", "/tmp")
     assert code == 1 and "is not a folder inside the project" in output
+
+
+# INDEX POINTS
+
+def test_each_supply_has_its_own_index():
+    full, low = char.index(spice.CORNERS["slow"]), char.index(spice.CORNERS["slow_low"])
+    assert (len(full.slews), len(full.loads), len(full.constraint)) == (7, 7, 4)
+    assert (len(low.slews), len(low.loads), len(low.constraint)) == (5, 5, 4)
+    assert char.index(spice.CORNERS["typ_low"]) is low and char.index(spice.CORNERS["typ"]) is full
+    # the low corners keep the kit's points and reach past its last slew
+    assert set(low.slews[:-1]) <= set(full.slews) and set(low.loads) <= set(full.loads)
+    assert low.slews[-1] > full.slews[-1] and low.constraint[-1] == low.slews[-1]
+    for axes in (full, low):
+        for values in (axes.slews, axes.loads, axes.constraint):
+            assert list(values) == sorted(set(values))
+    with pytest.raises(BladeError, match="corner hot has no Liberty"):
+        char.index(spice.CORNERS["hot"])

@@ -2,19 +2,31 @@
 
 `blade char` simulates every built cell in ngspice on the netlist that `signoff extract` wrote (build/extracted/CELL.spice, Magic's C-only extraction with every device at `pre_layout=0`), because signoff's arcs check simulates that netlist again and allows 5% or 2 ps. It writes one Liberty file a corner, in the kit's units and thresholds, and the Verilog models from the typical one.
 
-    blade char --corner typ --corner slow --vdd 1.2      # what make runs
+    blade char --corner typ --corner slow --vdd 1.2      # what make runs first
+    blade char --vdd low                                 # and then typ_low and slow_low
     make update                                          # copies build/lib/*.lib into lib/ and the models into cells/
 
 | Corner | Process | VDD | Temperature | Liberty file |
 |---|---|---|---|---|
 | typ | tt | 1.20 V | 25 C | lib/blade_typ_1p20V_25C.lib |
 | slow | ss | 1.08 V | 125 C | lib/blade_slow_1p08V_125C.lib |
-| typ_low | tt | 0.90 V | 25 C | not written yet |
-| slow_low | ss | 0.81 V | 125 C | not written yet |
+| typ_low | tt | 0.90 V | 25 C | lib/blade_typ_0p90V_25C.lib |
+| slow_low | ss | 0.81 V | 125 C | lib/blade_slow_0p81V_125C.lib |
+
+`--vdd 1.2` names typ and slow, `--vdd low` names typ_low and slow_low, and `--corner` one of them. A corner that is not one of these four, or one that does not belong to the `--vdd` given, stops the run with the corners that exist.
 
 The files follow the kit's Liberty: time in ns, capacitance in pF, leakage in pW, internal energy in pJ (capacitive_load_unit times voltage_unit squared), delays from 50% to 50%, slews from 20% to 80%, and the kit's template names. Every input edge is a straight ramp from rail to rail, 1 / 0.6 times the slew index, as signoff drives its own runs. TAP and FILL1/2/4 carry their area, power pins, `dont_touch` and `dont_use` only, as the kit writes its fill cells.
 
 A run first refuses what it cannot characterise: a corner that is not a Liberty corner, or one that does not belong to `--vdd`, a cell that is not built (no LEF in build/views/), an extracted netlist that is missing, older than its GDS or holding other devices than the schematic. It then runs every table, and it writes the Liberty files into build/lib/ only once every corner is done. A trial of a part of the library (`--cells`) must write elsewhere (`--out build/probe`, say), and it then keeps its results and models in that folder too. A failed ngspice run, a state that settled wrong, a Y that never settles and a search with no bracket stop the run with the cell, the arc and the table point, and leave lib/ and build/lib/ as they were. The results of each corner are kept in build/char/CORNER.json, and `blade char --rewrite` (`make liberty`) writes the same Liberty and Verilog files from them with no simulation.
+
+## Index points
+
+| Supply | Slews (ns) | Loads (pF) | Constraint slews (ns) |
+|---|---|---|---|
+| 1.20 and 1.08 V | 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 | 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 | 0.0186, 0.51636, 1.263, 2.5074 |
+| 0.90 and 0.81 V | 0.0186, 0.174, 0.6408, 2.5074, 5.0 | 0.001, 0.0234, 0.0648, 0.18, 0.3 | 0.0186, 0.6408, 2.5074, 5.0 |
+
+At the full supply the tables take the kit's own index points, so that blade and kit cells are timed over the same ranges. The kit ships no Liberty at 0.90 or 0.81 V to copy from. The low-supply tables are 5 by 5, to fit the budget (Cost and budget, below), and keep five of the kit's points on each axis, so that the two supplies can be set side by side at common points. Their last slew is 5 ns, because Y's own slew at the last load reaches 5.15 ns at slow_low (DOM_OR4's precharge, in a 7 by 7 trial on the kit's points at commit 39d680d). DOM_AND2's precharge slew at 0.3 pF is slower still (8.82 ns at slow_low, 4.66 ns at typ_low). The Liberty sets default_max_transition at the last slew point, as the kit does, so a timer flags a load that makes a slower edge, and the tables stop short of such edges.
 
 ## The Liberty form of a domino cell
 
@@ -90,7 +102,7 @@ The plan's budget is the whole cell list (six domino cells with 23 data pins, an
 | typ_low | 616 | 84 | 0.136 |
 | slow_low | 625 | 111 | 0.178 |
 
-At the plan's first sizes (7 by 7 delay tables, 4 by 4 constraint tables, and a search of about 14 runs a point from a cold start) the constraint searches alone would take most of the budget. Three things bring them down: the prediction from the neighbouring answers, the resolution that grows with the ramp, and the sharing between alike inputs. A full constraint table took 71 to 88 runs in the first-release run below (78 on average, about 5 a point), and a shared input 3 to 4 runs a table. The delay and slew tables stay at the kit's 7 by 7 at typ and slow, and the constraint tables at 4 by 4. The low-supply corners will use 5 by 5 delay tables, as the plan states.
+At the plan's first sizes (7 by 7 delay tables, 4 by 4 constraint tables, and a search of about 14 runs a point from a cold start) the constraint searches alone would take most of the budget. Three things bring them down: the prediction from the neighbouring answers, the resolution that grows with the ramp, and the sharing between alike inputs. A full constraint table took 71 to 88 runs in the first-release run below (78 on average, about 5 a point), and a shared input 3 to 4 runs a table. The delay and slew tables stay at the kit's 7 by 7 at typ and slow, and the constraint tables at 4 by 4. The low-supply corners use 5 by 5 delay tables, as the plan states, and the same 4 by 4 constraint tables over their own slews.
 
 The whole list, with the later cells counted as the first release ran (DOM_OR8's inputs alike as DOM_OR4's are, DOM_AND4's all searched, INV_X4 and BUF_X4 with one arc each):
 
@@ -107,4 +119,13 @@ The whole list, with the later cells counted as the first release ran (DOM_OR8's
 
 At the measured cost this is 409 s at typ, 505 s at slow, 501 s at typ_low and 655 s at slow_low, 2,070 core-seconds, or 17.3 minutes on 2 cores with both kept busy. The constraint tables are four fifths of it, so a cut, if one is needed, starts there.
 
-The files in lib/ were written by `make char` and equal those that `.ci/run` rebuilt on a clean clone of commit aa66a93 on two cores, where signoff's rebuilt check compared them. In that run the first release (INV_X1, DOM_AND2, DOM_OR4, DOM_OR4_STD and the physical cells) took 89 s at typ (1,939 runs) and 102 s at slow (1,970 runs) on 2 workers, and the characterisation stage 216 s with its rebuild of the views. signoff's liberty check passed 76 items, arcs 204 and logic 33 at both corners in the same run. CI prints each corner's time at every landing.
+The files in lib/ were written by `make char`, and signoff's rebuilt check compares them with those that `.ci/run` rebuilds. CI prints each corner's time at every landing. For the first release (INV_X1, DOM_AND2, DOM_OR4, DOM_OR4_STD and the physical cells):
+
+| Corner | Runs | Seconds on 2 workers | Seconds a run (core) | Minutes |
+|---|---|---|---|---|
+| typ | 1,939 | CI_TYP | CI_TYP_RUN | CI_TYP_MIN |
+| slow | 1,970 | CI_SLOW | CI_SLOW_RUN | CI_SLOW_MIN |
+| typ_low | 1,568 | CI_TYPLOW | CI_TYPLOW_RUN | CI_TYPLOW_MIN |
+| slow_low | 1,592 | CI_SLOWLOW | CI_SLOWLOW_RUN | CI_SLOWLOW_MIN |
+
+These are from `.ci/run` on a clean clone of commit CI_COMMIT on two cores, where the characterisation stage took CI_STAGE s with its rebuild of the views. signoff's liberty, arcs and logic checks passed at all four corners in the same run.

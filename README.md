@@ -18,7 +18,8 @@ Two commands do all the set-up and run everything:
 | `blade build DOM_OR4 --kkeeper 0.1` | measures the pull-down and keeper currents in ngspice, sizes the keeper, writes the CDL and keeper.yaml, draws the GDS and writes the LEF from it, all into build/views/CELL/ |
 | `blade check DOM_OR4` | runs `signoff extract` and signoff's drawn checks on the cell as last built, and prints the items of that cell (half a minute to a minute; it rewrites build/signoff/blade/report.json) |
 | `blade char --corner typ --corner slow --vdd 1.2` | characterises every built cell on its extracted netlist in ngspice, stores each corner's results in build/char/CORNER.json and writes build/lib/blade_typ_1p20V_25C.lib, build/lib/blade_slow_1p08V_125C.lib and the Verilog models into build/views/CELL/ (doc/characterisation.md; about a minute on 8 cores, `--jobs` sets the ngspice processes) |
-| `make liberty` | runs `blade char --rewrite` for typ and slow, which writes the same Liberty and Verilog files from build/char/CORNER.json with no simulation, and stops where a results file is missing or unreadable |
+| `blade char --vdd low` | the same at typ_low (0.90 V, 25 C) and slow_low (0.81 V, 125 C), with 5 by 5 delay tables, into build/lib/blade_typ_0p90V_25C.lib and build/lib/blade_slow_0p81V_125C.lib; `make` runs both |
+| `make liberty` | runs `blade char --rewrite` for all four corners, which writes the same Liberty and Verilog files from build/char/CORNER.json with no simulation, and stops where a results file is missing or unreadable |
 | `blade leak` | not written yet; it stands on signoff/pending |
 | `make block` | synthesises block/zero_detect16.v in Yosys, places and routes it in OpenROAD and merges the cell GDS into build/block/zero_detect16.gds (doc/block.md) |
 | `make block-sim` | runs the block's testbench in Icarus Verilog on the routed netlist |

@@ -50,6 +50,9 @@ xfo4_x_and2_b x_and2_b vdd fo4
 * sent the solver into gmin stepping, which drops every node set below and lost eval-idle in all four of its instances.
 .nodeset v(xdut_a.x)={vdd} v(y_a)=0 v(xdut_b.x)={vdd} v(y_b)=0 v(xdut_c.x)={vdd} v(y_c)=0 v(xdut_d.x)={vdd} v(y_d)=0
 .nodeset v(xdut_and2_a.x)={vdd} v(y_and2_a)=0 v(xdut_and2_b.x)={vdd} v(y_and2_b)=0
+* At 0.9 V the kit gates' outputs did the same, and eval-idle of DOM_OR4 and DOM_AND2 settled discharged, so they start
+* low, as the data leaves them.
+.nodeset v(x_a)=0 v(x_b)=0 v(x_c)=0 v(x_d)=0 v(x_and2_a)=0 v(x_and2_b)=0
 
 * LEAKAGE STATES
 * Each instance has its own supply and input sources, so that its power can be summed source by source.

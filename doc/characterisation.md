@@ -108,3 +108,127 @@ The whole list, with the later cells counted as the first release ran (DOM_OR8's
 At the measured cost this is 409 s at typ, 505 s at slow, 501 s at typ_low and 655 s at slow_low, 2,070 core-seconds, or 17.3 minutes on 2 cores with both kept busy. The constraint tables are four fifths of it, so a cut, if one is needed, starts there.
 
 The files in lib/ were written by `make char` and equal those that `.ci/run` rebuilt on a clean clone of commit aa66a93 on two cores, where signoff's rebuilt check compared them. In that run the first release (INV_X1, DOM_AND2, DOM_OR4, DOM_OR4_STD and the physical cells) took 89 s at typ (1,939 runs) and 102 s at slow (1,970 runs) on 2 workers, and the characterisation stage 216 s with its rebuild of the views. signoff's liberty check passed 76 items, arcs 204 and logic 33 at both corners in the same run. CI prints each corner's time at every landing.
+
+## Reduced supply
+
+`blade char --vdd low` characterises the library at 0.90 V (typ_low, tt, 25 C) and at 0.81 V (slow_low, ss, 125 C), 75% of the full supply of the same process and temperature. We set each low corner beside its full-supply corner, so every ratio below is the figure at the reduced supply over the figure at the full one.
+
+Every figure here was made on the tree of commit 345c64f with build/ as `make JOBS=3` left it, and its four Liberty files are byte-equal to those in lib/. The Liberty figures were read from lib/ with blade.liberty (`table()` and `leakage()`). The bench figures come from these runs, each with `-j 3`:
+
+    signoff sim signoff/blade.toml kit_compare --corner typ,slow,typ_low,slow_low
+    signoff sim signoff/blade.toml kkeeper noise_margin --corner typ,slow,typ_low,slow_low
+    signoff sim signoff/blade.toml noise_margin --corner hot,skew_hot --at vdd=0.81,1.08,1.32
+    signoff sim signoff/blade.toml hold --corner hot --at vdd=0.81,1.08,1.32
+    signoff sim signoff/blade.toml fallen_data --corner skew_hot,hot --at vdd=0.81,1.08,1.32
+    signoff sim signoff/blade.toml charge_sharing --corner typ,slow,typ_low,slow_low
+
+`--corner` puts every row of a bench at the corners named, so these runs print "missed" for rows that the configuration holds at other corners only (the speed, standby and Kkeeper rows at typ_low and slow_low). Those lines gate nothing and are not results of this section.
+
+### Delay
+
+The delays are read from each Liberty file at the least slew (0.0186 ns) and at the load of four sg13g2_inv_1 inputs, 11.47 fF from the pin capacitance in the kit's typical Liberty. The 7 by 7 and the 5 by 5 load indices both begin with 1 fF and 23.4 fF, so the figure is interpolated along the load axis between the same two points at every corner. The data arc is that of the slowest input, D of DOM_OR4 and B of DOM_AND2 at every corner.
+
+Delay in ps, from the Liberty files:
+
+| Cell | Arc | typ, 1.20 V | typ_low, 0.90 V | Ratio | slow, 1.08 V | slow_low, 0.81 V | Ratio |
+|---|---|---|---|---|---|---|---|
+| DOM_OR4 | D to Y | 91.0 | 187.0 | 2.05 | 142.4 | 321.2 | 2.26 |
+| DOM_OR4 | CLK rise to Y rise | 102.5 | 209.7 | 2.05 | 161.1 | 360.9 | 2.24 |
+| DOM_OR4 | CLK fall to Y fall (precharge) | 177.6 | 345.0 | 1.94 | 280.4 | 595.3 | 2.12 |
+| DOM_AND2 | B to Y | 101.4 | 201.9 | 1.99 | 156.6 | 342.8 | 2.19 |
+| DOM_AND2 | CLK rise to Y rise | 109.1 | 216.7 | 1.99 | 169.0 | 368.1 | 2.18 |
+| DOM_AND2 | CLK fall to Y fall (precharge) | 174.9 | 340.6 | 1.95 | 282.6 | 608.6 | 2.15 |
+| INV_X1 | A to Y, Y rising | 48.9 | 86.8 | 1.78 | 72.8 | 142.4 | 1.96 |
+| INV_X1 | A to Y, Y falling | 41.4 | 76.4 | 1.84 | 63.9 | 129.3 | 2.02 |
+
+The kit ships no Liberty at 0.90 or 0.81 V, so the domino cells are set against the kit gates by the comparison bench (the slowest data input of each cell over the slowest input of the kit gate, each loaded by four extracted sg13g2_inv_1). From `signoff sim signoff/blade.toml kit_compare`:
+
+| Figure | typ | typ_low | slow | slow_low |
+|---|---|---|---|---|
+| sg13g2_or4_1, slowest input to X (ps) | 88.2 | 167.9 | 137.6 | 288.5 |
+| sg13g2_and2_1, slowest input to X (ps) | 90.5 | 180.6 | 140.7 | 310.4 |
+| DOM_OR4 data to Y over sg13g2_or4_1 | 0.977 | 1.042 | 0.967 | 1.034 |
+| DOM_OR4 CLK to Y over sg13g2_or4_1 | 1.080 | 1.137 | 1.072 | 1.120 |
+| DOM_AND2 data to Y over sg13g2_and2_1 | 1.038 | 1.019 | 1.013 | 0.995 |
+| DOM_AND2 CLK to Y over sg13g2_and2_1 | 1.086 | 1.050 | 1.061 | 0.958 |
+
+Every domino arc takes about twice as long at 0.90 V and 2.1 to 2.3 times as long at 0.81 V. In the bench DOM_OR4 slows by 2.03 and 2.24 times and sg13g2_or4_1 by 1.90 and 2.10 times, so DOM_OR4's data arc, 0.98 times the kit gate's at 1.20 V, is 1.04 times at 0.90 V. The speed rows of the configuration hold at typ only and do not cover this.
+
+### Leakage
+
+The states are those of "Capacitance, energy and leakage" above, and each value is the static power of every source (VDD and the inputs held at VDD). DOM_OR4 has 16 precharge states, one eval-idle state and 16 with X low (evaluated, and discharged with every input low). DOM_AND2 has 4, 3 and 4.
+
+Leakage in pW, from the Liberty files:
+
+| Cell | Figure | typ, 1.20 V | typ_low, 0.90 V | Ratio | slow, 1.08 V | slow_low, 0.81 V | Ratio |
+|---|---|---|---|---|---|---|---|
+| DOM_OR4 | worst of all states (cell_leakage_power) | 242.2 | 117.4 | 0.48 | 1360.3 | 828.6 | 0.61 |
+| DOM_OR4 | mean of all states | 151.6 | 55.1 | 0.36 | 583.8 | 347.5 | 0.60 |
+| DOM_OR4 | worst precharge state | 126.9 | 61.8 | 0.49 | 750.8 | 452.7 | 0.60 |
+| DOM_OR4 | mean of the precharge states | 124.6 | 61.1 | 0.49 | 741.4 | 446.6 | 0.60 |
+| DOM_OR4 | eval-idle | 239.8 | 117.4 | 0.49 | 1360.3 | 828.6 | 0.61 |
+| DOM_OR4 | worst state with X low | 242.2 | 53.5 | 0.22 | 389.4 | 219.7 | 0.56 |
+| DOM_AND2 | worst of all states (cell_leakage_power) | 187.3 | 61.8 | 0.33 | 676.2 | 403.6 | 0.60 |
+| DOM_AND2 | mean of all states | 119.7 | 42.3 | 0.35 | 464.5 | 277.5 | 0.60 |
+| DOM_AND2 | worst precharge state | 95.5 | 48.7 | 0.51 | 611.1 | 367.4 | 0.60 |
+| DOM_AND2 | mean of the precharge states | 78.7 | 38.6 | 0.49 | 490.1 | 297.3 | 0.61 |
+| DOM_AND2 | worst eval-idle state | 180.5 | 61.8 | 0.34 | 676.2 | 403.6 | 0.60 |
+| DOM_AND2 | worst state with X low | 187.3 | 43.7 | 0.23 | 343.7 | 195.8 | 0.57 |
+| INV_X1 | A low | 37.5 | 16.4 | 0.44 | 131.9 | 80.0 | 0.61 |
+| INV_X1 | A high (cell_leakage_power) | 78.5 | 33.6 | 0.43 | 475.0 | 282.7 | 0.60 |
+
+The worst precharge state of DOM_OR4 has one input high at 25 C and all four high at 125 C. At typ the worst state of DOM_OR4 is evaluated with all four inputs high, not eval-idle, because each data input held high adds 34.5 pW to an evaluated state at 1.20 V. At 0.90 V it adds 4.1 pW, so the states with X low fall furthest. The comparison bench prints the precharge states of both domino cells as well, and its worst precharge state agrees with the Liberty's to 0.01 pW at all four corners. tests/test_low_supply.py holds three states of DOM_OR4 in the typ_low Liberty (precharge with every input low, eval-idle, and evaluated with all four inputs high) within 5% of an operating point of its own, which sums the power of the same sources. The two agreed within 0.01% when the test was written, and the inputs drew 39% of the evaluated state's power, so a Liberty value of VDD's power alone would fail it.
+
+The standby ratio below is the worst precharge state at the reduced supply over the same at the full supply. The kit gates' figures come from the comparison bench, because the kit has no Liberty at the reduced supply, and they are compared like with like: the kit gate's worst state with the domino cell's worst precharge state, and means with means. The bench's kit figures lie 8 to 15% below the kit's own Liberty at typ (tests/test_kit_compare.py), and a ratio of two bench runs leaves that offset out only as far as it is the same at both supplies, which we have not checked.
+
+| Cell | Figure | Source | typ_low over typ | slow_low over slow |
+|---|---|---|---|---|
+| DOM_OR4 | worst precharge state | Liberty | 0.49 | 0.60 |
+| DOM_OR4 | mean of the precharge states | Liberty | 0.49 | 0.60 |
+| sg13g2_or4_1 | worst of its 16 states | kit_compare | 0.42 | 0.58 |
+| sg13g2_or4_1 | mean of its 16 states | kit_compare | 0.35 | 0.59 |
+| DOM_AND2 | worst precharge state | Liberty | 0.51 | 0.60 |
+| DOM_AND2 | mean of the precharge states | Liberty | 0.49 | 0.61 |
+| sg13g2_and2_1 | worst of its 4 states | kit_compare | 0.43 | 0.60 |
+| sg13g2_and2_1 | mean of its 4 states | kit_compare | 0.41 | 0.60 |
+| INV_X1 | worst state | Liberty | 0.43 | 0.60 |
+
+At 125 C the reduced supply lowers every cell's leakage to about 0.6. At 25 C it takes the kit gates lower than the domino cells, so the figure of the standby_leak rows (the worst precharge state over the kit gate's mean) grows: 1.15 to 1.59 for DOM_OR4 and 0.75 to 0.94 for DOM_AND2, against 1.39 to 1.41 and 0.97 to 0.98 at 125 C (kit_compare). Those rows hold at typ and slow only.
+
+### Keeper ratio and noise margin
+
+From `signoff sim signoff/blade.toml kkeeper noise_margin` (typ, slow, typ_low, slow_low) and `noise_margin --corner hot --at vdd=0.81,1.08,1.32`. The margin is the DC level on all four inputs at which Y reaches VDD/2, the matched twin is DOM_OR4_STD with MKP's length set to DOM_OR4's Kkeeper at that corner, and a difference is taken over the twin's margin.
+
+| Corner | VDD (V) | Kkeeper DOM_OR4 | Kkeeper DOM_OR4_STD | DOM_OR4 (mV) | Share of VDD | DOM_OR4_STD (mV) | Split against twin | Split against matched twin |
+|---|---|---|---|---|---|---|---|---|
+| typ | 1.20 | 0.101 | 0.100 | 496.9 | 41.4% | 493.5 | 0.69% | 0.59% |
+| typ_low | 0.90 | 0.111 | 0.116 | 453.2 | 50.4% | 454.7 | 0.33% | 0.17% |
+| slow | 1.08 | 0.089 | 0.093 | 447.9 | 41.5% | 448.8 | 0.19% | 0.47% |
+| slow_low | 0.81 | 0.091 | 0.107 | 397.4 | 49.1% | 406.0 | 2.13% | 0.02% |
+| hot | 1.32 | 0.081 | 0.078 | 390.7 | 29.6% | 383.9 | 1.78% | 1.13% |
+| hot | 1.08 | 0.078 | 0.077 | 360.0 | 33.3% | 356.8 | 0.91% | 0.82% |
+| hot | 0.81 | 0.074 | 0.080 | 311.1 | 38.4% | 314.5 | 1.08% | 0.31% |
+
+The reduced supply takes 44 mV off the margin at tt, 25 C and 51 mV at ss, 125 C, although the margin grows as a share of VDD. The least margin of every run lies at fs, 125 C and 0.81 V (311 mV), 11 mV above the specification's stretch goal of 300 mV. The split cell and its twin stay within 2.2% of each other at every corner run (the specification allows 5%), and within 1.2% at equal Kkeeper. Their Kkeeper drifts apart at slow_low (0.091 against 0.107), and at typ_low both lie above the 0.11 of the sizing window, which the keeper rows hold at typ only.
+
+### Hold and held states
+
+The hold bench keeps each cell in eval-idle for 1 ms at fs, 125 C (`signoff sim signoff/blade.toml hold --corner hot --at vdd=0.81,1.08,1.32`). Droop of X in % of VDD:
+
+| Cell | 0.81 V | 1.08 V | 1.32 V |
+|---|---|---|---|
+| DOM_OR4 | 0.061 | 0.054 | 0.022 |
+| DOM_AND2 | 0.073 | 0.018 | 0.021 |
+| DOM_OR4_STD | 0.061 | 0.058 | 0.025 |
+
+Y rises by at most 0.007% of VDD in the same runs. The other held states were run at 0.81 V as well. After a data input falls with CLK high (fallen_data at sf and fs, 125 C), X rises by at most 0.024% of VDD and Y falls by at most 0.0042%. DOM_AND2's charge sharing lifts Y by 0.82% of VDD at typ_low and 0.94% at slow_low, against 0.59% at typ and 0.73% at slow. Every figure lies more than ten times inside the 10% of the rows, so the reduced supply needs no row of its own for holding X.
+
+### Choosing the reduced supply
+
+In operation at 0.90 V every domino arc takes about twice its time at 1.20 V, and at ss, 125 C and 0.81 V between 2.1 and 2.3 times. The domino cells lose a little more than the static gates, so DOM_OR4 falls just behind sg13g2_or4_1. The noise margin loses 44 to 51 mV and is 311 mV at fs, 125 C. Hold, fallen data and charge sharing stay within 1% of VDD.
+
+For standby with the clock stopped low (precharge), the reduced supply halves the leakage at 25 C and takes about 40% off it at 125 C. The kit's static gates gain more at 25 C, so the domino cells keep less of their standby advantage over them there.
+
+For standby with the state held (the clock stopped high), DOM_OR4's eval-idle state leaks about twice its precharge state at either supply, and the reduced supply takes it to 0.49 at 25 C and 0.61 at 125 C (DOM_AND2's to 0.34 and 0.60). X then holds within 0.1% of VDD for 1 ms at fs, 125 C and 0.81 V. A held state with X low gains most at 25 C (0.22 and 0.23 of its worst at 1.20 V), because the data inputs held high draw far less at 0.90 V.
+
+We did not run the Monte Carlo study, the internal energy or DOM_OR4_STD's delays at the reduced supply. Of the fast and skewed corners, only the hold, fallen-data and noise benches were run at 0.81 V.

@@ -113,14 +113,14 @@ The files in lib/ were written by `make char` and equal those that `.ci/run` reb
 
 `blade char --vdd low` characterises the library at 0.90 V (typ_low, tt, 25 C) and at 0.81 V (slow_low, ss, 125 C), 75% of the full supply of the same process and temperature. We set each low corner beside its full-supply corner, so every ratio below is the figure at the reduced supply over the figure at the full one.
 
-Every figure here was made on the tree of commit 345c64f with build/ as `make JOBS=3` left it, and its four Liberty files are byte-equal to those in lib/. The Liberty figures were read from lib/ with blade.liberty (`table()` and `leakage()`). The bench figures come from these runs, each with `-j 3`:
+Every figure here was made on the tree of commit 345c64f, which differs from c19deeb only in the comparison bench, with build/ as `make JOBS=3` left it at c19deeb. The four Liberty files of that build are byte-equal to those in lib/. The Liberty figures were read from lib/ with blade.liberty (`table()` and `leakage()`). The bench figures come from these runs, each with `-j 3`:
 
     signoff sim signoff/blade.toml kit_compare --corner typ,slow,typ_low,slow_low
     signoff sim signoff/blade.toml kkeeper noise_margin --corner typ,slow,typ_low,slow_low
     signoff sim signoff/blade.toml noise_margin --corner hot,skew_hot --at vdd=0.81,1.08,1.32
     signoff sim signoff/blade.toml hold --corner hot --at vdd=0.81,1.08,1.32
     signoff sim signoff/blade.toml fallen_data --corner skew_hot,hot --at vdd=0.81,1.08,1.32
-    signoff sim signoff/blade.toml charge_sharing --corner typ,slow,typ_low,slow_low
+    signoff sim signoff/blade.toml charge_sharing --corner typ,slow,typ_low,slow_low,hot,skew_hot
 
 `--corner` puts every row of a bench at the corners named, so these runs print "missed" for rows that the configuration holds at other corners only (the speed, standby and Kkeeper rows at typ_low and slow_low). Those lines gate nothing and are not results of this section.
 

@@ -117,7 +117,7 @@ The whole list, with the later cells counted as the first release ran (DOM_OR8's
 | leakage, 10 cells | 10 | 10 |
 | total | 4,593 | 3,681 |
 
-At the cost of a run that the first release took in CI (the table below: 0.091, 0.103, 0.166 and 0.201 s a run on one core, the pool's idle ends included), this is 418 s at typ, 473 s at slow, 611 s at typ_low and 740 s at slow_low, 2,242 core-seconds, or 18.7 minutes on 2 cores. That is inside the 20-minute budget, so no table was cut. The constraint tables are nearly three quarters of it, so a cut, if the later cells need one, starts there. (At the probe's cost above, measured before the low corners had their own index, the projection was 17.3 minutes.)
+At the cost of a run that the first release took in CI (the table below: 0.091, 0.103, 0.166 and 0.201 s a run on one core, the pool's idle ends included), this is 418 s at typ, 473 s at slow, 611 s at typ_low and 740 s at slow_low, 2,242 core-seconds, or 18.7 minutes on 2 cores. That is inside the 20-minute budget, so no table was cut. The constraint searches take about three fifths of it, so a cut, if the later cells need one, starts there. (At the probe's cost above, measured before the low corners had their own index, the projection was 17.3 minutes.)
 
 The files in lib/ were written by `make char`, and signoff's rebuilt check compares them with those that `.ci/run` rebuilds. CI prints each corner's time at every landing. For the first release (INV_X1, DOM_AND2, DOM_OR4, DOM_OR4_STD and the physical cells):
 
@@ -230,7 +230,7 @@ From `signoff sim signoff/blade.toml kkeeper noise_margin` (typ, slow, typ_low, 
 | hot | 1.08 | 0.078 | 0.077 | 360.0 | 33.3% | 356.8 | 0.91% | 0.82% |
 | hot | 0.81 | 0.074 | 0.080 | 311.1 | 38.4% | 314.5 | 1.08% | 0.31% |
 
-The reduced supply takes 44 mV off the margin at tt, 25 C and 51 mV at ss, 125 C, although the margin grows as a share of VDD. The least margin of every run lies at fs, 125 C and 0.81 V (311 mV), 11 mV above the specification's stretch goal of 300 mV. The split cell and its twin stay within 2.2% of each other at every corner run (the specification allows 5%), and within 1.2% at equal Kkeeper. Their Kkeeper drifts apart at slow_low (0.091 against 0.107), and at typ_low both lie above the 0.11 of the sizing window, which the keeper rows hold at typ only.
+The reduced supply takes 44 mV off the margin at tt, 25 C and 51 mV at ss, 125 C, although the margin grows as a share of VDD. The least margin of every run lies at fs, 125 C and 0.81 V (311 mV), 11 mV above the specification's stretch goal of 300 mV. Since the library offers this supply, the configuration holds the twins and the margin there with rows of the project's own beside the locked ones at 1.08 V (noise_margin_twins_hot_0v81 and noise_margin_twins_matched_hot_0v81, at most 5% and 2%, and noise_margin_DOM_OR4_hot_0v81, at least 300 mV as a stretch row). The split cell and its twin stay within 2.2% of each other at every corner run (the specification allows 5%), and within 1.2% at equal Kkeeper. Their Kkeeper drifts apart at slow_low (0.091 against 0.107), and at typ_low both lie above the 0.11 of the sizing window, which the keeper rows hold at typ only.
 
 ### Hold and held states
 
@@ -248,7 +248,7 @@ Y rises by at most 0.007% of VDD in the same runs. The other held states were ru
 
 In operation at 0.90 V every domino arc takes about twice its time at 1.20 V, and at ss, 125 C and 0.81 V between 2.1 and 2.3 times. The domino cells lose a little more than the static gates, so DOM_OR4 falls just behind sg13g2_or4_1. The noise margin loses 44 to 51 mV and is 311 mV at fs, 125 C. Hold, fallen data and charge sharing stay within 1% of VDD.
 
-For standby with the clock stopped low (precharge), the reduced supply halves the leakage at 25 C and takes about 40% off it at 125 C. The kit's static gates gain more at 25 C, so the domino cells keep less of their standby advantage over them there.
+For standby with the clock stopped low (precharge), the reduced supply halves the leakage at 25 C and takes about 40% off it at 125 C. The kit's static gates gain more at 25 C, so the domino cells compare less well with them there (the standby figure grows from 1.15 to 1.59 for DOM_OR4 and from 0.75 to 0.94 for DOM_AND2).
 
 For standby with the state held (the clock stopped high), DOM_OR4's eval-idle state leaks about twice its precharge state at either supply, and the reduced supply takes it to 0.49 at 25 C and 0.61 at 125 C (DOM_AND2's to 0.34 and 0.60). X then holds within 0.1% of VDD for 1 ms at fs, 125 C and 0.81 V. A held state with X low gains most at 25 C (0.22 and 0.23 of its worst at 1.20 V), because the data inputs held high draw far less at 0.90 V.
 

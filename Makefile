@@ -15,7 +15,7 @@ JOBS ?=
 PYTEST_WORKERS ?= 2
 export PDK := ihp-sg13g2
 
-.PHONY: all setup views extract char liberty block block-sim block-sta test pytest signoff update clean
+.PHONY: all setup views extract char liberty leakage-test block block-sim block-sta test pytest signoff update clean
 
 all: char
 
@@ -44,6 +44,10 @@ char: extract
 liberty: setup
 	$(BLADE) char --rewrite --corner typ --corner slow --vdd 1.2
 	$(BLADE) char --rewrite --vdd low
+
+# the leakage test alone, which the fault leakage_state_halved runs on a copy
+leakage-test: setup
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q -p no:cacheprovider tests/test_leakage.py -k liberty_state
 
 # the zero-detect block, placed, routed and merged into build/block/, from the views that make built
 block:

@@ -796,8 +796,20 @@ def leakage_states(spec):
     return states
 
 
-def leakage(cell, corner, folder):
-    """Static power of each state from all sources, one instance a state in one operating point."""
+def state_kind(spec, levels, nodes):
+    """precharge, eval-idle, evaluated or discharged for a domino state; static for a static cell's."""
+    if spec.kind == "static":
+        return "static"
+    if not levels["CLK"]:
+        return "precharge"
+    if holds(spec.function, levels):
+        return "evaluated"
+    return "discharged" if nodes["y"] else "eval-idle"
+
+
+def standing_power(cell, corner, folder):
+    """Each state's static power from VDD and from all sources, and the X and Y levels it settled at, one instance a
+    state in one operating point. A state that settles more than a tenth of VDD from its levels stops."""
     where = f"{cell.name} at {corner.name}, leakage"
     states = leakage_states(cell.spec)
     lines = [f"* {cell.name} leakage at {corner.name}", spice.header(corner), f".include {cell.netlist.resolve()}"]
@@ -810,9 +822,10 @@ def leakage(cell, corner, folder):
         lines.append(f"x{prefix} {' '.join(wiring[port] for port in cell.ports)} {cell.name}")
         sets = {(f"x{prefix}.x" if node == "xdut.x" else f"{prefix}_y"): level * corner.vdd for node, level in nodes.items()}
         lines.append(".nodeset " + " ".join(f"v({node})={volts:.6g}" for node, volts in sets.items()))
-        power = " ".join([f"- {corner.vdd} * i(v{prefix}_vdd)",
-                          *(f"- {levels[pin] * corner.vdd:.6g} * i(v{prefix}_{pin.lower()})" for pin in cell.pins)])
-        prints += [f"let power{number} = {power}", f"print power{number}"]
+        supply = f"- {corner.vdd} * i(v{prefix}_vdd)"
+        inputs = [f"- {levels[pin] * corner.vdd:.6g} * i(v{prefix}_{pin.lower()})" for pin in cell.pins]
+        prints += [f"let power{number} = {' '.join([supply, *inputs])}", f"print power{number}",
+                   f"let supply{number} = {supply}", f"print supply{number}"]
         prints += [f"let level{number}_{k} = v({node})" for k, node in enumerate(sets)]
         prints += [f"print level{number}_{k}" for k in range(len(sets))]
     lines += [".control", "op", *prints, "quit", ".endc", ".end", ""]
@@ -820,15 +833,24 @@ def leakage(cell, corner, folder):
     found = {name.lower(): float(value) for name, value in PRINTED.findall(text)}
     result = []
     for number, (condition, levels, nodes) in enumerate(states):
+        settled = {}
         for k, (node, level) in enumerate(nodes.items()):
             volts = found.get(f"level{number}_{k}")
             if volts is None or abs(volts - level * corner.vdd) > LEVEL_BAND * corner.vdd:
                 raise BladeError(f"{where}: state {condition} settled with {node} at {volts} V, not {level * corner.vdd:.3f} V")
-        power = found.get(f"power{number}")
-        if power is None or not math.isfinite(power) or power <= 0:
-            raise BladeError(f"{where}: state {condition} has no positive static power ({power})")
-        result.append({"when": condition, "value": power * 1e12})
+            settled["x" if node == "xdut.x" else node] = volts
+        power, supply = found.get(f"power{number}"), found.get(f"supply{number}")
+        for figure in (power, supply):
+            if figure is None or not math.isfinite(figure) or figure <= 0:
+                raise BladeError(f"{where}: state {condition} has no positive static power ({figure})")
+        result.append({"when": condition, "kind": state_kind(cell.spec, levels, nodes), "levels": levels,
+                       "settled": settled, "vdd_pw": supply * 1e12, "all_pw": power * 1e12})
     return result
+
+
+def leakage(cell, corner, folder):
+    """Static power of each state from all sources, as Liberty gives it."""
+    return [{"when": state["when"], "value": state["all_pw"]} for state in standing_power(cell, corner, folder)]
 
 
 # THE WHOLE CORNER

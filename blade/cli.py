@@ -140,6 +140,12 @@ def char_command(args):
         print(f"=== corner {corner}: {seconds:.0f} s, {runs} runs on {args.jobs} workers")
 
 
+def leak_command(args):
+    from . import leak
+
+    leak.command(args)
+
+
 def not_written(what):
     def stop(_args):
         raise BladeError(f"{what} is not written yet; it stands on signoff/pending")
@@ -177,8 +183,12 @@ def parser():
     char.set_defaults(run=char_command)
 
     leak = commands.add_parser("leak", help="standby leakage of each cell in each state")
-    leak.add_argument("--state", action="append")
-    leak.set_defaults(run=not_written("blade leak"))
+    leak.add_argument("cells", nargs="*", help="logic cells (default: every one)")
+    leak.add_argument("--state", action="append",
+                      help="precharge, eval-idle, evaluated, discharged or all (default all; a static cell shows its own)")
+    leak.add_argument("--corner", action="append", help="any corner of the library (default typ)")
+    leak.add_argument("--json", help="also write the table as JSON into this file")
+    leak.set_defaults(run=leak_command)
     return top
 
 

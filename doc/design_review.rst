@@ -49,7 +49,7 @@ First review of the plan
      - Halving one leakage state of DOM_OR4 is not reliably caught by signoff's arcs check, which compares three states within a factor of 1.35.
      - medium
      - A ``command`` fault on the project's leakage test, which holds every ``when`` state within 10% of ``blade leak``.
-     - The leakage_state_halved fault and the worst-state tests, with the characterisation. Open.
+     - tests/test_leakage.py holds every ``when`` state of the four Liberty files within 10% of ``blade leak`` and cell_leakage_power at the worst state; the fault leakage_state_halved (``make liberty``, then ``make leakage-test``) fails it and names the state, in signoff's faults check; the worst-state pick has its own cases (both orders, equal worst states, a missing or garbled figure). Done.
    * - R8
      - A Monte Carlo second source at study size takes 29 CPU minutes, against 3 minutes for pytest.
      - medium

@@ -20,7 +20,7 @@ Two commands do all the set-up and run everything:
 | `blade char --corner typ --corner slow --vdd 1.2` | characterises every built cell on its extracted netlist in ngspice, stores each corner's results in build/char/CORNER.json and writes build/lib/blade_typ_1p20V_25C.lib, build/lib/blade_slow_1p08V_125C.lib and the Verilog models into build/views/CELL/ (doc/characterisation.md; about a minute on 8 cores, `--jobs` sets the ngspice processes) |
 | `blade char --vdd low` | the same at typ_low (0.90 V, 25 C) and slow_low (0.81 V, 125 C), with 5 by 5 delay tables, into build/lib/blade_typ_0p90V_25C.lib and build/lib/blade_slow_0p81V_125C.lib; `make` runs both |
 | `make liberty` | runs `blade char --rewrite` for all four corners, which writes the same Liberty and Verilog files from build/char/CORNER.json with no simulation, and stops where a results file is missing or unreadable |
-| `blade leak` | not written yet; it stands on signoff/pending |
+| `blade leak --state precharge --state eval-idle` | each logic cell's static power in each state (precharge, eval-idle, evaluated, discharged, or all) at typ or `--corner`, from VDD and from all sources with the inputs at VDD, with the X and Y levels that each state settled at and the worst state; `--json FILE` writes the same for scripts (doc/characterisation.md, Capacitance, energy and leakage) |
 | `make block` | synthesises block/zero_detect16.v in Yosys, places and routes it in OpenROAD and merges the cell GDS into build/block/zero_detect16.gds (doc/block.md) |
 | `make block-sim` | runs the block's testbench in Icarus Verilog on the routed netlist |
 | `make block-sta` | times the routed block in OpenSTA at typ and slow, from build/lib/blade_typ_1p20V_25C.lib and build/lib/blade_slow_1p08V_125C.lib as `make` writes them (doc/block.md, section "Timing"); `make test` runs it after `make block` |

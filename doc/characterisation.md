@@ -83,6 +83,12 @@ benches/kit_compare.sp times A to Y of DOM_OR4 at typ with four sg13g2_inv_1 as 
 - The energy of an input edge that moves no output is written on the input pin, 7 values over slew: a data input with `when : "!CLK"` and CLK with every data input low.
 - Leakage is the static power from all sources (VDD and every input source) in one operating point a state, with X and Y set by `.nodeset`. A state that settles with X or Y more than 10% of VDD from its level stops the run. The states are those of the plan's section "Standby states and leakage": CLK low with every data vector (precharge), and CLK high with every data vector, split by Y where the function is false, since Y then holds either level (eval-idle with Y low, discharged with Y high). DOM_OR4 has 33 states, DOM_AND2 11 and INV_X1 2. cell_leakage_power is the worst of them, where the kit gives the mean of its states.
 
+### Standby leakage by state
+
+`blade leak` measures the same states in the same way and prints, for each logic cell, state and corner, the static power from VDD and from all sources, the X and Y levels that the state settled at, and the worst state (`--state` picks precharge, eval-idle, evaluated, discharged or all, `--corner` any corner, `--json FILE` writes the table for scripts). tests/test_leakage.py holds every `when` state of all four Liberty files within 10% of its figure, and cell_leakage_power equal to the worst state. The fault leakage_state_halved (a patch that halves DOM_OR4's precharge state with every input low in the writer) makes that test fail and name the state, and signoff's faults check runs it through `make leakage-test`.
+
+The same file compares one state with the currents of its off devices, each from a one-device run at typ. In eval-idle, DOM_OR4 has VDD across its four pull-down devices and MKN (gates low) and across the two fingers of MINVP (gate high), and every other device is on or has no voltage across it. Those currents give 191.8 pW against blade leak's 205.3 pW from VDD, 6.6% apart, where the test allows 10%. The figure of all sources, which the Liberty gives, is 239.8 pW, because CLK held at VDD adds 34.5 pW of gate current.
+
 ## Verilog models
 
 `blade char` writes cells/CELL/CELL.v (through build/views/CELL/CELL.v and `make update`) from the typical Liberty. Each model lies inside `celldefine`, clears Y while CLK is low and sets it while CLK is high and the function is true, and its first line names the Liberty file and the command. The specify block takes the delays at table point (1, 1), a slew of 96.6 ps and a load of 23.4 fF, and the setup, hold and setup_falling limits at the fastest data and clock edges (table point 0, 0), all to the picosecond, so that a rebuild that moves a table by a rounding error leaves the model alone. signoff's liberty check holds each specify figure within its tables' range.

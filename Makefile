@@ -15,7 +15,7 @@ JOBS ?=
 PYTEST_WORKERS ?= 2
 export PDK := ihp-sg13g2
 
-.PHONY: all setup views extract char liberty block block-sim block-sta test pytest signoff update clean
+.PHONY: all setup views extract char liberty block block-sim block-sta block-leak test pytest signoff update clean
 
 all: char
 
@@ -56,6 +56,10 @@ block-sim:
 # static timing of the routed block at typ and slow
 block-sta:
 	$(MAKE) --no-print-directory -C block sta
+
+# standby leakage of the routed block with CLK low, from Liberty and from one operating point
+block-leak: setup
+	$(MAKE) --no-print-directory -C block leak
 
 # each stage prints its time, so the CI budget is measured at every landing, and a failed stage stops the run
 test:

@@ -22,8 +22,11 @@ LIBERTY_SLOW := build/lib/blade_slow_1p08V_125C.lib
 CLOCK_PERIOD := 2.0
 CLOCK_HIGH := 1.0
 STA_EXTRA :=
+DEF := $(OUT)/$(TOP).def
+PYTHON := build/venv/bin/python
+LEAK_EXTRA :=
 
-.PHONY: all clean netlist route merge sim sta
+.PHONY: all clean netlist route merge sim sta leak
 
 # Every step runs again on each call, and the folder is emptied first, so that a failed step leaves
 # no output of an earlier run behind.
@@ -68,3 +71,9 @@ sta:
 	cd $(ROOT) && STA_NETLIST=$(NETLIST) STA_LIBERTY_TYP=$(LIBERTY_TYP) STA_LIBERTY_SLOW=$(LIBERTY_SLOW) \
 	  STA_PERIOD=$(CLOCK_PERIOD) STA_HIGH=$(CLOCK_HIGH) STA_EXTRA="$(STA_EXTRA)" \
 	  sta -no_init -no_splash -exit block/sta.tcl
+
+# STANDBY LEAKAGE
+# NETLIST and DEF may name other paths, relative to the project's root; LEAK_EXTRA takes further options of
+# block/leak.py, such as --word D=0x00ff,EN=1 in place of the default words.
+leak:
+	cd $(ROOT) && PYTHONPATH=$(ROOT) $(PYTHON) block/leak.py --netlist $(NETLIST) --def $(DEF) $(LEAK_EXTRA)

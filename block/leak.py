@@ -372,6 +372,29 @@ def picowatts(watts):
     return f"{watts * 1e12:.1f}"
 
 
+def report(corner, word, rows, total, powers):
+    """Print one word's table and return its disagreements. Every simulated instance is compared on its own as
+    well as in the total, because one state of one cell is too small a share of the block for the total to show it."""
+    failed = []
+    print(f"{corner}, {word}, CLK=0")
+    print(f"  {'instance':<12} {'cell':<12} {'state':<20} {'Liberty pW':>11} {'simulated pW':>13}")
+    for instance, cell, when, watts in rows:
+        own = powers.get((word, instance))
+        verdict = ""
+        if own is not None and not agrees(watts, own):
+            verdict = "  DISAGREE"
+            failed.append(f"{corner} {word} {instance}: Liberty {picowatts(watts)} pW, simulated {picowatts(own)} pW")
+        print(f"  {instance:<12} {cell:<12} {when:<20} {picowatts(watts):>11} "
+              f"{picowatts(own) if own is not None else '-':>13}{verdict}")
+    simulated = sum(powers[(word, instance)] for instance, _, when, _ in rows if when != "none")
+    verdict = "agree" if agrees(total, simulated) else "DISAGREE"
+    print(f"  total: Liberty {picowatts(total)} pW, simulated {picowatts(simulated)} pW, "
+          f"Liberty {100 * (total / simulated - 1):+.1f}% of simulated: {verdict}")
+    if verdict != "agree":
+        failed.append(f"{corner} {word} total: Liberty {picowatts(total)} pW, simulated {picowatts(simulated)} pW")
+    return failed
+
+
 def run(args):
     root = library.root()
     block = read_netlist(root / args.netlist)
@@ -394,19 +417,7 @@ def run(args):
         powers = simulate(block, words, corner, root, root / args.out / name)
 
         for word, _ in words:
-            rows, total = sums[word]
-            simulated = sum(powers[(word, instance.name)] for instance in block.instances)
-            print(f"{name}, {word}, CLK=0")
-            print(f"  {'instance':<12} {'cell':<12} {'state':<20} {'Liberty pW':>11} {'simulated pW':>13}")
-            for instance, cell, when, watts in rows:
-                own = powers.get((word, instance))
-                print(f"  {instance:<12} {cell:<12} {when:<20} {picowatts(watts):>11} "
-                      f"{picowatts(own) if own is not None else '-':>13}")
-            verdict = "agree" if agrees(total, simulated) else "DISAGREE"
-            print(f"  total: Liberty {picowatts(total)} pW, simulated {picowatts(simulated)} pW, "
-                  f"Liberty {100 * (total / simulated - 1):+.1f}% of simulated: {verdict}")
-            if verdict != "agree":
-                failed.append(f"{name} {word}: Liberty {picowatts(total)} pW, simulated {picowatts(simulated)} pW")
+            failed += report(name, word, *sums[word], powers)
     if failed:
         print(f"block-leak: FAIL, not within {AGREEMENT:.0%}: " + "; ".join(failed))
         return 1

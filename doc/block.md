@@ -211,6 +211,38 @@ tests/test_liberty_writer.py checks the arc order of the writer with results in 
 
 The block's standby state is CLK stopped low, as the kit's clock gates stop a clock. Every domino cell is then in precharge: MPRE holds X high, the foot is off, and Y is low. So NZ is low and Z is high, and EN and D may take any value, because the off foot cuts every pull-down path. The standby leakage of the block has not been measured, because `blade leak` is not written yet.
 
+## Standby leakage
+
+`make block-leak` (block/leak.py) gives the block's standby leakage with CLK low for a stated input word, at typ and slow, in two ways:
+
+- The Liberty sum adds, instance by instance from the routed netlist, the leakage_power of the `when` state that the word puts each cell in. Every domino cell is in a CLK-low state with the levels of its inputs, and INV_X1 is in `!A`, since NZ is low. TAP and FILL cells are read from the DEF. They hold no devices and have no leakage_power in the Liberty files, so they count zero.
+- The simulation joins the cells' extracted netlists (build/extracted/) by the instances and nets of the routed netlist, in one operating point of ngspice. Every instance has its own VDD source, and every input pin on a port has its own source, so that each instance's power is read apart. Nodesets put each domino X high and every cell output at its standby level, and a node that settles more than 10% of VDD away from its level stops the run with the instance and its nets. The power is that of VDD and of the inputs held at VDD, as in the Liberty files.
+
+Each instance and the block total must agree within 10% of the simulated figure. We compare each instance as well because one cell's state is a small share of the block. A halved state of first_or0 moves the total by under 9% but its own row by 50%, and a test case holds this. The script exits with 1 and both figures when they disagree. It exits with 2 on a missing netlist, DEF, Liberty file or extracted cell, a cell with no Liberty state for its levels, a domino cell whose CLK is not low, an unreadable line and a failed ngspice run. The default words are D = 0x0000 with EN low, D = 0x8421 with EN high and D = 0xFFFF with EN high, and `make block-leak LEAK_EXTRA="--word D=0x00ff,EN=1"` runs that word in their place (`--word` may be given more than once).
+
+| Word | typ, Liberty | typ, simulated | slow, Liberty | slow, simulated |
+|---|---|---|---|---|
+| D = 0x0000, EN = 0 | 648.1 pW | 648.1 pW | 3727.9 pW | 3727.9 pW |
+| D = 0x8421, EN = 1 | 730.4 pW | 730.4 pW | 4207.0 pW | 4207.1 pW |
+| D = 0xFFFF, EN = 1 | 716.9 pW | 716.9 pW | 4224.0 pW | 4224.0 pW |
+
+The two agree within 0.003% for every instance. That is expected, because both come from the same extracted netlists, models and kind of operating point. The agreement shows that the states are picked right and that joining the cells through the routed nets changes nothing, since every net between cells is low in standby. It is not a second check of the cell leakage itself.
+
+For D = 0x8421 with EN high, each first-level OR has one input high:
+
+| Instance | Cell | State | typ | slow |
+|---|---|---|---|---|
+| first_or0 to first_or2 | DOM_OR4 | one input high | 126.9 pW each | 746.5 pW each |
+| first_or3 | DOM_OR4_STD | D high | 127.0 pW | 746.5 pW |
+| second_or | DOM_OR4 | all inputs low | 108.1 pW | 631.9 pW |
+| enable_and | DOM_AND2 | B high | 77.2 pW | 457.1 pW |
+| output_inv | INV_X1 | A low | 37.5 pW | 131.9 pW |
+| 6 TAP, 8 FILL4, 3 FILL2, 2 FILL1 | | none | 0 | 0 |
+
+The four first-level OR gates leak most, 70% of the block at typ and 71% at slow. A DOM_OR4 with one input high leaks 17% more than with all inputs low at typ, and 18% more at slow. D = 0 with EN low is therefore the lowest standby word of the three.
+
+These figures come from `taskset -c 4,5 make block-leak` on the tree of commit 56736dd, with build/ from `make JOBS=2` and `make block` on commit 5f5f209. The later commits add block/leak.py, its targets and its tests only, and the Liberty files of that build are byte-equal to those in lib/. The 0.003% is from the same functions run by hand at full precision. We did not run the block's leakage with CLK high, at the reduced supply or at the hot corner.
+
 ## Runs behind these figures
 
 | Figure | Run |

@@ -15,7 +15,7 @@ JOBS ?=
 PYTEST_WORKERS ?= 2
 export PDK := ihp-sg13g2
 
-.PHONY: all setup views extract char liberty leakage-test block block-sim block-sta test pytest signoff update clean
+.PHONY: all setup views extract char liberty leakage-test block block-sim block-sta block-leak test pytest signoff update clean
 
 all: char
 
@@ -61,11 +61,15 @@ block-sim:
 block-sta:
 	$(MAKE) --no-print-directory -C block sta
 
+# standby leakage of the routed block with CLK low, from Liberty and from one operating point
+block-leak: setup
+	$(MAKE) --no-print-directory -C block leak
+
 # each stage prints its time, so the CI budget is measured at every landing, and a failed stage stops the run
 test:
 	@start=$$(date +%s); $(MAKE) --no-print-directory extract; status=$$?; echo "=== stage build and extract: $$(($$(date +%s) - start)) s"; exit $$status
 	@start=$$(date +%s); $(MAKE) --no-print-directory char; status=$$?; echo "=== stage characterise: $$(($$(date +%s) - start)) s"; exit $$status
-	@start=$$(date +%s); $(MAKE) --no-print-directory block && $(MAKE) --no-print-directory block-sta; status=$$?; echo "=== stage block: $$(($$(date +%s) - start)) s"; exit $$status
+	@start=$$(date +%s); $(MAKE) --no-print-directory block && $(MAKE) --no-print-directory block-sta && $(MAKE) --no-print-directory block-leak; status=$$?; echo "=== stage block: $$(($$(date +%s) - start)) s"; exit $$status
 	@start=$$(date +%s); $(MAKE) --no-print-directory pytest; status=$$?; echo "=== stage pytest: $$(($$(date +%s) - start)) s"; exit $$status
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; status=$$?; echo "=== stage signoff: $$(($$(date +%s) - start)) s"; exit $$status
 

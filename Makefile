@@ -15,7 +15,7 @@ JOBS ?=
 PYTEST_WORKERS ?= 2
 export PDK := ihp-sg13g2
 
-.PHONY: all setup views extract char liberty block block-sim block-sta test pytest signoff update clean
+.PHONY: all setup views extract char liberty block block-sim block-sta block-kit block-compare test pytest signoff update clean
 
 all: char
 
@@ -56,6 +56,14 @@ block-sim:
 # static timing of the routed block at typ and slow
 block-sta:
 	$(MAKE) --no-print-directory -C block sta
+
+# the same function in the kit's static cells, placed and routed into build/block_kit/, as a study beside the block
+block-kit:
+	$(MAKE) --no-print-directory -C block/kit
+
+# area, evaluate delay and standby leakage of both blocks, from what make block and make block-kit wrote
+block-compare: setup
+	PYTHONPATH=$(CURDIR) $(PYTHON) block/kit/compare.py
 
 # each stage prints its time, so the CI budget is measured at every landing, and a failed stage stops the run
 test:

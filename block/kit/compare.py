@@ -189,7 +189,7 @@ class Cell:
             cleared = clear(levels) if clear else 0
             preset_on = preset(levels) if preset else 0
             if cleared == preset_on:
-                raise BladeError(f"{self.name} holds its {kind_of(names)} state at {show(inputs)}, so its output is not "
+                raise BladeError(f"{self.name} holds its state {names[0]} at {show(levels)}, so its output is not "
                                  "given by its inputs")
             levels[names[0]], levels[names[1]] = (0, 1) if cleared else (1, 0)
         outputs = {pin: function(levels) for pin, function in self.outputs.items()}
@@ -199,10 +199,6 @@ class Cell:
             found = "no leakage_power state" if not matched else f"{len(matched)} leakage_power states"
             raise BladeError(f"{found} of {self.name} at {show(levels)}")
         return outputs, matched[0][1], matched[0][0]
-
-
-def kind_of(names):
-    return ",".join(names)
 
 
 def show(levels):

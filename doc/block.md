@@ -224,3 +224,59 @@ The block's standby state is CLK stopped low, as the kit's clock gates stop a cl
 | timing | `taskset -c 0,1 make` and `taskset -c 0,1 make block`, then `make block-sta` and `make block-sta CLOCK_PERIOD=1.05`, on the tree of commit b745463; the constraints are from the interpolation of tests/test_sta.py on the Liberty files of that run |
 
 Not run: timing with wire parasitics, a leakage run of the block, and the same function in kit cells through this flow.
+
+## Beside the same function in kit cells
+
+As a study, we built the same function from the kit's own static cells, used as they are, in block/kit/zero_detect16_kit.v. Four sg13g2_or4_1 take the nibbles of D, a fifth sg13g2_or4_1 takes their outputs, an sg13g2_and2_1 gates the result with EN to give NZ, and an sg13g2_inv_1 drives Z. The block is static, so it has no CLK port: NZ follows D and EN whenever they change. It is not a deliverable, and no signoff check runs on it.
+
+`make block-kit` runs the same Yosys steps as `make block` (with the kit's typ Liberty read as black boxes) and then block/kit/flow.tcl in OpenROAD into build/block_kit/. The flow differs from block/flow.tcl where the kit's cells need it:
+
+- 3 CoreSite rows of 31 sites, so that the seven cells fill 51.6% of the core, against 51.9% in zero_detect16. The margins are again one row above and below and four sites at each side.
+- The Metal1 to Metal5 tracks use the pitches and origins of the kit's own OpenROAD platform, and signals are routed on Metal2 to Metal5, as that platform does.
+- No tap cells are placed. The kit's cells hold their own ties and the kit has no tap or endcap cell, so the tap step is only `cut_rows`.
+- The power grid is the Metal1 rails with a VDD and VSS pair of Metal2 straps near each end of the rows, each strap on a Metal2 track.
+- The fillers are sg13g2_fill_8, fill_4, fill_2 and fill_1. The kit's decap cells are left out because they hold devices that leak, and blade's fillers hold none.
+
+Detailed routing ended with no violation, with 272 um of wire, and `check_antennas` found no violation. Neither the merged GDS nor the kit's DRC or LVS was run on this block.
+
+### Results
+
+block/kit/compare.py (`make block-compare`) reads both routed blocks and prints this table. Areas come from the rows and components of each DEF and the macro sizes of the LEF. Fillers count in neither cell figure.
+
+| Figure | zero_detect16 | zero_detect16_kit |
+|---|---|---|
+| Core area (um²) | 261.27 | 168.74 |
+| Logic cells (um²) | 135.48 | 87.09 |
+| Taps (um²) | 29.03 | 0.00 |
+| D[0] rise to NZ rise, typ (ns) | 0.2471 | 0.2739 |
+| CLK rise to NZ rise, typ (ns) | 0.2589 | no clock |
+| Leakage, mean of 1000 words, typ (pW) | 718.4 | 823.4 |
+| Leakage, worst word, typ (pW) | 730.4 | 1290.3 |
+| Worst word, typ | D=1111 EN=1 | D=0000 EN=1 |
+| Leakage, mean of 1000 words, slow (pW) | 4179.5 | 3540.7 |
+| Leakage, worst word, slow (pW) | 4224.0 | 5918.1 |
+| Worst word, slow | D=ffff EN=1 | D=0001 EN=1 |
+
+The delays come from OpenSTA (block/kit/delay.tcl) on each routed netlist, with blade's typ Liberty for zero_detect16 and the kit's sg13g2_stdcell_typ_1p20V_25C Liberty for the kit block. Both take 50 ps input transitions and 10 fF on NZ and Z, as in "Timing" above, and no wire parasitics. OpenSTA cuts a path at every domino cell, since it reads them as latches. So for zero_detect16, D[0] alone is made to rise after CLK has risen and the arrival at NZ is read less that input delay. The script moves D[0] by 0.1 ns and stops unless the delay stays the same, which shows that D[0]'s path sets the arrival. The CLK figure is taken with every input settled 0.5 ns before CLK rises, so that NZ rises through all three domino levels from the clock.
+
+The leakage is read from the `when` states of each cell's leakage_power groups, not from cell_leakage_power, which the kit gives as the mean of its states. For each word the script sets the input ports, works every cell's output through the netlist's connections with the Liberty function of its output pin, and takes the one `when` state that the cell's pin levels meet. A cell with no matching state or with more than one stops the run. zero_detect16 is taken in standby, with CLK low. The clear of each domino cell's latch group is then asserted, so Y is low and every domino cell sits in its precharge state with its own data vector, and INV_X1 has NZ low. The mean is over 1000 words of D and EN from a fixed seed (7919), and the worst word is searched over all 131072 words. Where several words share the greatest figure, the first in the order of D and then EN is printed. At D = 0 and EN = 0 the script gives 1272.6 pW for the kit block at typ, and the hand sum of the kit's states (five or4_1 at 221.973, and2_1 at 119.205 and inv_1 with Y high at 43.537) gives the same. For zero_detect16 it gives 648.1 pW, as does the hand sum of blade's precharge states (four DOM_OR4 at 108.052, DOM_OR4_STD at 108.187, DOM_AND2 at 70.201 and INV_X1 at 37.481).
+
+The table shows that:
+
+- the kit block takes 64% of the logic-cell area and 65% of the core of zero_detect16, because blade's row is a third taller and its domino cells are wider than the static gates,
+- with no wire parasitics, the domino block's D[0] path to NZ is 27 ps faster than the kit block's at typ, and its clock path to NZ is 15 ps slower than the kit block's data path,
+- at typ, zero_detect16 in standby leaks 13% less than the kit block on average and 43% less at the worst word. Its spread over words is small (1.7%), because the off foot cuts every pull-down path whatever the data,
+- at slow (125 C), zero_detect16 leaks 18% more than the kit block on average, but 29% less at the kit block's worst word. The kit block's leakage depends strongly on the word (1.7 times between its mean and worst at slow), while the precharged domino block's does not.
+
+tests/test_block_kit.py checks the state evaluation on a hand-made netlist of one domino-like cell and one static cell (tests/cases/kit_compare/), with a hand sum of the mean, the worst word with unequal states in both orders for D and for EN, and a missing state, overlapping states, a garbled value, a garbled function, a latch that is not cleared, a missing input level, a garbled netlist, a missing netlist for OpenSTA and a DEF whose component count disagrees, each of which must stop the script.
+
+### Runs behind the comparison
+
+| Figure | Run |
+|---|---|
+| zero_detect16 netlist, DEF and Liberty | `taskset -c 0,1 make JOBS=2` and `taskset -c 0,1 make block` on the tree of commit 5f5f209 |
+| kit block placement and routing | `taskset -c 0,1 make block-kit` on the tree of commit 2aba026, 12 s |
+| table | `taskset -c 0,1 make block-compare` on the tree of commit 2aba026, 21 s |
+| hand sums | the state values read from both typ Liberty files and added by hand |
+
+Not run: delays at slow, delays with wire parasitics, the kit block's DRC and LVS, and a leakage simulation of either block.

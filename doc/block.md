@@ -264,9 +264,9 @@ The leakage is read from the `when` states of each cell's leakage_power groups, 
 The table shows that:
 
 - the kit block takes 64% of the logic-cell area and 65% of the core of zero_detect16, because blade's row is a third taller and its domino cells are wider than the static gates,
-- with no wire parasitics, the domino block's D[0] path to NZ is 27 ps faster than the kit block's at typ, and its clock path to NZ is 15 ps slower than the kit block's data path,
+- with no wire parasitics, the domino block's D[0] path to NZ is 27 ps faster than the kit block's at typ, and its clock path to NZ is 15 ps faster than the kit block's data path,
 - at typ, zero_detect16 in standby leaks 13% less than the kit block on average and 43% less at the worst word. Its spread over words is small (1.7%), because the off foot cuts every pull-down path whatever the data,
-- at slow (125 C), zero_detect16 leaks 18% more than the kit block on average, but 29% less at the kit block's worst word. The kit block's leakage depends strongly on the word (1.7 times between its mean and worst at slow), while the precharged domino block's does not.
+- at slow (125 C), zero_detect16 leaks 18% more than the kit block on average, but its worst word leaks 29% less than the kit block's. The kit block's leakage depends strongly on the word (1.7 times between its mean and worst at slow), while the precharged domino block's does not.
 
 tests/test_block_kit.py checks the state evaluation on a hand-made netlist of one domino-like cell and one static cell (tests/cases/kit_compare/), with a hand sum of the mean, the worst word with unequal states in both orders for D and for EN, and a missing state, overlapping states, a garbled value, a garbled function, a latch that is not cleared, a missing input level, a garbled netlist, a missing netlist for OpenSTA and a DEF whose component count disagrees, each of which must stop the script.
 
@@ -274,7 +274,7 @@ tests/test_block_kit.py checks the state evaluation on a hand-made netlist of on
 
 | Figure | Run |
 |---|---|
-| zero_detect16 netlist, DEF and Liberty | `taskset -c 0,1 make JOBS=2` and `taskset -c 0,1 make block` on the tree of commit 5f5f209 |
+| zero_detect16 netlist, DEF and Liberty | `taskset -c 0,1 make JOBS=2` and `taskset -c 0,1 make block` on the tree of commit 5f5f209, with the uncommitted block/kit/ beside it, which neither reads |
 | kit block placement and routing | `taskset -c 0,1 make block-kit` on the tree of commit 2aba026, 12 s |
 | table | `taskset -c 0,1 make block-compare` on the tree of commit 2aba026, 21 s |
 | hand sums | the state values read from both typ Liberty files and added by hand |

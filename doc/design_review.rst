@@ -360,7 +360,7 @@ These came up while ``blade char`` was written and its Liberty was read by OpenS
      - A prediction from the neighbouring answers, a bracket by doubling, halving to a resolution that grows with the ramp, and shared tables for alike inputs of a parallel network (checked at one point).
      - tests/test_char.py (the search on steps on either side, one step past its bracket, a search that does not settle, a garbled run, and an RC case with a known answer); 71 to 88 runs a table in the first-release run. Done.
    * - F5
-     - pytest took 210 s on two cores in ``.ci/run`` on a clean clone of commit 519036c, above the plan's 3 minutes. The leakage test's 16 operating points (four cells at four corners) add about 17 s, and the comparison bench's state cases, each a run of the bench, about 40 s.
+     - pytest took 210 s on two cores in ``.ci/run`` on a clean clone of commit 519036c, above the plan's 3 minutes, and 163 s in the next run (commit 415a50b, the same two cores), so it lies at the budget and past it when the machine is busy. The leakage test's 16 operating points (four cells at four corners) add about 17 s, and the comparison bench's state cases, each a run of the bench, about 40 s.
      - medium
      - None yet. The bench's state cases could share one run of a deck that holds every damaged state, and the leakage test's cells could share one deck a corner.
      - Open.

@@ -109,7 +109,7 @@ The tied-input fault (tests/faults/or_input_tied_low.patch) ties input A of the 
 
 ## Timing
 
-`make block-sta` times the routed netlist in OpenSTA (block/sta.tcl) at typ and slow, with the Liberty files that `make` writes into build/lib/. We chose a clock of 2 ns with a 50% duty cycle. The evaluate path of three domino levels and the inverter fits in the 1 ns high phase with 0.39 ns to spare at typ and 0.21 ns at slow (see Results below).
+`make block-sta` times the routed netlist in OpenSTA (block/sta.tcl) at typ and slow, with the Liberty files that `make` writes into build/lib/. We chose a clock of 2 ns with a 50% duty cycle. The evaluate path of three domino levels and the inverter fits in the 1 ns high phase with 0.39 ns to spare at typ and 0.21 ns at slow (see Results below). The 2 ns clock holds at the full supply only. At the reduced supply the block fails it, and no clock is stated there.
 
 | Item | Value |
 |---|---|

@@ -14,6 +14,8 @@ Every blade domino cell is a footed domino gate with the split keeper of Alioto,
 | MKP1 | sg13_lv_pmos | X, Y, K | Wmin, Lmin in the general case |
 | MINVP, MINVN | lv pmos, nmos | Y, X, VDD or VSS | MINVP's length set for precharge leakage |
 
+The keeper ratio Kkeeper is I_KP over I_PDN, which `blade build --kkeeper` sizes for and the kkeeper rows measure. I_PDN is the current of one conducting pull-down path through the foot, with CLK high, X held at VDD and Y at 0 V. I_KP is the keeper's current with X and Y at 0 V, CLK high and the data low. The foot is part of that path, so the PDN devices alone, measured with F at VSS, give a larger current and a lower ratio.
+
 MKN was added after the second review of the plan. Once a gate has evaluated, a data input may fall while CLK stays high. MPRE, MKP1 and the PDN are then all off, and without MKN nothing holds X low. The off MPRE and MKP1 leak more into X than the off PDN leaks out of it with slow NMOS and fast PMOS at 125 C, so X of DOM_OR4 rises past VDD/2 in about 1.7 us and Y falls (schematic runs at sf, 125 C, 1.08 and 1.32 V, and `signoff sim signoff/blade.toml fallen_data` on the extracted DOM_OR4 without MKN). The kit's slow corner alone does not show it.
 
 MKN ends on F rather than on VSS. While CLK is high, the foot puts F at VSS, so MKN holds X low. Once CLK is low, the foot is off and F floats, so MKN only shares charge with F until Y falls and turns it off. During a slow CLK fall, though, the foot and MPRE conduct together for a while and MKN draws current through F, which slows the precharge after the data has fallen. In every other state Y is low and MKN is off. It changes neither the measured Kkeeper (Y is held at 0 V when I_KP is measured, and is low when I_PDN is) nor the DC noise margin, where Y stays below VDD/2.

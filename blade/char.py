@@ -442,8 +442,9 @@ def domino_start(cell, corner, clock, data):
     return levels, {"xdut.x": x, "y": y}
 
 
-def data_arc(cell, corner, pin, folder):
-    """Y rising as pin rises with CLK high, the side inputs at their slowest sensitising levels."""
+def data_arc(cell, corner, pin, folder, axes=None):
+    """Y rising as pin rises with CLK high, the side inputs at their slowest sensitising levels, over the corner's
+    index or the given axes."""
     where = f"{cell.name} at {corner.name}, {pin} to Y"
     candidates = sensitising(cell.spec, pin)
     levels, state = domino_start(cell, corner, 1, {name: 0 for name in cell.spec.inputs})
@@ -454,7 +455,7 @@ def data_arc(cell, corner, pin, folder):
             return Edge(runner, pin, True, data | {"CLK": 1}, {"xdut.x": 1, "y": 0}, 1)
 
         sides = pick(candidates, edge, where, index(corner))
-        tables = grid(lambda slew, load, point: edge(sides).at(slew, load, point), where, index(corner))
+        tables = grid(lambda slew, load, point: edge(sides).at(slew, load, point), where, axes or index(corner))
         return {"related": pin, "timing_type": "combinational", "timing_sense": "positive_unate",
                 "cell_rise": tables[0], "rise_transition": tables[1], "rise_power": tables[2],
                 "sides": sides, "runs": runner.runs}
@@ -473,8 +474,9 @@ def pick(candidates, edge, where, axes):
     return slowest(candidates, delays)
 
 
-def clock_arc(cell, corner, rising, folder):
-    """CLK rise to Y rise with the data already high (evaluate), or CLK fall to Y fall (precharge)."""
+def clock_arc(cell, corner, rising, folder, axes=None):
+    """CLK rise to Y rise with the data already high (evaluate), or CLK fall to Y fall (precharge), over the corner's
+    index or the given axes."""
     where = f"{cell.name} at {corner.name}, CLK {'rise' if rising else 'fall'} to Y"
     # Precharge is slowest with the most of X's pull-down joined to it, evaluation with the fewest inputs high.
     candidates = fewest_high(cell.spec)
@@ -489,7 +491,7 @@ def clock_arc(cell, corner, rising, folder):
             return Edge(runner, "CLK", rising, data | {"CLK": int(not rising)}, start, int(rising))
 
         data = pick(candidates, edge, where, index(corner))
-        tables = grid(lambda slew, load, point: edge(data).at(slew, load, point), where, index(corner))
+        tables = grid(lambda slew, load, point: edge(data).at(slew, load, point), where, axes or index(corner))
         edge_word = "rise" if rising else "fall"
         return {"related": "CLK", "timing_type": "rising_edge" if rising else "falling_edge",
                 f"cell_{edge_word}": tables[0], f"{edge_word}_transition": tables[1], f"{edge_word}_power": tables[2],
@@ -740,8 +742,9 @@ def constraint(cell, corner, pin, kind, folder, shared=None):
 
 # STATIC TABLES
 
-def static_arc(cell, corner, pin, folder):
-    """An inverting input: Y falls as the input rises and rises as it falls, both in one run at each point."""
+def static_arc(cell, corner, pin, folder, axes=None):
+    """An inverting input: Y falls as the input rises and rises as it falls, both in one run at each point, over the
+    corner's index or the given axes."""
     where = f"{cell.name} at {corner.name}, {pin} to Y"
     levels = {pin: 0}
     runner = Runner(cell, corner, where, levels, None, folder)
@@ -767,7 +770,7 @@ def static_arc(cell, corner, pin, folder):
                                 True, vdd, load, middle, stop)
             return (*fall, *rise)
 
-        tables = grid(both, where, index(corner))
+        tables = grid(both, where, axes or index(corner))
         return {"related": pin, "timing_type": "combinational", "timing_sense": "negative_unate",
                 "cell_fall": tables[0], "fall_transition": tables[1], "fall_power": tables[2],
                 "cell_rise": tables[4], "rise_transition": tables[5], "rise_power": tables[6],

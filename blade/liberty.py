@@ -29,6 +29,21 @@ class Table:
             raise BladeError(f"the table has no point ({row}, {column}); it is {len(self.index_1)} by {len(self.index_2)}")
         return self.values[row][column]
 
+    def interpolated(self, first, second):
+        """The table's figure between its points, linear along each index as a timer reads it. A point outside the
+        index stops, since a timer would extrapolate there."""
+        def bracket(index, value, name):
+            if len(index) < 2 or not index[0] <= value <= index[-1]:
+                raise BladeError(f"{name} {value} lies outside the table's index {index[0]} to {index[-1]}")
+            low = min(bisect.bisect_right(index, value) - 1, len(index) - 2)
+            return low, (value - index[low]) / (index[low + 1] - index[low])
+
+        row, down = bracket(self.index_1, first, "index_1")
+        column, across = bracket(self.index_2, second, "index_2")
+        top = self.at(row, column) + (self.at(row, column + 1) - self.at(row, column)) * across
+        bottom = self.at(row + 1, column) + (self.at(row + 1, column + 1) - self.at(row + 1, column)) * across
+        return top + (bottom - top) * down
+
 
 def blank(match):
     if match["open"]:

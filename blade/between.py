@@ -73,9 +73,9 @@ def arcs(cell, corner):
     found = [Arc(f"{pin} to Y", pin, "combinational", ("cell_rise", "rise_transition"),
                  lambda folder, axes, pin=pin: char.data_arc(cell, corner, pin, folder, axes))
              for pin in cell.spec.inputs]
-    found += [Arc(f"CLK {edge} to Y", "CLK", f"{edge}ing_edge", (f"cell_{edge}", f"{edge}_transition"),
+    found += [Arc(f"CLK {edge} to Y", "CLK", timing_type, (f"cell_{edge}", f"{edge}_transition"),
                   lambda folder, axes, edge=edge: char.clock_arc(cell, corner, edge == "rise", folder, axes))
-              for edge in ("rise", "fall")]
+              for edge, timing_type in (("rise", "rising_edge"), ("fall", "falling_edge"))]
     return found
 
 

@@ -19,16 +19,28 @@ from .errors import BladeError
 SUPPLIES = {"1.2": ("typ", "slow"), "low": ("typ_low", "slow_low")}
 PROCESS_WORDS = {"tt": "typ", "ss": "slow"}
 
-# the kit's own index ranges, from its Liberty at typ and slow
-SLEWS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)        # ns, 20% to 80%
-LOADS = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)              # pF
-CONSTRAINT_SLEWS = (0.0186, 0.51636, 1.263, 2.5074)                   # ns
+KINDS = ("static", "domino")
 
-# The low supplies take 5 by 5 tables. Their slews keep the kit's points up to 2.5074 ns and add 5 ns, because Y's
-# own slew at 0.3 pF reaches 5.1 ns (DOM_OR4's precharge at slow_low), and their loads are five of the kit's seven.
-LOW_SLEWS = (0.0186, 0.174, 0.6408, 2.5074, 5.0)
-LOW_LOADS = (0.001, 0.0234, 0.0648, 0.18, 0.3)
-LOW_CONSTRAINT_SLEWS = (0.0186, 0.6408, 2.5074, 5.0)
+# The delay and slew tables of each kind of cell take the points of the index study (doc/reports/liberty_index.md),
+# the fewest that read its dense runs within 3% or 1.2 ps between them. Every index keeps the first and last points
+# of the kit's own, so that blade and kit cells are timed over the same range, and the reduced supply's slews run on
+# to 5 ns, because Y's own slew at 0.3 pF reaches 5.1 ns there (DOM_OR4's precharge at slow_low). An inverter's Y
+# moves while a slow input edge still ramps, which bends its delay at light loads, so it needs the most points.
+DELAY_INDEXES = {                                                     # slews in ns, 20% to 80%, and loads in pF
+    ("1.2", "static"): ((0.0186, 0.038, 0.0771, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852,
+                         2.5074),
+                        (0.001, 0.0025, 0.006, 0.0085, 0.0155, 0.039, 0.0648, 0.144, 0.3)),
+    ("1.2", "domino"): ((0.0186, 0.0576, 0.174, 0.2517, 0.4851, 0.6408, 1.263, 2.5074),
+                        (0.001, 0.004, 0.0085, 0.0195, 0.0519, 0.3)),
+    ("low", "static"): ((0.0186, 0.038, 0.0771, 0.0966, 0.174, 0.3294, 0.4851, 0.9519, 1.263, 2.5074, 3.7537, 5.0),
+                        (0.001, 0.0025, 0.004, 0.006, 0.0115, 0.0195, 0.0312, 0.039, 0.0648, 0.108, 0.144, 0.3)),
+    ("low", "domino"): ((0.0186, 0.3294, 0.4851, 0.9519, 1.263, 2.5074, 5.0),
+                        (0.001, 0.004, 0.0195, 0.039, 0.3)),
+}
+# the kit's constraint index, and at the reduced supply four points over its own slews
+CONSTRAINT_SLEWS = {"1.2": (0.0186, 0.51636, 1.263, 2.5074), "low": (0.0186, 0.6408, 2.5074, 5.0)}
+# Side states are picked at one point in the middle of each supply's range, off the index.
+PICK_POINTS = {"1.2": (0.3294, 0.0648), "low": (0.6408, 0.0648)}
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 
 # Each edge is a straight ramp from rail to rail, as signoff drives its own runs.
@@ -46,7 +58,7 @@ LONGER_RUNS = 2                 # a run whose Y has not settled is run again, th
 SETTLE_SCALE = {"typ": 1.0, "slow": 1.6, "typ_low": 2.5, "slow_low": 4.0}
 
 # The Verilog models' specify figures: slew 96.6 ps and load 23.4 fF, and the fastest data and clock edges.
-MODEL_POINT = (1, 1)
+MODEL_POINT = (0.0966, 0.0234)
 MODEL_CONSTRAINT_POINT = (0, 0)
 
 # CONSTRAINT SEARCH
@@ -80,16 +92,20 @@ class Index:
     slews: tuple
     loads: tuple
     constraint: tuple
+    pick: tuple = None
 
 
-INDEXES = {"1.2": Index(SLEWS, LOADS, CONSTRAINT_SLEWS), "low": Index(LOW_SLEWS, LOW_LOADS, LOW_CONSTRAINT_SLEWS)}
+INDEXES = {(supply, kind): Index(*DELAY_INDEXES[supply, kind], CONSTRAINT_SLEWS[supply], PICK_POINTS[supply])
+           for supply in SUPPLIES for kind in KINDS}
 
 
-def index(corner):
-    """The index points of a Liberty corner's tables."""
+def index(corner, kind):
+    """The index points of the tables of a kind of cell at a Liberty corner."""
+    if kind not in KINDS:
+        raise BladeError(f"a {kind} cell has no timing tables")
     for supply, names in SUPPLIES.items():
         if corner.name in names:
-            return INDEXES[supply]
+            return INDEXES[supply, kind]
     raise BladeError(f"corner {corner.name} has no Liberty, so it has no table index")
 
 
@@ -454,8 +470,8 @@ def data_arc(cell, corner, pin, folder, axes=None):
             data = {name: 0 for name in cell.spec.inputs} | sides | {pin: 0}
             return Edge(runner, pin, True, data | {"CLK": 1}, {"xdut.x": 1, "y": 0}, 1)
 
-        sides = pick(candidates, edge, where, index(corner))
-        tables = grid(lambda slew, load, point: edge(sides).at(slew, load, point), where, axes or index(corner))
+        sides = pick(candidates, edge, where, index(corner, "domino"))
+        tables = grid(lambda slew, load, point: edge(sides).at(slew, load, point), where, axes or index(corner, "domino"))
         return {"related": pin, "timing_type": "combinational", "timing_sense": "positive_unate",
                 "cell_rise": tables[0], "rise_transition": tables[1], "rise_power": tables[2],
                 "sides": sides, "runs": runner.runs}
@@ -464,13 +480,12 @@ def data_arc(cell, corner, pin, folder, axes=None):
 
 
 def pick(candidates, edge, where, axes):
-    """The slowest candidate at the middle of the table; the only one needs no run."""
+    """The slowest candidate at the index's pick point; the only one needs no run."""
     if not candidates:
         raise BladeError(f"{where}: no levels of the other inputs let this input decide Y")
     if len(candidates) == 1:
         return candidates[0]
-    middle = (axes.slews[len(axes.slews) // 2], axes.loads[len(axes.loads) // 2])
-    delays = [edge(candidate).at(*middle, f"side state {when(candidate)}")[0] for candidate in candidates]
+    delays = [edge(candidate).at(*axes.pick, f"side state {when(candidate)}")[0] for candidate in candidates]
     return slowest(candidates, delays)
 
 
@@ -490,8 +505,8 @@ def clock_arc(cell, corner, rising, folder, axes=None):
             start = {"xdut.x": 1, "y": 0} if rising else {"xdut.x": 0, "y": 1}
             return Edge(runner, "CLK", rising, data | {"CLK": int(not rising)}, start, int(rising))
 
-        data = pick(candidates, edge, where, index(corner))
-        tables = grid(lambda slew, load, point: edge(data).at(slew, load, point), where, axes or index(corner))
+        data = pick(candidates, edge, where, index(corner, "domino"))
+        tables = grid(lambda slew, load, point: edge(data).at(slew, load, point), where, axes or index(corner, "domino"))
         edge_word = "rise" if rising else "fall"
         return {"related": "CLK", "timing_type": "rising_edge" if rising else "falling_edge",
                 f"cell_{edge_word}": tables[0], f"{edge_word}_transition": tables[1], f"{edge_word}_power": tables[2],
@@ -508,8 +523,8 @@ def quiet_power(cell, corner, pin, folder):
     runner = Runner(cell, corner, where, levels, {"xdut.x": corner.vdd, "y": 0.0}, folder)
     try:
         rise, fall, charges = [], [], []
-        light = index(corner).loads[0]
-        for slew in index(corner).slews:
+        light = index(corner, "domino").loads[0]
+        for slew in index(corner, "domino").slews:
             ramp = slew * FULL_RAMP
             middle = EDGE_START + ramp + settle(corner, light)
             stop = middle + ramp + settle(corner, light)
@@ -659,7 +674,7 @@ def constraint(cell, corner, pin, kind, folder, shared=None):
         levels = data | {pin: 1, "CLK": 0}
         start_state = {"xdut.x": 1, "y": 0}
     runner = Runner(cell, corner, where, levels, {node: level * vdd for node, level in start_state.items()}, folder)
-    axes = index(corner)
+    axes = index(corner, "domino")
     light = axes.loads[0]
     settle_light = settle(corner, light)
     references = {}
@@ -770,7 +785,7 @@ def static_arc(cell, corner, pin, folder, axes=None):
                                 True, vdd, load, middle, stop)
             return (*fall, *rise)
 
-        tables = grid(both, where, axes or index(corner))
+        tables = grid(both, where, axes or index(corner, "static"))
         return {"related": pin, "timing_type": "combinational", "timing_sense": "negative_unate",
                 "cell_fall": tables[0], "fall_transition": tables[1], "fall_power": tables[2],
                 "cell_rise": tables[4], "rise_transition": tables[5], "rise_power": tables[6],
@@ -901,13 +916,15 @@ def later_jobs(cell, corner, folder, parts):
     return found
 
 
-def assemble(cell, parts, axes):
+def assemble(cell, parts, corner):
     """The results of one cell, as the Liberty writer takes them."""
     spec = cell.spec
     if spec.kind in ("tap", "fill"):
         return {"name": cell.name, "kind": "physical", "area": cell.area}
+    axes = index(corner, spec.kind)
     states = parts["leakage"]
     found = {"name": cell.name, "kind": spec.kind, "area": cell.area, "function": spec.function,
+             "index": {"slew": list(axes.slews), "load": list(axes.loads)},
              "inputs": {}, "output": {"name": "Y", "max_capacitance": axes.loads[-1]}, "arcs": [], "constraints": [],
              "input_power": {}, "leakage": states, "cell_leakage_power": worst_leakage(states)["value"]}
     strip = ("runs", "sides", "search_runs", "misses_ps", "shared_from", "check", "rise_capacitance", "fall_capacitance")
@@ -968,11 +985,10 @@ def characterise(names, corner, folder, workers, show=print):
     pool_run([job for cell in cells for job in jobs(cell, corner, folder)])
     pool_run([job for cell in cells for job in later_jobs(cell, corner, folder, parts.get(cell.name, {}))])
     runs = progress["runs"]
-    axes = index(corner)
-    cells_done = [assemble(cell, parts.get(cell.name, {}), axes) for cell in cells]
+    constraint = index(corner, "domino").constraint
+    cells_done = [assemble(cell, parts.get(cell.name, {}), corner) for cell in cells]
     return {"library": library_name(corner), "corner": dataclasses.asdict(corner), "cells": cells_done,
-            "index": {"slew": list(axes.slews), "load": list(axes.loads), "constrained": list(axes.constraint),
-                      "related": list(axes.constraint)},
+            "index": {"constrained": list(constraint), "related": list(constraint)},
             "runs": runs, "seconds": round(time.time() - started, 1), "workers": workers}
 
 

@@ -24,7 +24,7 @@ TARGET = 0.6
 # RUNS
 
 def logic_cells(root):
-    return [char.built_cell(name, root) for name, spec in library.CELLS.items() if spec.kind in ("static", "domino")]
+    return [char.built_cell(name, root) for name, spec in library.CELLS.items() if spec.kind in char.KINDS]
 
 
 def simulate(supply, folder, workers, show=print):
@@ -52,7 +52,7 @@ def stored(path):
     """Dense results written by an earlier run, checked for their shape."""
     try:
         data = json.loads(Path(path).read_text())
-        slews, loads, results = data["slews"], data["loads"], data["results"]
+        slews, loads, results, _ = data["slews"], data["loads"], data["results"], data["commit"]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise BladeError(f"{path} holds no dense results ({error})") from None
     for name, table in tables_of(data):
@@ -61,6 +61,15 @@ def stored(path):
     if not results:
         raise BladeError(f"{path} holds no arcs")
     return data
+
+
+def of_kind(data, kind):
+    """The dense results of the cells of one kind."""
+    results = {corner: {cell: arcs for cell, arcs in cells.items() if library.spec(cell).kind == kind}
+               for corner, cells in data["results"].items()}
+    if not any(results.values()):
+        raise BladeError(f"the dense results hold no {kind} cell")
+    return data | {"results": results}
 
 
 def tables_of(data):
@@ -148,49 +157,108 @@ def per_table(data, slews, loads):
     return found
 
 
+# CHECK OF THE WRITTEN LIBERTY
+
+def check(corner_names, workers, folder, show=print):
+    """Every delay and slew table of every logic cell in build/lib read at the middle of each of its index cells,
+    against a run there."""
+    root = library.root()
+    cells = logic_cells(root)
+    work = []
+    for corner in (spice.CORNERS[name] for name in corner_names):
+        written = liberty.read(root / char.LIBRARY_FOLDER / f"{char.library_name(corner)}.lib")
+        work += [(corner, written, cell, arc) for cell in cells for arc in between.arcs(cell, corner)]
+    points, started = {}, time.time()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(between.compare, written, cell, corner, arc,
+                               Path(folder) / corner.name / cell.name / arc.name.replace(" ", "_")): (corner, cell, arc)
+                   for corner, written, cell, arc in work}
+        for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
+            corner, cell, arc = futures[future]
+            points.setdefault(corner.name, []).extend(future.result())
+            show(f"{corner.name:8} {cell.name:12} {arc.name:14} arcs {done}/{len(work)}, {time.time() - started:.0f} s")
+    return points
+
+
+def check_text(points, command, commit):
+    lines = ["# Liberty tables between their index points", "",
+             f"Made by `{command}` on the tree of commit {commit}, from the Liberty files in build/lib/. Every delay and "
+             "slew table of every logic cell is read at the middle of each of its index cells, linear along each "
+             "index as OpenSTA reads it, and set against a run of `blade char`'s own bench at that point on the "
+             "extracted netlist. The excess is the distance over the allowance of 5% or 2 ps, and a point misses "
+             "above 1.", "",
+             "| Corner | Cell | Points | Misses | Worst excess | Table | Slew (ns) | Load (pF) | Liberty (ps) | ngspice (ps) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    order = [name for names in char.SUPPLIES.values() for name in names]
+    for corner in sorted(points, key=order.index):
+        for cell in sorted({point.cell for point in points[corner]}, key=list(library.CELLS).index):
+            mine = [point for point in points[corner] if point.cell == cell]
+            worst = between.worst(mine)
+            lines.append(f"| {corner} | {cell} | {len(mine)} | {sum(point.excess > 1 for point in mine)} | "
+                         f"{worst.excess:.2f} | {worst.arc}, {worst.kind} | {worst.slew:.4g} | {worst.load:.4g} | "
+                         f"{worst.table * 1e3:.1f} | {worst.simulated * 1e3:.1f} |")
+    return "\n".join([*lines, ""])
+
+
 # REPORT
+# the index of the first release, the kit's own points at the full supply and five of them at the reduced one
+FIRST_RELEASE = {"1.2": ((0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074),
+                         (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)),
+                 "low": ((0.0186, 0.174, 0.6408, 2.5074, 5.0), (0.001, 0.0234, 0.0648, 0.18, 0.3))}
+
 
 def index_text(points):
     return ", ".join(f"{point:g}" for point in points)
 
 
+def at_text(where):
+    return f"{where[0]}, {where[1]:g} ns, {where[2]:g} pF"
+
+
 def report(runs, chosen, command, commit):
-    """The committed report: the chosen index of each supply, how it was found, and what it gives beside the
-    index it replaces."""
+    """The committed report: the chosen index of each supply and kind of cell, how it was found, and what it gives
+    beside the first release's index."""
     lines = ["# Index points of the delay and slew tables", "",
-             f"Made by `{command}` on the tree of commit {commit}. Each supply's runs time every delay arc of every "
-             "logic cell on its extracted netlist over a dense grid, at both of the supply's corners, with the same "
-             "benches as `blade char`. The index is then chosen from the dense points, and each figure below is the "
-             f"worst excess over the dense grid: the distance of the table read between its points from the dense run, "
-             f"over the allowance of 5% or 2 ps. The target is {TARGET}.", ""]
+             f"Made by `{command}` on the tree of commit {commit}. For each supply, every delay arc of every logic "
+             "cell is run on its extracted netlist over a dense grid at both of the supply's corners, with the "
+             "benches of `blade char`. Each kind of cell then gets the index that is chosen from the dense points, "
+             "and every figure below is the worst excess over the dense grid: the distance of a table read between "
+             f"its points from the dense run, over the allowance of 5% or 2 ps. The target is {TARGET}.", ""]
     for supply, data in runs.items():
-        slews, loads, worst, where, steps = chosen[supply]
-        present = char.INDEXES[supply]
+        first_slews, first_loads = FIRST_RELEASE[supply]
         lines += [f"## {' and '.join(char.SUPPLIES[supply])}", "",
-                  f"Dense grid: {len(data['slews'])} slews by {len(data['loads'])} loads, {data['seconds']:.0f} s on "
-                  f"{data['workers']} workers.", "",
-                  "| Index | Slews (ns) | Loads (pF) | Points | Worst excess | At |", "|---|---|---|---|---|---|"]
-        before = worst_excess(data, positions(data["slews"], present.slews, "slews"),
-                              positions(data["loads"], present.loads, "loads"))
-        for name, (index_slews, index_loads, excess, at) in (
-                ("replaced", (present.slews, present.loads, *before[:2])), ("chosen", (slews, loads, worst, where))):
-            lines.append(f"| {name} | {index_text(index_slews)} | {index_text(index_loads)} | "
-                         f"{len(index_slews)} x {len(index_loads)} | {excess:.2f} | {at[0]}, {at[1]:g} ns, {at[2]:g} pF |")
-        lines += ["", "| Step | Point | Worst excess after | At |", "|---|---|---|---|"]
-        for kind, point, excess, at in steps:
-            named = f"{point[0][:-1]} {point[1]:g}" if point else "the two ends"
-            lines.append(f"| {kind} | {named} | {excess:.2f} | {at[0]}, {at[1]:g} ns, {at[2]:g} pF |")
-        old = per_table(data, present.slews, present.loads)
-        new = per_table(data, slews, loads)
-        lines += ["", "| Corner | Cell | Worst table, replaced index | Excess | Worst table, chosen index | Excess |",
+                  f"Dense grid: {len(data['slews'])} slews by {len(data['loads'])} loads, run on the tree of commit "
+                  f"{data['commit']} in {data['seconds']:.0f} s on {data['workers']} workers.", "",
+                  "| Cells | Index | Slews (ns) | Loads (pF) | Points | Worst excess | At |", "|---|---|---|---|---|---|---|"]
+        for kind in char.KINDS:
+            part = of_kind(data, kind)
+            slews, loads, worst, where, _ = chosen[supply, kind]
+            before = worst_excess(part, positions(data["slews"], first_slews, "slews"),
+                                  positions(data["loads"], first_loads, "loads"))
+            for name, index_slews, index_loads, excess, at in (
+                    ("first release", first_slews, first_loads, *before[:2]), ("chosen", slews, loads, worst, where)):
+                lines.append(f"| {kind} | {name} | {index_text(index_slews)} | {index_text(index_loads)} | "
+                             f"{len(index_slews)} x {len(index_loads)} | {excess:.2f} | {at_text(at)} |")
+        for kind in char.KINDS:
+            lines += ["", f"Steps for the {kind} cells:", "", "| Step | Point | Worst excess after | At |", "|---|---|---|---|"]
+            for step, point, excess, at in chosen[supply, kind][4]:
+                named = f"{point[0][:-1]} {point[1]:g}" if point else "the two ends"
+                lines.append(f"| {step} | {named} | {excess:.2f} | {at_text(at)} |")
+        lines += ["", "| Corner | Cell | Worst table, first release | Excess | Worst table, chosen index | Excess |",
                   "|---|---|---|---|---|---|"]
-        for corner, cells in sorted(data["results"].items(), key=lambda item: char.SUPPLIES[supply].index(item[0])):
-            for cell in cells:
-                names = [name for name in old if name.startswith(f"{corner} {cell} ")]
-                worst_old = max(names, key=lambda name: old[name][0])
-                worst_new = max(names, key=lambda name: new[name][0])
-                lines.append(f"| {corner} | {cell} | {worst_old.split(' ', 2)[2]} | {old[worst_old][0]:.2f} | "
-                             f"{worst_new.split(' ', 2)[2]} | {new[worst_new][0]:.2f} |")
+        for kind in char.KINDS:
+            slews, loads = chosen[supply, kind][:2]
+            old = per_table(of_kind(data, kind), first_slews, first_loads)
+            new = per_table(of_kind(data, kind), slews, loads)
+            for corner in char.SUPPLIES[supply]:
+                for cell in sorted(data["results"].get(corner, {}), key=list(library.CELLS).index):
+                    names = [name for name in old if name.startswith(f"{corner} {cell} ")]
+                    if not names:
+                        continue
+                    worst_old = max(names, key=lambda name: old[name][0])
+                    worst_new = max(names, key=lambda name: new[name][0])
+                    lines.append(f"| {corner} | {cell} | {worst_old.split(' ', 2)[2]} | {old[worst_old][0]:.2f} | "
+                                 f"{worst_new.split(' ', 2)[2]} | {new[worst_new][0]:.2f} |")
         lines.append("")
     return "\n".join(lines)
 
@@ -206,13 +274,26 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("--from-results", action="store_true",
                         help="choose again from the dense results of an earlier run in build/study/index/")
+    parser.add_argument("--check", action="store_true",
+                        help="read the Liberty in build/lib between its index points against runs there, in place of the study")
     parser.add_argument("--report", default="doc/reports", help="folder of the committed report (default doc/reports)")
     args = parser.parse_args(argv)
     root = library.root()
     folder = root / "build" / "study" / "index"
     supplies = args.supply or list(char.SUPPLIES)
     command = "python -m blade.index_study" + "".join(f" --supply {supply}" for supply in args.supply or [])
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    out = root / args.report
     try:
+        if args.check:
+            corners = [name for supply in supplies for name in char.SUPPLIES[supply]]
+            points = check(corners, args.workers, root / "build" / "study" / "between")
+            out.mkdir(parents=True, exist_ok=True)
+            (out / "liberty_between_points.md").write_text(check_text(points, command + " --check", commit))
+            misses = sum(point.excess > 1 for found in points.values() for point in found)
+            print(f"{sum(map(len, points.values()))} points, {misses} misses")
+            return 1 if misses else 0
         runs = {}
         for supply in supplies:
             path = folder / f"{supply}.json"
@@ -220,14 +301,11 @@ def main(argv=None):
                 runs[supply] = stored(path)
             else:
                 folder.mkdir(parents=True, exist_ok=True)
-                runs[supply] = simulate(supply, folder / supply, args.workers)
+                runs[supply] = simulate(supply, folder / supply, args.workers) | {"commit": commit}
                 path.write_text(json.dumps(runs[supply]))
-        chosen = {supply: choose(data) for supply, data in runs.items()}
-        for supply, (slews, loads, worst, _, _) in chosen.items():
-            print(f"{supply}: slews {index_text(slews)}; loads {index_text(loads)}; worst excess {worst:.2f}")
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
-                                text=True).stdout.strip() or "unknown"
-        out = root / args.report
+        chosen = {(supply, kind): choose(of_kind(data, kind)) for supply, data in runs.items() for kind in char.KINDS}
+        for (supply, kind), (slews, loads, worst, _, _) in chosen.items():
+            print(f"{supply} {kind}: slews {index_text(slews)}; loads {index_text(loads)}; worst excess {worst:.2f}")
         out.mkdir(parents=True, exist_ok=True)
         (out / "liberty_index.md").write_text(report(runs, chosen, command, commit))
     except BladeError as error:

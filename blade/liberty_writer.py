@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import re
 from pathlib import Path
@@ -42,10 +43,10 @@ def row(values, length, where):
     return ", ".join(number(value, where) for value in values)
 
 
-def axis(index, key):
+def axis(index, key, owner="results"):
     """One index of the results, as written numbers. It must rise from point to point."""
-    values = need(index, key, "results index")
-    where = f"results: index {key}"
+    values = need(index, key, f"{owner} index")
+    where = f"{owner}: index {key}"
     if not isinstance(values, list) or not values:
         raise BladeError(f"{where} is empty")
     written = [number(value, where) for value in values]
@@ -78,20 +79,47 @@ def table(kind, template, rows, first, second, where):
     return group
 
 
+@dataclasses.dataclass(frozen=True)
+class Axes:
+    """The delay index of a cell's tables, and the names of the templates that carry it."""
+    slew: tuple
+    load: tuple
+
+    @property
+    def delay_template(self):
+        return f"TIMING_DELAY_{len(self.slew)}x{len(self.load)}ds1"
+
+    @property
+    def power_template(self):
+        return f"POWER_{len(self.slew)}x{len(self.load)}ds1"
+
+    @property
+    def passive_template(self):
+        return f"passive_POWER_{len(self.slew)}x1ds1"
+
+
 class Library:
     """One corner's results, checked and turned into liberty-parser groups."""
 
     def __init__(self, results):
         self.results = results
         index = need(results, "index", "results")
-        self.slew = axis(index, "slew")
-        self.load = axis(index, "load")
         self.constrained = axis(index, "constrained")
         self.related = axis(index, "related")
-        self.delay_template = f"TIMING_DELAY_{len(self.slew)}x{len(self.load)}ds1"
-        self.power_template = f"POWER_{len(self.slew)}x{len(self.load)}ds1"
-        self.passive_template = f"passive_POWER_{len(self.slew)}x1ds1"
         self.constraint_template = f"CONSTRAINT_{len(self.constrained)}x{len(self.related)}"
+        # each kind of cell has its own delay index, and each index its own templates
+        self.axes, names = {}, {}
+        for cell in need(results, "cells", "results"):
+            if isinstance(cell, dict) and cell.get("kind") in ("static", "domino"):
+                name = need(cell, "name", "results cell")
+                found = need(cell, "index", name)
+                axes = Axes(tuple(axis(found, "slew", name)), tuple(axis(found, "load", name)))
+                for template in (axes.delay_template, axes.passive_template):
+                    if names.setdefault(template, axes) != axes:
+                        raise BladeError(f"{name}: two delay indexes of one size would share the template {template}")
+                self.axes[name] = axes
+        if not self.axes:
+            raise BladeError("results: no cell has timing tables")
 
     # LIBRARY
 
@@ -112,7 +140,7 @@ class Library:
         simple(library, "default_cell_leakage_power", "0")
         simple(library, "default_fanout_load", "1")
         simple(library, "default_leakage_power_density", "0")
-        simple(library, "default_max_transition", self.slew[-1])
+        simple(library, "default_max_transition", max((axes.slew[-1] for axes in self.axes.values()), key=float))
         simple(library, "default_output_pin_cap", "0")
         for key, value in THRESHOLDS:
             simple(library, key, str(value))
@@ -140,23 +168,25 @@ class Library:
 
     def templates(self):
         found = []
-        for kind, template, first, second, variables in [
-                ("lu_table_template", self.constraint_template, self.constrained, self.related,
-                 ("constrained_pin_transition", "related_pin_transition")),
-                ("power_lut_template", self.power_template, self.slew, self.load,
-                 ("input_transition_time", "total_output_net_capacitance")),
-                ("lu_table_template", self.delay_template, self.slew, self.load,
-                 ("input_net_transition", "total_output_net_capacitance"))]:
+        entries = [("lu_table_template", self.constraint_template, self.constrained, self.related,
+                    ("constrained_pin_transition", "related_pin_transition"))]
+        for axes in dict.fromkeys(self.axes.values()):
+            entries += [("power_lut_template", axes.power_template, axes.slew, axes.load,
+                         ("input_transition_time", "total_output_net_capacitance")),
+                        ("lu_table_template", axes.delay_template, axes.slew, axes.load,
+                         ("input_net_transition", "total_output_net_capacitance"))]
+        for kind, template, first, second, variables in entries:
             group = Group(kind, [template])
             simple(group, "variable_1", variables[0])
             simple(group, "variable_2", variables[1])
             compound(group, "index_1", EscapedString(", ".join(first)))
             compound(group, "index_2", EscapedString(", ".join(second)))
             found.append(group)
-        group = Group("power_lut_template", [self.passive_template])
-        simple(group, "variable_1", "input_transition_time")
-        compound(group, "index_1", EscapedString(", ".join(self.slew)))
-        found.append(group)
+        for axes in dict.fromkeys(self.axes.values()):
+            group = Group("power_lut_template", [axes.passive_template])
+            simple(group, "variable_1", "input_transition_time")
+            compound(group, "index_1", EscapedString(", ".join(axes.slew)))
+            found.append(group)
         return found
 
     # CELLS
@@ -268,9 +298,10 @@ class Library:
                 for kind in ("rise_power", "fall_power"):
                     where = f"{name}: {kind} of {pin} when {when}"
                     values = need(entry, kind, f"{name} input_power of {pin} when {when}")
-                    passive = Group(kind, [self.passive_template])
-                    compound(passive, "index_1", EscapedString(", ".join(self.slew)))
-                    compound(passive, "values", EscapedString(row(values, len(self.slew), where)))
+                    axes = self.axes[name]
+                    passive = Group(kind, [axes.passive_template])
+                    compound(passive, "index_1", EscapedString(", ".join(axes.slew)))
+                    compound(passive, "values", EscapedString(row(values, len(axes.slew), where)))
                     power.groups.append(passive)
                 group.groups.append(power)
 
@@ -313,6 +344,7 @@ class Library:
     def arcs(self, cell, inputs, clock):
         name = cell["name"]
         arcs = need(cell, "arcs", name)
+        axes = self.axes[name]
         timings, powers, seen = [], {}, set()
         for arc in arcs:
             related = need(arc, "related", f"{name} arc")
@@ -348,16 +380,16 @@ class Library:
             simple(timing, "timing_type", timing_type)
             for kind in TIMING:
                 if kind in expected:
-                    timing.groups.append(table(kind, self.delay_template, need(arc, kind, where), self.slew,
-                                               self.load, f"{where} {kind}"))
+                    timing.groups.append(table(kind, axes.delay_template, need(arc, kind, where), axes.slew,
+                                               axes.load, f"{where} {kind}"))
             timings.append(timing)
             for kind in ("rise_power", "fall_power"):
                 if kind in expected:
                     power = powers.setdefault(related, Group("internal_power", []))
                     if not power.attributes:
                         quoted(power, "related_pin", related)
-                    power.groups.append(table(kind, self.power_template, need(arc, kind, where), self.slew,
-                                              self.load, f"{where} {kind}"))
+                    power.groups.append(table(kind, axes.power_template, need(arc, kind, where), axes.slew,
+                                              axes.load, f"{where} {kind}"))
         if clock is None:
             needed = [(pin, "combinational") for pin in inputs]
         else:

@@ -129,19 +129,16 @@ def specify(cell, point, constraint_point):
     if not cell.inputs:
         return lines
     clock = cell.clocks[0] if cell.clocks else None
-    first = cell.table("cell_rise", cell.inputs[0], timing_type="combinational")
-    row, column = point
-    first.at(row, column)
-    lines.append(f"    // delays at input slew {number(first.index_1[row])} ns and load {number(first.index_2[column])} pF "
-                 f"(table point {row}, {column})")
+    slew, load = point
+    lines.append(f"    // delays at input slew {number(slew)} ns and load {number(load)} pF")
     for pin in cell.inputs:
-        rise = cell.table("cell_rise", pin, timing_type="combinational").at(row, column)
-        fall = rise if clock else cell.table("cell_fall", pin, timing_type="combinational").at(row, column)
+        rise = cell.table("cell_rise", pin, timing_type="combinational").interpolated(slew, load)
+        fall = rise if clock else cell.table("cell_fall", pin, timing_type="combinational").interpolated(slew, load)
         lines.append(f"    ({pin} => {cell.output}) = ({delay(rise)}, {delay(fall)});")
     if clock is None:
         return lines
-    evaluate = cell.table("cell_rise", clock, timing_type="rising_edge").at(row, column)
-    precharge = cell.table("cell_fall", clock, timing_type="falling_edge").at(row, column)
+    evaluate = cell.table("cell_rise", clock, timing_type="rising_edge").interpolated(slew, load)
+    precharge = cell.table("cell_fall", clock, timing_type="falling_edge").interpolated(slew, load)
     lines.append(f"    ({clock} => {cell.output}) = ({delay(evaluate)}, {delay(precharge)});")
 
     row, column = constraint_point
@@ -159,9 +156,9 @@ def specify(cell, point, constraint_point):
 
 
 def write_model(library_path, cell, out_path, point, constraint_point=(0, 0)):
-    """Write the Verilog model of one logic cell from a Liberty file that blade wrote. Path delays are read at
-    `point` (slew index, load index) of the delay tables, and setup and hold at `constraint_point` of the
-    constraint tables."""
+    """Write the Verilog model of one logic cell from a Liberty file that blade wrote. Path delays are read from the
+    delay tables at `point` (input slew in ns, load in pF), between index points as a timer reads them, and setup
+    and hold at `constraint_point` (data slew index, clock slew index) of the constraint tables."""
     library = liberty.read(library_path)
     made_by = generated_by(library_path)
     model = Cell(library, cell)

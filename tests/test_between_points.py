@@ -1,8 +1,9 @@
+import json
 import math
 
 import pytest
 
-from blade import between, char, liberty, spice
+from blade import between, char, liberty, liberty_writer, library, spice
 from blade.errors import BladeError
 from conftest import ROOT
 
@@ -95,13 +96,34 @@ def test_no_points_stop():
         between.worst([])
 
 
+# ARCS
+
+@pytest.mark.parametrize("name, arcs", [
+    ("INV_X1", {"A to Y": ("combinational", {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})}),
+    ("DOM_AND2", {"A to Y": ("combinational", {"cell_rise", "rise_transition"}),
+                  "B to Y": ("combinational", {"cell_rise", "rise_transition"}),
+                  "CLK rise to Y": ("rising_edge", {"cell_rise", "rise_transition"}),
+                  "CLK fall to Y": ("falling_edge", {"cell_fall", "fall_transition"})}),
+])
+def test_every_delay_arc_of_a_cell_is_found_in_a_written_library(name, arcs, tmp_path):
+    written = liberty_writer.write(json.loads((ROOT / "tests" / "cases" / "char" / "typ.json").read_text()),
+                                   tmp_path / "typ.lib")
+    cell = char.Cell(library.spec(name), None, [], 0.0)
+    found = between.arcs(cell, spice.CORNERS["typ"])
+    assert {arc.name: (arc.timing_type, set(arc.kinds)) for arc in found} == arcs
+    for arc in found:
+        assert set(between.tables(liberty.read(written), name, arc)) == set(arc.kinds)
+
+
+def test_cells_with_no_arcs_have_none():
+    assert between.arcs(char.Cell(library.spec("FILL1"), None, [], 0.0), spice.CORNERS["typ"]) == []
+
+
 # INV_X1 BETWEEN ITS INDEX POINTS
 # The inverter's delay bends most with a slow input edge into a light load, where Y moves while A is still ramping.
 # Each Liberty corner's tables are read half way between their points there and set against the same bench that
 # wrote them.
 
-@pytest.mark.xfail(strict=True, reason="the tables take the kit's index, whose first load interval (1 to 23.4 fF) and, at "
-                   "the reduced supply, whose slew intervals are too wide for INV_X1's bend: up to 18% from ngspice between points")
 @pytest.mark.parametrize("corner", LIBERTY_CORNERS)
 def test_inv_x1_between_its_index_points(corner, tmp_path):
     corner = spice.CORNERS[corner]

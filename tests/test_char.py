@@ -95,7 +95,8 @@ def test_worst_leakage_refuses_a_missing_or_garbled_figure(value):
 
 
 def table(value):
-    return [[value] * len(char.LOADS) for _ in char.SLEWS]
+    axes = char.INDEXES["1.2", "domino"]
+    return [[value] * len(axes.loads) for _ in axes.slews]
 
 
 @pytest.mark.parametrize("second, same", [
@@ -119,7 +120,7 @@ def test_alike_arcs_within_a_picosecond_where_small():
 
 @pytest.mark.parametrize("damage, message", [
     (lambda arc: arc.pop("rise_transition"), "no rise_transition"),
-    (lambda arc: arc["cell_rise"].pop(), "tables to compare are 7 by 7 and 6 by 7"),
+    (lambda arc: arc["cell_rise"].pop(), "tables to compare are 8 by 6 and 7 by 6"),
     (lambda arc: arc["cell_rise"][2].__setitem__(3, math.nan), "holds"),
 ])
 def test_alike_refuses_a_missing_or_garbled_table(damage, message):
@@ -176,7 +177,7 @@ def test_search_resolution_is_kept():
 
 
 def test_prediction_of_a_plane_is_exact():
-    slews = char.CONSTRAINT_SLEWS
+    slews = char.CONSTRAINT_SLEWS["1.2"]
     plane = [[0.01 + 0.3 * row_slew - 0.2 * column_slew for column_slew in slews] for row_slew in slews]
     found = [[None] * len(slews) for _ in slews]
     previous = None
@@ -350,7 +351,7 @@ def or4(results):
     ("typ", edited(lambda results: results["cells"][0].pop("name")), "build/char/typ.json: the cells are missing"),
     ("typ", edited(lambda results: results["cells"].pop()), "build/char/slow.json holds the cells"),
     ("slow", edited(lambda results: or4(results)["arcs"][0]["cell_rise"][3].pop()),
-     "build/char/slow.json: DOM_OR4: arc combinational from A cell_rise is not 7 by 7"),
+     "build/char/slow.json: DOM_OR4: arc combinational from A cell_rise is not 8 by 6"),
     ("typ", edited(lambda results: results.pop("made_by")), "build/char/typ.json: results: made_by is missing"),
 ])
 def test_rewrite_stops_on_a_missing_or_garbled_results_file(tmp_path, corner, change, message):
@@ -391,16 +392,20 @@ def test_partial_run_keeps_out_of_the_library_folders(tmp_path):
 
 # INDEX POINTS
 
-def test_each_supply_has_its_own_index():
-    full, low = char.index(spice.CORNERS["slow"]), char.index(spice.CORNERS["slow_low"])
-    assert (len(full.slews), len(full.loads), len(full.constraint)) == (7, 7, 4)
-    assert (len(low.slews), len(low.loads), len(low.constraint)) == (5, 5, 4)
-    assert char.index(spice.CORNERS["typ_low"]) is low and char.index(spice.CORNERS["typ"]) is full
-    # the low corners keep the kit's points and reach past its last slew
-    assert set(low.slews[:-1]) <= set(full.slews) and set(low.loads) <= set(full.loads)
-    assert low.slews[-1] > full.slews[-1] and low.constraint[-1] == low.slews[-1]
-    for axes in (full, low):
-        for values in (axes.slews, axes.loads, axes.constraint):
-            assert list(values) == sorted(set(values))
+def test_each_supply_and_kind_has_its_own_index():
+    full, low = char.index(spice.CORNERS["slow"], "domino"), char.index(spice.CORNERS["slow_low"], "domino")
+    assert char.index(spice.CORNERS["typ_low"], "domino") is low and char.index(spice.CORNERS["typ"], "domino") is full
+    assert char.index(spice.CORNERS["typ"], "static") is not full
+    assert (len(full.constraint), len(low.constraint)) == (4, 4)
+    # every index spans the kit's range, and the reduced supply reaches past its last slew
+    for supply, last in (("1.2", 2.5074), ("low", 5.0)):
+        for kind in char.KINDS:
+            axes = char.INDEXES[supply, kind]
+            assert (axes.slews[0], axes.slews[-1], axes.loads[0], axes.loads[-1]) == (0.0186, last, 0.001, 0.3)
+            assert axes.constraint[-1] == last
+            for values in (axes.slews, axes.loads, axes.constraint):
+                assert list(values) == sorted(set(values))
     with pytest.raises(BladeError, match="corner hot has no Liberty"):
-        char.index(spice.CORNERS["hot"])
+        char.index(spice.CORNERS["hot"], "domino")
+    with pytest.raises(BladeError, match="a fill cell has no timing tables"):
+        char.index(spice.CORNERS["typ"], "fill")

@@ -68,7 +68,11 @@ def test_written_library_reads_back(written):
     assert [liberty.name(group) for group in library.get_groups("cell")] == [found["name"] for found in data["cells"]]
 
     table = liberty.table(library, "DOM_OR4", "Y", "B", "cell_rise")
-    assert table.index_1 == tuple(data["index"]["slew"]) and table.index_2 == tuple(data["index"]["load"])
+    assert table.index_1 == tuple(cell(data, "DOM_OR4")["index"]["slew"])
+    assert table.index_2 == tuple(cell(data, "DOM_OR4")["index"]["load"])
+    inverter = liberty.table(library, "INV_X1", "Y", "A", "cell_rise")
+    assert (inverter.index_1, inverter.index_2) == tuple(tuple(cell(data, "INV_X1")["index"][key]) for key in ("slew", "load"))
+    assert inverter.at(4, 1) == arc(data, "INV_X1", "A")["cell_rise"][4][1]
     assert table.at(2, 5) == arc(data, "DOM_OR4", "B")["cell_rise"][2][5]
     assert table.at(5, 2) == arc(data, "DOM_OR4", "B")["cell_rise"][5][2]
     evaluate = liberty.table(library, "DOM_AND2", "Y", "CLK", "cell_rise", "rising_edge")
@@ -125,13 +129,13 @@ def test_yosys_reads_it(written):
 
 def test_numbers_are_written_to_six_significant_figures(tmp_path):
     data = results()
-    arc(data, "INV_X1", "A")["cell_fall"][4][6] = 0.1234567891
+    arc(data, "INV_X1", "A")["cell_fall"][4][3] = 0.1234567891
     cell(data, "INV_X1")["inputs"]["A"]["capacitance"] = 1.23456789e-05
     path = liberty_writer.write(data, tmp_path / "typ.lib")
     text = path.read_text()
     assert "0.123457" in text and "0.1234567" not in text
     assert "capacitance : 1.23457e-05;" in text
-    assert liberty.table(liberty.read(path), "INV_X1", "Y", "A", "cell_fall").at(4, 6) == 0.123457
+    assert liberty.table(liberty.read(path), "INV_X1", "Y", "A", "cell_fall").at(4, 3) == 0.123457
 
 
 # REFUSALS
@@ -160,8 +164,8 @@ REFUSED = [
      r"DOM_OR4: arc combinational from C rise_transition is not 7 by 7"),
     ("short row", lambda data: arc(data, "DOM_OR4", "C")["cell_rise"][3].pop(),
      r"DOM_OR4: arc combinational from C cell_rise is not 7 by 7"),
-    ("long row", lambda data: arc(data, "INV_X1", "A")["fall_power"][6].append(0.001),
-     r"INV_X1: arc combinational from A fall_power is not 7 by 7"),
+    ("long row", lambda data: arc(data, "INV_X1", "A")["fall_power"][4].append(0.001),
+     r"INV_X1: arc combinational from A fall_power is not 6 by 5"),
     ("constraint 4 by 3", lambda data: [row.pop() for row in constraint(data, "DOM_AND2", "B", "setup_rising")["fall_constraint"]],
      r"DOM_AND2: setup_rising of B fall_constraint is not 4 by 4"),
     ("input power of 6", lambda data: cell(data, "DOM_OR4")["input_power"]["CLK"][0]["fall_power"].pop(),
@@ -211,9 +215,14 @@ REFUSED = [
     ("unknown kind", lambda data: cell(data, "INV_X1").__setitem__("kind", "dynamic"),
      r"INV_X1: kind 'dynamic' is neither physical, static nor domino"),
     ("cell twice", lambda data: data["cells"].append(cell(data, "INV_X1")), r"INV_X1: the cell is given twice"),
-    ("falling index", lambda data: data["index"]["load"].__setitem__(3, 0.039),
-     r"results: index load does not rise from point to point"),
+    ("falling index", lambda data: cell(data, "DOM_OR4")["index"]["load"].__setitem__(3, 0.039),
+     r"DOM_OR4: index load does not rise from point to point"),
     ("missing index", delete(["index", "constrained"]), r"results index: constrained is missing"),
+    ("missing delay index", lambda data: cell(data, "INV_X1").pop("index"), r"INV_X1: index is missing"),
+    ("table off its index", lambda data: cell(data, "INV_X1")["index"]["slew"].pop(),
+     r"INV_X1: arc combinational from A cell_rise is not 5 by 5"),
+    ("two indexes of one size", lambda data: cell(data, "DOM_AND2")["index"]["slew"].__setitem__(1, 0.0967),
+     r"DOM_AND2: two delay indexes of one size would share the template TIMING_DELAY_7x7ds1"),
     ("missing command", delete(["made_by"]), r"results: made_by is missing"),
     ("missing area", lambda data: cell(data, "TAP").pop("area"), r"TAP: area is missing"),
 ]

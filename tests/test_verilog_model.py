@@ -15,7 +15,7 @@ BENCH = CASES / "domino" / "fallen_data_tb.v"
 TRANSPARENT = CASES / "domino" / "transparent_latch.lib"
 ROUTED = ROOT / "build" / "block" / "zero_detect16_routed.v"
 LOGIC_CELLS = ["DOM_OR4", "DOM_OR4_STD", "DOM_AND2", "INV_X1"]
-POINT = (2, 2)
+POINT = (0.174, 0.039)          # input slew in ns and load in pF, off the inverter's index
 TOOL_LIMIT_SECONDS = 120
 
 
@@ -84,10 +84,13 @@ def test_model_delays_and_limits_are_the_liberty_entries(written):
     def entry(pin, related, kind, timing_type, point):
         return verilog.delay(liberty.table(library, "DOM_OR4", pin, related, kind, timing_type).at(*point))
 
-    rise = entry("Y", "C", "cell_rise", "combinational", POINT)
+    def between(pin, related, kind, timing_type):
+        return verilog.delay(liberty.table(library, "DOM_OR4", pin, related, kind, timing_type).interpolated(*POINT))
+
+    rise = between("Y", "C", "cell_rise", "combinational")
     assert specify_line(text, "(C => Y)") == f"(C => Y) = ({rise}, {rise});"
-    evaluate = entry("Y", "CLK", "cell_rise", "rising_edge", POINT)
-    precharge = entry("Y", "CLK", "cell_fall", "falling_edge", POINT)
+    evaluate = between("Y", "CLK", "cell_rise", "rising_edge")
+    precharge = between("Y", "CLK", "cell_fall", "falling_edge")
     assert specify_line(text, "(CLK => Y)") == f"(CLK => Y) = ({evaluate}, {precharge});"
     setup = entry("B", "CLK", "fall_constraint", "setup_rising", (0, 0))
     hold = entry("B", "CLK", "fall_constraint", "hold_rising", (0, 0))
@@ -95,18 +98,21 @@ def test_model_delays_and_limits_are_the_liberty_entries(written):
     assert specify_line(text, "$setuphold(posedge CLK, negedge B") == f"$setuphold(posedge CLK, negedge B, {setup}, {hold});"
     assert specify_line(text, "$setup(posedge B") == f"$setup(posedge B, negedge CLK, {late});"
     inverter = model(written, "INV_X1").read_text()
-    rise, fall = (verilog.delay(liberty.table(library, "INV_X1", "Y", "A", kind).at(*POINT))
-                  for kind in ("cell_rise", "cell_fall"))
-    assert specify_line(inverter, "(A => Y)") == f"(A => Y) = ({rise}, {fall});"
+    rise, fall = (liberty.table(library, "INV_X1", "Y", "A", kind).interpolated(*POINT) for kind in ("cell_rise", "cell_fall"))
+    assert specify_line(inverter, "(A => Y)") == f"(A => Y) = ({verilog.delay(rise)}, {verilog.delay(fall)});"
+    # by hand from the made-up plane of the inverter's cell_rise, 0.021 + 0.05 slew + 2.8 load, to the picosecond
+    assert verilog.delay(rise) == verilog.delay(0.021 + 0.05 * 0.174 + 2.8 * 0.039) == "0.139"
 
 
 def test_model_reads_the_stated_point_not_its_transpose(written, tmp_path):
-    # The made-up tables grow faster along the load than along the slew, so (1, 4) and (4, 1) differ.
-    path = verilog.write_model(written, "INV_X1", tmp_path / "INV_X1.v", (1, 4), constraint_point=(3, 0))
+    # The made-up tables grow faster along the load than along the slew, so slew 0.2 ns with 0.05 pF and slew
+    # 0.05 ns with 0.2 pF differ.
+    path = verilog.write_model(written, "INV_X1", tmp_path / "INV_X1.v", (0.2, 0.05), constraint_point=(3, 0))
     table = liberty.table(liberty.read(written), "INV_X1", "Y", "A", "cell_rise")
-    assert table.at(1, 4) != table.at(4, 1)
-    assert specify_line(path.read_text(), "(A => Y)").startswith(f"(A => Y) = ({verilog.delay(table.at(1, 4))}, ")
-    assert "input slew 0.0966 ns and load 0.108 pF" in path.read_text()
+    stated, transposed = (verilog.delay(table.interpolated(*point)) for point in ((0.2, 0.05), (0.05, 0.2)))
+    assert stated != transposed
+    assert specify_line(path.read_text(), "(A => Y)").startswith(f"(A => Y) = ({stated}, ")
+    assert "input slew 0.2 ns and load 0.05 pF" in path.read_text()
 
     path = verilog.write_model(written, "DOM_OR4", tmp_path / "DOM_OR4.v", POINT, constraint_point=(3, 0))
     setup = liberty.table(liberty.read(written), "DOM_OR4", "A", "CLK", "fall_constraint", "setup_rising")
@@ -119,8 +125,8 @@ def test_model_reads_the_stated_point_not_its_transpose(written, tmp_path):
 @pytest.mark.parametrize("cell, point, message", [
     ("TAP", POINT, "TAP has no output pin, so it gets no Verilog model"),
     ("DOM_OR5", POINT, "has no cell DOM_OR5"),
-    ("INV_X1", (7, 0), r"no point \(7, 0\); it is 7 by 7"),
-    ("INV_X1", (0, 7), r"no point \(0, 7\); it is 7 by 7"),
+    ("INV_X1", (2.6, 0.0234), r"index_1 2.6 lies outside the table's index 0.0186 to 2.5074"),
+    ("INV_X1", (0.0966, 0.31), r"index_2 0.31 lies outside the table's index 0.001 to 0.3"),
 ])
 def test_model_refuses_a_cell_or_point(written, tmp_path, cell, point, message):
     with pytest.raises(BladeError, match=message):

@@ -17,10 +17,10 @@ module DOM_AND2 (
   end
 
   specify
-    // delays at input slew 0.0966 ns and load 0.0234 pF (table point 1, 1)
-    (A => Y) = (0.165, 0.165);
-    (B => Y) = (0.171, 0.171);
-    (CLK => Y) = (0.179, 0.278);
+    // delays at input slew 0.0966 ns and load 0.0234 pF
+    (A => Y) = (0.163, 0.163);
+    (B => Y) = (0.169, 0.169);
+    (CLK => Y) = (0.178, 0.277);
     // setup and hold at data slew 0.0186 ns and clock slew 0.0186 ns (table point 0, 0)
     $setuphold(posedge CLK, negedge A, -0.044, 0.055);
     $setup(posedge A, negedge CLK, 0.050);

@@ -19,12 +19,12 @@ module DOM_OR4_STD (
   end
 
   specify
-    // delays at input slew 0.0966 ns and load 0.0234 pF (table point 1, 1)
-    (A => Y) = (0.154, 0.154);
-    (B => Y) = (0.154, 0.154);
-    (C => Y) = (0.154, 0.154);
-    (D => Y) = (0.154, 0.154);
-    (CLK => Y) = (0.165, 0.257);
+    // delays at input slew 0.0966 ns and load 0.0234 pF
+    (A => Y) = (0.152, 0.152);
+    (B => Y) = (0.152, 0.152);
+    (C => Y) = (0.152, 0.152);
+    (D => Y) = (0.152, 0.152);
+    (CLK => Y) = (0.164, 0.257);
     // setup and hold at data slew 0.0186 ns and clock slew 0.0186 ns (table point 0, 0)
     $setuphold(posedge CLK, negedge A, -0.050, 0.065);
     $setup(posedge A, negedge CLK, 0.058);

@@ -10,7 +10,7 @@ module INV_X1 (
   assign Y = ~A;
 
   specify
-    // delays at input slew 0.0966 ns and load 0.0234 pF (table point 1, 1)
+    // delays at input slew 0.0966 ns and load 0.0234 pF
     (A => Y) = (0.116, 0.103);
   endspecify
 

@@ -4,13 +4,16 @@ from pathlib import Path
 
 SLEW = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
 LOAD = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+# the inverter's own index, of another size
+STATIC_SLEW = [0.0186, 0.038, 0.0966, 0.3294, 1.263, 2.5074]
+STATIC_LOAD = [0.001, 0.006, 0.0234, 0.108, 0.3]
 CONSTRAINED = [0.0186, 0.51636, 1.263, 2.5074]
 RELATED = [0.0186, 0.51636, 1.263, 2.5074]
 COMMAND = "python tests/cases/char/made_up.py"
 
 
-def grid(base, per_slew, per_load):
-    return [[round(base + per_slew * slew + per_load * load, 6) for load in LOAD] for slew in SLEW]
+def grid(base, per_slew, per_load, slews=SLEW, loads=LOAD):
+    return [[round(base + per_slew * slew + per_load * load, 6) for load in loads] for slew in slews]
 
 
 def constraint(base, per_constrained, per_related):
@@ -33,13 +36,17 @@ def leakage(states):
 
 
 def inverter():
+    def table(base, per_slew, per_load):
+        return grid(base, per_slew, per_load, STATIC_SLEW, STATIC_LOAD)
+
     return {"name": "INV_X1", "kind": "static", "area": 7.2576, "function": "!A",
+            "index": {"slew": STATIC_SLEW, "load": STATIC_LOAD},
             "inputs": inputs(["A"], 0.0021),
             "output": {"name": "Y", "max_capacitance": 0.3},
             "arcs": [{"related": "A", "timing_type": "combinational", "timing_sense": "negative_unate",
-                      "cell_rise": grid(0.021, 0.05, 2.8), "rise_transition": grid(0.013, 0.06, 4.0),
-                      "cell_fall": grid(0.019, 0.04, 2.2), "fall_transition": grid(0.011, 0.05, 3.0),
-                      "rise_power": grid(0.0015, 0.003, 0.0005), "fall_power": grid(0.0014, 0.003, 0.0004)}],
+                      "cell_rise": table(0.021, 0.05, 2.8), "rise_transition": table(0.013, 0.06, 4.0),
+                      "cell_fall": table(0.019, 0.04, 2.2), "fall_transition": table(0.011, 0.05, 3.0),
+                      "rise_power": table(0.0015, 0.003, 0.0005), "fall_power": table(0.0014, 0.003, 0.0004)}],
             "constraints": [], "input_power": {},
             **leakage([("!A", 25.1), ("A", 31.0)])}
 
@@ -66,6 +73,7 @@ def domino(name, area, data, function, delay, states):
     input_power["CLK"] = [{"when": quiet, "rise_power": passive(0.0031, 0.0009),
                            "fall_power": passive(0.0029, 0.0009)}]
     return {"name": name, "kind": "domino", "area": area, "function": function, "clock": "CLK",
+            "index": {"slew": SLEW, "load": LOAD},
             "inputs": inputs([*data, "CLK"], 0.0024),
             "output": {"name": "Y", "max_capacitance": 0.3},
             "arcs": arcs, "constraints": constraints, "input_power": input_power,
@@ -81,7 +89,7 @@ def results():
         "library": "blade_typ_1p20V_25C",
         "corner": {"name": "typ", "process": "tt", "vdd": 1.2, "temp": 25},
         "made_by": COMMAND,
-        "index": {"slew": SLEW, "load": LOAD, "constrained": CONSTRAINED, "related": RELATED},
+        "index": {"constrained": CONSTRAINED, "related": RELATED},
         "cells": [
             {"name": "TAP", "kind": "physical", "area": 4.8384},
             inverter(),

@@ -38,8 +38,8 @@ First review of the plan
    * - R5
      - Four Liberty corners at about 1,500 runs each and two OpenMP threads per ngspice run break the 60-minute CI budget.
      - high
-     - One thread in every ngspice run, one process per table, a warm-started constraint search, 5 by 5 tables at the low corners.
-     - The thread count is set in blade's own start-up file and in signoff's ``[spice] init``, and tests/test_views.py checks both. Each table runs in one ngspice process with a pool of ``--jobs`` processes, the constraint search is warm-started (doc/characterisation.md, Constraints), and CI prints each corner's time: in ``.ci/run`` on a clean clone of commit aa66a93 on two cores, 89 s at typ and 102 s at slow for the first release, and the whole run 686 s. The low corners and their 5 by 5 tables come with their Liberty. Done for typ and slow.
+     - One thread in every ngspice run, one process per table, a warm-started constraint search, small delay tables at the low corners (doc/characterisation.md, Index points).
+     - The thread count is set in blade's own start-up file and in signoff's ``[spice] init``, and tests/test_views.py checks both. Each table runs in one ngspice process with a pool of ``--jobs`` processes, the constraint search is warm-started (doc/characterisation.md, Constraints), and CI prints each corner's time: in ``.ci/run`` on a clean clone of commit aa66a93 on two cores, 89 s at typ and 102 s at slow for the first release, and the whole run 686 s. The low corners come with their Liberty. Done for typ and slow.
    * - R6
      - The 1 ms hold transient at fs, 125 C without a largest step takes 142 s a run.
      - medium
@@ -364,3 +364,8 @@ These came up while ``blade char`` was written and its Liberty was read by OpenS
      - medium
      - None yet. The bench's state cases could share one run of a deck that holds every damaged state, and the leakage test's cells could share one deck a corner.
      - Open.
+   * - F6
+     - On the kit's index INV_X1's tables read up to 18% from ngspice between points (typ_low, 1.574 ns, 12.2 fF).
+     - high
+     - Each kind of cell takes the index study's points (doc/characterisation.md, Index points).
+     - tests/test_between_points.py at four corners. Done.

@@ -13,7 +13,8 @@ SIGNOFF_LIMIT_SECONDS = 600     # hang guard; a healthy run takes well under a m
 
 # The files with the longest module set-up go first, and the rest keep their order. `make pytest` hands out whole
 # files in this order (--no-loadscope-reorder), so that no worker starts a long file when the other is nearly done.
-FIRST = ["test_layout_sweep.py", "test_kit_compare.py", "test_sizing.py", "test_leakage.py", "test_cli.py"]
+FIRST = ["test_layout_sweep.py", "test_kit_compare.py", "test_sizing.py", "test_leakage.py", "test_between_points.py",
+         "test_cli.py"]
 
 
 def pytest_collection_modifyitems(items):

@@ -18,13 +18,15 @@ Two commands do all the set-up and run everything:
 | `blade build DOM_OR4 --kkeeper 0.1` | measures the pull-down and keeper currents in ngspice, sizes the keeper, writes the CDL and keeper.yaml, draws the GDS and writes the LEF from it, all into build/views/CELL/ |
 | `blade check DOM_OR4` | runs `signoff extract` and signoff's drawn checks on the cell as last built, and prints the items of that cell (half a minute to a minute; it rewrites build/signoff/blade/report.json) |
 | `blade char --corner typ --corner slow --vdd 1.2` | characterises every built cell on its extracted netlist in ngspice, stores each corner's results in build/char/CORNER.json and writes build/lib/blade_typ_1p20V_25C.lib, build/lib/blade_slow_1p08V_125C.lib and the Verilog models into build/views/CELL/ (doc/characterisation.md; about a minute on 8 cores, `--jobs` sets the ngspice processes) |
-| `blade char --vdd low` | the same at typ_low (0.90 V, 25 C) and slow_low (0.81 V, 125 C), with 5 by 5 delay tables, into build/lib/blade_typ_0p90V_25C.lib and build/lib/blade_slow_0p81V_125C.lib; `make` runs both |
+| `blade char --vdd low` | the same at typ_low (0.90 V, 25 C) and slow_low (0.81 V, 125 C), into build/lib/blade_typ_0p90V_25C.lib and build/lib/blade_slow_0p81V_125C.lib; `make` runs both |
 | `make liberty` | runs `blade char --rewrite` for all four corners, which writes the same Liberty and Verilog files from build/char/CORNER.json with no simulation, and stops where a results file is missing or unreadable |
 | `blade leak --state precharge --state eval-idle` | each logic cell's static power in each state (precharge, eval-idle, evaluated, discharged, or all) at typ or `--corner`, from VDD and from all sources with the inputs at VDD, with the X and Y levels that each state settled at and the worst state; `--json FILE` writes the same for scripts (doc/characterisation.md, Capacitance, energy and leakage) |
 | `make block` | synthesises block/zero_detect16.v in Yosys, places and routes it in OpenROAD and merges the cell GDS into build/block/zero_detect16.gds (doc/block.md) |
 | `make block-sim` | runs the block's testbench in Icarus Verilog on the routed netlist |
 | `make block-sta` | times the routed block in OpenSTA at typ and slow, from build/lib/blade_typ_1p20V_25C.lib and build/lib/blade_slow_1p08V_125C.lib as `make` writes them (doc/block.md, section "Timing"); `make test` runs it after `make block` |
 | `make block-leak` | the routed block's standby leakage with CLK low at typ and slow, summed from the Liberty states of its cells and simulated on their extracted netlists joined by the routed nets; the two must agree within 10% (doc/block.md, section "Standby leakage") |
+| `python -m blade.index_study` | the index study that the delay tables' index points come from: every delay arc of every logic cell over a dense grid at all four corners, and the fewest points of each kind of cell that read it within 3% or 1.2 ps between them; writes doc/reports/liberty_index.md (about 10 minutes on 6 workers, not run in CI) |
+| `python -m blade.index_study --check` | reads every delay and slew table of build/lib between its index points against a run there, and writes doc/reports/liberty_between_points.md (about 3 minutes on 6 workers, not run in CI) |
 | `python -m blade.study output_stage DOM_OR4` | the output-stage study that a domino cell is sized from (DOM_OR4 or DOM_AND2): a schematic sweep, then its front built and extracted; writes doc/reports/output_stage_CELL.md and its tables (about an hour for DOM_OR4 and half an hour for DOM_AND2 on 4 workers, not run in CI) |
 
 `blade build` and `make` write the GDS, CDL, LEF and keeper.yaml of each cell into build/views/CELL/, the folder that signoff/blade.toml and `make block` read, so `blade check` always checks the last build. signoff's `rebuilt` check holds the committed views in cells/ equal to the rebuilt ones. `make update` is the way to refresh them. It copies the CDL, LEF, keeper.yaml and Verilog model of each cell from build/views/ into cells/, and the Liberty files from build/lib/ into lib/, for a commit. The GDS is never copied or committed.
@@ -47,7 +49,7 @@ Where the brief names tools that the library does not run, these stand in:
 
 | Path | Holds |
 |---|---|
-| blade/ | the Python package: command line, sizing, ngspice runs, CDL and LEF writers, the output-stage study, the Liberty reader and writer (on liberty-parser) and the Verilog model writer |
+| blade/ | the Python package: command line, sizing, ngspice runs, CDL and LEF writers, the output-stage and index studies, the Liberty reader and writer (on liberty-parser) and the Verilog model writer |
 | layout/ | the Ruby macros: template.rb (rules and row), devices.rb (strips, contacts, pins), domino.rb, one macro per cell in layout/cells/ |
 | cells/CELL/ | size file, committed CDL, LEF, keeper.yaml and Verilog model of each cell (DOM_OR4_STD reads the size file of DOM_OR4) |
 | lib/ | the committed Liberty files, one a corner (doc/characterisation.md) |

@@ -21,12 +21,20 @@ A run first refuses what it cannot characterise: a corner that is not a Liberty 
 
 ## Index points
 
-| Supply | Slews (ns) | Loads (pF) | Constraint slews (ns) |
-|---|---|---|---|
-| 1.20 and 1.08 V | 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 | 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 | 0.0186, 0.51636, 1.263, 2.5074 |
-| 0.90 and 0.81 V | 0.0186, 0.174, 0.6408, 2.5074, 5.0 | 0.001, 0.0234, 0.0648, 0.18, 0.3 | 0.0186, 0.6408, 2.5074, 5.0 |
+Each kind of cell has its own delay index, from the index study (doc/reports/liberty_index.md, made by `python -m blade.index_study`). The study runs every delay arc of every logic cell over a dense grid of 15 slews (17 at the reduced supply) by 19 loads at both corners of a supply. It then keeps the fewest of those points from which every delay and slew table, read between its points as a timer reads it (linear along each index), lies within 3% or 1.2 ps of the dense runs, 0.6 of the 5% or 2 ps that signoff allows at the points themselves. The search starts from the two ends of each axis, adds one point at a time where it lowers the worst miss most, and at the end drops any point that the others have made spare.
 
-At the full supply the tables take the kit's own index points, so that blade and kit cells are timed over the same ranges. The kit ships no Liberty at 0.90 or 0.81 V to copy from. The low-supply tables are 5 by 5, to fit the budget (Cost and budget, below), and keep five of the kit's points on each axis, so that the two supplies can be set side by side at common points. Their last slew is 5 ns, because Y's own slew at the last load reaches 5.15 ns at slow_low (DOM_OR4's precharge, in a 7 by 7 trial on the kit's points at commit 39d680d). DOM_AND2's precharge slew at 0.3 pF is slower still (8.82 ns at slow_low, 4.66 ns at typ_low). The Liberty sets default_max_transition at the last slew point, as the kit does, so a timer flags a load that makes a slower edge, and the tables stop short of such edges.
+| Supply | Cells | Slews (ns) | Loads (pF) | Size |
+|---|---|---|---|---|
+| 1.20 and 1.08 V | domino | 0.0186, 0.0576, 0.174, 0.2517, 0.4851, 0.6408, 1.263, 2.5074 | 0.001, 0.004, 0.0085, 0.0195, 0.0519, 0.3 | 8 x 6 |
+| 1.20 and 1.08 V | static (INV_X1) | 0.0186, 0.038, 0.0771, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074 | 0.001, 0.0025, 0.006, 0.0085, 0.0155, 0.039, 0.0648, 0.144, 0.3 | 13 x 9 |
+| 0.90 and 0.81 V | domino | 0.0186, 0.3294, 0.4851, 0.9519, 1.263, 2.5074, 5.0 | 0.001, 0.004, 0.0195, 0.039, 0.3 | 7 x 5 |
+| 0.90 and 0.81 V | static (INV_X1) | 0.0186, 0.038, 0.0771, 0.0966, 0.174, 0.3294, 0.4851, 0.9519, 1.263, 2.5074, 3.7537, 5.0 | 0.001, 0.0025, 0.004, 0.006, 0.0115, 0.0195, 0.0312, 0.039, 0.0648, 0.108, 0.144, 0.3 | 12 x 12 |
+
+Every index starts and ends on the kit's first and last points (0.0186 to 2.5074 ns and 1 fF to 0.3 pF), so blade and kit cells are timed over the same ranges. At the reduced supply the slews run on to 5 ns, because Y's own slew at the last load reaches 5.15 ns at slow_low (DOM_OR4's precharge, in a 7 by 7 trial on the kit's points at commit 39d680d). DOM_AND2's precharge slew at 0.3 pF is slower still (8.82 ns at slow_low, 4.66 ns at typ_low). The Liberty sets default_max_transition at the last slew point, as the kit does, so a timer flags a load that makes a slower edge, and the tables stop short of such edges.
+
+The inverter needs the most points. With a slow input edge its Y moves while A is still ramping, so its delay bends steeply with load below about 40 fF and with slew. A domino cell's output stage switches only once X has fallen, so its delay is close to straight in load above 20 fF, and a single interval from 51.9 fF (39 fF at the reduced supply) to 0.3 pF meets the target. Each index gets its own Liberty templates (TIMING_DELAY_8x6ds1 and TIMING_DELAY_13x9ds1 at the full supply, for example).
+
+doc/reports/liberty_between_points.md reads every delay and slew table of the written Liberty files at the middle of each of its index cells and sets it against a run of the same bench there (`python -m blade.index_study --check`). tests/test_between_points.py does the same for INV_X1 at all four corners in CI, over every index cell up to 64.8 fF and 2.5074 ns, and holds each point within 5% or 2 ps.
 
 ## The Liberty form of a domino cell
 
@@ -54,7 +62,7 @@ signoff's logic, liberty and arcs checks read the form as we mean it. Its state 
 
 The precharge arc is `falling_edge` rather than `clear`. OpenSTA disables preset and clear arcs unless `sta_preset_clear_arcs_enabled` is set, and a precharge arc that it ignores leaves the next level's fall constraints unchecked. OpenSTA 3.1 also takes the edge that opens a latch's data arcs from the first clock arc on Y, so the writer puts the precharge arc before the evaluate arc. With the evaluate arc first, the data arcs opened on CLK's fall and a late data rise passed every check (doc/block.md, section "Timing").
 
-The side states are picked at the middle of the table (slew 0.3294 ns, load 0.0648 pF), the slowest of them is kept, and its table is run whole. For DOM_OR4 at typ, the precharge arc took 497 ps with all four inputs high against 484 ps with one, and the evaluate arc is slowest with one input high. signoff's arcs check holds each delay table to the slowest side state that its `when` allows, so the pick decides whether a table passes. INV_X1 has one combinational arc, negative_unate, with both edges from one run a point.
+The side states are picked at slew 0.3294 ns and load 64.8 fF at the full supply, and at 0.6408 ns and 64.8 fF at the reduced one. The slowest of them is kept, and its table is run whole. For DOM_OR4 at typ, the precharge arc took 497 ps with all four inputs high against 484 ps with one, and the evaluate arc is slowest with one input high. signoff's arcs check holds each delay table to the slowest side state that its `when` allows, so the pick decides whether a table passes. INV_X1 has one combinational arc, negative_unate, with both edges from one run a point.
 
 ## Constraints
 
@@ -74,13 +82,13 @@ signoff simulates setup_rising and hold_rising at one table point each. It does 
 
 ## Evaluate delay against the comparison bench
 
-benches/kit_compare.sp times A to Y of DOM_OR4 at typ with four sg13g2_inv_1 as the load and the least slew, and gave 86.1 ps, where the typical Liberty gives 90.9 ps at the kit's pin capacitance of four sg13g2_inv_1 inputs (11.47 fF), 5.3% more. The extracted inverters draw the charge of only 8.8 fF up to Y's 50% point, because their gate capacitance is low below threshold, and an ideal 11.47 fF load gave 92.9 ps in a hand run. tests/test_kit_compare.py keeps the 5% comparison as a listed miss (a strict xfail with that reason), and holds the two within 10%, which a table off by a factor of 2, or the precharge arc in the evaluate arc's place, would not meet.
+benches/kit_compare.sp times A to Y of DOM_OR4 at typ with four sg13g2_inv_1 as the load and the least slew, and gave 86.1 ps, where the typical Liberty gives 92.7 ps at the kit's pin capacitance of four sg13g2_inv_1 inputs (11.47 fF), 7.1% more. The extracted inverters draw the charge of only 8.8 fF up to Y's 50% point, because their gate capacitance is low below threshold, and an ideal 11.47 fF load gave 92.9 ps in a hand run. tests/test_kit_compare.py keeps the 5% comparison as a listed miss (a strict xfail with that reason), and holds the two within 10%, which a table off by a factor of 2, or the precharge arc in the evaluate arc's place, would not meet.
 
 ## Capacitance, energy and leakage
 
 - Pin capacitance is the charge that the pin's own source delivers over the fastest edge, over VDD, with Y still: a data input while CLK is low, CLK with the data low. A static input's comes from its arc at the first point.
 - The internal energy of Y is the supply's energy over the run, less the standing power over the same time and, for a rising Y, the load's C VDD squared. It is written for each arc, so Y has a group for each data input (rise_power) and one for CLK (rise_power from evaluation and fall_power from precharge, the data high).
-- The energy of an input edge that moves no output is written on the input pin, 7 values over slew: a data input with `when : "!CLK"` and CLK with every data input low.
+- The energy of an input edge that moves no output is written on the input pin, one value at each slew of the cell's index: a data input with `when : "!CLK"` and CLK with every data input low.
 - Leakage is the static power from all sources (VDD and every input source) in one operating point a state, with X and Y set by `.nodeset`. A state that settles with X or Y more than 10% of VDD from its level stops the run. The states are those of the plan's section "Standby states and leakage": CLK low with every data vector (precharge), and CLK high with every data vector, split by Y where the function is false, since Y then holds either level (eval-idle with Y low, discharged with Y high). DOM_OR4 has 33 states, DOM_AND2 11 and INV_X1 2. cell_leakage_power is the worst of them, where the kit gives the mean of its states.
 
 ### Standby leakage by state
@@ -91,7 +99,7 @@ The same file compares one state with the currents of its off devices, each from
 
 ## Verilog models
 
-`blade char` writes cells/CELL/CELL.v (through build/views/CELL/CELL.v and `make update`) from the typical Liberty. Each model lies inside `celldefine`, clears Y while CLK is low and sets it while CLK is high and the function is true, and its first line names the Liberty file and the command. The specify block takes the delays at table point (1, 1), a slew of 96.6 ps and a load of 23.4 fF, and the setup, hold and setup_falling limits at the fastest data and clock edges (table point 0, 0), all to the picosecond, so that a rebuild that moves a table by a rounding error leaves the model alone. signoff's liberty check holds each specify figure within its tables' range.
+`blade char` writes cells/CELL/CELL.v (through build/views/CELL/CELL.v and `make update`) from the typical Liberty. Each model lies inside `celldefine`, clears Y while CLK is low and sets it while CLK is high and the function is true, and its first line names the Liberty file and the command. The specify block takes the delays at a slew of 96.6 ps and a load of 23.4 fF, read between the table points as a timer reads them, and the setup, hold and setup_falling limits at the fastest data and clock edges (table point 0, 0), all to the picosecond, so that a rebuild that moves a table by a rounding error leaves the model alone. signoff's liberty check holds each specify figure within its tables' range.
 
 ## Runs
 
@@ -140,7 +148,7 @@ These are from `.ci/run` on a clean clone of commit 4bb3807 on two cores, where 
 
 `blade char --vdd low` characterises the library at 0.90 V (typ_low, tt, 25 C) and at 0.81 V (slow_low, ss, 125 C), 75% of the full supply of the same process and temperature. We set each low corner beside its full-supply corner, so every ratio below is the figure at the reduced supply over the figure at the full one.
 
-Every figure here was made on the tree of commit 345c64f, which differs from c19deeb only in the comparison bench, with build/ as `make JOBS=3` left it at c19deeb. The four Liberty files of that build are byte-equal to those in lib/. The Liberty figures were read from lib/ with blade.liberty (`table()` and `leakage()`). The bench figures come from these runs, each with `-j 3`:
+The delays read from the Liberty files are from the present lib/ (see Delay below). Every other figure here was made on the tree of commit 345c64f, which differs from c19deeb only in the comparison bench, with build/ as `make JOBS=3` left it at c19deeb. The leakage states of that build are those in lib/, whose later index changed the delay tables only. The leakage was read with blade.liberty (`leakage()`). The bench figures come from these runs, each with `-j 3`:
 
     signoff sim signoff/blade.toml kit_compare --corner typ,slow,typ_low,slow_low
     signoff sim signoff/blade.toml kkeeper noise_margin --corner typ,slow,typ_low,slow_low
@@ -153,20 +161,20 @@ Every figure here was made on the tree of commit 345c64f, which differs from c19
 
 ### Delay
 
-The delays are read from each Liberty file at the least slew (0.0186 ns) and at the load of four sg13g2_inv_1 inputs, 11.47 fF from the pin capacitance in the kit's typical Liberty. The 7 by 7 and the 5 by 5 load indices both begin with 1 fF and 23.4 fF, so the figure is interpolated along the load axis between the same two points at every corner. The data arc is that of the slowest input, D of DOM_OR4 and B of DOM_AND2 at every corner.
+The delays are read from each Liberty file at the least slew (0.0186 ns) and at the load of four sg13g2_inv_1 inputs, 11.47 fF from the pin capacitance in the kit's typical Liberty, interpolated along the load axis. The data arc is that of the slowest input, D of DOM_OR4 and B of DOM_AND2 at every corner. These figures were read with blade.liberty (`Table.interpolated()`) from the Liberty files of `make char` on the tree of commit 301b5f4, which are those in lib/.
 
 Delay in ps, from the Liberty files:
 
 | Cell | Arc | typ, 1.20 V | typ_low, 0.90 V | Ratio | slow, 1.08 V | slow_low, 0.81 V | Ratio |
 |---|---|---|---|---|---|---|---|
-| DOM_OR4 | D to Y | 91.0 | 187.0 | 2.05 | 142.4 | 321.2 | 2.26 |
-| DOM_OR4 | CLK rise to Y rise | 102.5 | 209.7 | 2.05 | 161.1 | 360.9 | 2.24 |
-| DOM_OR4 | CLK fall to Y fall (precharge) | 177.6 | 345.0 | 1.94 | 280.4 | 595.3 | 2.12 |
-| DOM_AND2 | B to Y | 101.4 | 201.9 | 1.99 | 156.6 | 342.8 | 2.19 |
-| DOM_AND2 | CLK rise to Y rise | 109.1 | 216.7 | 1.99 | 169.0 | 368.1 | 2.18 |
-| DOM_AND2 | CLK fall to Y fall (precharge) | 174.9 | 340.6 | 1.95 | 282.6 | 608.6 | 2.15 |
-| INV_X1 | A to Y, Y rising | 48.9 | 86.8 | 1.78 | 72.8 | 142.4 | 1.96 |
-| INV_X1 | A to Y, Y falling | 41.4 | 76.4 | 1.84 | 63.9 | 129.3 | 2.02 |
+| DOM_OR4 | D to Y | 92.7 | 189.1 | 2.04 | 145.0 | 324.7 | 2.24 |
+| DOM_OR4 | CLK rise to Y rise | 104.3 | 211.9 | 2.03 | 163.8 | 364.6 | 2.23 |
+| DOM_OR4 | CLK fall to Y fall (precharge) | 180.9 | 348.7 | 1.93 | 285.3 | 601.2 | 2.11 |
+| DOM_AND2 | B to Y | 102.5 | 203.3 | 1.98 | 158.3 | 344.9 | 2.18 |
+| DOM_AND2 | CLK rise to Y rise | 110.5 | 218.4 | 1.98 | 171.1 | 370.9 | 2.17 |
+| DOM_AND2 | CLK fall to Y fall (precharge) | 177.2 | 343.2 | 1.94 | 286.1 | 612.9 | 2.14 |
+| INV_X1 | A to Y, Y rising | 49.2 | 87.4 | 1.77 | 73.3 | 143.1 | 1.95 |
+| INV_X1 | A to Y, Y falling | 41.7 | 76.9 | 1.84 | 64.3 | 130.0 | 2.02 |
 
 The kit ships no Liberty at 0.90 or 0.81 V, so the domino cells are set against the kit gates by the comparison bench (the slowest data input of each cell over the slowest input of the kit gate, each loaded by four extracted sg13g2_inv_1). From `signoff sim signoff/blade.toml kit_compare`:
 

@@ -22,19 +22,18 @@ PROCESS_WORDS = {"tt": "typ", "ss": "slow"}
 KINDS = ("static", "domino")
 
 # The delay and slew tables of each kind of cell take the points of the index study (doc/reports/liberty_index.md),
-# the fewest that read its dense runs within 3% or 1.2 ps between them. Every index keeps the first and last points
+# the fewest that read its dense runs within 3.5% or 1.4 ps between them. Every index keeps the first and last points
 # of the kit's own, so that blade and kit cells are timed over the same range, and the reduced supply's slews run on
 # to 5 ns, because Y's own slew at 0.3 pF reaches 5.1 ns there (DOM_OR4's precharge at slow_low). An inverter's Y
 # moves while a slow input edge still ramps, which bends its delay at light loads, so it needs the most points.
 DELAY_INDEXES = {                                                     # slews in ns, 20% to 80%, and loads in pF
-    ("1.2", "static"): ((0.0186, 0.038, 0.0771, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852,
-                         2.5074),
-                        (0.001, 0.0025, 0.006, 0.0085, 0.0155, 0.039, 0.0648, 0.144, 0.3)),
-    ("1.2", "domino"): ((0.0186, 0.0576, 0.174, 0.2517, 0.4851, 0.6408, 1.263, 2.5074),
+    ("1.2", "static"): ((0.0186, 0.038, 0.0771, 0.1353, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074),
+                        (0.001, 0.0025, 0.006, 0.0155, 0.039, 0.0648, 0.144, 0.3)),
+    ("1.2", "domino"): ((0.0186, 0.0576, 0.174, 0.4851, 1.263, 2.5074),
                         (0.001, 0.004, 0.0085, 0.0195, 0.0519, 0.3)),
     ("low", "static"): ((0.0186, 0.038, 0.0771, 0.0966, 0.174, 0.3294, 0.4851, 0.9519, 1.263, 2.5074, 3.7537, 5.0),
-                        (0.001, 0.0025, 0.004, 0.006, 0.0115, 0.0195, 0.0312, 0.039, 0.0648, 0.108, 0.144, 0.3)),
-    ("low", "domino"): ((0.0186, 0.3294, 0.4851, 0.9519, 1.263, 2.5074, 5.0),
+                        (0.001, 0.0025, 0.006, 0.0115, 0.0195, 0.039, 0.0648, 0.108, 0.144, 0.3)),
+    ("low", "domino"): ((0.0186, 0.3294, 0.4851, 0.9519, 2.5074, 5.0),
                         (0.001, 0.004, 0.0195, 0.039, 0.3)),
 }
 # the kit's constraint index, and at the reduced supply four points over its own slews

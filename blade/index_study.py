@@ -16,9 +16,10 @@ DENSE_LOADS = (0.001, 0.0025, 0.004, 0.006, 0.0085, 0.0115, 0.0155, 0.0195, 0.02
                0.0864, 0.108, 0.144, 0.18, 0.24, 0.3)
 DENSE = {"1.2": char.Index(DENSE_SLEWS, DENSE_LOADS, ()), "low": char.Index(LOW_DENSE_SLEWS, DENSE_LOADS, ())}
 
-# The chosen index must read the dense grid within this many allowances (3% or 1.2 ps), so that the points that lie
-# between the dense ones, and a rebuild's small changes, still fall inside the allowance.
-TARGET = 0.6
+# The chosen index must read the dense grid within this many allowances (3.5% or 1.4 ps), so that the points that lie
+# between the dense ones, and a rebuild's small changes, still fall inside the allowance. 0.6 gave 8 x 6 and 7 x 5
+# domino tables, which put the whole cell list past its characterisation budget.
+TARGET = 0.7
 
 
 # RUNS

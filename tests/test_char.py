@@ -120,7 +120,7 @@ def test_alike_arcs_within_a_picosecond_where_small():
 
 @pytest.mark.parametrize("damage, message", [
     (lambda arc: arc.pop("rise_transition"), "no rise_transition"),
-    (lambda arc: arc["cell_rise"].pop(), "tables to compare are 8 by 6 and 7 by 6"),
+    (lambda arc: arc["cell_rise"].pop(), "tables to compare are 6 by 6 and 5 by 6"),
     (lambda arc: arc["cell_rise"][2].__setitem__(3, math.nan), "holds"),
 ])
 def test_alike_refuses_a_missing_or_garbled_table(damage, message):
@@ -351,7 +351,7 @@ def or4(results):
     ("typ", edited(lambda results: results["cells"][0].pop("name")), "build/char/typ.json: the cells are missing"),
     ("typ", edited(lambda results: results["cells"].pop()), "build/char/slow.json holds the cells"),
     ("slow", edited(lambda results: or4(results)["arcs"][0]["cell_rise"][3].pop()),
-     "build/char/slow.json: DOM_OR4: arc combinational from A cell_rise is not 8 by 6"),
+     "build/char/slow.json: DOM_OR4: arc combinational from A cell_rise is not 6 by 6"),
     ("typ", edited(lambda results: results.pop("made_by")), "build/char/typ.json: results: made_by is missing"),
 ])
 def test_rewrite_stops_on_a_missing_or_garbled_results_file(tmp_path, corner, change, message):

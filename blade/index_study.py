@@ -82,7 +82,7 @@ def tables_of(data):
 
 # CHOICE OF POINTS
 
-def worst_excess(data, slews, loads):
+def worst_excess(data, slews, loads, target=TARGET):
     """The greatest excess over every dense point of every table when only the chosen positions are kept, where it
     lies, and the sum of the excesses above the target."""
     dense_slews, dense_loads = data["slews"], data["loads"]
@@ -93,7 +93,7 @@ def worst_excess(data, slews, loads):
         for row, slew in enumerate(dense_slews):
             for column, load in enumerate(dense_loads):
                 value = between.excess(kept.interpolated(slew, load), values[row][column])
-                over += max(0.0, value - TARGET)
+                over += max(0.0, value - target)
                 if value > worst:
                     worst, where = value, (name, slew, load)
     return worst, where, over
@@ -104,7 +104,7 @@ def choose(data, target=TARGET):
     worst excess most, until the target is met. Points that the target can then spare are dropped again."""
     ends = lambda axis: [0, len(data[axis]) - 1]
     slews, loads, steps = ends("slews"), ends("loads"), []
-    worst, where, over = worst_excess(data, slews, loads)
+    worst, where, over = worst_excess(data, slews, loads, target)
     steps.append(("start", None, worst, where))
     while worst > target:
         trials = [(axis, position) for axis, chosen in (("slews", slews), ("loads", loads))
@@ -115,7 +115,7 @@ def choose(data, target=TARGET):
         for axis, position in trials:
             trial_slews = sorted(slews + [position]) if axis == "slews" else slews
             trial_loads = sorted(loads + [position]) if axis == "loads" else loads
-            found = worst_excess(data, trial_slews, trial_loads)
+            found = worst_excess(data, trial_slews, trial_loads, target)
             if best is None or (found[0], found[2]) < (best[2][0], best[2][2]):
                 best = (axis, position, found)
         axis, position, (worst, where, over) = best
@@ -128,7 +128,8 @@ def choose(data, target=TARGET):
         for axis, chosen in (("slews", slews), ("loads", loads)):
             for position in chosen[1:-1]:
                 trial = [other for other in chosen if other != position]
-                found = worst_excess(data, trial if axis == "slews" else slews, trial if axis == "loads" else loads)
+                found = worst_excess(data, trial if axis == "slews" else slews, trial if axis == "loads" else loads,
+                                     target)
                 if found[0] <= target:
                     spare.append((found[0], axis, position, found))
         if not spare:

@@ -57,17 +57,19 @@ def test_the_worst_table_is_found_in_either_order():
 
 
 def test_a_point_just_inside_the_target_is_not_added():
-    # 1 ns at the middle against 1.0299 ns read from the ends: an excess of 0.0299 / 0.05, just under 0.6
-    slews, _, worst, _, _ = index_study.choose(dense(over_slews(lambda slew: 1.0 if slew == 2.0 else 1.0299)))
-    assert worst == pytest.approx(0.598)
+    # 1 ns at the middle against a figure read from the ends that lies 0.1 ps inside the target's share of 5%
+    ends = 1.0 + 0.05 * index_study.TARGET - 0.0001
+    slews, _, worst, _, _ = index_study.choose(dense(over_slews(lambda slew: 1.0 if slew == 2.0 else ends)))
+    assert worst == pytest.approx(index_study.TARGET - 0.002)
     assert slews == [0.0, 4.0]
 
 
 def test_a_point_just_past_the_target_is_added():
-    slews, _, worst, _, _ = index_study.choose(dense(over_slews(lambda slew: 1.0 if slew == 2.0 else 1.0301)))
-    # the middle point then leaves the quarter points half its miss, 0.0150 of 1.0301 ns
+    ends = 1.0 + 0.05 * index_study.TARGET + 0.0001
+    slews, _, worst, _, _ = index_study.choose(dense(over_slews(lambda slew: 1.0 if slew == 2.0 else ends)))
+    # the middle point then leaves the quarter points half the miss
     assert slews == [0.0, 2.0, 4.0]
-    assert worst == pytest.approx(0.01505 / (0.05 * 1.0301))
+    assert worst == pytest.approx((ends - 1.0) / 2 / (0.05 * ends))
 
 
 def test_an_index_point_off_the_dense_grid_stops():
@@ -94,3 +96,12 @@ def test_the_cells_of_one_kind_are_taken_apart():
     assert index_study.of_kind(dense(FLAT), "static")["results"]["typ"].keys() == {"INV_X1"}
     with pytest.raises(BladeError, match="hold no domino cell"):
         index_study.of_kind(dense(FLAT), "domino")
+
+
+def test_the_target_given_is_the_one_used():
+    # 0.0299 / 0.05 = 0.598: inside a target of 0.6, past one of 0.5
+    data = dense(over_slews(lambda slew: 1.0 if slew == 2.0 else 1.0299))
+    assert index_study.choose(data, 0.6)[0] == [0.0, 4.0]
+    assert index_study.choose(data, 0.5)[0] == [0.0, 2.0, 4.0]
+    assert index_study.worst_excess(data, [0, 4], [0, 2], 0.5)[2] == pytest.approx(0.098)
+    assert index_study.worst_excess(data, [0, 4], [0, 2], 0.6)[2] == 0

@@ -403,10 +403,10 @@ def test_kit_delay_against_its_liberty(tmp_path, kit_library):
 
 # EVALUATE DELAY AGAINST THE LIBERTY
 
-# In hand runs at commit 47318e7 the bench gave 86.1 ps, 7.1% below the Liberty's 92.7 ps at 11.47 fF. Up to Y's 50%
+# In hand runs at commit 47318e7 the bench gave 86.1 ps, 6.8% below the Liberty's 92.4 ps at 11.47 fF. Up to Y's 50%
 # point the four extracted sg13g2_inv_1 draw the charge of 8.8 fF, because their gate capacitance is low while Y is
 # still below their threshold, and the kit's pin capacitance is a mean over the whole swing. An ideal 11.47 fF load
-# gave 92.9 ps, within 0.2% of the Liberty's figure.
+# gave 92.9 ps, within 0.6% of the Liberty's figure.
 def liberty_at_fo4(kit_library, related, kind, timing_type):
     """A table of DOM_OR4 in the typical Liberty at the least slew and the load of four sg13g2_inv_1 inputs, as the
     kit's Liberty gives them, interpolated along the load axis, in ps."""
@@ -423,7 +423,7 @@ def liberty_at_fo4(kit_library, related, kind, timing_type):
 
 
 @pytest.mark.xfail(strict=True, reason="the FO4 of extracted sg13g2_inv_1 draws less charge up to Y's 50% point than "
-                                       "their Liberty capacitance, so the bench lies 7.1% below the Liberty")
+                                       "their Liberty capacitance, so the bench lies 6.8% below the Liberty")
 def test_evaluate_delay_against_the_liberty(typ_run, kit_library):
     # The bench's A to Y of DOM_OR4 at FO4 and the least slew, against the typical Liberty's cell_rise
     _, figures = typ_run
@@ -432,7 +432,7 @@ def test_evaluate_delay_against_the_liberty(typ_run, kit_library):
 
 
 def test_evaluate_delay_against_the_liberty_within_the_inverters_charge(typ_run, kit_library):
-    # The same comparison with room for the 7.1% that the inverters' low gate charge below threshold takes (above).
+    # The same comparison with room for the 6.8% that the inverters' low gate charge below threshold takes (above).
     # A table off by a factor of 2, or the precharge arc in its place (about twice as slow), falls outside.
     _, figures = typ_run
     expected = liberty_at_fo4(kit_library, "A", "cell_rise", "combinational")

@@ -25,7 +25,7 @@ Two commands do all the set-up and run everything:
 | `make block-sim` | runs the block's testbench in Icarus Verilog on the routed netlist |
 | `make block-sta` | times the routed block in OpenSTA at typ and slow, from build/lib/blade_typ_1p20V_25C.lib and build/lib/blade_slow_1p08V_125C.lib as `make` writes them (doc/block.md, section "Timing"); `make test` runs it after `make block` |
 | `make block-leak` | the routed block's standby leakage with CLK low at typ and slow, summed from the Liberty states of its cells and simulated on their extracted netlists joined by the routed nets; the two must agree within 10% (doc/block.md, section "Standby leakage") |
-| `python -m blade.index_study` | the index study that the delay tables' index points come from: every delay arc of every logic cell over a dense grid at all four corners, and the fewest points of each kind of cell that read it within 3% or 1.2 ps between them; writes doc/reports/liberty_index.md (about 10 minutes on 6 workers, not run in CI) |
+| `python -m blade.index_study` | the index study that the delay tables' index points come from: every delay arc of every logic cell over a dense grid at all four corners, and the fewest points of each kind of cell that read it within 3.5% or 1.4 ps between them; writes doc/reports/liberty_index.md (about 10 minutes on 6 workers, not run in CI) |
 | `python -m blade.index_study --check` | reads every delay and slew table of build/lib between its index points against a run there, and writes doc/reports/liberty_between_points.md (about 3 minutes on 6 workers, not run in CI) |
 | `python -m blade.study output_stage DOM_OR4` | the output-stage study that a domino cell is sized from (DOM_OR4 or DOM_AND2): a schematic sweep, then its front built and extracted; writes doc/reports/output_stage_CELL.md and its tables (about an hour for DOM_OR4 and half an hour for DOM_AND2 on 4 workers, not run in CI) |
 

@@ -176,14 +176,14 @@ At the stated clock every check is met at both corners.
 | Corner | Worst setup slack | Worst hold slack |
 |---|---|---|
 | typ | 0.384 ns, Z fall before CLK fall | 0.200 ns, NZ fall after CLK fall |
-| slow | 0.202 ns, Z fall before CLK fall | 0.315 ns, NZ fall after CLK fall |
+| slow | 0.203 ns, Z fall before CLK fall | 0.315 ns, NZ fall after CLK fall |
 
 | Port | Setup slack, typ | Hold slack, typ | Setup slack, slow | Hold slack, slow |
 |---|---|---|---|---|
 | D[15:0] | 0.565 ns | 0.906 ns | 0.592 to 0.593 ns | 0.873 ns |
 | EN | 0.549 ns | 0.922 ns | 0.571 ns | 0.897 ns |
 | NZ | 0.451 ns | 0.200 ns | 0.311 ns | 0.315 ns |
-| Z | 0.384 ns | 0.290 ns | 0.202 ns | 0.468 ns |
+| Z | 0.384 ns | 0.289 ns | 0.203 ns | 0.466 ns |
 
 With the CLK low phase cut to 50 ps (`CLOCK_PERIOD=1.05`), the precharge fall of the first level reaches the fall checks (setup_rising) of second_or and of input A of enable_and after CLK has risen again. The inputs of second_or fail by 40 ps at typ and 84 ps at slow, and enable_and/A by 50 ps and 100 ps. The first-level pins and enable_and/B fail as well, by 0.36 to 0.40 ns, because D and EN may fall up to 0.5 ns after CLK falls.
 
@@ -253,7 +253,7 @@ These figures come from `taskset -c 4,5 make block-leak` on the tree of commit 5
 | function | `make block-sim` on that build: 870 evaluations passed |
 | tied-input LVS | the fault patch applied to a copy of this build, `make block` there, and signoff's routed check on the result: lvs failed with an open gate on VSS, drc and every uses item passed |
 | run time | three runs of `taskset -c 0,1 make block` took 3.2 to 3.6 s, against a budget of 5 minutes; the block stage of `taskset -c 0,1 make test` took 3 s on an earlier build, before DOM_AND2 was resized and DOM_OR4_STD joined the block |
-| timing | `make JOBS=7` and `make block`, then `make block-sta` and `make block-sta CLOCK_PERIOD=1.05`, on the tree of commit 301b5f4; the constraints are from the interpolation of tests/test_sta.py on the Liberty files of that run |
+| timing | `make JOBS=7` and `make block`, then `make block-sta` and `make block-sta CLOCK_PERIOD=1.05`, on the tree of commit 5bbd32e; the constraints are from the interpolation of tests/test_sta.py on the Liberty files of that run |
 | timing at the reduced supply | `make block-sta LIBERTY_TYP=build/lib/blade_typ_0p90V_25C.lib LIBERTY_SLOW=build/lib/blade_slow_0p81V_125C.lib` on the same build |
 
 Not run: timing with wire parasitics.
@@ -281,8 +281,8 @@ block/kit/compare.py (`make block-compare`) reads both routed blocks and prints 
 | Core area (um²) | 261.27 | 168.74 |
 | Logic cells (um²) | 135.48 | 87.09 |
 | Taps (um²) | 29.03 | 0.00 |
-| D[0] rise to NZ rise, typ (ns) | 0.2484 | 0.2739 |
-| CLK rise to NZ rise, typ (ns) | 0.2608 | no clock |
+| D[0] rise to NZ rise, typ (ns) | 0.2483 | 0.2739 |
+| CLK rise to NZ rise, typ (ns) | 0.2607 | no clock |
 | Leakage, mean of 1000 words, typ (pW) | 718.4 | 823.4 |
 | Leakage, worst word, typ (pW) | 730.4 | 1290.3 |
 | Worst word, typ | D=1111 EN=1 | D=0000 EN=1 |
@@ -310,7 +310,7 @@ tests/test_block_kit.py checks the state evaluation on a hand-made netlist of on
 | zero_detect16 netlist, DEF and Liberty | `taskset -c 0,1 make JOBS=2` and `taskset -c 0,1 make block` on the tree of commit 5f5f209, with the uncommitted block/kit/ beside it, which neither reads |
 | kit block placement and routing | `taskset -c 0,1 make block-kit` on the tree of commit 2aba026, 12 s |
 | table | `taskset -c 0,1 make block-compare` on the tree of commit 2aba026, 21 s |
-| delays of zero_detect16 | `make JOBS=7`, `make block`, `make block-kit` and `make block-compare` on the tree of commit 301b5f4, whose Liberty tables have the present index; the rest of the table was the same as in the run above |
+| delays of zero_detect16 | `make JOBS=7`, `make block`, `make block-kit` and `make block-compare` on the tree of commit 5bbd32e, whose Liberty tables have the present index; the rest of the table was the same as in the run above |
 | hand sums | the state values read from both typ Liberty files and added by hand |
 
 Not run: delays at slow, delays with wire parasitics, the kit block's DRC and LVS, and a leakage simulation of either block.

@@ -21,18 +21,18 @@ A run first refuses what it cannot characterise: a corner that is not a Liberty 
 
 ## Index points
 
-Each kind of cell has its own delay index, from the index study (doc/reports/liberty_index.md, made by `python -m blade.index_study`). The study runs every delay arc of every logic cell over a dense grid of 15 slews (17 at the reduced supply) by 19 loads at both corners of a supply. It then keeps the fewest of those points from which every delay and slew table, read between its points as a timer reads it (linear along each index), lies within 3% or 1.2 ps of the dense runs, 0.6 of the 5% or 2 ps that signoff allows at the points themselves. The search starts from the two ends of each axis, adds one point at a time where it lowers the worst miss most, and at the end drops any point that the others have made spare.
+Each kind of cell has its own delay index, from the index study (doc/reports/liberty_index.md, made by `python -m blade.index_study`). The study runs every delay arc of every logic cell over a dense grid of 15 slews (17 at the reduced supply) by 19 loads at both corners of a supply. It then keeps the fewest of those points from which every delay and slew table, read between its points as a timer reads it (linear along each index), lies within 3.5% or 1.4 ps of the dense runs, 0.7 of the 5% or 2 ps that signoff allows at the points themselves. The margin is for the points between the dense ones and for a rebuild's small changes. A target of 0.6 gave 8 x 6 and 7 x 5 domino tables, which put the whole cell list past its budget (Cost and budget, below). The search starts from the two ends of each axis, adds one point at a time where it lowers the worst miss most, and at the end drops any point that the others have made spare.
 
 | Supply | Cells | Slews (ns) | Loads (pF) | Size |
 |---|---|---|---|---|
-| 1.20 and 1.08 V | domino | 0.0186, 0.0576, 0.174, 0.2517, 0.4851, 0.6408, 1.263, 2.5074 | 0.001, 0.004, 0.0085, 0.0195, 0.0519, 0.3 | 8 x 6 |
-| 1.20 and 1.08 V | static (INV_X1) | 0.0186, 0.038, 0.0771, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074 | 0.001, 0.0025, 0.006, 0.0085, 0.0155, 0.039, 0.0648, 0.144, 0.3 | 13 x 9 |
-| 0.90 and 0.81 V | domino | 0.0186, 0.3294, 0.4851, 0.9519, 1.263, 2.5074, 5.0 | 0.001, 0.004, 0.0195, 0.039, 0.3 | 7 x 5 |
-| 0.90 and 0.81 V | static (INV_X1) | 0.0186, 0.038, 0.0771, 0.0966, 0.174, 0.3294, 0.4851, 0.9519, 1.263, 2.5074, 3.7537, 5.0 | 0.001, 0.0025, 0.004, 0.006, 0.0115, 0.0195, 0.0312, 0.039, 0.0648, 0.108, 0.144, 0.3 | 12 x 12 |
+| 1.20 and 1.08 V | domino | 0.0186, 0.0576, 0.174, 0.4851, 1.263, 2.5074 | 0.001, 0.004, 0.006, 0.0195, 0.0519, 0.3 | 6 x 6 |
+| 1.20 and 1.08 V | static (INV_X1) | 0.0186, 0.038, 0.0771, 0.174, 0.3294, 0.4851, 0.9519, 1.8852, 2.5074 | 0.001, 0.0025, 0.006, 0.0085, 0.0155, 0.0195, 0.039, 0.0519, 0.108, 0.144, 0.3 | 9 x 11 |
+| 0.90 and 0.81 V | domino | 0.0186, 0.3294, 0.4851, 0.9519, 1.8852, 5.0 | 0.001, 0.004, 0.0195, 0.039, 0.3 | 6 x 5 |
+| 0.90 and 0.81 V | static (INV_X1) | 0.0186, 0.038, 0.0771, 0.0966, 0.174, 0.2517, 0.4851, 0.6408, 1.263, 2.5074, 3.7537, 5.0 | 0.001, 0.0025, 0.006, 0.0115, 0.0195, 0.0312, 0.0648, 0.0864, 0.144, 0.3 | 12 x 10 |
 
 Every index starts and ends on the kit's first and last points (0.0186 to 2.5074 ns and 1 fF to 0.3 pF), so blade and kit cells are timed over the same ranges. At the reduced supply the slews run on to 5 ns, because Y's own slew at the last load reaches 5.15 ns at slow_low (DOM_OR4's precharge, in a 7 by 7 trial on the kit's points at commit 39d680d). DOM_AND2's precharge slew at 0.3 pF is slower still (8.82 ns at slow_low, 4.66 ns at typ_low). The Liberty sets default_max_transition at the last slew point, as the kit does, so a timer flags a load that makes a slower edge, and the tables stop short of such edges.
 
-The inverter needs the most points. With a slow input edge its Y moves while A is still ramping, so its delay bends steeply with load below about 40 fF and with slew. A domino cell's output stage switches only once X has fallen, so its delay is close to straight in load above 20 fF, and a single interval from 51.9 fF (39 fF at the reduced supply) to 0.3 pF meets the target. Each index gets its own Liberty templates (TIMING_DELAY_8x6ds1 and TIMING_DELAY_13x9ds1 at the full supply, for example).
+The inverter needs the most points. With a slow input edge its Y moves while A is still ramping, so its delay bends with load and with slew over most of the range, and most at light loads. A domino cell's output stage switches only once X has fallen, so its delay is close to straight in load above 20 fF, and a single interval from 51.9 fF (39 fF at the reduced supply) to 0.3 pF meets the target. Each index gets its own Liberty templates (TIMING_DELAY_6x6ds1 and TIMING_DELAY_9x11ds1 at the full supply, for example).
 
 doc/reports/liberty_between_points.md reads every delay and slew table of the written Liberty files at the middle of each of its index cells and sets it against a run of the same bench there (`python -m blade.index_study --check`). tests/test_between_points.py does the same for INV_X1 at all four corners in CI, over every index cell up to 64.8 fF and 2.5074 ns, and holds each point within 5% or 2 ps.
 
@@ -82,7 +82,7 @@ signoff simulates setup_rising and hold_rising at one table point each. It does 
 
 ## Evaluate delay against the comparison bench
 
-benches/kit_compare.sp times A to Y of DOM_OR4 at typ with four sg13g2_inv_1 as the load and the least slew, and gave 86.1 ps, where the typical Liberty gives 92.7 ps at the kit's pin capacitance of four sg13g2_inv_1 inputs (11.47 fF), 7.1% more. The extracted inverters draw the charge of only 8.8 fF up to Y's 50% point, because their gate capacitance is low below threshold, and an ideal 11.47 fF load gave 92.9 ps in a hand run. tests/test_kit_compare.py keeps the 5% comparison as a listed miss (a strict xfail with that reason), and holds the two within 10%, which a table off by a factor of 2, or the precharge arc in the evaluate arc's place, would not meet.
+benches/kit_compare.sp times A to Y of DOM_OR4 at typ with four sg13g2_inv_1 as the load and the least slew, and gave 86.1 ps, where the typical Liberty gives 92.4 ps at the kit's pin capacitance of four sg13g2_inv_1 inputs (11.47 fF), 6.8% more. The extracted inverters draw the charge of only 8.8 fF up to Y's 50% point, because their gate capacitance is low below threshold, and an ideal 11.47 fF load gave 92.9 ps in a hand run. tests/test_kit_compare.py keeps the 5% comparison as a listed miss (a strict xfail with that reason), and holds the two within 10%, which a table off by a factor of 2, or the precharge arc in the evaluate arc's place, would not meet.
 
 ## Capacitance, energy and leakage
 
@@ -161,18 +161,18 @@ The delays read from the Liberty files are from the present lib/ (see Delay belo
 
 ### Delay
 
-The delays are read from each Liberty file at the least slew (0.0186 ns) and at the load of four sg13g2_inv_1 inputs, 11.47 fF from the pin capacitance in the kit's typical Liberty, interpolated along the load axis. The data arc is that of the slowest input, D of DOM_OR4 and B of DOM_AND2 at every corner. These figures were read with blade.liberty (`Table.interpolated()`) from the Liberty files of `make char` on the tree of commit 301b5f4, which are those in lib/.
+The delays are read from each Liberty file at the least slew (0.0186 ns) and at the load of four sg13g2_inv_1 inputs, 11.47 fF from the pin capacitance in the kit's typical Liberty, interpolated along the load axis. The data arc is that of the slowest input, D of DOM_OR4 and B of DOM_AND2 at every corner. These figures were read with blade.liberty (`Table.interpolated()`) from the Liberty files of `make char` on the tree of commit 5bbd32e, which are those in lib/.
 
 Delay in ps, from the Liberty files:
 
 | Cell | Arc | typ, 1.20 V | typ_low, 0.90 V | Ratio | slow, 1.08 V | slow_low, 0.81 V | Ratio |
 |---|---|---|---|---|---|---|---|
-| DOM_OR4 | D to Y | 92.7 | 189.1 | 2.04 | 145.0 | 324.7 | 2.24 |
-| DOM_OR4 | CLK rise to Y rise | 104.3 | 211.9 | 2.03 | 163.8 | 364.6 | 2.23 |
-| DOM_OR4 | CLK fall to Y fall (precharge) | 180.9 | 348.7 | 1.93 | 285.3 | 601.2 | 2.11 |
-| DOM_AND2 | B to Y | 102.5 | 203.3 | 1.98 | 158.3 | 344.9 | 2.18 |
-| DOM_AND2 | CLK rise to Y rise | 110.5 | 218.4 | 1.98 | 171.1 | 370.9 | 2.17 |
-| DOM_AND2 | CLK fall to Y fall (precharge) | 177.2 | 343.2 | 1.94 | 286.1 | 612.9 | 2.14 |
+| DOM_OR4 | D to Y | 92.5 | 189.1 | 2.04 | 144.7 | 324.7 | 2.24 |
+| DOM_OR4 | CLK rise to Y rise | 104.1 | 211.9 | 2.04 | 163.4 | 364.6 | 2.23 |
+| DOM_OR4 | CLK fall to Y fall (precharge) | 180.4 | 348.7 | 1.93 | 284.6 | 601.2 | 2.11 |
+| DOM_AND2 | B to Y | 102.3 | 203.3 | 1.99 | 158.1 | 344.9 | 2.18 |
+| DOM_AND2 | CLK rise to Y rise | 110.3 | 218.4 | 1.98 | 170.9 | 370.9 | 2.17 |
+| DOM_AND2 | CLK fall to Y fall (precharge) | 176.9 | 343.2 | 1.94 | 285.6 | 612.9 | 2.15 |
 | INV_X1 | A to Y, Y rising | 49.2 | 87.4 | 1.77 | 73.3 | 143.1 | 1.95 |
 | INV_X1 | A to Y, Y falling | 41.7 | 76.9 | 1.84 | 64.3 | 130.0 | 2.02 |
 

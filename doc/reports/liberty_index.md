@@ -1,6 +1,6 @@
 # Index points of the delay and slew tables
 
-Made by `python -m blade.index_study` on the tree of commit 301b5f4. For each supply, every delay arc of every logic cell is run on its extracted netlist over a dense grid at both of the supply's corners, with the benches of `blade char`. Each kind of cell then gets the index that is chosen from the dense points, and every figure below is the worst excess over the dense grid: the distance of a table read between its points from the dense run, over the allowance of 5% or 2 ps. The target is 0.6.
+Made by `python -m blade.index_study` on the tree of commit 5bbd32e. For each supply, every delay arc of every logic cell is run on its extracted netlist over a dense grid at both of the supply's corners, with the benches of `blade char`. Each kind of cell then gets the index that is chosen from the dense points, and every figure below is the worst excess over the dense grid: the distance of a table read between its points from the dense run, over the allowance of 5% or 2 ps. The target is 0.7.
 
 ## typ and slow
 
@@ -9,9 +9,9 @@ Dense grid: 15 slews by 19 loads, run on the tree of commit 301b5f4 in 268 s on 
 | Cells | Index | Slews (ns) | Loads (pF) | Points | Worst excess | At |
 |---|---|---|---|---|---|---|
 | static | first release | 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 | 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 | 7 x 7 | 3.44 | typ INV_X1 A to Y cell_rise, 1.8852 ns, 0.006 pF |
-| static | chosen | 0.0186, 0.038, 0.0771, 0.1353, 0.174, 0.2517, 0.3294, 0.4851, 0.6408, 0.9519, 1.263, 1.8852, 2.5074 | 0.001, 0.0025, 0.006, 0.0085, 0.0155, 0.039, 0.0648, 0.144, 0.3 | 13 x 9 | 0.56 | slow INV_X1 A to Y fall_transition, 0.0576 ns, 0.004 pF |
+| static | chosen | 0.0186, 0.038, 0.0771, 0.174, 0.3294, 0.4851, 0.9519, 1.8852, 2.5074 | 0.001, 0.0025, 0.006, 0.0085, 0.0155, 0.0195, 0.039, 0.0519, 0.108, 0.144, 0.3 | 9 x 11 | 0.65 | typ INV_X1 A to Y cell_rise, 1.263 ns, 0.0648 pF |
 | domino | first release | 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 | 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 | 7 x 7 | 1.40 | typ DOM_AND2 A to Y cell_rise, 1.8852 ns, 0.0085 pF |
-| domino | chosen | 0.0186, 0.0576, 0.174, 0.2517, 0.4851, 0.6408, 1.263, 2.5074 | 0.001, 0.004, 0.0085, 0.0195, 0.0519, 0.3 | 8 x 6 | 0.53 | typ DOM_AND2 A to Y cell_rise, 0.0966 ns, 0.0025 pF |
+| domino | chosen | 0.0186, 0.0576, 0.174, 0.4851, 1.263, 2.5074 | 0.001, 0.004, 0.006, 0.0195, 0.0519, 0.3 | 6 x 6 | 0.67 | typ DOM_OR4_STD CLK fall to Y fall_transition, 0.2517 ns, 0.001 pF |
 
 Steps for the static cells:
 
@@ -30,14 +30,12 @@ Steps for the static cells:
 | add | slew 1.8852 | 1.13 | typ INV_X1 A to Y fall_transition, 0.3294 ns, 0.0648 pF |
 | add | slew 0.3294 | 1.06 | slow INV_X1 A to Y rise_transition, 0.038 ns, 0.001 pF |
 | add | slew 0.038 | 1.04 | typ INV_X1 A to Y cell_rise, 1.263 ns, 0.0648 pF |
-| add | load 0.0648 | 0.88 | slow INV_X1 A to Y cell_rise, 1.263 ns, 0.0234 pF |
+| add | load 0.0519 | 0.88 | slow INV_X1 A to Y cell_rise, 1.263 ns, 0.0234 pF |
 | add | slew 1.263 | 0.85 | typ INV_X1 A to Y cell_rise, 0.6408 ns, 0.0234 pF |
-| add | slew 0.6408 | 0.84 | slow INV_X1 A to Y fall_transition, 0.1353 ns, 0.0085 pF |
-| add | slew 0.1353 | 0.81 | slow INV_X1 A to Y fall_transition, 0.2517 ns, 0.0234 pF |
-| add | slew 0.2517 | 0.73 | typ INV_X1 A to Y cell_rise, 2.5074 ns, 0.18 pF |
-| add | load 0.144 | 0.63 | slow INV_X1 A to Y fall_transition, 0.0966 ns, 0.0085 pF |
-| add | load 0.0085 | 0.56 | slow INV_X1 A to Y fall_transition, 0.0576 ns, 0.004 pF |
-| drop | load 0.108 | 0.56 | slow INV_X1 A to Y fall_transition, 0.0576 ns, 0.004 pF |
+| add | load 0.0195 | 0.84 | slow INV_X1 A to Y fall_transition, 0.1353 ns, 0.0085 pF |
+| add | load 0.0085 | 0.73 | typ INV_X1 A to Y cell_rise, 2.5074 ns, 0.18 pF |
+| add | load 0.144 | 0.65 | slow INV_X1 A to Y fall_transition, 0.1353 ns, 0.0115 pF |
+| drop | slew 1.263 | 0.65 | typ INV_X1 A to Y cell_rise, 1.263 ns, 0.0648 pF |
 
 Steps for the domino cells:
 
@@ -51,20 +49,18 @@ Steps for the domino cells:
 | add | load 0.0519 | 1.26 | typ DOM_AND2 A to Y cell_rise, 1.8852 ns, 0.006 pF |
 | add | load 0.004 | 1.01 | typ DOM_AND2 A to Y cell_rise, 0.0771 ns, 0.001 pF |
 | add | slew 0.0576 | 0.76 | typ DOM_AND2 A to Y cell_rise, 1.8852 ns, 0.0085 pF |
-| add | load 0.0085 | 0.67 | typ DOM_OR4_STD CLK fall to Y fall_transition, 0.2517 ns, 0.001 pF |
-| add | slew 0.2517 | 0.65 | typ DOM_AND2 A to Y cell_rise, 0.9519 ns, 0.0025 pF |
-| add | slew 0.6408 | 0.53 | typ DOM_AND2 A to Y cell_rise, 0.0966 ns, 0.0025 pF |
+| add | load 0.006 | 0.67 | typ DOM_OR4_STD CLK fall to Y fall_transition, 0.2517 ns, 0.001 pF |
 
 | Corner | Cell | Worst table, first release | Excess | Worst table, chosen index | Excess |
 |---|---|---|---|---|---|
-| typ | INV_X1 | A to Y cell_rise | 3.44 | A to Y cell_rise | 0.53 |
-| slow | INV_X1 | A to Y cell_rise | 3.43 | A to Y fall_transition | 0.56 |
-| typ | DOM_AND2 | A to Y cell_rise | 1.40 | A to Y cell_rise | 0.53 |
-| typ | DOM_OR4 | CLK rise to Y rise_transition | 1.07 | C to Y rise_transition | 0.47 |
-| typ | DOM_OR4_STD | CLK rise to Y rise_transition | 1.06 | D to Y rise_transition | 0.46 |
-| slow | DOM_AND2 | A to Y rise_transition | 1.31 | A to Y cell_rise | 0.45 |
-| slow | DOM_OR4 | C to Y cell_rise | 0.92 | C to Y rise_transition | 0.41 |
-| slow | DOM_OR4_STD | C to Y cell_rise | 0.89 | D to Y rise_transition | 0.40 |
+| typ | INV_X1 | A to Y cell_rise | 3.44 | A to Y cell_rise | 0.65 |
+| slow | INV_X1 | A to Y cell_rise | 3.43 | A to Y fall_transition | 0.65 |
+| typ | DOM_AND2 | A to Y cell_rise | 1.40 | A to Y cell_rise | 0.65 |
+| typ | DOM_OR4 | CLK rise to Y rise_transition | 1.07 | CLK fall to Y fall_transition | 0.66 |
+| typ | DOM_OR4_STD | CLK rise to Y rise_transition | 1.06 | CLK fall to Y fall_transition | 0.67 |
+| slow | DOM_AND2 | A to Y rise_transition | 1.31 | A to Y cell_rise | 0.58 |
+| slow | DOM_OR4 | C to Y cell_rise | 0.92 | A to Y cell_rise | 0.53 |
+| slow | DOM_OR4_STD | C to Y cell_rise | 0.89 | A to Y cell_rise | 0.53 |
 
 ## typ_low and slow_low
 
@@ -73,9 +69,9 @@ Dense grid: 17 slews by 19 loads, run on the tree of commit 301b5f4 in 359 s on 
 | Cells | Index | Slews (ns) | Loads (pF) | Points | Worst excess | At |
 |---|---|---|---|---|---|---|
 | static | first release | 0.0186, 0.174, 0.6408, 2.5074, 5 | 0.001, 0.0234, 0.0648, 0.18, 0.3 | 5 x 5 | 4.31 | typ_low INV_X1 A to Y cell_rise, 1.263 ns, 0.006 pF |
-| static | chosen | 0.0186, 0.038, 0.0771, 0.0966, 0.174, 0.3294, 0.4851, 0.9519, 1.263, 2.5074, 3.7537, 5 | 0.001, 0.0025, 0.004, 0.006, 0.0115, 0.0195, 0.0312, 0.039, 0.0648, 0.108, 0.144, 0.3 | 12 x 12 | 0.60 | slow_low INV_X1 A to Y fall_transition, 1.8852 ns, 0.0519 pF |
+| static | chosen | 0.0186, 0.038, 0.0771, 0.0966, 0.174, 0.2517, 0.4851, 0.6408, 1.263, 2.5074, 3.7537, 5 | 0.001, 0.0025, 0.006, 0.0115, 0.0195, 0.0312, 0.0648, 0.0864, 0.144, 0.3 | 12 x 10 | 0.69 | slow_low INV_X1 A to Y fall_transition, 0.9519 ns, 0.039 pF |
 | domino | first release | 0.0186, 0.174, 0.6408, 2.5074, 5 | 0.001, 0.0234, 0.0648, 0.18, 0.3 | 5 x 5 | 1.46 | slow_low DOM_OR4 CLK fall to Y fall_transition, 1.263 ns, 0.001 pF |
-| domino | chosen | 0.0186, 0.3294, 0.4851, 0.9519, 1.263, 2.5074, 5 | 0.001, 0.004, 0.0195, 0.039, 0.3 | 7 x 5 | 0.59 | typ_low DOM_AND2 A to Y rise_transition, 0.174 ns, 0.001 pF |
+| domino | chosen | 0.0186, 0.3294, 0.4851, 0.9519, 1.8852, 5 | 0.001, 0.004, 0.0195, 0.039, 0.3 | 6 x 5 | 0.67 | typ_low DOM_AND2 CLK rise to Y rise_transition, 3.7537 ns, 0.001 pF |
 
 Steps for the static cells:
 
@@ -94,14 +90,12 @@ Steps for the static cells:
 | add | load 0.0312 | 1.54 | slow_low INV_X1 A to Y fall_transition, 0.3294 ns, 0.0085 pF |
 | add | load 0.0115 | 1.32 | slow_low INV_X1 A to Y fall_transition, 0.1353 ns, 0.0025 pF |
 | add | load 0.0025 | 1.22 | slow_low INV_X1 A to Y fall_transition, 0.3294 ns, 0.0085 pF |
-| add | slew 0.3294 | 0.98 | typ_low INV_X1 A to Y rise_transition, 0.038 ns, 0.001 pF |
+| add | slew 0.2517 | 0.98 | typ_low INV_X1 A to Y rise_transition, 0.038 ns, 0.001 pF |
 | add | slew 0.038 | 0.90 | slow_low INV_X1 A to Y fall_transition, 0.9519 ns, 0.039 pF |
-| add | slew 0.9519 | 0.86 | slow_low INV_X1 A to Y fall_transition, 0.1353 ns, 0.001 pF |
+| add | slew 0.6408 | 0.86 | slow_low INV_X1 A to Y fall_transition, 0.1353 ns, 0.001 pF |
 | add | slew 0.0966 | 0.76 | slow_low INV_X1 A to Y fall_transition, 1.8852 ns, 0.0864 pF |
-| add | load 0.108 | 0.73 | typ_low INV_X1 A to Y fall_transition, 0.6408 ns, 0.039 pF |
-| add | load 0.039 | 0.71 | typ_low INV_X1 A to Y fall_transition, 3.7537 ns, 0.24 pF |
-| add | slew 3.7537 | 0.65 | typ_low INV_X1 A to Y cell_rise, 1.8852 ns, 0.004 pF |
-| add | load 0.004 | 0.60 | slow_low INV_X1 A to Y fall_transition, 1.8852 ns, 0.0519 pF |
+| add | load 0.0864 | 0.71 | typ_low INV_X1 A to Y fall_transition, 3.7537 ns, 0.24 pF |
+| add | slew 3.7537 | 0.69 | slow_low INV_X1 A to Y fall_transition, 0.9519 ns, 0.039 pF |
 
 Steps for the domino cells:
 
@@ -111,19 +105,18 @@ Steps for the domino cells:
 | add | slew 0.9519 | 3.39 | typ_low DOM_AND2 A to Y rise_transition, 5 ns, 0.0195 pF |
 | add | load 0.0195 | 2.13 | typ_low DOM_OR4 A to Y rise_transition, 0.3294 ns, 0.001 pF |
 | add | slew 0.3294 | 1.78 | typ_low DOM_OR4 CLK fall to Y cell_fall, 2.5074 ns, 0.006 pF |
-| add | slew 2.5074 | 1.50 | typ_low DOM_OR4 D to Y rise_transition, 5 ns, 0.0519 pF |
-| add | load 0.039 | 1.07 | slow_low DOM_AND2 A to Y rise_transition, 2.5074 ns, 0.006 pF |
+| add | slew 1.8852 | 1.50 | typ_low DOM_OR4 D to Y rise_transition, 5 ns, 0.0519 pF |
+| add | load 0.039 | 1.05 | typ_low DOM_AND2 A to Y rise_transition, 1.8852 ns, 0.006 pF |
 | add | load 0.004 | 0.95 | typ_low DOM_OR4 CLK fall to Y fall_transition, 0.6408 ns, 0.001 pF |
-| add | slew 0.4851 | 0.70 | slow_low DOM_OR4 CLK fall to Y fall_transition, 1.263 ns, 0.001 pF |
-| add | slew 1.263 | 0.59 | typ_low DOM_AND2 A to Y rise_transition, 0.174 ns, 0.001 pF |
+| add | slew 0.4851 | 0.67 | typ_low DOM_AND2 CLK rise to Y rise_transition, 3.7537 ns, 0.001 pF |
 
 | Corner | Cell | Worst table, first release | Excess | Worst table, chosen index | Excess |
 |---|---|---|---|---|---|
-| typ_low | INV_X1 | A to Y cell_rise | 4.31 | A to Y fall_transition | 0.59 |
-| slow_low | INV_X1 | A to Y cell_rise | 3.96 | A to Y fall_transition | 0.60 |
-| typ_low | DOM_AND2 | A to Y rise_transition | 1.20 | A to Y rise_transition | 0.59 |
-| typ_low | DOM_OR4 | CLK fall to Y cell_fall | 1.22 | D to Y rise_transition | 0.55 |
-| typ_low | DOM_OR4_STD | CLK fall to Y cell_fall | 1.22 | CLK fall to Y fall_transition | 0.55 |
-| slow_low | DOM_AND2 | A to Y rise_transition | 1.24 | A to Y rise_transition | 0.55 |
-| slow_low | DOM_OR4 | CLK fall to Y fall_transition | 1.46 | CLK rise to Y rise_transition | 0.41 |
-| slow_low | DOM_OR4_STD | CLK fall to Y fall_transition | 1.46 | CLK rise to Y rise_transition | 0.41 |
+| typ_low | INV_X1 | A to Y cell_rise | 4.31 | A to Y cell_rise | 0.65 |
+| slow_low | INV_X1 | A to Y cell_rise | 3.96 | A to Y fall_transition | 0.69 |
+| typ_low | DOM_AND2 | A to Y rise_transition | 1.20 | CLK rise to Y rise_transition | 0.67 |
+| typ_low | DOM_OR4 | CLK fall to Y cell_fall | 1.22 | A to Y rise_transition | 0.64 |
+| typ_low | DOM_OR4_STD | CLK fall to Y cell_fall | 1.22 | CLK rise to Y rise_transition | 0.65 |
+| slow_low | DOM_AND2 | A to Y rise_transition | 1.24 | A to Y rise_transition | 0.54 |
+| slow_low | DOM_OR4 | CLK fall to Y fall_transition | 1.46 | CLK fall to Y fall_transition | 0.56 |
+| slow_low | DOM_OR4_STD | CLK fall to Y fall_transition | 1.46 | CLK fall to Y fall_transition | 0.55 |

@@ -52,7 +52,6 @@ SETTLE_NS = 0.3
 SETTLE_NS_PER_PF = 12.0
 OUTPUT_EDGE_NS = 0.02            # a rough slew of Y at no load, and for each pF
 OUTPUT_EDGE_NS_PER_PF = 3.0
-EDGE_STEPS = 5                  # largest steps across that edge
 MOST_STEP_NS = 0.025             # largest time step of a constraint run
 LONGER_RUNS = 2                 # a run whose Y has not settled is run again, three times as long
 SETTLE_SCALE = {"typ": 1.0, "slow": 1.6, "typ_low": 2.5, "slow_low": 4.0}
@@ -259,7 +258,7 @@ def pwl(points):
 def time_step(ramp, load):
     """The largest step of a run: a tenth of the input ramp, and finer where a light load makes Y's edge fast, since
     ngspice's measures interpolate between the points it keeps."""
-    return min(ramp / 10, max(MOST_STEP_NS / 10, (OUTPUT_EDGE_NS + OUTPUT_EDGE_NS_PER_PF * load) / EDGE_STEPS))
+    return min(ramp / 10, max(MOST_STEP_NS / 10, (OUTPUT_EDGE_NS + OUTPUT_EDGE_NS_PER_PF * load) / 8))
 
 
 def settle(corner, load):

@@ -107,42 +107,45 @@ Every table runs in one ngspice process in pipe mode, in its own folder under bu
 
 ## Cost and budget
 
-The plan's budget is the whole cell list (six domino cells with 23 data pins, and the static cells) at all four Liberty corners in 20 minutes on 2 cores. We measured the cost of a run on the extracted DOM_OR4 first, whole cell at each corner on one worker, with `taskset -c N blade char --cells DOM_OR4 --corner CORNER --jobs 1 --out build/probe/CORNER` at commit 39d680d (every session's start-up included):
+The plan's budget is the whole cell list (six domino cells with 23 data pins, and the static cells) at all four Liberty corners in 20 minutes on 2 cores. A delay run costs more at light loads, because its largest step follows Y's fast edge for the whole run (Runs, above), so the cost of a run is measured for each kind of run. We characterised the first release on two workers with nothing else on the machine, with `taskset -c 0,1 blade char --corner typ --corner slow --vdd 1.2 --jobs 2 --out build/probe_final` and the same with `--vdd low`, on the tree of commit c311311, whose tables are those of 5bbd32e. Each table's time was read from its run folder, and the cost of a run is the table's time over its runs, in core-seconds with the session's start-up:
 
-| Corner | Runs | Seconds | Seconds a run |
-|---|---|---|---|
-| typ | 604 | 54 | 0.089 |
-| slow | 617 | 68 | 0.110 |
-| typ_low | 616 | 84 | 0.136 |
-| slow_low | 625 | 111 | 0.178 |
+| Kind of run | typ | slow | typ_low | slow_low |
+|---|---|---|---|---|
+| data arc of a domino cell | 0.146 | 0.176 | 0.261 | 0.309 |
+| CLK arc, with its side-state picks | 0.136 | 0.173 | 0.234 | 0.290 |
+| static arc (INV_X1, both edges in one run) | 0.057 | 0.073 | 0.106 | 0.131 |
+| constraint search | 0.081 | 0.091 | 0.139 | 0.166 |
+| quiet input edge | 0.107 | 0.110 | 0.101 | 0.136 |
+| first release, runs | 1,768 | 1,799 | 1,756 | 1,780 |
+| first release, seconds on 2 workers | 93 | 109 | 150 | 182 |
 
-At the plan's first sizes (7 by 7 delay tables, 4 by 4 constraint tables, and a search of about 14 runs a point from a cold start) the constraint searches alone would take most of the budget. Three things bring them down: the prediction from the neighbouring answers, the resolution that grows with the ramp, and the sharing between alike inputs. A full constraint table took 71 to 88 runs in the first-release run below (78 on average, about 5 a point), and a shared input 3 to 4 runs a table. The delay and slew tables stay at the kit's 7 by 7 at typ and slow, and the constraint tables at 4 by 4. The low-supply corners use 5 by 5 delay tables, as the plan states, and the same 4 by 4 constraint tables over their own slews.
+At the plan's first sizes (7 by 7 delay tables, 4 by 4 constraint tables, and a search of about 14 runs a point from a cold start) the constraint searches alone would take most of the budget. Three things bring them down: the prediction from the neighbouring answers, the resolution that grows with the ramp, and the sharing between alike inputs. A full constraint table takes 71 to 88 runs (78 on average, about 5 a point), and a shared input 3 to 4 runs a table. The constraint tables are 4 by 4, and the delay tables take the index study's points (Index points, above).
 
-The whole list, with the later cells counted as the first release ran (DOM_OR8's inputs alike as DOM_OR4's are, DOM_AND4's all searched, INV_X4 and BUF_X4 with one arc each):
+The whole list, with the later cells counted as the first release ran (DOM_OR8's inputs alike as DOM_OR4's are, DOM_AND4's all searched, INV_X4 and BUF_X4 with one arc each and INV_X1's index):
 
 | Part | Runs at typ, slow | Runs at typ_low, slow_low |
 |---|---|---|
-| data arcs, 23 inputs | 1,127 | 575 |
-| CLK arcs of 6 cells, with 35 side-state picks | 623 | 335 |
-| static arcs of INV_X1, INV_X4 and BUF_X4 | 147 | 75 |
+| data arcs, 23 inputs | 828 | 690 |
+| CLK arcs of 6 cells, with 35 side-state picks | 467 | 395 |
+| static arcs of INV_X1, INV_X4 and BUF_X4 | 297 | 360 |
 | constraint tables of the 10 searched inputs, 3 each | 2,340 | 2,340 |
 | shared constraint checks of the other 13 inputs | 143 | 143 |
-| quiet input edges of 29 pins | 203 | 203 |
+| quiet input edges of 29 pins | 174 | 174 |
 | leakage, 10 cells | 10 | 10 |
-| total | 4,593 | 3,681 |
+| total | 4,259 | 4,112 |
 
-At the cost of a run that the first release took in CI (the table below: 0.091, 0.103, 0.166 and 0.201 s a run on one core, the pool's idle ends included), this is 418 s at typ, 473 s at slow, 611 s at typ_low and 740 s at slow_low, 2,242 core-seconds, or 18.7 minutes on 2 cores. That is inside the 20-minute budget, so no table was cut. The constraint searches take about three fifths of it, so a cut, if the later cells need one, starts there. (At the probe's cost above, measured before the low corners had their own index, the projection was 17.3 minutes.)
+At the costs above, with the pool's idle ends (2.4 to 3.8% in the same runs), this is 438 core-seconds at typ, 506 at slow, 691 at typ_low and 830 at slow_low, 2,465 in all, or 20.5 minutes on 2 cores. That is at the budget, half a minute past it. Most of the rise over the first release's index is at the reduced supply, where INV_X1's 12 x 10 table and the domino cells' light loads meet the slowest edges. With the first release's index (the kit's 7 by 7, and 5 by 5 at the reduced supply) the same list comes to about 19 minutes, from the same measurement of the tree of commit d225b4c at typ and typ_low and the ratios above for slow and slow_low. The constraint searches take about half of the whole list's time, so a cut, if the later cells need one, starts there.
 
 The files in lib/ were written by `make char`, and signoff's rebuilt check compares them with those that `.ci/run` rebuilds. CI prints each corner's time at every landing. For the first release (INV_X1, DOM_AND2, DOM_OR4, DOM_OR4_STD and the physical cells):
 
-| Corner | Runs | Seconds on 2 workers | Seconds a run (core) | Minutes |
-|---|---|---|---|---|
-| typ | 1,939 | 88 | 0.091 | 1.5 |
-| slow | 1,970 | 101 | 0.103 | 1.7 |
-| typ_low | 1,568 | 130 | 0.166 | 2.2 |
-| slow_low | 1,592 | 160 | 0.201 | 2.7 |
+| Corner | Runs | Seconds on 2 workers | Minutes |
+|---|---|---|---|
+| typ | 1,768 | 102 | 1.7 |
+| slow | 1,799 | 123 | 2.1 |
+| typ_low | 1,756 | 170 | 2.8 |
+| slow_low | 1,780 | 194 | 3.2 |
 
-These are from `.ci/run` on a clean clone of commit 4bb3807 on two cores, where the characterisation stage took 500 s with its rebuild of the views. signoff's liberty, arcs and logic checks passed at all four corners in the same run.
+These are from `.ci/run` on a clean clone of commit 2e641e8 on two cores, where the characterisation stage took 615 s with its rebuild of the views. signoff's liberty, arcs and logic checks passed at all four corners in the same run. CI's two cores took 7 to 13% longer than the two of the measurement above, on the same machine with nothing else running.
 
 ## Reduced supply
 

@@ -18,7 +18,7 @@ DENSE = {"1.2": char.Index(DENSE_SLEWS, DENSE_LOADS, ()), "low": char.Index(LOW_
 
 # The chosen index must read the dense grid within this many allowances (3.5% or 1.4 ps), so that the points that lie
 # between the dense ones, and a rebuild's small changes, still fall inside the allowance. 0.6 gave 8 x 6 and 7 x 5
-# domino tables, which put the whole cell list past its characterisation budget.
+# domino tables, about two minutes more for the whole cell list, whose characterisation is at its budget with 0.7.
 TARGET = 0.7
 
 

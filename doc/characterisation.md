@@ -21,7 +21,7 @@ A run first refuses what it cannot characterise: a corner that is not a Liberty 
 
 ## Index points
 
-Each kind of cell has its own delay index, from the index study (doc/reports/liberty_index.md, made by `python -m blade.index_study`). The study runs every delay arc of every logic cell over a dense grid of 15 slews (17 at the reduced supply) by 19 loads at both corners of a supply. It then keeps the fewest of those points from which every delay and slew table, read between its points as a timer reads it (linear along each index), lies within 3.5% or 1.4 ps of the dense runs, 0.7 of the 5% or 2 ps that signoff allows at the points themselves. The margin is for the points between the dense ones and for a rebuild's small changes. A target of 0.6 gave 8 x 6 and 7 x 5 domino tables, which put the whole cell list past its budget (Cost and budget, below). The search starts from the two ends of each axis, adds one point at a time where it lowers the worst miss most, and at the end drops any point that the others have made spare.
+Each kind of cell has its own delay index, from the index study (doc/reports/liberty_index.md, made by `python -m blade.index_study`). The study runs every delay arc of every logic cell over a dense grid of 15 slews (17 at the reduced supply) by 19 loads at both corners of a supply. It then keeps the fewest of those points from which every delay and slew table, read between its points as a timer reads it (linear along each index), lies within 3.5% or 1.4 ps of the dense runs, 0.7 of the 5% or 2 ps that signoff allows at the points themselves. The margin is for the points between the dense ones and for a rebuild's small changes. A target of 0.6 gave 8 x 6 and 7 x 5 domino tables, about two minutes more for the whole cell list by the costs of a run in Cost and budget below, where the list is at its budget with 0.7. The search starts from the two ends of each axis, adds one point at a time where it lowers the worst miss most, and at the end drops any point that the others have made spare.
 
 | Supply | Cells | Slews (ns) | Loads (pF) | Size |
 |---|---|---|---|---|

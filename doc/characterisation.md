@@ -145,7 +145,7 @@ The files in lib/ were written by `make char`, and signoff's rebuilt check compa
 | typ_low | 1,756 | 170 | 2.8 |
 | slow_low | 1,780 | 194 | 3.2 |
 
-These are from `.ci/run` on a clean clone of commit 2e641e8 on two cores, where the characterisation stage took 615 s with its rebuild of the views. signoff's liberty, arcs and logic checks passed at all four corners in the same run. CI's two cores took 7 to 13% longer than the two of the measurement above, on the same machine with nothing else running.
+These are from `.ci/run` on a clean clone of commit 2e641e8 on two cores, where the characterisation stage took 615 s with its rebuild of the views. signoff's liberty, arcs and logic checks passed at all four corners in the same run. In that run CI's two cores took 7 to 13% longer than the two of the measurement above, on the same machine with nothing else running. The run on commit 022373d took 90, 104, 155 and 181 s, within 5% of that measurement.
 
 ## Reduced supply
 

@@ -115,6 +115,28 @@ def test_every_delay_arc_of_a_cell_is_found_in_a_written_library(name, arcs, tmp
         assert set(between.tables(liberty.read(written), name, arc)) == set(arc.kinds)
 
 
+def made_up_library(tmp_path):
+    return liberty.read(liberty_writer.write(json.loads((ROOT / "tests" / "cases" / "char" / "typ.json").read_text()),
+                                             tmp_path / "typ.lib"))
+
+
+def test_a_reach_below_every_index_cell_stops_before_any_run(tmp_path):
+    cell = char.Cell(library.spec("INV_X1"), None, [], 0.0)
+    arc = between.Arc("A to Y", "A", "combinational", ("cell_rise",), lambda folder, axes: pytest.fail("ran"))
+    # the made-up inverter's first slew interval ends at 0.038 ns and its first load interval at 6 fF
+    with pytest.raises(BladeError, match="no index cell lies within"):
+        between.compare(made_up_library(tmp_path), cell, spice.CORNERS["typ"], arc, tmp_path, 0.0379, None)
+    with pytest.raises(BladeError, match="no index cell lies within"):
+        between.compare(made_up_library(tmp_path), cell, spice.CORNERS["typ"], arc, tmp_path, None, 0.0059)
+
+
+def test_a_missing_table_stops(tmp_path):
+    cell = char.Cell(library.spec("DOM_AND2"), None, [], 0.0)
+    arc = between.Arc("A to Y", "A", "combinational", ("cell_fall",), lambda folder, axes: pytest.fail("ran"))
+    with pytest.raises(BladeError, match="has 0 cell_fall tables"):
+        between.compare(made_up_library(tmp_path), cell, spice.CORNERS["typ"], arc, tmp_path)
+
+
 def test_cells_with_no_arcs_have_none():
     assert between.arcs(char.Cell(library.spec("FILL1"), None, [], 0.0), spice.CORNERS["typ"]) == []
 
@@ -127,10 +149,10 @@ def test_cells_with_no_arcs_have_none():
 @pytest.mark.parametrize("corner", LIBERTY_CORNERS)
 def test_inv_x1_between_its_index_points(corner, tmp_path):
     corner = spice.CORNERS[corner]
-    library = liberty.read(ROOT / "build" / "lib" / f"{char.library_name(corner)}.lib")
+    written = liberty.read(ROOT / "build" / "lib" / f"{char.library_name(corner)}.lib")
     cell = char.built_cell("INV_X1", ROOT)
     [arc] = between.arcs(cell, corner)
-    points = between.compare(library, cell, corner, arc, tmp_path / "run", SLEW_REACH, LOAD_REACH)
+    points = between.compare(written, cell, corner, arc, tmp_path / "run", SLEW_REACH, LOAD_REACH)
     assert {point.kind for point in points} == {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
     misses = [f"{point.kind} at {point.slew:.4g} ns, {point.load * 1e3:.3g} fF: table {point.table * 1e3:.1f} ps, "
               f"ngspice {point.simulated * 1e3:.1f} ps" for point in points if point.excess > 1]

@@ -403,7 +403,7 @@ def test_kit_delay_against_its_liberty(tmp_path, kit_library):
 
 # EVALUATE DELAY AGAINST THE LIBERTY
 
-# In hand runs at commit 47318e7 the bench gave 86.1 ps, 6.8% below the Liberty's 92.4 ps at 11.47 fF. Up to Y's 50%
+# The bench gives 86.1 ps (commit 700b2a8, as in hand runs at 47318e7), 6.8% below the Liberty's 92.4 ps at 11.47 fF. Up to Y's 50%
 # point the four extracted sg13g2_inv_1 draw the charge of 8.8 fF, because their gate capacitance is low while Y is
 # still below their threshold, and the kit's pin capacitance is a mean over the whole swing. An ideal 11.47 fF load
 # gave 92.9 ps, within 0.6% of the Liberty's figure.

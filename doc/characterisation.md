@@ -82,7 +82,7 @@ signoff simulates setup_rising and hold_rising at one table point each. It does 
 
 ## Evaluate delay against the comparison bench
 
-benches/kit_compare.sp times A to Y of DOM_OR4 at typ with four sg13g2_inv_1 as the load and the least slew, and gave 86.1 ps, where the typical Liberty gives 92.4 ps at the kit's pin capacitance of four sg13g2_inv_1 inputs (11.47 fF), 6.8% more. The extracted inverters draw the charge of only 8.8 fF up to Y's 50% point, because their gate capacitance is low below threshold, and an ideal 11.47 fF load gave 92.9 ps in a hand run. tests/test_kit_compare.py keeps the 5% comparison as a listed miss (a strict xfail with that reason), and holds the two within 10%, which a table off by a factor of 2, or the precharge arc in the evaluate arc's place, would not meet.
+benches/kit_compare.sp times A to Y of DOM_OR4 at typ with four sg13g2_inv_1 as the load and the least slew, and gave 86.1 ps, where the typical Liberty gives 92.4 ps at the kit's pin capacitance of four sg13g2_inv_1 inputs (11.47 fF), 6.8% more. The extracted inverters draw the charge of only 8.8 fF up to Y's 50% point, because their gate capacitance is low below threshold, and an ideal 11.47 fF load gave 92.9 ps in a hand run at commit 47318e7. The bench figure is from `signoff sim signoff/blade.toml kit_compare --corner typ` on the build of commit 700b2a8, and the Liberty figure is read from the lib/ of that commit. tests/test_kit_compare.py keeps the 5% comparison as a listed miss (a strict xfail with that reason), and holds the two within 10%, which a table off by a factor of 2, or the precharge arc in the evaluate arc's place, would not meet.
 
 ## Capacitance, energy and leakage
 
